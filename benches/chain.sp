@@ -1,0 +1,32 @@
+* chain: the whole pixel, -60 dBm CW at 140 GHz switched on at 4 ns
+
+.include circuits/pixel.sp
+.include circuits/core.sp
+.include benches/fixture.sp
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Xiref iref iref_source
+Xpix rfin vop von pd iref vdd 0 pixel
+Cvop vop 0 1p
+Cvon von 0 1p
+
+* antenna: 1 nW available from 50 ohm, 2 ns envelope
+Bantenna src 0 v = 632.456u * sin(2 * 3.14159265358979 * 140g * time) * min(max((time - 4n) / 2n, 0), 1)
+Rsource src rfin 50
+
+* trapezoidal at 0.25 ps: gear damps the tanks and reads low at 140 GHz
+.options method=trap
+.save v(vop) v(von)
+.tran 0.25p 60n 0 0.25p
+
+* output change, each level averaged over whole 140 GHz periods
+.meas tran before avg par('v(vop) - v(von)') from=1n to=4n
+.meas tran after avg par('v(vop) - v(von)') from=55n to=60n
+.meas tran dv_mv param='(after - before) * 1000'
+
+.control
+set num_threads=1
+run
+.endc
+.end

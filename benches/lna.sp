@@ -1,0 +1,50 @@
+* lna: gain into the balun and detector, noise figure, input match and two-port stability
+
+.include circuits/pixel.sp
+.include circuits/core.sp
+.include benches/fixture.sp
+
+* pixel, driven from a 50 ohm antenna port
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Xiref iref iref_source
+Vrf src 0 dc 0 ac 1
+Rsource src rfin 50
+Xpix rfin vop von pd iref vdd 0 pixel
+Cvop vop 0 1p
+Cvon von 0 1p
+
+* LNA two-port between 50 ohm ports, biased by a bias block of its own
+Vp1 rfin2 0 dc 0 ac 1 portnum 1 z0 50
+Vp2 rfout2 0 dc 0 ac 0 portnum 2 z0 50
+Xlna2 rfin2 rfout2 ibl1b ibl2b ibl3b ibl4b vcasb vdd 0 lna
+Xbias2 iref2 0 ibl1b ibl2b ibl3b ibl4b ibdetb ibvidb vcasb vdd 0 bias
+Xiref2 iref2 iref_source
+Rdetb ibdetb 0 4k
+Rvidb ibvidb 0 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+ac lin 300 1g 300g
+let vload = v(xpix.rfout)
+let iload = i(l.xpix.xbal.lp)
+let vin = v(rfin)
+let vsource = v(src)
+wrdata lna_ac.txt vload iload vin vsource
+
+sp lin 300 1g 300g
+wrdata lna_sp.txt S_1_1 S_1_2 S_2_1 S_2_2
+
+* NF is referred to a 290 K source whatever the corner's temperature
+op
+let tsim = @rsource[temp]
+alter rsource dtemp = 16.85 - tsim
+noise v(xpix.rfout) vrf lin 3 139g 141g
+setplot noise1
+let input_noise = inoise_spectrum
+wrdata lna_noise.txt input_noise
+.endc
+.end

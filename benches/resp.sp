@@ -1,0 +1,74 @@
+* resp: responsivity at -60 dBm and NEP at 100 Hz
+
+.include circuits/pixel.sp
+.include circuits/core.sp
+.include benches/fixture.sp
+
+.param prf_dbm=-60
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Xiref iref iref_source
+Vrf src 0 dc 0 ac 1
+Rsource src rfin 50
+Xpix rfin vop von pd iref vdd 0 pixel
+Cvop vop 0 1p
+Cvon von 0 1p
+
+* 140 GHz drive at the balun's input for the transient, open during the gain and noise runs
+Vlevel level 0 {prf_dbm}
+Vamplitude amplitude 0 dc 0
+Binject drive 0 v = v(amplitude) * sin(2 * 3.14159265358979 * 140g * time) * min(max((time - 20n) / 2n, 0), 1)
+Vinject drive inject dc 0 ac 0
+Rinject inject xpix.rfout 1e9
+
+* trapezoidal at 0.25 ps: gear damps the tanks and reads low at 140 GHz
+.options method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+let prf_w = 1e-3 * 10 ^ (v(level) / 10)
+set prf_w = $&prf_w
+
+* LNA transducer gain into the balun and detector
+ac lin 1 140g 140g
+let vload = v(xpix.rfout)
+let iload = i(l.xpix.xbal.lp)
+let vsource = v(src)
+wrdata resp_ac.txt vload iload vsource
+let gain = 0.5 * (re(vload) * re(iload) + im(vload) * im(iload)) * 8 * 50 / (mag(vsource) ^ 2)
+set gain = $&gain
+
+* whole chain at 100 Hz, each device's share printed once
+noise v(vop, von) vrf lin 1 100 100 1
+setplot noise1
+let output_noise = onoise_spectrum
+wrdata resp_noise.txt output_noise
+print all
+
+* drive level for the corner's delivered power: prf times this gain
+alter rinject = 50
+alter vrf acmag = 0
+alter vinject acmag = 1
+ac lin 1 140g 140g
+let vinj = v(xpix.rfout)
+let iinj = i(l.xpix.xbal.lp)
+let per_volt = 0.5 * (re(vinj) * re(iinj) + im(vinj) * im(iinj))
+let amplitude_v = sqrt($prf_w * $gain / per_volt)
+echo drive_amplitude_v = $&amplitude_v
+alter vinject acmag = 0
+alter vamplitude dc = amplitude_v
+
+* keep only what the figures need: 140 GHz transients are long
+save v(vop) v(von) v(xpix.rfout) l.xpix.xbal.lp#branch
+tran 0.25p 100n 0 0.25p
+let vload = v(xpix.rfout)
+let iload = i(l.xpix.xbal.lp)
+let vout = v(vop) - v(von)
+wrdata resp_tran.txt vload iload vout
+.endc
+.end

@@ -1,0 +1,192 @@
+import math
+
+import numpy as np
+import pytest
+
+from ustpixel import measure
+
+K = measure.BOLTZMANN
+
+
+# stability factor
+
+def test_mu_of_unilateral_two_port_is_one_over_s22():
+    assert measure.edwards_sinsky_mu(0.25, 0.0, 3.0, 0.5) == pytest.approx(2.0)
+
+
+def test_mu_tells_the_ports_apart():
+    assert measure.edwards_sinsky_mu(0.5, 0.0, 3.0, 0.25) == pytest.approx(4.0)
+
+
+def test_mu_of_a_matched_attenuator():
+    assert measure.edwards_sinsky_mu(0, 0.5, 0.5, 0) == pytest.approx(4.0)
+
+
+def test_mu_below_one_for_a_reflection_gain():
+    assert measure.edwards_sinsky_mu(1.2, 0.0, 2.0, 0.5) < 0
+
+
+def test_least_in_both_orders():
+    frequency = [1e9, 2e9, 3e9]
+    assert measure.least(frequency, [1.3, 1.1, 1.2]) == (1.1, 2e9)
+    assert measure.least(frequency[::-1], [1.2, 1.1, 1.3]) == (1.1, 2e9)
+    assert measure.least(frequency, [1.05, 1.2, 1.3]) == (1.05, 1e9)
+    assert measure.least(frequency, [1.3, 1.2, 1.05]) == (1.05, 3e9)
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.least([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.least([1.0, 2.0], [1.0])
+
+
+def test_peak_in_both_orders():
+    assert measure.peak([1, 2, 3], [5, 9, 7]) == (9, 2)
+    assert measure.peak([1, 2, 3], [7, 5, 9]) == (9, 3)
+
+
+# noise figure
+
+def test_noiseless_amplifier_has_0_db():
+    noise = math.sqrt(4 * K * 290 * 50)
+    assert measure.noise_figure_db(noise, 50) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_doubled_noise_power_is_3_db():
+    noise = math.sqrt(2 * 4 * K * 290 * 50)
+    assert measure.noise_figure_db(noise, 50) == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_noise_figure_refuses_nonsense():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(0.0, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(1e-9, -50)
+
+
+# gain and bandwidth
+
+def test_matched_load_takes_the_available_power():
+    source = 1.0
+    load = source / 2
+    assert measure.transducer_gain(load, load / 50, source, 50) == pytest.approx(1.0)
+
+
+def test_reactive_load_takes_nothing_and_a_reversed_current_reads_negative():
+    assert measure.transducer_gain(0.5, 1j * 0.01, 1.0, 50) == pytest.approx(0.0, abs=1e-12)
+    assert measure.transducer_gain(0.5, -0.01, 1.0, 50) < 0
+
+
+def test_noise_bandwidth_of_a_rectangle_is_its_width():
+    frequency = np.linspace(100e9, 200e9, 100001)
+    gain = np.where((frequency >= 135e9) & (frequency <= 145e9), 1000.0, 0.0)
+    assert measure.noise_bandwidth(frequency, gain) == pytest.approx(10e9, rel=2e-3)
+
+
+def test_noise_bandwidth_of_a_triangle_is_three_quarters_of_its_base():
+    frequency = np.linspace(120e9, 160e9, 40001)
+    gain = np.maximum(0.0, 1 - np.abs(frequency - 140e9) / 10e9)
+    assert measure.noise_bandwidth(frequency, gain) == pytest.approx(15e9, rel=1e-3)
+
+
+def test_noise_bandwidth_refuses_a_falling_sweep():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_bandwidth([3.0, 2.0, 1.0], [1.0, 1.0, 1.0])
+
+
+def test_interpolate_outside_the_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.interpolate([1e9, 2e9], [1, 2], 3e9)
+
+
+# delivered power
+
+def test_delivered_power_of_a_phase_shifted_tone():
+    frequency = 140e9
+    time = np.arange(0, 2e-9, 0.25e-12)
+    voltage = 0.2 * np.sin(2 * np.pi * frequency * time)
+    current = 0.01 * np.sin(2 * np.pi * frequency * time - math.pi / 3)
+    power = measure.delivered_power(time, voltage, current, frequency, 0.5e-9, 1.9e-9)
+    assert power == pytest.approx(0.5 * 0.2 * 0.01 * 0.5, rel=2e-3)
+
+
+def test_delivered_power_needs_a_whole_period():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.delivered_power(time, time, time, 140e9, 0.5e-9, 0.502e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.delivered_power(time, time, time, 140e9, 0.9e-9, 1.2e-9)
+
+
+def test_window_mean_removes_the_ripple():
+    time = np.arange(0, 1e-9, 0.1e-12)
+    signal = 0.3 + 0.05 * np.sin(2 * np.pi * 280e9 * time)
+    assert measure.window_mean(time, signal, 0.1e-9, 0.9e-9, 140e9) == pytest.approx(0.3, abs=1e-5)
+
+
+# settling
+
+def _step(tau, rising=True):
+    time = np.linspace(0, 5e-6, 50001)
+    edge = 2e-6
+    response = np.where(time < edge, 0.0, 1 - np.exp(-(time - edge) / tau))
+    return time, (100e-6 * response if rising else 100e-6 * (1 - response) + 5e-6), edge
+
+
+def test_first_order_settles_to_one_percent_in_4_6_tau():
+    time, signal, edge = _step(100e-9)
+    settled, final = measure.settling_time(time, signal, edge, 0.3e-6, relative=0.01)
+    assert settled == pytest.approx(100e-9 * math.log(100), rel=5e-3)
+    assert final == pytest.approx(100e-6, rel=1e-6)
+
+
+def test_falling_response_and_absolute_band():
+    time, signal, edge = _step(50e-9, rising=False)
+    settled, final = measure.settling_time(time, signal, edge, 0.3e-6, band=1e-6)
+    assert final == pytest.approx(5e-6, rel=1e-6)
+    assert settled == pytest.approx(50e-9 * math.log(100), rel=5e-3)
+
+
+def test_settling_refuses_an_unsettled_signal_or_a_double_band():
+    time = np.linspace(0, 1e-6, 1001)
+    ramp = time * 1e3
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, ramp, 0.1e-6, 0.2e-6, relative=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, ramp, 0.1e-6, 0.2e-6, band=1e-3, relative=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, ramp, 2e-6, 0.2e-6, band=1e-3)
+
+
+def test_falling_edge_is_found_and_a_rising_one_is_not():
+    time = np.linspace(0, 4e-6, 4001)
+    pd = np.where(time < 2e-6, 2.0, 0.0)
+    assert measure.falling_edge(time, pd, 1.0) == pytest.approx(2e-6, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edge(time, 2.0 - pd, 1.0)
+
+
+# data files
+
+def test_columns_join_complex_pairs(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" frequency S_1_1 S_1_1 gain\n 1e9 0.5 -0.25 3\n 2e9 0.4 0.1 4\n")
+    columns = measure.read_columns(path)
+    assert columns["S_1_1"][0] == pytest.approx(0.5 - 0.25j)
+    assert list(columns["gain"]) == [3, 4]
+
+
+def test_garbled_or_missing_data_fails(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time v\n 0 1\n 1e-9 nan?\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text(" time v\n 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(short)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "absent.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.column({"a": [1]}, "b")

@@ -1,0 +1,99 @@
+import math
+
+import numpy as np
+import pytest
+
+from ustpixel import measure, post
+
+K = measure.BOLTZMANN
+
+
+def _write(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def _wake_data(folder, taus):
+    time = np.linspace(0, 5e-6, 20001)
+    edge = 2e-6
+    pd = np.where(time < edge, 2.0, 0.0)
+    columns = [time, pd]
+    names = ["time", "pd"]
+    for index, tau in enumerate(taus):
+        names.append(f"i_branch{index}")
+        columns.append(np.where(time < edge, 0.0, 400e-6 * (1 - np.exp(-(time - edge) / tau))))
+    names += ["v_vcas", "v_out"]
+    columns.append(np.where(time < edge, 0.0, 1.7 * (1 - np.exp(-(time - edge) / 20e-9))))
+    columns.append(np.full_like(time, 3e-3))
+    _write(folder / "wake_settle.txt", names, np.array(columns).T)
+
+
+@pytest.mark.parametrize("taus", [(50e-9, 120e-9), (120e-9, 50e-9)])
+def test_wake_takes_the_slowest_branch(tmp_path, taus):
+    _wake_data(tmp_path, taus)
+    figures = post.wake(tmp_path)
+    assert figures["wakeup_ns"] == pytest.approx(120 * math.log(100), rel=0.01)
+    assert min(figures["t_branch0_ns"], figures["t_branch1_ns"]) == pytest.approx(50 * math.log(100), rel=0.01)
+    assert figures["t_out_ns"] == 0.0
+
+
+def test_wake_without_vcas_fails(tmp_path):
+    time = np.linspace(0, 5e-6, 101)
+    _write(tmp_path / "wake_settle.txt", ["time", "pd", "i_a"], np.array([time, 2.0 * (time < 2e-6), time * 0 + 1e-4]).T)
+    with pytest.raises(measure.MeasureError):
+        post.wake(tmp_path)
+
+
+def _lna_data(folder, gain, s22):
+    frequency = np.linspace(1e9, 300e9, 300)
+    shape = np.exp(-((frequency - 140e9) / 10e9) ** 2)
+    # delivered power = gain * available, with a 50 ohm load and a 1 V source
+    delivered = gain * shape / (8 * 50)
+    vload = np.sqrt(2 * delivered * 50)
+    iload = vload / 50
+    vsource = np.ones_like(frequency)
+    vin = np.full_like(frequency, 0.45)
+    zero = np.zeros_like(frequency)
+    _write(folder / "lna_ac.txt", ["frequency", "vload", "vload", "iload", "iload", "vin", "vin", "vsource", "vsource"],
+           np.array([frequency, vload, zero, iload, zero, vin, zero, vsource, zero]).T)
+    s = [0.1 * np.ones_like(frequency), zero, 10 * np.ones_like(frequency), s22]
+    columns = [frequency]
+    for value in s:
+        columns += [value, zero]
+    _write(folder / "lna_sp.txt", ["frequency"] + [name for name in ("S_1_1", "S_1_2", "S_2_1", "S_2_2") for _ in (0, 1)],
+           np.array(columns).T)
+    noise = np.sqrt(4 * 4 * K * 290 * 50)
+    _write(folder / "lna_noise.txt", ["frequency", "input_noise"], [[139e9, noise], [140e9, noise], [141e9, noise]])
+
+
+def test_lna_figures(tmp_path):
+    s22 = np.linspace(0.2, 0.8, 300)
+    _lna_data(tmp_path, 1000.0, s22)
+    figures = post.lna(tmp_path)
+    assert figures["gain_db"] == pytest.approx(30.0, abs=0.01)
+    assert figures["gain_peak_ghz"] == pytest.approx(140.0, abs=1.1)
+    assert figures["nf_db"] == pytest.approx(6.02, abs=0.01)
+    assert figures["mu_min"] == pytest.approx(1 / 0.8, rel=1e-6)
+    assert figures["mu_min_freq_ghz"] == pytest.approx(300.0)
+    assert figures["s11_db"] == pytest.approx(-20.0, abs=1e-6)
+    assert figures["noise_bw_ghz"] == pytest.approx(10 * math.sqrt(2 * math.pi), rel=0.01)
+
+
+def test_lna_mu_minimum_found_at_the_low_end_too(tmp_path):
+    _lna_data(tmp_path, 1000.0, np.linspace(0.8, 0.2, 300))
+    figures = post.lna(tmp_path)
+    assert figures["mu_min_freq_ghz"] == pytest.approx(1.0)
+
+
+def test_lna_without_noise_data_fails(tmp_path):
+    _lna_data(tmp_path, 1000.0, np.full(300, 0.5))
+    (tmp_path / "lna_noise.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.lna(tmp_path)
+
+
+def test_main_reports_a_failure(tmp_path, capsys):
+    assert post.main(["lna", "--folder", str(tmp_path)]) == 1
+    assert "error:" in capsys.readouterr().out

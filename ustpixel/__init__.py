@@ -1,0 +1,1 @@
+"""ustpixel-frontend: the project's own measurement code."""

@@ -1,0 +1,167 @@
+"""Figures the project computes itself from ngspice data: stability, noise figure, noise
+bandwidth, delivered power and settling time."""
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+class MeasureError(ValueError):
+    """Input that can't give a figure: missing, garbled or without the event looked for."""
+
+
+def read_columns(path):
+    """A wrdata file written with wr_vecnames and wr_singlescale, as {name: array}.
+
+    Complex vectors come as two columns of one name (real, imaginary) and are joined."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0]
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"no column '{name}' (have {', '.join(columns)})")
+    return columns[name]
+
+
+def edwards_sinsky_mu(s11, s12, s21, s22):
+    """mu = (1 - |S11|^2) / (|S22 - conj(S11) Delta| + |S12 S21|); above 1 means unconditionally stable."""
+    s11, s12, s21, s22 = (np.asarray(value, dtype=complex) for value in (s11, s12, s21, s22))
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
+
+
+def least(frequency, values):
+    """(least value, its frequency); raises on empty or unequal inputs."""
+    frequency, values = np.asarray(frequency, dtype=float), np.asarray(values, dtype=float)
+    if frequency.size == 0 or frequency.shape != values.shape:
+        raise MeasureError("least: empty or mismatched sweep")
+    index = int(np.argmin(values))
+    return float(values[index]), float(frequency[index])
+
+
+def noise_figure_db(input_noise, source_ohms):
+    """IEEE noise figure from the input-referred noise density (V/rtHz) of a source
+    resistor that was held at 290 K during the .noise run."""
+    if not (input_noise > 0 and source_ohms > 0):
+        raise MeasureError("noise figure needs positive noise and source resistance")
+    return 10 * math.log10(input_noise ** 2 / (4 * BOLTZMANN * T0 * source_ohms))
+
+
+def transducer_gain(v_load, i_load, v_source, source_ohms):
+    """Power delivered into a load, 1/2 Re{V I*}, over the source's available power |Vs|^2 / 8 Rs."""
+    delivered = 0.5 * np.real(np.asarray(v_load) * np.conj(np.asarray(i_load)))
+    available = np.abs(np.asarray(v_source)) ** 2 / (8 * source_ohms)
+    return delivered / available
+
+
+def interpolate(frequency, values, at):
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    return float(np.interp(at, frequency, np.asarray(values, dtype=float)))
+
+
+def noise_bandwidth(frequency, gain):
+    """Radiometric noise bandwidth (integral of G)^2 / integral of G^2, with G the linear power gain."""
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=float)
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0) or np.any(gain < 0):
+        raise MeasureError("noise bandwidth needs a rising sweep of non-negative gain")
+    first = np.trapezoid(gain, frequency)
+    second = np.trapezoid(gain ** 2, frequency)
+    if second <= 0:
+        raise MeasureError("noise bandwidth of a zero gain")
+    return first ** 2 / second
+
+
+def peak(frequency, values):
+    """(largest value, its frequency)."""
+    value, at = least(frequency, -np.asarray(values, dtype=float))
+    return -value, at
+
+
+def delivered_power(time, voltage, current, frequency, start, stop):
+    """Mean of v i over the whole carrier periods between start and stop, which is 1/2 Re{V I*} for a CW tone."""
+    return window_mean(time, np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float), start, stop, frequency)
+
+
+def window_mean(time, signal, start, stop, frequency):
+    """Mean of a signal over the whole carrier periods between start and stop, so the ripple averages out."""
+    time = np.asarray(time, dtype=float)
+    periods = math.floor((stop - start) * frequency)
+    if periods < 1 or start < time[0] or start + periods / frequency > time[-1] + 1e-15:
+        raise MeasureError("window mean: the window holds no whole carrier period of data")
+    end = start + periods / frequency
+    grid = np.linspace(start, end, periods * 64 + 1)
+    return float(np.trapezoid(np.interp(grid, time, signal), grid) / (end - start))
+
+
+def falling_edge(time, signal, threshold):
+    """Time of the first crossing of threshold from above."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    above = signal > threshold
+    for index in range(1, len(signal)):
+        if above[index - 1] and not above[index]:
+            fraction = (signal[index - 1] - threshold) / (signal[index - 1] - signal[index])
+            return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    raise MeasureError("no falling edge through the threshold")
+
+
+def settling_time(time, signal, start, final_window, band=None, relative=None):
+    """Time after start at which the signal last lies outside its band about the final value.
+
+    The final value is the mean over the last final_window seconds, and the band is either
+    absolute (band) or a share of the final value's magnitude (relative).  Returns
+    (time, final); the time is 0 when the signal never leaves the band after start."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.size < 2 or time.shape != signal.shape or np.any(np.diff(time) < 0) or not time[0] <= start < time[-1]:
+        raise MeasureError("settling: start outside a rising time axis")
+    tail = time >= time[-1] - final_window
+    if np.count_nonzero(tail) < 2 or time[-1] - final_window <= start:
+        raise MeasureError("settling: no settled window after start")
+    final = float(np.mean(signal[tail]))
+    if (band is None) == (relative is None):
+        raise MeasureError("settling: give either an absolute or a relative band")
+    width = band if band is not None else relative * abs(final)
+    if not width > 0:
+        raise MeasureError("settling: the band must be positive")
+    after = time >= start
+    outside = np.flatnonzero(after & (np.abs(signal - final) > width))
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1]
+    if time[last] >= time[-1] - final_window:
+        raise MeasureError("settling: still outside the band in the final window")
+    # leaves the band between this sample and the next
+    following = last + 1
+    excess0 = abs(signal[last] - final) - width
+    excess1 = abs(signal[following] - final) - width
+    fraction = excess0 / (excess0 - excess1) if excess0 != excess1 else 0.0
+    return float(time[last] + fraction * (time[following] - time[last]) - start), final

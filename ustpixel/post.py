@@ -1,0 +1,129 @@
+"""Post-processing of the benches' ngspice data into the figures that sign-off judges."""
+import argparse
+import re
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ustpixel import measure
+
+SOURCE_OHMS = 50.0
+CARRIER = 140e9
+
+
+def lna(folder):
+    ac = measure.read_columns(folder / "lna_ac.txt")
+    frequency = np.real(measure.column(ac, "frequency"))
+    gain = measure.transducer_gain(measure.column(ac, "vload"), measure.column(ac, "iload"),
+                                   measure.column(ac, "vsource"), SOURCE_OHMS)
+    vin, vsource = measure.column(ac, "vin"), measure.column(ac, "vsource")
+    impedance = SOURCE_OHMS * vin / (vsource - vin)
+    reflection = np.maximum(np.abs((impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS)), 1e-12)
+
+    figures = {"gain_db": 10 * np.log10(measure.interpolate(frequency, gain, CARRIER))}
+    for edge in (133e9, 147e9):
+        figures[f"gain_{edge / 1e9:.0f}_db"] = 10 * np.log10(measure.interpolate(frequency, gain, edge))
+    top, top_frequency = measure.peak(frequency, gain)
+    figures["gain_peak_db"] = 10 * np.log10(top)
+    figures["gain_peak_ghz"] = top_frequency / 1e9
+    figures["noise_bw_ghz"] = measure.noise_bandwidth(frequency, gain) / 1e9
+    figures["s11_db"] = 20 * np.log10(measure.interpolate(frequency, reflection, CARRIER))
+
+    sp = measure.read_columns(folder / "lna_sp.txt")
+    mu = measure.edwards_sinsky_mu(*(measure.column(sp, name) for name in ("S_1_1", "S_1_2", "S_2_1", "S_2_2")))
+    frequency = np.real(measure.column(sp, "frequency"))
+    figures["mu_min"], at = measure.least(frequency, mu)
+    figures["mu_min_freq_ghz"] = at / 1e9
+
+    noise = measure.read_columns(folder / "lna_noise.txt")
+    frequency = np.real(measure.column(noise, "frequency"))
+    input_noise = measure.interpolate(frequency, np.real(measure.column(noise, "input_noise")), CARRIER)
+    figures["nf_db"] = measure.noise_figure_db(input_noise, SOURCE_OHMS)
+    return figures
+
+
+RF_ON = 20e-9
+BASELINE = (12e-9, 20e-9)
+SETTLED = (90e-9, 100e-9)
+RESISTOR_NOISE = re.compile(r"^onoise_(\S+\.nr\w*) = (\S+)\s*$", re.M)
+
+
+def resp(folder):
+    ac = measure.read_columns(folder / "resp_ac.txt")
+    gain = measure.transducer_gain(measure.column(ac, "vload"), measure.column(ac, "iload"),
+                                   measure.column(ac, "vsource"), SOURCE_OHMS)
+    if gain.size != 1 or not gain[0] > 0:
+        raise measure.MeasureError("resp: the gain run holds no single positive point")
+    gain = float(gain[0])
+
+    tran = measure.read_columns(folder / "resp_tran.txt")
+    time = measure.column(tran, "time")
+    delivered = measure.delivered_power(time, measure.column(tran, "vload"), measure.column(tran, "iload"), CARRIER, *SETTLED)
+    before = measure.window_mean(time, measure.column(tran, "vout"), *BASELINE, CARRIER)
+    after = measure.window_mean(time, measure.column(tran, "vout"), *SETTLED, CARRIER)
+    if not delivered > 0:
+        raise measure.MeasureError("resp: no power delivered to the balun")
+    detector = (after - before) / delivered
+    responsivity = gain * detector
+
+    noise = measure.read_columns(folder / "resp_noise.txt")
+    output_noise = float(np.real(measure.column(noise, "output_noise"))[0])
+    figures = {"gain_db": 10 * np.log10(gain), "pdel_nw": delivered * 1e9, "dv_mv": (after - before) * 1e3,
+               "rdv_kvw": detector / 1e3, "responsivity_mvw": responsivity / 1e6, "vn100_nv": output_noise * 1e9,
+               "nep_fw": output_noise / responsivity * 1e15 if responsivity > 0 else float("inf")}
+
+    log = folder / "run.log"
+    shares = RESISTOR_NOISE.findall(log.read_text()) if log.exists() else []
+    if not shares:
+        raise measure.MeasureError("resp: the log lists no resistor's noise at 100 Hz")
+    for name, value in dict(shares).items():
+        figures["vn100_" + re.sub(r"\W", "_", name) + "_nv"] = float(value) * 1e9
+    return figures
+
+
+FINAL_WINDOW = 0.3e-6
+CURRENT_BAND = 0.01
+VCAS_BAND = 0.01
+OUTPUT_BAND = 1e-3
+
+
+def wake(folder):
+    data = measure.read_columns(folder / "wake_settle.txt")
+    time, pd = measure.column(data, "time"), measure.column(data, "pd")
+    edge = measure.falling_edge(time, pd, (np.max(pd) + np.min(pd)) / 2)
+    figures = {}
+    currents = [name for name in data if name.startswith("i_")]
+    if not currents:
+        raise measure.MeasureError("wake: no branch currents in the data")
+    for name in currents:
+        figures[f"t_{name[2:]}_ns"] = measure.settling_time(time, data[name], edge, FINAL_WINDOW, relative=CURRENT_BAND)[0] * 1e9
+    figures["t_vcas_ns"] = measure.settling_time(time, measure.column(data, "v_vcas"), edge, FINAL_WINDOW, relative=VCAS_BAND)[0] * 1e9
+    figures["t_out_ns"] = measure.settling_time(time, measure.column(data, "v_out"), edge, FINAL_WINDOW, band=OUTPUT_BAND)[0] * 1e9
+    figures["wakeup_ns"] = max(figures.values())
+    return figures
+
+
+BENCHES = {"lna": lna, "resp": resp, "wake": wake}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
+    try:
+        figures = BENCHES[args.bench](Path(args.folder))
+    except measure.MeasureError as error:
+        print(f"error: {args.bench} post-processing: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
