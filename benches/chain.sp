@@ -18,15 +18,15 @@ Rsource src rfin 50
 * trapezoidal at 0.25 ps: gear damps the tanks and reads low at 140 GHz
 .options method=trap
 .save v(vop) v(von)
-.tran 0.25p 60n 0 0.25p
-
-* output change, each level averaged over whole 140 GHz periods
-.meas tran before avg par('v(vop) - v(von)') from=1n to=4n
-.meas tran after avg par('v(vop) - v(von)') from=55n to=60n
-.meas tran dv_mv param='(after - before) * 1000'
-
 .control
 set num_threads=1
-run
+tran 0.25p 60n 0 0.25p
+
+* output change, each level averaged over whole 140 GHz periods
+let vout = v(vop) - v(von)
+meas tran before avg vout from=1n to=4n
+meas tran after avg vout from=55n to=60n
+let dv = (after - before) * 1000
+echo dv_mv = $&dv
 .endc
 .end

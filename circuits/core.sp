@@ -27,7 +27,8 @@ Cw_von von vss 15f
 Cw_ibdet ibdet vss 10f
 Cw_ibvid ibvid vss 10f
 
-xvid detp detn vop von ibvid vdd vss video_amp
+* RF pulls DETP down, so DETN drives the non-inverting input and VOP rises with RF
+xvid detn detp vop von ibvid vdd vss video_amp
 
 xbias iref pd ibl1 ibl2 ibl3 ibl4 ibdet ibvid vcas vdd vss bias
 

@@ -83,6 +83,25 @@ def resp(folder):
     return figures
 
 
+LNATRAN_AMPLITUDE = 632.456e-6
+LNATRAN_WINDOW = (1.2e-9, 2e-9)
+
+
+def lnatran(folder):
+    ac = measure.read_columns(folder / "lnatran_ac.txt")
+    small_signal = measure.transducer_gain(measure.column(ac, "vload"), measure.column(ac, "iload"),
+                                           measure.column(ac, "vsource"), SOURCE_OHMS)
+    tran = measure.read_columns(folder / "lnatran_tran.txt")
+    delivered = measure.delivered_power(measure.column(tran, "time"), measure.column(tran, "vload"),
+                                        measure.column(tran, "iload"), CARRIER, *LNATRAN_WINDOW)
+    if not (small_signal.size == 1 and small_signal[0] > 0 and delivered > 0):
+        raise measure.MeasureError("lnatran: no positive gain to compare")
+    available = LNATRAN_AMPLITUDE ** 2 / (8 * SOURCE_OHMS)
+    ac_db = 10 * np.log10(small_signal[0])
+    tran_db = 10 * np.log10(delivered / available)
+    return {"gain_ac_db": ac_db, "gain_tran_db": tran_db, "gain_error_db": abs(tran_db - ac_db)}
+
+
 FINAL_WINDOW = 0.3e-6
 CURRENT_BAND = 0.01
 VCAS_BAND = 0.01
@@ -105,7 +124,7 @@ def wake(folder):
     return figures
 
 
-BENCHES = {"lna": lna, "resp": resp, "wake": wake}
+BENCHES = {"lna": lna, "lnatran": lnatran, "resp": resp, "wake": wake}
 
 
 def main(argv=None):

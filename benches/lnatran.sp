@@ -1,0 +1,40 @@
+* lnatran: the LNA driven by a 140 GHz CW transient, against its .ac gain
+
+.include circuits/pixel.sp
+.include circuits/core.sp
+.include benches/fixture.sp
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Xiref iref iref_source
+Xpix rfin vop von pd iref vdd 0 pixel
+Cvop vop 0 1p
+Cvon von 0 1p
+
+* antenna: 1 nW available from 50 ohm, on from the start
+Bantenna src 0 v = v(level) * sin(2 * 3.14159265358979 * 140g * time)
+Vlevel level 0 dc 632.456u
+Vsmall src_ac src dc 0 ac 1
+Rsource src_ac rfin 50
+
+* the chain's integration method and step
+.options method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+ac lin 1 140g 140g
+let vload = v(xpix.rfout)
+let iload = i(l.xpix.xbal.lp)
+let vsource = v(src_ac)
+wrdata lnatran_ac.txt vload iload vsource
+
+save v(xpix.rfout) l.xpix.xbal.lp#branch
+tran 0.25p 2n 0 0.25p
+let vload = v(xpix.rfout)
+let iload = i(l.xpix.xbal.lp)
+wrdata lnatran_tran.txt vload iload
+.endc
+.end

@@ -1,0 +1,55 @@
+* pdown: pixel supply and reference current in power-down
+.include circuits/pixel.sp
+.include circuits/core.sp
+.include benches/fixture.sp
+
+* supply and ground
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* antenna termination
+Rrf rfin vss 50
+
+* power-down, rising at 0.1 us
+Vpd pd_drive vss PWL(0 0 0.1u 0 0.1001u {vdd})
+Rpd pd_drive pd 200
+
+* reference current, measured at the pin
+Xiref ref_out iref_source
+Viref ref_out iref 0
+
+xpix rfin vop von pd iref vdd vss pixel
+
+* readout load
+Cvop vop vss 1p
+Cvon von vss 1p
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+tran 1n 2.1u
+
+* supply plus reference pin current
+let ipd = -i(vdd) + i(viref)
+meas tran ipd_1 find ipd at=1.1u
+meas tran ipd_2 find ipd at=2.1u
+meas tran vg_n find v(xpix.xcore.xbias.gate_n) at=2.1u
+meas tran vg_pdet find v(xpix.xcore.xbias.gate_pdet) at=2.1u
+meas tran vg_pline find v(xpix.xcore.xbias.gate_pline) at=2.1u
+meas tran vg_pcas find v(xpix.xcore.xbias.gate_pcas) at=2.1u
+
+let ipd_na = ipd_2*1e9
+let ipd_1us_na = ipd_1*1e9
+let vg_n_v = vg_n
+let vg_pdet_v = vg_pdet
+let vg_pline_v = vg_pline
+let vg_pcas_v = vg_pcas
+echo "ipd_na = $&ipd_na"
+echo "ipd_1us_na = $&ipd_1us_na"
+echo "vg_n_v = $&vg_n_v"
+echo "vg_pdet_v = $&vg_pdet_v"
+echo "vg_pline_v = $&vg_pline_v"
+echo "vg_pcas_v = $&vg_pcas_v"
+.endc
+.end
