@@ -20,12 +20,13 @@ Rsource src rfin 50
 .save v(vop) v(von)
 .control
 set num_threads=1
-tran 0.25p 60n 0 0.25p
+tran 0.25p 45n 0 0.25p
+rusage tranpoints traniter trantime
 
 * output change, each level averaged over whole 140 GHz periods
 let vout = v(vop) - v(von)
 meas tran before avg vout from=1n to=4n
-meas tran after avg vout from=55n to=60n
+meas tran after avg vout from=40n to=45n
 let dv = (after - before) * 1000
 echo dv_mv = $&dv
 .endc

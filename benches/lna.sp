@@ -38,8 +38,16 @@ wrdata lna_ac.txt vload iload vin vsource
 sp lin 300 1g 300g
 wrdata lna_sp.txt S_1_1 S_1_2 S_2_1 S_2_2
 
-* NF is referred to a 290 K source whatever the corner's temperature
+* cascode headroom
 op
+foreach stage 1 2 3 4
+  let vce_ce = v(xpix.xlna.x$stage) - v(xpix.xlna.e$stage)
+  let vce_cb = v(xpix.xlna.c$stage) - v(xpix.xlna.x$stage)
+  echo vce_ce_v$stage = $&vce_ce
+  echo vce_cb_v$stage = $&vce_cb
+end
+
+* NF is referred to a 290 K source whatever the corner's temperature
 let tsim = @rsource[temp]
 alter rsource dtemp = 16.85 - tsim
 noise v(xpix.rfout) vrf lin 3 139g 141g

@@ -15,10 +15,13 @@ Xpix rfin vop von pd iref vdd 0 pixel
 Cvop vop 0 1p
 Cvon von 0 1p
 
+* differential test current into the detector outputs, for the video gain at 100 kHz
+Ivideo xpix.xcore.detp xpix.xcore.detn dc 0 ac 0
+
 * 140 GHz drive at the balun's input for the transient, open during the gain and noise runs
 Vlevel level 0 {prf_dbm}
 Vamplitude amplitude 0 dc 0
-Binject drive 0 v = v(amplitude) * sin(2 * 3.14159265358979 * 140g * time) * min(max((time - 20n) / 2n, 0), 1)
+Binject drive 0 v = v(amplitude) * sin(2 * 3.14159265358979 * 140g * time) * min(time / 2n, 1)
 Vinject drive inject dc 0 ac 0
 Rinject inject xpix.rfout 1e9
 
@@ -50,9 +53,17 @@ let output_noise = onoise_spectrum
 wrdata resp_noise.txt output_noise
 print all
 
+* video amplifier gain, from its inputs as wired (DETN - DETP) to VOP - VON
+alter vrf acmag = 0
+alter ivideo acmag = 1u
+ac lin 1 100k 100k
+let vvideo_in = v(xpix.xcore.detn) - v(xpix.xcore.detp)
+let vvideo_out = v(vop) - v(von)
+wrdata resp_video.txt vvideo_in vvideo_out
+alter ivideo acmag = 0
+
 * drive level for the corner's delivered power: prf times this gain
 alter rinject = 50
-alter vrf acmag = 0
 alter vinject acmag = 1
 ac lin 1 140g 140g
 let vinj = v(xpix.rfout)
@@ -63,12 +74,15 @@ echo drive_amplitude_v = $&amplitude_v
 alter vinject acmag = 0
 alter vamplitude dc = amplitude_v
 
-* keep only what the figures need: 140 GHz transients are long
-save v(vop) v(von) v(xpix.rfout) l.xpix.xbal.lp#branch
-tran 0.25p 100n 0 0.25p
+* The detector settles within a few ns, the video amplifier's 16 ns pole far later, so
+* the transient stops once the detector has settled and the video amplifier, which is
+* linear over this swing, adds its gain from the 100 kHz run.
+save v(xpix.xcore.detp) v(xpix.xcore.detn) v(xpix.rfout) l.xpix.xbal.lp#branch
+tran 0.25p 30n 0 0.25p
+rusage tranpoints traniter trantime
 let vload = v(xpix.rfout)
 let iload = i(l.xpix.xbal.lp)
-let vout = v(vop) - v(von)
-wrdata resp_tran.txt vload iload vout
+let vdetector = v(xpix.xcore.detn) - v(xpix.xcore.detp)
+wrdata resp_tran.txt vload iload vdetector
 .endc
 .end

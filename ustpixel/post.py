@@ -44,9 +44,7 @@ def lna(folder):
     return figures
 
 
-RF_ON = 20e-9
-BASELINE = (12e-9, 20e-9)
-SETTLED = (90e-9, 100e-9)
+SETTLED = (25e-9, 30e-9)
 RESISTOR_NOISE = re.compile(r"^onoise_(\S+\.nr\w*) = (\S+)\s*$", re.M)
 
 
@@ -58,19 +56,27 @@ def resp(folder):
         raise measure.MeasureError("resp: the gain run holds no single positive point")
     gain = float(gain[0])
 
+    video = measure.read_columns(folder / "resp_video.txt")
+    video_in, video_out = measure.column(video, "vvideo_in"), measure.column(video, "vvideo_out")
+    if video_in.size != 1 or abs(video_in[0]) == 0:
+        raise measure.MeasureError("resp: the video gain run holds no single point")
+    video_gain = float(np.real(video_out[0] / video_in[0]))
+
     tran = measure.read_columns(folder / "resp_tran.txt")
     time = measure.column(tran, "time")
     delivered = measure.delivered_power(time, measure.column(tran, "vload"), measure.column(tran, "iload"), CARRIER, *SETTLED)
-    before = measure.window_mean(time, measure.column(tran, "vout"), *BASELINE, CARRIER)
-    after = measure.window_mean(time, measure.column(tran, "vout"), *SETTLED, CARRIER)
+    # the drive starts at 0 from the operating point, whose output is the first sample
+    detector_out = measure.column(tran, "vdetector")
+    change = measure.window_mean(time, detector_out, *SETTLED, CARRIER) - float(detector_out[0])
     if not delivered > 0:
         raise measure.MeasureError("resp: no power delivered to the balun")
-    detector = (after - before) / delivered
+    detector = video_gain * change / delivered
     responsivity = gain * detector
 
     noise = measure.read_columns(folder / "resp_noise.txt")
     output_noise = float(np.real(measure.column(noise, "output_noise"))[0])
-    figures = {"gain_db": 10 * np.log10(gain), "pdel_nw": delivered * 1e9, "dv_mv": (after - before) * 1e3,
+    figures = {"gain_db": 10 * np.log10(gain), "pdel_nw": delivered * 1e9, "ddet_mv": change * 1e3,
+               "video_gain": video_gain, "dv_mv": video_gain * change * 1e3,
                "rdv_kvw": detector / 1e3, "responsivity_mvw": responsivity / 1e6, "vn100_nv": output_noise * 1e9,
                "nep_fw": output_noise / responsivity * 1e15 if responsivity > 0 else float("inf")}
 

@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who took no part in it. They worked
+cases through it by hand and reported faults with a failing case (R1 to R8 serious, m1 to m11
+minor). A second reading of the plan added C1 to C3. The table keeps each finding, the fix we
+took, and the test or run that covers it. "CI" means a row or test that every landing runs.
+"Recorded" means a run whose command and figures are given here and in doc/benches.rst. Figures
+come from the schematic (first cut) unless a row says otherwise.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - LNA gain falls at slow_hot (lower fT, tanks detuned low) and rises at fast_cold, so a
+       30 dB typical design misses 25 dB at slow_hot.
+     - serious
+     - Size at slow_hot first and centre the passband between the extremes. Not done yet:
+       the first cut was tuned at tt.
+     - Recorded: ``signoff sim signoff/ustpixel.toml lna --corner slow_hot`` and
+       ``--corner fast_cold``. The spread is far wider than the plan's 16 dB (see below),
+       so the row ``lna_gain`` is open. CI runs lna at every corner.
+   * - R2
+     - The detector's current responsivity is 5 to 10 A/W, not 1 A/W, so -60 dBm plus the
+       LNA gain drives the detector out of square law at fast_cold.
+     - serious
+     - Pair current 1 mA, set by linearity; video gain 1.84.
+     - resp takes the drive level as ``prf_dbm`` (default -60). Recorded at -60 and -70
+       dBm at tt. The two responsivities within 10% is a check of this table, not a
+       sign-off row yet.
+   * - R3
+     - rppd 1/f noise (kfn = 4.6e-11) in a narrow RD exceeds the pairs' shot noise.
+     - serious
+     - RD 150 um wide (6.6 uA/um), video loads 44 um wide.
+     - CI: ``tests/test_resistor_noise.py`` (one rppd, 100 uA, 100 Hz, against the kit card's
+       formula). resp prints every resistor's share of the 100 Hz output noise once
+       (``vn100_*_nv``).
+   * - R4
+     - Mirror gates float after PD rises and the tree conducts for microseconds; pulling the
+       video bases low draws current through RD; a bench IREF mirror on the pixel's VDD
+       hides the reference current.
+     - serious
+     - Every mirror gate is clamped to its rail and every line pulled low in power-down. The
+       testbench mirror has its own supply, and both pins are measured.
+     - CI: pdown starts active, raises PD at 0.1 us and prints ``ipd_1us_na`` and
+       ``ipd_na`` (1.1 and 2.1 us) and the clamped gate voltages; wake holds PD high for
+       2 us first. Open: the two currents differ by 2 to 1 (229 and 117 nA at tt, 85 C),
+       because the video pair's floating emitter node is still charging. Both lie far
+       below the 1 uA row.
+   * - R5
+     - With RD x I = 0.5 V the detector VCE nears BVCEO at fast_cold; at slow_cold an npn
+       tail under DC-carrying degeneration saturates.
+     - serious
+     - RD x I = 0.60 V at tt; split degeneration with no DC; resistor tails (see C3).
+     - CI: wake prints ``det_vce_v``, ``detp_v`` and each tail's headroom
+       (``tail_p_margin_v``, ``tail_n_margin_v``). Open: the detector VCE reaches 1.55 V at
+       fast_cold, above the 1.5 V target, because bcs rppd lowers RD by 10%.
+   * - R6
+     - Two instances a detector half give 55 mV of DETP - DETN sigma, and a video gain of 6
+       saturates the 3 sigma die.
+     - serious
+     - Eight separate instances a half, eight for Q5 and for each video device; video gain
+       1.84, linear to +-0.45 V within 3% at tt.
+     - CI: offset prints ``vos_mv``, ``ddet_mv``, ``detp_v`` and ``vid_gain`` for each of
+       its 20 fixed-seed samples.
+   * - R7
+     - Gear at 0.25 ps damps the tanks and reads 1.5 to 2.5 dB low at 140 GHz.
+     - serious
+     - Trapezoidal integration at 0.25 ps for every 140 GHz transient.
+     - CI: row ``lna_transient`` (bench lnatran), a 2 ns CW transient of the LNA into the
+       balun and detector against .ac, within 0.2 dB at every corner.
+   * - R8
+     - At 0.5 to 1.3 ms a step, long carrier transients break the 8 minute and 30 minute
+       budgets.
+     - serious
+     - chain 60 ns, resp 80 ns, eight instances a detector half.
+     - Recorded: chain and resp timed at tt, and one whole sign-off run timed
+       (doc/benches.rst).
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - m1
+     - VCAS = VBE + 0.75 V leaves the CE device at 0.65 V at slow_cold.
+     - VCAS = VBE + 0.85 V, made by a shunt npn and a resistor drop.
+     - CI: lna prints each stage's CE and CB VCE (``vce_ce_v1`` to ``vce_cb_v4``) at
+       every corner.
+   * - m2
+     - The lag chain settles to 1% in about 0.58 us, not the sum of its time constants.
+     - Settling budget 0.7 us at the worst corner.
+     - CI: wake prints each branch's 1% time (``t_ibl1_ns`` and so on) and the video
+       output's 1 mV time.
+   * - m3
+     - A 10 ns detector-node pole and the 10 MHz video pole give 7.8 MHz.
+     - Detector node pole below 4 ns (2 pF filter).
+     - Not built yet: a video bandwidth bench from .ac at every corner.
+   * - m4
+     - With DC-blocked ports, mu tends to 1/abs(S22) near 1 GHz.
+     - Bench prints the frequency of the minimum.
+     - CI: lna prints ``mu_min_freq_ghz``. The least mu sits at 1 GHz at every corner.
+   * - m5
+     - The two-port mu can't see a loop through a shared VCAS, IBL or VDD bypass.
+     - Each CB base has its own bypass and series resistor.
+     - Not built yet: a kicked LNA transient with no RF.
+   * - m6
+     - With no mismatch the video output stays near 0 V, so the 1 mV half of the wake-up
+       row is met trivially.
+     -
+     - Not built yet: a wake run on the worst offset seed.
+   * - m7
+     - The model's fit 10 dB below -60 dBm moves the output by 0.1 to 0.25 mV.
+     - One transient that steps between the two powers, with tight tolerances.
+     - Not built yet (the model bench).
+   * - m8
+     - VBDET base 1/f noise leaks differentially through main and dummy mismatch.
+     -
+     - Not built yet: a NEP run over the offset samples (see C2).
+   * - m9
+     - NETD of 1 K needs NEP below 16 fW/rtHz at the worst corner.
+     - NETD budget restated.
+     - Not built yet (the model bench).
+   * - m10
+     - A 50 ohm source's available power reads up to 1.25 dB off the power delivered to a
+       balun tuned to the LNA.
+     - Delivered power is 1/2 Re{V I*} at the balun's input.
+     - CI: resp prints ``pdel_nw`` from the transient's own voltage and current at the
+       balun primary.
+   * - m11
+     - Q5's mismatch moves RD x I by 57 mV a sigma.
+     - Q5 from eight instances.
+     - CI: offset prints ``detp_v`` for each sample.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - C1
+     - C-only extraction drops the inductance and resistance of the 140 GHz wiring to
+       scattered detector instances, which detunes the balun.
+     - Series L and R on both detector inputs and on the shared emitter route in core.sp
+       (20 pH and 1.6 ohm an input, 10 pH and 0.3 ohm for the emitters), from about 40 um
+       of route. The input routes must stay under 40 um when the array is placed.
+     - In every bench that uses the core. Not built yet: the same L and R in the extracted
+       core's benches, and the route length check in the layout script.
+   * - C2
+     - IBDET noise moves main and dummy together, so a nominal .noise run hides it, while
+       mismatch converts it into output noise.
+     - IBDET mirrors degenerated by 0.45 V, 0.18 ppm/rtHz at 100 Hz with a noiseless IREF.
+     - Recorded in scratch runs only: 1 ppm/rtHz of IBDET noise gave 1.2 to 29 nV/rtHz at
+       the output over eight mismatch seeds. Not built yet: NEP over the offset samples.
+       The readout's IREF noise passes straight through and must be held to the same
+       0.2 ppm/rtHz.
+   * - C3
+     - Split nMOS tails put their 1/f noise straight into the differential output.
+     - Resistor tails with one common power-down switch, whose noise is common mode.
+     - Shown by a scratch .noise run: nMOS tails gave 1.8 uV/rtHz at the output, the
+       resistor tails 7 nV each. CI: resp prints each resistor's share.
