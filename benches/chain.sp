@@ -5,7 +5,8 @@
 .include benches/fixture.sp
 
 Vdd vdd 0 {vdd}
-Vpd pd 0 0
+Vpd pd_drive 0 0
+Rpd pd_drive pd 200
 Xiref iref iref_source
 Xpix rfin vop von pd iref vdd 0 pixel
 Cvop vop 0 1p

@@ -6,7 +6,8 @@
 
 * pixel, driven from a 50 ohm antenna port
 Vdd vdd 0 {vdd}
-Vpd pd 0 0
+Vpd pd_drive 0 0
+Rpd pd_drive pd 200
 Xiref iref iref_source
 Vrf src 0 dc 0 ac 1
 Rsource src rfin 50

@@ -5,15 +5,18 @@
 .include benches/fixture.sp
 
 Vdd vdd 0 {vdd}
-Vpd pd 0 0
+Vpd pd_drive 0 0
+Rpd pd_drive pd 200
 Xiref iref iref_source
 Xpix rfin vop von pd iref vdd 0 pixel
 Cvop vop 0 1p
 Cvon von 0 1p
 
-* antenna: 1 nW available from 50 ohm, on from the start
+* antenna: 10 pW available from 50 ohm, on from the start
+* At -60 dBm the fast_cold LNA (49 dB) compresses by about 0.6 dB, which would hide
+* the integration error that this bench looks for.
 Bantenna src 0 v = v(level) * sin(2 * 3.14159265358979 * 140g * time)
-Vlevel level 0 dc 632.456u
+Vlevel level 0 dc 63.2456u
 Vsmall src_ac src dc 0 ac 1
 Rsource src_ac rfin 50
 

@@ -7,7 +7,8 @@
 .param prf_dbm=-60
 
 Vdd vdd 0 {vdd}
-Vpd pd 0 0
+Vpd pd_drive 0 0
+Rpd pd_drive pd 200
 Xiref iref iref_source
 Vrf src 0 dc 0 ac 1
 Rsource src rfin 50
@@ -53,10 +54,11 @@ let output_noise = onoise_spectrum
 wrdata resp_noise.txt output_noise
 print all
 
-* video amplifier gain, from its inputs as wired (DETN - DETP) to VOP - VON
+* video gain, from its inputs as wired (DETN - DETP) to VOP - VON, and the bandwidth
+* from a current into the detector outputs, which includes the detector node's pole
 alter vrf acmag = 0
 alter ivideo acmag = 1u
-ac lin 1 100k 100k
+ac dec 20 10k 300meg
 let vvideo_in = v(xpix.xcore.detn) - v(xpix.xcore.detp)
 let vvideo_out = v(vop) - v(von)
 wrdata resp_video.txt vvideo_in vvideo_out

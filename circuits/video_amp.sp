@@ -47,6 +47,17 @@ xrtp emitp tailcom vss rppd w=44u l=790u
 xrtn emitn tailcom vss rppd w=44u l=790u
 xmsw tailcom ibvid vss vss sg13_hv_nmos w=80u l=0.5u ng=8 as=23.2p ad=23.2p ps=160.58u pd=160.58u
 
+* power-down pull-up
+* With the switch open, the pair's emitters would float and keep charging through
+* the devices for tens of microseconds. In power-down we pull the tail node to VDD,
+* so every VBE is zero. The gate signal is IBVID inverted twice, because IBVID is
+* the only control that reaches this block.
+xmsense sense ibvid vss vss sg13_hv_nmos w=5u l=1u as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xrsense vdd sense vss rppd w=0.5u l=192u
+xminv_p release sense vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xminv_n release sense vss vss sg13_hv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmpullup tailcom release vdd vdd sg13_hv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u
+
 * IBVID load
 * 50 uA puts the switch gate near 1.05 V at tt, inside the line's 0.4 to 1.3 V
 xmref ibvid ibvid vss vss sg13_hv_nmos w=5u l=1u as=1.45p ad=1.45p ps=10.58u pd=10.58u

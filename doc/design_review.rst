@@ -34,9 +34,10 @@ Serious findings
        LNA gain drives the detector out of square law at fast_cold.
      - serious
      - Pair current 1 mA, set by linearity; video gain 1.84.
-     - resp takes the drive level as ``prf_dbm`` (default -60). Recorded at -60 and -70
-       dBm at tt. The two responsivities within 10% is a check of this table, not a
-       sign-off row yet.
+     - resp takes the drive level as ``prf_dbm`` (default -60). Recorded at tt: 55.23 MV/W
+       at -60 dBm and 55.41 MV/W at -70 dBm. At fast_cold the LNA's 49 dB puts 82 uW on the
+       detector at -60 dBm, far past square law (see doc/benches.rst), so the corner work
+       must bring that gain down first.
    * - R3
      - rppd 1/f noise (kfn = 4.6e-11) in a narrow RD exceeds the pairs' shot noise.
      - serious
@@ -53,9 +54,9 @@ Serious findings
        testbench mirror has its own supply, and both pins are measured.
      - CI: pdown starts active, raises PD at 0.1 us and prints ``ipd_1us_na`` and
        ``ipd_na`` (1.1 and 2.1 us) and the clamped gate voltages; wake holds PD high for
-       2 us first. Open: the two currents differ by 2 to 1 (229 and 117 nA at tt, 85 C),
-       because the video pair's floating emitter node is still charging. Both lie far
-       below the 1 uA row.
+       2 us first. The video pair's floating emitters first gave 237 and 117 nA; a
+       pull-up on the tail node in power-down brought this to 19.6 and 12.0 nA at tt and
+       85 C. Open: the two still differ by more than 10%.
    * - R5
      - With RD x I = 0.5 V the detector VCE nears BVCEO at fast_cold; at slow_cold an npn
        tail under DC-carrying degeneration saturates.
@@ -110,7 +111,8 @@ Minor findings
    * - m3
      - A 10 ns detector-node pole and the 10 MHz video pole give 7.8 MHz.
      - Detector node pole below 4 ns (2 pF filter).
-     - Not built yet: a video bandwidth bench from .ac at every corner.
+     - CI: resp prints ``video_bw_mhz`` from a current into the detector outputs, so the
+       detector node's pole is inside it (10.1 MHz at tt).
    * - m4
      - With DC-blocked ports, mu tends to 1/abs(S22) near 1 GHz.
      - Bench prints the frequency of the minimum.

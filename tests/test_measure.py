@@ -190,3 +190,17 @@ def test_garbled_or_missing_data_fails(tmp_path):
         measure.read_columns(tmp_path / "absent.txt")
     with pytest.raises(measure.MeasureError):
         measure.column({"a": [1]}, "b")
+
+
+# bandwidth
+
+@pytest.mark.parametrize("corner", [7e6, 14e6])
+def test_bandwidth_of_one_pole(corner):
+    frequency = np.logspace(4, 9, 201)
+    response = 3.0 / np.abs(1 + 1j * frequency / corner)
+    assert measure.bandwidth_3db(frequency, response) == pytest.approx(corner, rel=0.01)
+
+
+def test_bandwidth_of_a_flat_response_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_3db([1e3, 1e4, 1e5], [1.0, 1.0, 0.99])

@@ -97,3 +97,61 @@ def test_lna_without_noise_data_fails(tmp_path):
 def test_main_reports_a_failure(tmp_path, capsys):
     assert post.main(["lna", "--folder", str(tmp_path)]) == 1
     assert "error:" in capsys.readouterr().out
+
+
+def _resp_data(folder, log=True):
+    # LNA: 30 dB into a 50 ohm load from a 1 V source
+    vload = math.sqrt(2 * 1000 / (8 * 50) * 50)
+    _write(folder / "resp_ac.txt", ["frequency", "vload", "vload", "iload", "iload", "vsource", "vsource"],
+           [[140e9, vload, 0, vload / 50, 0, 1, 0]])
+    frequency = np.logspace(4, 8.5, 91)
+    pole = 1 / (1 + 1j * frequency / 10e6)
+    zero = np.zeros_like(frequency)
+    _write(folder / "resp_video.txt", ["frequency", "vvideo_in", "vvideo_in", "vvideo_out", "vvideo_out"],
+           np.array([frequency, np.full_like(frequency, 1e-3), zero, np.real(2e-3 * pole), np.imag(2e-3 * pole)]).T)
+    # 1 uW delivered (0.1 V and 20 uA in phase), detector output rising by 5 mV
+    time = np.arange(0, 30e-9, 0.25e-12)
+    carrier = np.sin(2 * np.pi * 140e9 * time)
+    detector = 0.2 - 5e-3 * (1 - np.exp(-time / 2e-9))
+    _write(folder / "resp_tran.txt", ["time", "vload", "iload", "vdetector"],
+           np.array([time, 0.1 * carrier, 20e-6 * carrier, -detector]).T)
+    _write(folder / "resp_noise.txt", ["frequency", "output_noise"], [[100, 40e-9]])
+    if log:
+        (folder / "run.log").write_text("onoise_n.xpix.xcore.xdet.xrdp.nr1 = 1.0e-08\n"
+                                        "onoise_n.xpix.xcore.xdet.xrdp.nr1_body 1/f noise = 9.0e-09\n")
+
+
+def test_resp_figures(tmp_path):
+    _resp_data(tmp_path)
+    figures = post.resp(tmp_path)
+    # delivered 1/2 x 0.1 V x 20 uA = 1 uW, detector and video 2 x 5 mV / 1 uW = 10 kV/W
+    assert figures["pdel_nw"] == pytest.approx(1000.0, rel=2e-3)
+    assert figures["gain_db"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["video_gain"] == pytest.approx(2.0, rel=1e-5)
+    assert figures["video_bw_mhz"] == pytest.approx(10.0, rel=0.01)
+    assert figures["rdv_kvw"] == pytest.approx(10.0, rel=3e-3)
+    assert figures["responsivity_mvw"] == pytest.approx(10.0, rel=3e-3)
+    assert figures["nep_fw"] == pytest.approx(4.0, rel=3e-3)
+    assert figures["vn100_n_xpix_xcore_xdet_xrdp_nr1_nv"] == pytest.approx(10.0)
+    assert not any("body" in name for name in figures)
+
+
+def test_resp_without_resistor_noise_fails(tmp_path):
+    _resp_data(tmp_path, log=False)
+    with pytest.raises(measure.MeasureError):
+        post.resp(tmp_path)
+
+
+@pytest.mark.parametrize("tran_db", [30.0, 30.5, 29.5])
+def test_lnatran_difference(tmp_path, tran_db):
+    vload = math.sqrt(2 * 1000 / (8 * 50) * 50)
+    _write(tmp_path / "lnatran_ac.txt", ["frequency", "vload", "vload", "iload", "iload", "vsource", "vsource"],
+           [[140e9, vload, 0, vload / 50, 0, 1, 0]])
+    delivered = 1e-11 * 10 ** (tran_db / 10)
+    time = np.arange(0, 2e-9, 0.25e-12)
+    carrier = np.sin(2 * np.pi * 140e9 * time)
+    _write(tmp_path / "lnatran_tran.txt", ["time", "vload", "iload"],
+           np.array([time, carrier, 2 * delivered * carrier]).T)
+    figures = post.lnatran(tmp_path)
+    assert figures["gain_ac_db"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["gain_error_db"] == pytest.approx(abs(tran_db - 30.0), abs=0.01)

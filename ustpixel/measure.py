@@ -101,6 +101,22 @@ def noise_bandwidth(frequency, gain):
     return first ** 2 / second
 
 
+def bandwidth_3db(frequency, magnitude):
+    """First frequency at which a low-pass magnitude falls 3 dB below its first point."""
+    frequency, magnitude = np.asarray(frequency, dtype=float), np.abs(np.asarray(magnitude))
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or not magnitude[0] > 0:
+        raise MeasureError("bandwidth: needs a rising sweep from a non-zero point")
+    level = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude < level)
+    if below.size == 0:
+        raise MeasureError("bandwidth: the response never falls 3 dB inside the sweep")
+    index = below[0]
+    # interpolate in log frequency between the two points around the crossing
+    low, high = math.log(frequency[index - 1]), math.log(frequency[index])
+    fraction = (magnitude[index - 1] - level) / (magnitude[index - 1] - magnitude[index])
+    return math.exp(low + fraction * (high - low))
+
+
 def peak(frequency, values):
     """(largest value, its frequency)."""
     value, at = least(frequency, -np.asarray(values, dtype=float))

@@ -58,9 +58,10 @@ def resp(folder):
 
     video = measure.read_columns(folder / "resp_video.txt")
     video_in, video_out = measure.column(video, "vvideo_in"), measure.column(video, "vvideo_out")
-    if video_in.size != 1 or abs(video_in[0]) == 0:
-        raise measure.MeasureError("resp: the video gain run holds no single point")
+    if abs(video_in[0]) == 0:
+        raise measure.MeasureError("resp: the video gain run starts at zero")
     video_gain = float(np.real(video_out[0] / video_in[0]))
+    video_bandwidth = measure.bandwidth_3db(np.real(measure.column(video, "frequency")), video_out)
 
     tran = measure.read_columns(folder / "resp_tran.txt")
     time = measure.column(tran, "time")
@@ -76,7 +77,7 @@ def resp(folder):
     noise = measure.read_columns(folder / "resp_noise.txt")
     output_noise = float(np.real(measure.column(noise, "output_noise"))[0])
     figures = {"gain_db": 10 * np.log10(gain), "pdel_nw": delivered * 1e9, "ddet_mv": change * 1e3,
-               "video_gain": video_gain, "dv_mv": video_gain * change * 1e3,
+               "video_gain": video_gain, "video_bw_mhz": video_bandwidth / 1e6, "dv_mv": video_gain * change * 1e3,
                "rdv_kvw": detector / 1e3, "responsivity_mvw": responsivity / 1e6, "vn100_nv": output_noise * 1e9,
                "nep_fw": output_noise / responsivity * 1e15 if responsivity > 0 else float("inf")}
 
@@ -89,7 +90,7 @@ def resp(folder):
     return figures
 
 
-LNATRAN_AMPLITUDE = 632.456e-6
+LNATRAN_AMPLITUDE = 63.2456e-6
 LNATRAN_WINDOW = (1.2e-9, 2e-9)
 
 

@@ -1,0 +1,103 @@
+Testbenches
+===========
+
+Every bench is a plain ngspice deck in ``benches/`` that includes ``circuits/pixel.sp`` and
+``circuits/core.sp`` and gets the blocks (``lna``, ``balun``, ``detector``, ``video_amp``,
+``bias``) from the sign-off command, which also supplies the corner's models, supply and
+temperature. The readout is modelled as the readout would be built: a PMOS mirror on its own
+supply sources 100 uA into IREF (``benches/fixture.sp``), 1 pF loads each video output, and the
+antenna is a 50 ohm source. Where a bench writes data, ``benches/post.py BENCH`` turns it into
+figures with the code in ``ustpixel/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Bench
+     - What it runs
+     - What it prints
+   * - lna
+     - .ac 1 to 300 GHz of the whole pixel from the 50 ohm port, .sp of a second LNA between
+       50 ohm ports with a bias block of its own, .noise at 140 GHz with the source resistor
+       held at 290 K
+     - ``gain_db`` (power into the balun primary over the available power), gain at 133
+       and 147 GHz, ``gain_peak_ghz``, ``noise_bw_ghz``, ``nf_db``, ``s11_db``, ``mu_min``
+       and ``mu_min_freq_ghz``, each stage's CE and CB VCE
+   * - lnatran
+     - 2 ns CW transient of the whole pixel at -80 dBm, trapezoidal at 0.25 ps, against .ac
+     - ``gain_error_db``
+   * - resp
+     - .ac gain at 140 GHz, .noise at 100 Hz of the whole chain, a video-gain sweep from a
+       current into the detector outputs, and a 30 ns transient with a 140 GHz drive at the
+       balun primary, set for the corner's delivered power (``prf_dbm``, default -60, plus
+       the gain just measured)
+     - ``pdel_nw``, ``ddet_mv``, ``video_gain``, ``video_bw_mhz``, ``rdv_kvw``,
+       ``responsivity_mvw``, ``vn100_nv``, ``nep_fw`` and each resistor's share of the
+       100 Hz output noise (``vn100_*_nv``)
+   * - chain
+     - the whole pixel, -60 dBm CW switched on at 4 ns with a 2 ns envelope, 45 ns
+     - ``dv_mv``, the change of VOP - VON
+   * - wake
+     - PD high for 2 us, falling edge at 2 us, no RF, to 5 us
+     - ``wakeup_ns`` and each branch's 1% time, ``power_mw``, ``det_vce_v``, ``detp_v``,
+       the video tails' headroom, the settled branch currents and VCAS
+   * - pdown
+     - active, PD rising at 0.1 us, to 2.1 us
+     - ``ipd_na`` (2.1 us) and ``ipd_1us_na`` (1.1 us), VDD plus IREF pin current, and
+       the clamped mirror gate voltages
+   * - offset
+     - 1 us, no RF, one fixed-seed mismatch sample a run, 20 samples at tt
+     - ``vos_mv``, ``ddet_mv``, ``detp_v`` and ``vid_gain``
+
+The responsivity comes from two parts. The transient runs until the detector outputs have
+settled (their node pole is near 3 ns), and the video amplifier, which is linear over this
+swing, adds its gain from the 100 kHz point of the sweep. Waiting for the video amplifier's
+16 ns pole in the transient would have tripled its length. The whole-chain bench still checks
+the video output itself.
+
+Run cost
+--------
+
+The 140 GHz transients need trapezoidal integration with a step of at most 0.25 ps, so their
+cost is set by the number of HBTs in the pixel (69) and the length of carrier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time points
+     - Transient time
+     - Cost a step
+   * - ``signoff sim signoff/ustpixel.toml chain --corner tt`` (45 ns)
+     - 180,008
+     - 438 s (7 min 20 s in all)
+     - 2.4 ms
+   * - ``signoff sim signoff/ustpixel.toml resp --corner tt`` (30 ns)
+     - 120,008
+     - 302 s
+     - 2.5 ms
+
+Both were timed with three other simulations sharing the machine. Without RF a step costs
+about 1.5 ms (a 3 ns run before the drive starts). The whole ``make signoff`` took 10 min 15 s
+on 8 cores, its spec check 603 s, with one more simulation sharing the machine.
+
+Recorded runs
+-------------
+
+These runs are not part of CI. Each names its command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Result
+   * - ``signoff sim signoff/ustpixel.toml lna --corner slow_hot``, ``--corner fast_cold``
+       and ``--corner slow_cold``
+     - gain at 133, 140 and 147 GHz: 20.5, 19.3 and 17.0 dB at slow_hot (peak at
+       131 GHz), 44.7, 49.3 and 47.8 dB at fast_cold (peak at 140 GHz), 29.6, 28.6 and 26.6 dB
+       at slow_cold (peak at 132 GHz); tt gives 35.4, 35.1 and 33.5 dB (peak at 136 GHz)
+   * - ``signoff sim signoff/ustpixel.toml resp --corner tt --at prf_dbm=-70``
+     - 55.41 MV/W at 326 nW delivered, against 55.23 MV/W at -60 dBm (3.26 uW delivered)
+   * - ``signoff sim signoff/ustpixel.toml resp --corner fast_cold --at prf_dbm=-70``
+     - 3003 MV/W at 8.5 uW delivered, against 2331 MV/W at -60 dBm (82 uW delivered): the
+       detector compresses by 22% at -60 dBm at this corner

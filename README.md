@@ -30,7 +30,32 @@ IREF included, while PD is high.
 
 ## Results
 
-RESULTS_TABLE
+The table comes from the whole sign-off run (`make signoff`) of the first-cut schematic, with
+no layout. Every figure is from the schematic. The limits are the specification's, and rows
+marked open stand in `signoff/pending` with their reason.
+
+| Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| LNA transducer gain at 140 GHz (dB) | >= 25 | 35.1 | 19.3 | 28.6 | 49.3 | open |
+| LNA noise figure at 140 GHz (dB) | <= 11 | 6.17 | 9.54 | 6.58 | 4.09 | met |
+| Responsivity at -60 dBm (MV/W) | >= 1 | 55.2 | 0.68 | 11.5 | 2331 | open |
+| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.83 | 85.2 | 4.37 | 0.017 | open |
+| Whole-chain output change at -60 dBm (mV) | >= 1 | 48.6 | 0.57 | 9.68 | 800 | met at tt, open elsewhere |
+| Wake-up (ns) | <= 1000 | 616 | 632 | 609 | 604 | met |
+| Power-down current at 85 C (nA) | <= 1000 | 12.0 | 5.4 | 5.4 | 35.2 | met |
+| Active power at 2.0 V (mW) | <= 60 | 42.0 | | | | met |
+| Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | met |
+| S11 at 140 GHz (dB, stretch) | <= -10 | -14.2 | -15.4 | -14.6 | -13.1 | met |
+| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 88 | | | | missed |
+| NETD from the model (K, stretch) | <= 1 | | | | | not built |
+| Model against transistors on responsivity (%) | <= 15 | | | | | not built |
+
+The LNA was tuned at tt, and its gain spreads by 30 dB over the corners. That spread is the
+main open problem of this first cut. At slow_hot it takes the responsivity, NEP and
+whole-chain rows below their limits. At fast_cold it puts 82 uW on the detector at -60 dBm,
+far past square law. The detector and video amplifier give 16.9 kV/W per watt delivered to
+the balun at tt (8.1 at slow_hot, 27.6 at fast_cold), with a video gain of 1.84 and a video
+bandwidth of 10.1 MHz. The pixel draws 21 mA at tt.
 
 ## Using it
 
