@@ -18,7 +18,7 @@ xsw_ref_p gate_n pd iref iref sg13_hv_pmos w=80u l=0.5u as=23.2p ad=23.2p ps=160
 * 1/f noise is near 0.7 ppm/rtHz at 100 Hz almost whatever the area, so only the
 * degeneration (1 + gm R, about 6.5 here) brings IBDET under 0.2 ppm/rtHz. The pin
 * then sits at 1.09 V at tt and 1.21 V at slow_cold.
-xn_ref gate_n gate_n src_nref vss sg13_hv_nmos w=800u l=2.5u as=232p ad=232p ps=1601u pd=1601u  $ 100 uA, gm/ID near 17 (own sweep)
+xn_ref gate_n gate_n src_nref vss sg13_hv_nmos w=800u l=2.5u as=232p ad=232p ps=1601u pd=1601u  $ 100 uA, 0.125 uA/um, gm/ID 17 (tables/hv_gmid.csv)
 xr_nref src_nref vss vss rppd w=10u l=126.9u  $ 3.3 kohm, 10 uA/um keeps its 1/f noise low
 xn_det gate_pdet gate_n src_ndet vss sg13_hv_nmos w=800u l=2.5u as=232p ad=232p ps=1601u pd=1601u  $ 100 uA, same as xn_ref
 xr_ndet src_ndet vss vss rppd w=10u l=126.9u  $ 3.3 kohm
@@ -33,7 +33,7 @@ xr_nshunt src_nshunt vss vss rppd w=10u l=634.6u  $ 16.5 kohm
 * IBDET has its own pMOS diode so that its mirror can take 0.45 V of
 * degeneration. Wells are tied to the sources to avoid body effect on the drop.
 xr_pdet vdd src_pdet vss rppd w=10u l=173.1u  $ 4.5 kohm, 0.45 V at 100 uA
-xp_det gate_pdet gate_pdet src_pdet src_pdet sg13_hv_pmos w=800u l=2.5u as=232p ad=232p ps=1601u pd=1601u  $ 100 uA, gm/ID near 11 (own sweep)
+xp_det gate_pdet gate_pdet src_pdet src_pdet sg13_hv_pmos w=800u l=2.5u as=232p ad=232p ps=1601u pd=1601u  $ 100 uA, 0.125 uA/um, gm/ID 11 (tables/hv_gmid.csv)
 xr_ibdet vdd src_ibdet vss rppd w=10u l=34.62u  $ 0.9 kohm, xr_pdet over 5
 xp_ibdet ibdet gate_pdet src_ibdet src_ibdet sg13_hv_pmos w=4000u l=2.5u as=1160p ad=1160p ps=8001u pd=8001u  $ 500 uA, five times xp_det
 
@@ -41,7 +41,7 @@ xp_ibdet ibdet gate_pdet src_ibdet src_ibdet sg13_hv_pmos w=4000u l=2.5u as=1160
 * 0.3 V of degeneration leaves IBVID 0.3 V of drain headroom at 1.3 V and 1.9 V.
 * IBL noise has no budget, so this chain uses short devices to wake faster.
 xr_pline vdd src_pline vss rppd w=4u l=184.6u  $ 12 kohm, 0.3 V at 25 uA
-xp_line gate_pline gate_pline src_pline src_pline sg13_hv_pmos w=50u l=0.5u as=14.5p ad=14.5p ps=100.6u pd=100.6u  $ 25 uA, short and small to keep the gate net light
+xp_line gate_pline gate_pline src_pline src_pline sg13_hv_pmos w=50u l=0.5u as=14.5p ad=14.5p ps=100.6u pd=100.6u  $ 25 uA, gm/ID 13 (tables/hv_gmid.csv), short and small to keep the gate net light
 xr_ibl1 vdd src_ibl1 vss rppd w=4u l=11.54u  $ 750 ohm, a sixteenth of xr_pline
 xp_ibl1 ibl1 gate_pline src_ibl1 src_ibl1 sg13_hv_pmos w=800u l=0.5u as=232p ad=232p ps=1601u pd=1601u  $ 400 uA, 16 times xp_line
 xr_ibl2 vdd src_ibl2 vss rppd w=4u l=11.54u  $ 750 ohm

@@ -4,8 +4,9 @@
 
 * reference diode Q5
 * Eight unit emitters share the 500 uA, so every detector emitter runs at 62.5 uA
-* (1 mA/um2). Responsivity per delivered watt rises with density in our sweep, and
-* eight instances a half keep the 140 GHz transients affordable.
+* (1 mA/um2, VBE 0.78 V and gm/IC 35/V in tables/npn13g2_gm_ic.csv). Responsivity
+* per delivered watt rises with density in our sweep, and eight instances a half keep
+* the 140 GHz transients affordable.
 xq5_01 ibdet ibdet vss vss npn13G2 Nx=1
 xq5_02 ibdet ibdet vss vss npn13G2 Nx=1
 xq5_03 ibdet ibdet vss vss npn13G2 Nx=1

@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who took no part in it. They worked
-cases through it by hand and reported faults with a failing case (R1 to R8 serious, m1 to m11
-minor). A second reading of the plan added C1 to C3. The table keeps each finding, the fix we
-took, and the test or run that covers it. "CI" means a row or test that every landing runs.
-"Recorded" means a run whose command and figures are given here and in doc/benches.rst. Figures
-come from the schematic (first cut) unless a row says otherwise.
+The plan was reviewed before design work by reviewers who took no part in it. They worked cases
+through it by hand and reported faults with a failing case (R1 to R8 serious, m1 to m11 minor).
+A second reading of the plan added C1 to C3. The table keeps each finding, the fix we took, and
+the test or run that covers it. "CI" means a row or test that every landing runs. "Recorded"
+means a run whose command and figures are given here and in the Testbenches note (Recorded
+runs). Figures come from the schematic (first cut) unless a row says otherwise.
 
 Serious findings
 ----------------
@@ -36,7 +36,7 @@ Serious findings
      - Pair current 1 mA, set by linearity; video gain 1.84.
      - resp takes the drive level as ``prf_dbm`` (default -60). Recorded at tt: 55.23 MV/W
        at -60 dBm and 55.41 MV/W at -70 dBm. At fast_cold the LNA's 49 dB puts 82 uW on the
-       detector at -60 dBm, far past square law (see doc/benches.rst), so the corner work
+       detector at -60 dBm, far past square law (Testbenches, Recorded runs), so the corner work
        must bring that gain down first.
    * - R3
      - rppd 1/f noise (kfn = 4.6e-11) in a narrow RD exceeds the pairs' shot noise.
@@ -85,7 +85,7 @@ Serious findings
      - serious
      - chain 60 ns, resp 80 ns, eight instances a detector half.
      - Recorded: chain and resp timed at tt, and one whole sign-off run timed
-       (doc/benches.rst).
+       (Testbenches, Run cost).
 
 Minor findings
 --------------

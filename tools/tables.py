@@ -27,7 +27,7 @@ CORNERS = {
     "fast_cold": ("ff", "bcs", 2.1, -20),
 }
 
-MOS_LENGTHS_UM = (0.45, 1.0, 2.0, 4.0)
+MOS_LENGTHS_UM = (0.5, 1.0, 2.5, 4.0)
 MOS_WIDTH_UM = 10.0
 MOS_VDS = 0.6
 
