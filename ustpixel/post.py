@@ -1,7 +1,7 @@
 """Post-processing of the benches' ngspice data into the figures that sign-off judges."""
 import argparse
-import re
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,11 +13,24 @@ SOURCE_OHMS = 50.0
 CARRIER = 140e9
 
 
+def balun_gain(ac):
+    """Transducer gain into the balun primary from a .ac run's vload, iload and vsource."""
+    return measure.transducer_gain(measure.column(ac, "vload"), measure.column(ac, "iload"),
+                                   measure.column(ac, "vsource"), SOURCE_OHMS)
+
+
+def carrier_gain(path):
+    """The balun gain of a one-point .ac run at the carrier."""
+    gain = balun_gain(measure.read_columns(path))
+    if gain.size != 1 or not gain[0] > 0:
+        raise measure.MeasureError(f"{path.name}: no single positive gain point")
+    return float(gain[0])
+
+
 def lna(folder):
     ac = measure.read_columns(folder / "lna_ac.txt")
     frequency = np.real(measure.column(ac, "frequency"))
-    gain = measure.transducer_gain(measure.column(ac, "vload"), measure.column(ac, "iload"),
-                                   measure.column(ac, "vsource"), SOURCE_OHMS)
+    gain = balun_gain(ac)
     vin, vsource = measure.column(ac, "vin"), measure.column(ac, "vsource")
     impedance = SOURCE_OHMS * vin / (vsource - vin)
     reflection = np.maximum(np.abs((impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS)), 1e-12)
@@ -49,12 +62,7 @@ RESISTOR_NOISE = re.compile(r"^onoise_(\S+\.nr\w*) = (\S+)\s*$", re.M)
 
 
 def resp(folder):
-    ac = measure.read_columns(folder / "resp_ac.txt")
-    gain = measure.transducer_gain(measure.column(ac, "vload"), measure.column(ac, "iload"),
-                                   measure.column(ac, "vsource"), SOURCE_OHMS)
-    if gain.size != 1 or not gain[0] > 0:
-        raise measure.MeasureError("resp: the gain run holds no single positive point")
-    gain = float(gain[0])
+    gain = carrier_gain(folder / "resp_ac.txt")
 
     video = measure.read_columns(folder / "resp_video.txt")
     video_in, video_out = measure.column(video, "vvideo_in"), measure.column(video, "vvideo_out")
@@ -95,16 +103,14 @@ LNATRAN_WINDOW = (1.2e-9, 2e-9)
 
 
 def lnatran(folder):
-    ac = measure.read_columns(folder / "lnatran_ac.txt")
-    small_signal = measure.transducer_gain(measure.column(ac, "vload"), measure.column(ac, "iload"),
-                                           measure.column(ac, "vsource"), SOURCE_OHMS)
+    small_signal = carrier_gain(folder / "lnatran_ac.txt")
     tran = measure.read_columns(folder / "lnatran_tran.txt")
     delivered = measure.delivered_power(measure.column(tran, "time"), measure.column(tran, "vload"),
                                         measure.column(tran, "iload"), CARRIER, *LNATRAN_WINDOW)
-    if not (small_signal.size == 1 and small_signal[0] > 0 and delivered > 0):
-        raise measure.MeasureError("lnatran: no positive gain to compare")
+    if not delivered > 0:
+        raise measure.MeasureError("lnatran: no power delivered in the transient")
     available = LNATRAN_AMPLITUDE ** 2 / (8 * SOURCE_OHMS)
-    ac_db = 10 * np.log10(small_signal[0])
+    ac_db = 10 * np.log10(small_signal)
     tran_db = 10 * np.log10(delivered / available)
     return {"gain_ac_db": ac_db, "gain_tran_db": tran_db, "gain_error_db": abs(tran_db - ac_db)}
 
