@@ -36,7 +36,8 @@ what a 150 pH secondary wants. A 40 pH secondary with the eight-instance detecto
 Whole-chain transient too slow
 ------------------------------
 
-The first whole-pixel chain transient (60 ns at 0.25 ps, 117 HBTs) took 11.8 minutes at tt,
+The first whole-pixel chain transient (60 ns at 0.25 ps, 117 HBTs) took 11.8 minutes at tt
+(``signoff sim signoff/ustpixel.toml chain --corner tt``),
 against 8 minutes for one run. Most of a step is spent in the HBT models. The detector went
 from 20 to 8 instances a half at a higher density (1 mA/um2, 500 uA on IBDET), which brought the
 step to about 2 ms with RF on, and the chain now stops at 45 ns. resp no longer waits for the

@@ -30,17 +30,17 @@ IREF included, while PD is high.
 
 ## Results
 
-The table comes from the whole sign-off run (`make signoff`) of the first-cut schematic, with
-no layout. Every figure is from the schematic. The limits are the specification's, and rows
+The table comes from the whole sign-off run (`make test`, as CI runs it on a clean clone) of
+the first-cut schematic, with no layout. Every figure is from the schematic. The limits are the specification's, and rows
 marked open stand in `signoff/pending` with their reason.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | LNA transducer gain at 140 GHz (dB) | >= 25 | 35.1 | 19.3 | 28.6 | 49.3 | open |
 | LNA noise figure at 140 GHz (dB) | <= 11 | 6.17 | 9.54 | 6.58 | 4.09 | met |
-| Responsivity at -60 dBm (MV/W) | >= 1 | 55.2 | 0.68 | 11.5 | 2331 | open |
-| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.83 | 85.2 | 4.37 | 0.017 | open |
-| Whole-chain output change at -60 dBm (mV) | >= 1 | 48.6 | 0.57 | 9.68 | 800 | met at tt, open elsewhere |
+| Responsivity at -60 dBm (MV/W) | >= 1 | 55.2 | 0.68 | 11.4 | 2332 | open |
+| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.83 | 85.7 | 4.39 | 0.017 | open |
+| Whole-chain output change at -60 dBm (mV) | >= 1 | 48.7 | 0.56 | 9.60 | 800 | met at tt, open elsewhere |
 | Wake-up (ns) | <= 1000 | 616 | 632 | 609 | 604 | met |
 | Power-down current at 85 C (nA) | <= 1000 | 12.0 | 5.4 | 5.4 | 35.2 | met |
 | Active power at 2.0 V (mW) | <= 60 | 42.0 | | | | met |
