@@ -57,7 +57,7 @@ let power_mw = power_avg*1e3
 * settled DC window
 * The video tails are resistors, so each tail's headroom is its emitter voltage.
 meas tran detp find v(xpix.xcore.detp) at=5u
-meas tran det_emitter find v(xpix.xcore.vss_det) at=5u
+meas tran det_emitter find v(xpix.vssdet) at=5u
 meas tran tail_p find v(xpix.xcore.xvid.emitp) at=5u
 meas tran tail_n find v(xpix.xcore.xvid.emitn) at=5u
 let det_vce_v = detp - det_emitter

@@ -12,6 +12,17 @@ Cw_rfout rfout vss 8f
 * power at the detector pins. The input routes' 40 pH and 3.2 ohm limit that share.
 xbal rfout vss inp inn vbdet balun lp=276p ls=40p k=0.7
 
-xcore inp inn vbdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd vdd vss core
+* detector routes inside the core
+* Extraction gives their capacitance only, so their series L and R stand here, at the
+* core's pins: about 40 um of Metal5 to each input array and a short emitter return,
+* at 0.5 pH/um and 0.04 ohm/um.
+Lw_inp inp inp_r 20p
+Rw_inp inp_r inp_c 1.6
+Lw_inn inn inn_r 20p
+Rw_inn inn_r inn_c 1.6
+Lw_emit vssdet vssdet_r 10p
+Rw_emit vssdet_r vss 0.3
+
+xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd vdd vss core
 
 .ends pixel
