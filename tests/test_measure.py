@@ -41,6 +41,68 @@ def test_least_of_nothing_fails():
         measure.least([1.0, 2.0], [1.0])
 
 
+# maximum available and stable gain
+
+def test_mag_of_a_matched_two_port():
+    # k = 2.6, so MAG = 20 (2.6 - 2.4) = 4
+    gain_db, k, delta, stable = measure.maximum_gain(0, 0.1, 2, 0)
+    assert stable
+    assert k == pytest.approx(2.6)
+    assert delta == pytest.approx(0.2)
+    assert gain_db == pytest.approx(10 * math.log10(4))
+
+
+def _conjugate_match_gain(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    reflections = []
+    for own, other in ((s11, s22), (s22, s11)):
+        b = 1 + abs(own) ** 2 - abs(other) ** 2 - abs(delta) ** 2
+        c = own - delta * other.conjugate()
+        reflections.append((b - math.sqrt(b * b - 4 * abs(c) ** 2)) / (2 * c))
+    source, load = reflections
+    loop = (1 - s11 * source) * (1 - s22 * load) - s12 * s21 * source * load
+    return abs(s21) ** 2 * (1 - abs(source) ** 2) * (1 - abs(load) ** 2) / abs(loop) ** 2
+
+
+def test_mag_equals_the_transducer_gain_of_a_simultaneous_conjugate_match():
+    cell = (-0.3372 - 0.4880j, 0.00098 + 0.01073j, 1.5988 + 1.6039j, 0.5934 - 0.7092j)
+    gain_db, k, delta, stable = measure.maximum_gain(*cell)
+    assert stable and k > 1.5
+    assert gain_db == pytest.approx(10 * math.log10(_conjugate_match_gain(*cell)), abs=1e-9)
+    assert measure.edwards_sinsky_mu(*cell) > 1
+
+
+def test_msg_where_k_is_below_one():
+    gain_db, k, delta, stable = measure.maximum_gain(0.9, 0.1, 3, 0.9)
+    assert not stable
+    assert k == pytest.approx((1 - 0.81 - 0.81 + 0.51 ** 2) / 0.6)
+    assert gain_db == pytest.approx(10 * math.log10(30))
+    assert measure.edwards_sinsky_mu(0.9, 0.1, 3, 0.9) < 1
+
+
+def test_msg_where_k_exceeds_one_but_delta_does_too():
+    # |S12 S21| = 1.2 gives k = 1.017 with |Delta| = 1.2
+    gain_db, k, delta, stable = measure.maximum_gain(0, 0.6, 2, 0)
+    assert k > 1 and delta == pytest.approx(1.2)
+    assert not stable
+    assert gain_db == pytest.approx(10 * math.log10(2 / 0.6))
+    assert measure.edwards_sinsky_mu(0, 0.6, 2, 0) < 1
+
+
+@pytest.mark.parametrize("parameters", [
+    (0.1, float("nan"), 2, 0.1),
+    (0.1, 0.1, complex(float("inf"), 0), 0.1),
+    (0.1, None, 2, 0.1),
+    ("0.1", 0.1, 2, 0.1),
+    (0.1, 0.1, 2, True),
+    (0.1, 0, 2, 0.1),
+    (0.1, 0.1, 0j, 0.1),
+])
+def test_maximum_gain_refuses_garbled_input(parameters):
+    with pytest.raises(measure.MeasureError):
+        measure.maximum_gain(*parameters)
+
+
 def test_peak_in_both_orders():
     assert measure.peak([1, 2, 3], [5, 9, 7]) == (9, 2)
     assert measure.peak([1, 2, 3], [7, 5, 9]) == (9, 3)

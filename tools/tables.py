@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Device tables for sizing: npn13G2 gm/IC and fT against current density, sg13_hv gm/ID.
+"""Device tables for sizing: npn13G2 gm/IC, fT and cascode gain against current density, sg13_hv gm/ID.
 
 Each table is simulated in ngspice on the kit's models and written to tables/ with this
 script named in its first line.  Run from the project root: python3 tools/tables.py
@@ -13,6 +13,10 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ustpixel.measure import maximum_gain
+
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
 # npn13G2 emitter: 0.07 x 0.9 um per Nx
@@ -26,6 +30,13 @@ CORNERS = {
     "slow_hot": ("ss", "wcs", 1.9, 85),
     "fast_cold": ("ff", "bcs", 2.1, -20),
 }
+
+# cascode cell, CE under CB of the same Nx
+CASCODE_NX = (2, 4, 6, 8)
+CASCODE_DENSITIES = (6, 8, 10, 12, 15, 18, 21, 25, 30, 35, 40)
+CASCODE_FREQUENCY = 140e9
+CASCODE_VCAS = 1.7
+CASCODE_VBASE = 1.0
 
 MOS_LENGTHS_UM = (0.5, 1.0, 2.5, 4.0)
 MOS_WIDTH_UM = 10.0
@@ -54,7 +65,8 @@ def run(deck, folder):
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}, timeout=600)
-    if result.returncode != 0 or "error" in result.stdout.lower().replace("reltol", ""):
+    output = (result.stdout + result.stderr).lower().replace("reltol", "")
+    if result.returncode != 0 or "error" in output:
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise RuntimeError("ngspice failed")
     return result.stdout
@@ -101,6 +113,62 @@ end
     text = run(deck, folder)
     points, fts = rows(text, "point"), rows(text, "ft")
     return [point + ft for point, ft in zip(points, fts)]
+
+
+def cascode_sweep(corner, nx, folder):
+    """Bias and S-parameters at CASCODE_FREQUENCY of one cascode cell, stepped in emitter current."""
+    vdd = CORNERS[corner][2]
+    currents = " ".join(f"{density * nx * EMITTER_UM2 * 1e-3:.6g}" for density in CASCODE_DENSITIES)
+    deck = f"""* npn13G2 cascode cell, Nx={nx}, at {corner}
+{header(corner)}
+Vcc vcc 0 {vdd}
+Vcas vcas 0 {CASCODE_VCAS}
+Vbase vbase 0 {CASCODE_VBASE}
+Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
+Cin p1 b 1n
+Lbase vbase b 1u
+Xce x b e 0 npn13G2 Nx={nx}
+Iemitter e 0 dc 1m
+Cemitter e 0 1n
+Xcb c cb x 0 npn13G2 Nx={nx}
+Lcas vcas cb 1u
+Ccas cb 0 1n
+Lchoke vcc c 1u
+Cout c p2 1n
+
+* Without a starting point the slow_hot Nx=8 cell at 5 mA fails its DC solution (NaN at every node).
+.nodeset v(e)=0.1 v(x)=0.8 v(c)={vdd} v(cb)={CASCODE_VCAS} v(b)={CASCODE_VBASE}
+.control
+foreach current {currents}
+  alter iemitter dc = $current
+  op
+  let ic = -i(vcc)
+  let vce_ce = v(x) - v(e)
+  let vce_cb = v(c) - v(x)
+  echo bias $current $&ic $&vce_ce $&vce_cb
+  sp lin 1 {CASCODE_FREQUENCY} {CASCODE_FREQUENCY}
+  let s11r = real(S_1_1)
+  let s11i = imag(S_1_1)
+  let s12r = real(S_1_2)
+  let s12i = imag(S_1_2)
+  let s21r = real(S_2_1)
+  let s21i = imag(S_2_1)
+  let s22r = real(S_2_2)
+  let s22i = imag(S_2_2)
+  echo sparam $&s11r $&s11i $&s12r $&s12i $&s21r $&s21i $&s22r $&s22i
+  destroy all
+end
+.endc
+.end
+"""
+    text = run(deck, folder)
+    biases, sparams = rows(text, "bias"), rows(text, "sparam")
+    complete = [len(row) == 4 for row in biases] + [len(row) == 8 for row in sparams]
+    if len(complete) != 2 * len(CASCODE_DENSITIES) or not all(complete):
+        raise RuntimeError(f"cascode Nx={nx} at {corner}: incomplete bias or sparam rows")
+    return [bias + [complex(*sparam[index:index + 2]) for index in range(0, 8, 2)]
+            for bias, sparam in zip(biases, sparams)]
 
 
 def mos_sweep(kind, corner, folder):
@@ -180,6 +248,23 @@ def main():
         write(out / "npn13g2_ft.csv", ["corner", "vbe_v", "ic_a", "jc_ma_um2", "ft_ghz"], ft_table,
               f"npn13G2 Nx={NPN_NX}, VCE = {NPN_VCE} V; fT = f |h21| at {FT_FREQUENCY / 1e9:g} GHz; corners tt (27 C), "
               "slow_hot (ss, wcs, 85 C), fast_cold (ff, bcs, -20 C)")
+
+        cascode_table = []
+        for corner in CORNERS:
+            for nx in CASCODE_NX:
+                sweep = cascode_sweep(corner, nx, folder)
+                for density, (_, ic, vce_ce, vce_cb, *sparameters) in zip(CASCODE_DENSITIES, sweep):
+                    gain_db, k, delta, stable = maximum_gain(*sparameters)
+                    cascode_table.append([corner, nx, density, ic * 1e3, vce_ce, vce_cb, gain_db,
+                                          "MAG" if stable else "MSG", k, delta])
+        write(out / "npn13g2_cascode.csv",
+              ["corner", "nx", "je_ma_um2", "ic_ma", "vce_ce_v", "vce_cb_v", "gain_db", "gain", "k", "delta_abs"],
+              cascode_table,
+              f"npn13G2 cascode cell (CE under CB, same Nx) between 50 ohm ports, .sp at "
+              f"{CASCODE_FREQUENCY / 1e9:g} GHz; ideal emitter current at je per um2 of CE emitter, CE base at "
+              f"{CASCODE_VBASE} V and collector at the corner's VDD through ideal chokes, VCAS = {CASCODE_VCAS} V, "
+              "1 nF CB base bypass and DC blocks; gain is MAG where k > 1 and |Delta| < 1, else MSG; corners "
+              "tt (27 C), slow_hot (ss, wcs, 85 C), fast_cold (ff, bcs, -20 C)")
 
         mos_table = []
         for kind in ("nmos", "pmos"):

@@ -1,6 +1,8 @@
 """Figures the project computes itself from ngspice data: stability, noise figure, noise
 bandwidth, delivered power and settling time."""
+import cmath
 import math
+import numbers
 
 import numpy as np
 
@@ -56,6 +58,32 @@ def edwards_sinsky_mu(s11, s12, s21, s22):
     s11, s12, s21, s22 = (np.asarray(value, dtype=complex) for value in (s11, s12, s21, s22))
     delta = s11 * s22 - s12 * s21
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
+
+
+def maximum_gain(s11, s12, s21, s22):
+    """(gain in dB, k, |Delta|, unconditionally stable) of a two-port at one frequency.
+
+    The gain is MAG = |S21/S12| (k - sqrt(k^2 - 1)) where k > 1 and |Delta| < 1, and MSG = |S21/S12|
+    elsewhere."""
+    parameters = []
+    for name, value in zip(("S11", "S12", "S21", "S22"), (s11, s12, s21, s22)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Number):
+            raise MeasureError(f"maximum_gain: {name} = {value!r} is not a number")
+        value = complex(value)
+        if not cmath.isfinite(value):
+            raise MeasureError(f"maximum_gain: {name} = {value} is not finite")
+        parameters.append(value)
+    s11, s12, s21, s22 = parameters
+    if s12 == 0 or s21 == 0:
+        raise MeasureError("maximum_gain: S12 or S21 is zero, so neither MAG nor MSG is defined")
+
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    stable = k > 1 and abs(delta) < 1
+    gain = abs(s21) / abs(s12)
+    if stable:
+        gain *= k - math.sqrt(k * k - 1)
+    return 10 * math.log10(gain), k, abs(delta), stable
 
 
 def least(frequency, values):

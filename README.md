@@ -83,7 +83,7 @@ corner runs with `make bench BENCH=lna CORNER=slow_hot`.
 | models/ | lumped coil and balun models, Q = 15 at 140 GHz |
 | benches/ | ngspice testbenches and their post-processing entry point |
 | ustpixel/ | the project's own measurement code (stability factor, noise figure, noise bandwidth, delivered power, settling) |
-| tools/, tables/ | the device-table generator and its tables (npn13G2 gm/IC and fT, sg13_hv gm/ID) |
+| tools/, tables/ | the device-table generator and its tables (npn13G2 gm/IC and fT, the cascode cell's MAG, MSG and k at 140 GHz, sg13_hv gm/ID) |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | doc/ | design notes, the design-review table and the failure log |
 | tests/ | unit tests; test inputs in tests/cases |
