@@ -49,11 +49,17 @@ foreach stage 1 2 3 4
 end
 
 * NF is referred to a 290 K source whatever the corner's temperature
+* The source's temperature reads -273.15 until an analysis has run, so the op above
+* must come first; post.py refuses a value outside -40 to 125 C.
 let tsim = @rsource[temp]
+echo source_temp_c = $&tsim
 alter rsource dtemp = 16.85 - tsim
-noise v(xpix.rfout) vrf lin 3 139g 141g
+
+* input noise at 140 GHz for NF, output noise into the balun for the detector's operating point
+noise v(xpix.rfout) vrf lin 300 1g 300g
 setplot noise1
 let input_noise = inoise_spectrum
-wrdata lna_noise.txt input_noise
+let output_noise = onoise_spectrum
+wrdata lna_noise.txt input_noise output_noise
 .endc
 .end

@@ -10,7 +10,7 @@ Cw_rfout rfout vss 8f
 * balun, primary returned to ground, centre tap biases the detector bases
 * A small secondary, resonated by the detector's own input, puts about 60% of the
 * power at the detector pins. The input routes' 40 pH and 3.2 ohm limit that share.
-xbal rfout vss inp inn vbdet balun lp=276p ls=40p k=0.7
+xbal rfout vss inp inn vbdet balun lp=237p ls=34.3p k=0.7
 
 * detector routes inside the core
 * Extraction gives their capacitance only, so their series L and R stand here, at the

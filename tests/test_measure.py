@@ -266,3 +266,36 @@ def test_bandwidth_of_one_pole(corner):
 def test_bandwidth_of_a_flat_response_fails():
     with pytest.raises(measure.MeasureError):
         measure.bandwidth_3db([1e3, 1e4, 1e5], [1.0, 1.0, 0.99])
+
+
+def test_noise_power_of_a_flat_density_into_a_resistor():
+    frequency = np.linspace(1e9, 11e9, 101)
+    power = measure.noise_power(frequency, np.full(101, 2e-9), np.full(101, 1 / 100))
+    assert power == pytest.approx(4e-18 / 100 * 10e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["negative load", "short", "falling"])
+def test_noise_power_refuses_nonsense(case):
+    frequency, noise, conductance = np.linspace(1e9, 3e9, 3), np.ones(3) * 1e-9, np.ones(3) * 0.02
+    if case == "negative load":
+        conductance[1] = -0.02
+    elif case == "short":
+        noise = noise[:2]
+    else:
+        frequency = frequency[::-1]
+    with pytest.raises(measure.MeasureError):
+        measure.noise_power(frequency, noise, conductance)
+
+
+@pytest.mark.parametrize("rate", [-2e9, 2e9])
+def test_swing_ratio_tells_decay_from_growth(rate):
+    time = np.linspace(0, 3e-9, 12001)
+    signal = np.exp(rate * time) * np.sin(2 * np.pi * 50e9 * time)
+    ratio = measure.swing_ratio(time, signal, (0.1e-9, 0.6e-9), (2.5e-9, 3e-9))
+    assert ratio == pytest.approx(math.exp(rate * 2.4e-9), rel=0.05)
+
+
+def test_swing_ratio_refuses_an_empty_window():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_ratio(time, np.sin(time * 1e11), (0.1e-9, 0.6e-9), (2.5e-9, 3e-9))

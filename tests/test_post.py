@@ -46,7 +46,7 @@ def test_wake_without_vcas_fails(tmp_path):
         post.wake(tmp_path)
 
 
-def _lna_data(folder, gain, s22):
+def _lna_data(folder, gain, s22, source_temp=85.0):
     frequency = np.linspace(1e9, 300e9, 300)
     shape = np.exp(-((frequency - 140e9) / 10e9) ** 2)
     # delivered power = gain * available, with a 50 ohm load and a 1 V source
@@ -64,8 +64,10 @@ def _lna_data(folder, gain, s22):
         columns += [value, zero]
     _write(folder / "lna_sp.txt", ["frequency"] + [name for name in ("S_1_1", "S_1_2", "S_2_1", "S_2_2") for _ in (0, 1)],
            np.array(columns).T)
-    noise = np.sqrt(4 * 4 * K * 290 * 50)
-    _write(folder / "lna_noise.txt", ["frequency", "input_noise"], [[139e9, noise], [140e9, noise], [141e9, noise]])
+    noise = np.full_like(frequency, np.sqrt(4 * 4 * K * 290 * 50))
+    _write(folder / "lna_noise.txt", ["frequency", "input_noise", "output_noise"],
+           np.array([frequency, noise, np.full_like(frequency, 1e-9)]).T)
+    (folder / "run.log").write_text(f"vce_ce_v1 = 0.8\nsource_temp_c = {source_temp}\n")
 
 
 def test_lna_figures(tmp_path):
@@ -79,6 +81,29 @@ def test_lna_figures(tmp_path):
     assert figures["mu_min_freq_ghz"] == pytest.approx(300.0)
     assert figures["s11_db"] == pytest.approx(-20.0, abs=1e-6)
     assert figures["noise_bw_ghz"] == pytest.approx(10 * math.sqrt(2 * math.pi), rel=0.01)
+    # 1 nV/rtHz into 50 ohm from 1 to 300 GHz
+    assert figures["noise_pdel_nw"] == pytest.approx(1e-18 / 50 * 299e9 * 1e9, rel=1e-6)
+    assert figures["source_temp_c"] == 85.0
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_lna_band_mu_leaves_out_the_dc_blocks(tmp_path, rising):
+    s22 = np.full(300, 0.3)
+    s22[0] = 0.9
+    s22[100 if rising else 200] = 0.6
+    _lna_data(tmp_path, 1000.0, s22)
+    figures = post.lna(tmp_path)
+    assert figures["mu_min_freq_ghz"] == pytest.approx(1.0)
+    assert figures["mu_band_min"] == pytest.approx(1 / 0.6, rel=1e-6)
+    assert figures["mu_band_freq_ghz"] == pytest.approx(101.0 if rising else 201.0)
+
+
+@pytest.mark.parametrize("reading", ["-273.15", None])
+def test_lna_refuses_a_source_temperature_read_too_early(tmp_path, reading):
+    _lna_data(tmp_path, 1000.0, np.full(300, 0.5))
+    (tmp_path / "run.log").write_text("" if reading is None else f"source_temp_c = {reading}\n")
+    with pytest.raises(measure.MeasureError):
+        post.lna(tmp_path)
 
 
 def test_lna_mu_minimum_found_at_the_low_end_too(tmp_path):

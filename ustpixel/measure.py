@@ -129,6 +129,17 @@ def noise_bandwidth(frequency, gain):
     return first ** 2 / second
 
 
+def noise_power(frequency, noise_voltage, conductance):
+    """Noise power delivered into a load: integral of vn^2 Re{Y} over the sweep, vn in V/rtHz."""
+    frequency = np.asarray(frequency, dtype=float)
+    noise_voltage, conductance = np.asarray(noise_voltage, dtype=float), np.asarray(conductance, dtype=float)
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0) or not frequency.shape == noise_voltage.shape == conductance.shape:
+        raise MeasureError("noise power needs a rising sweep with one value a point")
+    if np.any(noise_voltage < 0) or np.any(conductance < 0):
+        raise MeasureError("noise power: negative noise density or load conductance")
+    return float(np.trapezoid(noise_voltage ** 2 * conductance, frequency))
+
+
 def bandwidth_3db(frequency, magnitude):
     """First frequency at which a low-pass magnitude falls 3 dB below its first point."""
     frequency, magnitude = np.asarray(frequency, dtype=float), np.abs(np.asarray(magnitude))
@@ -165,6 +176,20 @@ def window_mean(time, signal, start, stop, frequency):
     end = start + periods / frequency
     grid = np.linspace(start, end, periods * 64 + 1)
     return float(np.trapezoid(np.interp(grid, time, signal), grid) / (end - start))
+
+
+def swing_ratio(time, signal, early, late):
+    """Peak-to-peak swing in the late window over that in the early one; above 1 means growing."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    swings = []
+    for start, stop in (early, late):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 8:
+            raise MeasureError("swing ratio: a window holds too few samples")
+        swings.append(float(np.ptp(signal[inside])))
+    if not swings[0] > 0:
+        raise MeasureError("swing ratio: nothing moves in the early window")
+    return swings[1] / swings[0]
 
 
 def falling_edge(time, signal, threshold):

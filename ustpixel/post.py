@@ -50,11 +50,36 @@ def lna(folder):
     figures["mu_min"], at = measure.least(frequency, mu)
     figures["mu_min_freq_ghz"] = at / 1e9
 
+    band = frequency >= BAND_START
+    figures["mu_band_min"], at = measure.least(frequency[band], mu[band])
+    figures["mu_band_freq_ghz"] = at / 1e9
+
+    figures["source_temp_c"] = source_temperature(folder / "run.log")
     noise = measure.read_columns(folder / "lna_noise.txt")
-    frequency = np.real(measure.column(noise, "frequency"))
-    input_noise = measure.interpolate(frequency, np.real(measure.column(noise, "input_noise")), CARRIER)
+    noise_frequency = np.real(measure.column(noise, "frequency"))
+    input_noise = measure.interpolate(noise_frequency, np.real(measure.column(noise, "input_noise")), CARRIER)
     figures["nf_db"] = measure.noise_figure_db(input_noise, SOURCE_OHMS)
+    conductance = np.real(measure.column(ac, "iload") / measure.column(ac, "vload"))
+    output_noise = np.real(measure.column(noise, "output_noise"))
+    if not np.allclose(noise_frequency, np.real(measure.column(ac, "frequency"))):
+        raise measure.MeasureError("lna: the noise and ac sweeps differ")
+    figures["noise_pdel_nw"] = measure.noise_power(noise_frequency, output_noise, conductance) * 1e9
     return figures
+
+
+BAND_START = 10e9
+SOURCE_TEMP = re.compile(r"^source_temp_c = (\S+)\s*$", re.M)
+
+
+def source_temperature(log):
+    """The source resistor's temperature as the bench read it before the .noise run."""
+    found = SOURCE_TEMP.findall(log.read_text()) if log.exists() else []
+    if len(found) != 1:
+        raise measure.MeasureError("lna: the log gives no single source temperature")
+    value = float(found[0])
+    if not -40 <= value <= 125:
+        raise measure.MeasureError(f"lna: source temperature read as {value} C, so no analysis ran before it")
+    return value
 
 
 SETTLED = (25e-9, 30e-9)
@@ -98,6 +123,43 @@ def resp(folder):
     return figures
 
 
+SQLAW_LOW = (17e-9, 20e-9)
+SQLAW_HIGH = (36e-9, 39e-9)
+VIDEO_LINEAR = 0.45
+
+
+def sqlaw(folder):
+    """Detector responsivity at the test power against a tenth of it, as a compression in dB."""
+    tran = measure.read_columns(folder / "sqlaw_tran.txt")
+    time, vload, iload = (measure.column(tran, name) for name in ("time", "vload", "iload"))
+    detector = measure.column(tran, "vdetector")
+    rest = float(detector[0])
+    levels = {}
+    for name, window in (("low", SQLAW_LOW), ("high", SQLAW_HIGH)):
+        delivered = measure.delivered_power(time, vload, iload, CARRIER, *window)
+        change = measure.window_mean(time, detector, *window, CARRIER) - rest
+        if not (delivered > 0 and change > 0):
+            raise measure.MeasureError(f"sqlaw: no detector response at the {name} level")
+        levels[name] = (delivered, change)
+    (low_power, low_change), (high_power, high_change) = levels["low"], levels["high"]
+    compression = 10 * np.log10((low_change / low_power) / (high_change / high_power))
+    return {"test_pdel_nw": high_power * 1e9, "ddet_high_mv": high_change * 1e3,
+            "rdet_low_vw": low_change / low_power, "rdet_high_vw": high_change / high_power,
+            "compression_db": compression, "video_swing_share": high_change / VIDEO_LINEAR}
+
+
+KICK_EARLY = (0.1e-9, 0.6e-9)
+KICK_LATE = (2.5e-9, 3e-9)
+
+
+def kick(folder):
+    """Ringing after the kick, late swing over early swing, for each node watched."""
+    tran = measure.read_columns(folder / "kick_tran.txt")
+    time = measure.column(tran, "time")
+    return {f"{name}_swing_ratio": measure.swing_ratio(time, measure.column(tran, name), KICK_EARLY, KICK_LATE)
+            for name in ("rfout", "c1", "vcas")}
+
+
 LNATRAN_AMPLITUDE = 63.2456e-6
 LNATRAN_WINDOW = (1.2e-9, 2e-9)
 
@@ -137,7 +199,7 @@ def wake(folder):
     return figures
 
 
-BENCHES = {"lna": lna, "lnatran": lnatran, "resp": resp, "wake": wake}
+BENCHES = {"kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
 
 
 def main(argv=None):
