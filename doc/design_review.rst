@@ -181,3 +181,63 @@ Second review
      - Resistor tails with one common power-down switch, whose noise is common mode.
      - Shown by a scratch .noise run: nMOS tails gave 1.8 uV/rtHz at the output, the
        resistor tails 7 nV each. CI: resp prints each resistor's share.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, with a one-cell study of the cascode beside it.
+Its findings F1 to F7 follow. Figures are from the schematic, in the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - F1
+     - The cascode cell's available gain at 140 GHz falls about 8 dB from tt to slow_hot, and the
+       tt-tuned matches gave 19.3 dB at slow_hot.
+     - The table generator writes the cell's MAG or MSG, k and abs(Delta) against density and
+       Nx at tt, slow_hot and fast_cold (``tables/npn13g2_cascode.csv``). Every match was tuned
+       at slow_hot, with the peak at 137 GHz there, and stages 2 to 4 now run at 6.1 mA
+       (24 mA/um2, within 0.1 dB of the table's best at slow_hot).
+     - CI: lna at every corner. ``signoff sim signoff/ustpixel.toml lna --corner
+       tt,slow_hot,slow_cold,fast_cold`` gave 44.1, 27.8, 38.7 and 50.4 dB. Met.
+   * - F2
+     - The LNA's own output noise sets the detector's operating point, which no transient sees.
+     - The lna bench prints the output noise power into the balun over 1 to 300 GHz
+       (``noise_pdel_nw``). The sqlaw bench drives the balun at that power (at least 1 uW) and
+       at a tenth of it in one transient and prints the compression, held to 1 dB by the row
+       ``noise_compression``.
+     - CI: sqlaw at every corner. ``signoff sim signoff/ustpixel.toml sqlaw --corner
+       fast_cold,tt`` gave 0.05 dB at tt (8.7 uW) and 3.9 dB at fast_cold (139 uW, a detector
+       swing of 1.64 V). Open, with three attempts in the failure log.
+   * - F3
+     - The stability row's minimum sits at 1 GHz, where the DC blocks set mu.
+     - lna also prints the least mu from 10 to 300 GHz (``mu_band_min``) and its frequency.
+       m5 is built as the kick bench.
+     - CI: lna. ``mu_band_min`` is 1.060 to 1.078 over the four corners (same run as F1).
+   * - F4
+     - resp takes the detector's factor from a 30 ns transient and the video gain from .ac,
+       where the row asks for one transient of at most 200 ns.
+     - The split stays in CI. A 200 ns transient of detector and video is recorded against it.
+     - Recorded (Recorded runs).
+   * - F5
+     - Power-down current still falls between 1.1 and 2.1 us.
+     - The node was looked for, with no redesign.
+     - CI: pdown. Recorded (Recorded runs).
+   * - F6
+     - About 200 ns pass after PD falls before any current rises, and drawn wiring adds to the
+       large nMOS gate net.
+     - The layout keeps that net short (Core layout), and the core's own wake-up row is judged
+       on the extracted netlist.
+     - CI: ``core_wake`` in the core's configuration.
+   * - F7
+     - The lna bench read the source temperature before any analysis had run, which reads
+       -273.15, so the source sat at 590 K.
+     - The bench reads it after its operating point and prints it, and post.py refuses a value
+       outside -40 to 125 C.
+     - CI: lna prints ``source_temp_c`` (27, 85, -20 and -20 C in the run of F1), and a unit
+       test feeds it -273.15.
