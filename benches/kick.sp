@@ -4,7 +4,11 @@
 .include circuits/core.sp
 .include benches/fixture.sp
 
-Vdd vdd 0 {vdd}
+* Supply through 200 pH and 1 ohm of grid, so that loops through the local VDD bypasses
+* can ring too
+Vdd supply 0 {vdd}
+Lgrid supply grid 200p
+Rgrid grid vdd 1
 Vpd pd_drive 0 0
 Rpd pd_drive pd 200
 Xiref iref iref_source
@@ -26,11 +30,12 @@ Ikickc 0 xpix.vcas pwl(0 0 20p 0 21p 100u 23p 100u 24p 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xpix.rfout) v(xpix.xlna.c1) v(xpix.vcas)
+save v(xpix.rfout) v(xpix.xlna.c1) v(xpix.vcas) v(vdd)
 tran 0.25p 3n 0 0.25p
 let rfout = v(xpix.rfout)
 let c1 = v(xpix.xlna.c1)
 let vcas = v(xpix.vcas)
-wrdata kick_tran.txt rfout c1 vcas
+let vdd = v(vdd)
+wrdata kick_tran.txt rfout c1 vcas vdd
 .endc
 .end

@@ -22,7 +22,9 @@ figures with the code in ``ustpixel/``.
        held at 290 K
      - ``gain_db`` (power into the balun primary over the available power), gain at 133
        and 147 GHz, ``gain_peak_ghz``, ``noise_bw_ghz``, ``nf_db``, ``s11_db``, ``mu_min``
-       and ``mu_min_freq_ghz``, each stage's CE and CB VCE
+       and ``mu_min_freq_ghz``, the least mu from 10 GHz (``mu_band_min``), each stage's CE
+       and CB VCE, the source temperature read before .noise, and the output noise power into
+       the balun (``noise_pdel_nw``)
    * - lnatran
      - 2 ns CW transient of the whole pixel at -80 dBm, trapezoidal at 0.25 ps, against .ac
      - ``gain_error_db``
@@ -45,6 +47,17 @@ figures with the code in ``ustpixel/``.
      - active, PD rising at 0.1 us, to 2.1 us
      - ``ipd_na`` (2.1 us) and ``ipd_1us_na`` (1.1 us), VDD plus IREF pin current, and
        the clamped mirror gate voltages
+   * - sqlaw
+     - .ac and .noise of the whole pixel (1 to 300 GHz, source at 290 K) for the LNA's output
+       noise power into the balun, then one 39 ns transient with a 140 GHz drive at the balun
+       primary: a tenth of the test power until 20 ns, then all of it (the noise power, at
+       least 1 uW)
+     - ``noise_pdel_nw``, ``test_pdel_nw``, the detector's responsivity at each level and
+       ``compression_db``
+   * - kick
+     - 3 ns with no RF, the supply behind 200 pH and 1 ohm, 100 uA for 2 ps into every
+       collector and VCAS at 20 ps
+     - late over early swing at RFOUT, C1, VCAS and VDD (``*_swing_ratio``); no row
    * - offset
      - 1 us, no RF, one fixed-seed mismatch sample a run, 20 samples at tt
      - ``vos_mv``, ``ddet_mv``, ``detp_v`` and ``vid_gain``

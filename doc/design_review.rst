@@ -120,7 +120,11 @@ Minor findings
    * - m5
      - The two-port mu can't see a loop through a shared VCAS, IBL or VDD bypass.
      - Each CB base has its own bypass and series resistor.
-     - Not built yet: a kicked LNA transient with no RF.
+     - CI: bench kick (no row) strikes every collector and VCAS with 100 uA for 2 ps, with the
+       supply behind 200 pH and 1 ohm, and prints the late swing (2.5 to 3 ns) over the early one
+       (0.1 to 0.6 ns) at RFOUT, C1, VCAS and VDD. ``signoff sim signoff/ustpixel.toml kick
+       --corner tt,slow_hot,slow_cold,fast_cold``: every ratio is below 0.08 (fast_cold: 1.6e-8
+       at RFOUT, 0.008 at VDD), so nothing grows.
    * - m6
      - With no mismatch the video output stays near 0 V, so the 1 mV half of the wake-up
        row is met trivially.

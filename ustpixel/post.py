@@ -157,7 +157,7 @@ def kick(folder):
     tran = measure.read_columns(folder / "kick_tran.txt")
     time = measure.column(tran, "time")
     return {f"{name}_swing_ratio": measure.swing_ratio(time, measure.column(tran, name), KICK_EARLY, KICK_LATE)
-            for name in ("rfout", "c1", "vcas")}
+            for name in ("rfout", "c1", "vcas", "vdd")}
 
 
 LNATRAN_AMPLITUDE = 63.2456e-6
