@@ -18,7 +18,7 @@ figures with the code in ``ustpixel/``.
      - What it prints
    * - lna
      - .ac 1 to 300 GHz of the whole pixel from the 50 ohm port, .sp of a second LNA between
-       50 ohm ports with a bias block of its own, .noise at 140 GHz with the source resistor
+       50 ohm ports with a bias block of its own, .noise from 1 to 300 GHz with the source resistor
        held at 290 K
      - ``gain_db`` (power into the balun primary over the available power), gain at 133
        and 147 GHz, ``gain_peak_ghz``, ``noise_bw_ghz``, ``nf_db``, ``s11_db``, ``mu_min``
