@@ -1,0 +1,548 @@
+"""Places and routes the core (detector, video amplifier, bias) into build/gds/core.gds."""
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+TARGET = ROOT / "build" / "gds" / "core.gds"
+
+GRID = 0.005
+LIMIT_UM = 40.0
+
+LAYER = {"activ": 1, "poly": 5, "cont": 6, "metal1": 8, "metal2": 10, "psd": 14, "via1": 19, "via2": 29,
+         "metal3": 30, "nwell": 31, "tgo": 44, "via3": 49, "metal4": 50, "via4": 66, "metal5": 67,
+         "topvia1": 125, "topmetal1": 126}
+
+# track and spine widths, um
+WIDE = {"vdd": 2.0, "vss": 2.0, "vssdet": 1.0, "inp": 1.0, "inn": 1.0,
+        "ibl1": 1.0, "ibl2": 1.0, "ibl3": 1.0, "ibl4": 1.0, "ibdet": 1.0, "detp": 1.0, "detn": 1.0}
+SPINE_WIDE = {"vdd": 3.0, "vss": 3.0, "vssdet": 2.0, "inp": 2.0, "inn": 2.0}
+TRACK = 0.4
+SPINE = 0.6
+GAP = 0.5
+STUB = 0.3
+
+PORTS = ["inp", "inn", "vbdet", "vssdet", "vop", "von", "ibl1", "ibl2", "ibl3", "ibl4", "vcas", "iref", "pd",
+         "vdd", "vss"]
+LOCAL = ("inp", "inn", "vssdet")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1, datatype=0):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=LAYER[layer], datatype=datatype))
+
+
+def vias(cell, cut, x0, y0, x1, y1, size=0.19, space=0.22):
+    """Fills a box with as many cuts as fit, centred."""
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - size) / pitch) + 1)
+    rows = max(1, int((y1 - y0 - size) / pitch) + 1)
+    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            box(cell, cut, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+
+
+# metal pads around a via of the stack between Metal2 and Metal5
+STACK = [("metal2", "via2", "metal3"), ("metal3", "via3", "metal4"), ("metal4", "via4", "metal5")]
+
+
+def stack(cell, x, y, top="metal5"):
+    for lower, cut, upper in STACK:
+        box(cell, lower, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        box(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        box(cell, upper, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        if upper == top:
+            break
+
+
+class PCells:
+    """The kit's device cells, written once by KLayout and read back here."""
+
+    def __init__(self):
+        self.wanted = {}
+
+    def name(self, pcell, **params):
+        key = pcell + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+        key = key.replace(".", "p").replace("-", "m")
+        self.wanted[key] = [pcell, {k: (f"{v}u" if isinstance(v, float) else v) for k, v in params.items()}]
+        return key
+
+    def load(self):
+        BUILD.mkdir(parents=True, exist_ok=True)
+        request = BUILD / "pcells.json"
+        target = BUILD / "pcells.gds"
+        text = json.dumps(self.wanted, indent=1, sort_keys=True)
+        if not target.exists() or not request.exists() or request.read_text() != text:
+            request.write_text(text)
+            python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+            subprocess.run([python, str(ROOT / "layout" / "pcells.py"), str(request), str(target)], check=True)
+        self.library = gdstk.read_gds(str(target))
+        self.cells = {cell.name: cell for cell in self.library.cells}
+
+    def shapes(self, key, layer, datatype=0):
+        cell = self.cells[key].copy(key + "_flat")
+        cell.flatten()
+        found = [p.bounding_box() for p in cell.polygons if p.layer == LAYER[layer] and p.datatype == datatype]
+        return sorted(found, key=lambda b: (b[0][0], b[0][1]))
+
+    def bbox(self, key):
+        return self.cells[key].bounding_box()
+
+
+class Row:
+    """Devices placed left to right; every terminal drops an M2 stub into the channel above or below."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.x = 0.0
+        self.landings = []
+        self.y = 0.0
+
+    def land(self, net, x, y, side, width=STUB):
+        self.landings.append((net, snap(x), snap(y), side, width))
+
+    def skip(self, space):
+        self.x += space
+
+
+def placed(row, pcells, key, x, y):
+    row.cell.add(gdstk.Reference(pcells.cells[key], (snap(x), snap(y))))
+
+
+def tie_key(pcells, kind, height):
+    return pcells.name("ptap1") if kind == "n" else pcells.name("ntap1", w=1.0, l=height)
+
+
+def tie(row, pcells, kind, x, net, height):
+    """Substrate (ptap1) or well (ntap1, as tall as the fingers) tie with its stub going down."""
+    key = tie_key(pcells, kind, height)
+    placed(row, pcells, key, x, 0)
+    (mx0, my0), (mx1, my1) = pcells.shapes(key, "metal1")[0]
+    xm, ym = x + (mx0 + mx1) / 2, my0 + 0.25
+    box(row.cell, "via1", xm - 0.095, ym - 0.095, xm + 0.095, ym + 0.095)
+    row.land(net, xm, ym + 0.145, "down")
+    return x + max(c[0] for a, c in pcells.shapes(key, "activ"))
+
+
+def mos(row, pcells, kind, w, l, ng, d, g, s, b):
+    """HV MOS from the kit's PCell, with a gate bar, source and drain buses on Metal2 and well or substrate ties."""
+    key = pcells.name("nmosHV" if kind == "n" else "pmosHV", w=w, l=l, ng=ng)
+    finger = w / ng
+    if not hasattr(pcells, "cells"):
+        tie_key(pcells, kind, finger)
+        return
+    # The well reaches 1.5 um past every ntap1 so that the kit's own nBuLay in the tie merges
+    # into the one that the DRC deck derives from the well (NBL.a).
+    x0 = row.x + (0.62 if kind == "n" else 1.5)
+    active = tie(row, pcells, kind, x0, b, finger) + 1.2
+    placed(row, pcells, key, active, 0)
+
+    stripes = [((a[0] + c[0]) / 2 + active) for a, c in pcells.shapes(key, "metal1")]
+    gates = [(a[0] + active, c[0] + active) for a, c in pcells.shapes(key, "poly")]
+    width = max(c[0] for a, c in pcells.shapes(key, "activ"))
+    bus = 1.0 if finger >= 4 else 0.3
+    levels = {"s": (0.05, 0.05 + bus), "d": (finger - 0.05 - bus, finger - 0.05)}
+    for terminal, (y0, y1) in levels.items():
+        picked = stripes[0::2] if terminal == "s" else stripes[1::2]
+        ym = (y0 + y1) / 2
+        for x in picked:
+            box(row.cell, "metal1", x - 0.105, ym - 0.145, x + 0.105, ym + 0.145)
+            box(row.cell, "via1", x - 0.095, ym - 0.095, x + 0.095, ym + 0.095)
+        box(row.cell, "metal2", picked[0] - 0.15, y0, picked[-1] + 0.15, y1)
+    row.land(s, stripes[0], sum(levels["s"]) / 2, "down")
+    row.land(d, stripes[1::2][-1], sum(levels["d"]) / 2, "up")
+
+    # gate bar: poly over the finger ends, one contact a finger, Metal1 on top
+    top = finger + 0.18
+    box(row.cell, "poly", gates[0][0], top, gates[-1][1], top + 0.46)
+    for g0, g1 in gates:
+        xm = (g0 + g1) / 2
+        box(row.cell, "cont", xm - 0.08, top + 0.15, xm + 0.08, top + 0.31)
+    box(row.cell, "metal1", gates[0][0], top + 0.10, gates[-1][1], top + 0.36)
+    xg = gates[0][0] + 0.15
+    box(row.cell, "via1", xg - 0.095, top + 0.135, xg + 0.095, top + 0.325)
+    row.land(g, xg, top + 0.085, "up")
+    box(row.cell, "tgo", active - 0.27, -0.52, active + width + 0.27, top + 0.73)
+    if kind == "n":
+        row.x = active + width + 0.27 + 1.5
+        return
+
+    # Wide pMOS get a second tie on the right, so that no P+ lies 20 um from one (LU.a).
+    right = active + width + 0.62
+    if width > 15:
+        right = tie(row, pcells, kind, active + width + 1.2, b, finger) + 1.5
+    box(row.cell, "psd", active - 0.18, -0.4, active + width + 0.18, top + 0.64)
+    box(row.cell, "nwell", row.x, -1.5, right, max(top + 0.73, finger + 1.5))
+    row.x = right + 2.0
+
+
+def npn(row, pcells, nx, c, b, e, dummy=None):
+    """npn13G2 from the kit's PCell; collector up, base and emitter down. A dummy is shorted to its given net."""
+    key = pcells.name("npn13G2", Nx=nx)
+    if not hasattr(pcells, "cells"):
+        row.x += 6.7 + (nx - 1) * 1.85
+        return
+    (left, bottom), (right, _) = pcells.bbox(key)
+    xo, yo = row.x - left, -bottom
+    placed(row, pcells, key, xo, yo)
+    strips = pcells.shapes(key, "metal1", 2)
+    base, collector = sorted(strips, key=lambda s: s[0][1])
+    (ex0, ey0), (ex1, _) = pcells.shapes(key, "metal2")[0]
+    if dummy:
+        box(row.cell, "metal1", xo - 0.08, yo + base[1][1] - 0.01, xo + 0.08, yo + collector[0][1] + 0.01)
+    else:
+        xc = xo + collector[0][0] + 0.45
+        yc = yo + collector[1][1]
+        box(row.cell, "metal1", xc - 0.15, yc - 0.05, xc + 0.15, yc + 0.5)
+        box(row.cell, "via1", xc - 0.095, yc + 0.16, xc + 0.095, yc + 0.35)
+        row.land(c, xc, yc + 0.11, "up")
+        xe = xo + ex0 + 0.4
+        row.land(e, xe, yo + ey0 + 0.2, "down")
+    xb = xo + base[1][0] - 0.45
+    yb = yo + base[0][1]
+    box(row.cell, "metal1", xb - 0.15, yb - 0.5, xb + 0.15, yb + 0.05)
+    box(row.cell, "via1", xb - 0.095, yb - 0.35, xb + 0.095, yb - 0.16)
+    row.land(dummy or b, xb, yb - 0.11, "down")
+    row.x += right - left
+
+
+def rppd(row, pcells, w, l, a, b, name, segments=1, order=None):
+    """Series segments of one rppd; internal nodes become nets of the channels."""
+    return resistor_group(row, pcells, w, [(name, l, a, b, segments)], order)
+
+
+def resistor_group(row, pcells, w, members, order=None):
+    """Several resistors of one width, their segments interleaved in the given order of member indices."""
+    chains = []
+    for name, l, a, b, segments in members:
+        nodes = [a] + [f"{name}_{k}" for k in range(1, segments)] + [b]
+        piece = math.floor(l / segments / GRID) * GRID
+        lengths = [piece] * (segments - 1) + [l - piece * (segments - 1)]
+        chains.append([(nodes[k], nodes[k + 1], lengths[k]) for k in range(segments)])
+    order = order or [m for m, chain in enumerate(chains) for _ in chain]
+    used = [0] * len(chains)
+    for m in order:
+        lower, upper, length = chains[m][used[m]]
+        flipped = used[m] % 2 == 1
+        used[m] += 1
+        key = pcells.name("rppd", w=w, l=round(length, 3))
+        if not hasattr(pcells, "cells"):
+            row.x += w + 1.2
+            continue
+        x0 = row.x + 0.2
+        placed(row, pcells, key, x0, 0.61)
+        bottom_net, top_net = (upper, lower) if flipped else (lower, upper)
+        for net, y, side in ((bottom_net, 0.61 - 0.28, "down"), (top_net, 0.61 + length + 0.28, "up")):
+            span = min(w - 0.3, 10.0)
+            xm = x0 + w / 2
+            vias(row.cell, "via1", xm - span / 2, y - 0.095, xm + span / 2, y + 0.095)
+            box(row.cell, "metal2", xm - span / 2 - 0.06, y - 0.145, xm + span / 2 + 0.06, y + 0.145)
+            row.land(net, xm, y - 0.145 if side == "up" else y + 0.145, side)
+        row.x = x0 + w + 0.2 + 1.0
+
+
+def mim(row, pcells, side, top_net, bottom_net):
+    """cap_cmim with its top plate taken up through TopVia1 and its bottom plate down, both to Metal2."""
+    key = pcells.name("cmim", w=side, l=side)
+    if not hasattr(pcells, "cells"):
+        row.x += side + 3
+        return
+    x0, y0 = row.x + 0.6, 4.2
+    placed(row, pcells, key, x0, y0)
+    xm = x0 + side / 2
+    box(row.cell, "metal5", xm - 1.0, y0 - 3.6, xm + 1.0, y0 - 0.5)
+    stack(row.cell, xm, y0 - 2.6)
+    row.land(bottom_net, xm, y0 - 2.6 + 0.25, "down")
+    yt = y0 + side + 2.2
+    box(row.cell, "topmetal1", xm - 1.0, y0 + side - 2.0, xm + 1.0, yt + 1.0)
+    box(row.cell, "metal5", xm - 0.8, y0 + side + 1.2, xm + 0.8, yt + 1.0)
+    box(row.cell, "topvia1", xm - 0.21, yt - 0.21, xm + 0.21, yt + 0.21)
+    stack(row.cell, xm, yt)
+    row.land(top_net, xm, yt - 0.25, "up")
+    row.x = x0 + side + 0.6 + 1.5
+
+
+# detector array rows: A = Q1 (INP), B = Q2 (INN), C = Q3, D = Q4 (dummy pair), E = Q5 (reference diode).
+# Every row mirrors onto itself with Q1 and Q2 (and Q3 and Q4) swapped, so the INP and INN
+# feeds are mirror images, and rows P, Q, Q, P put every device's centroid in the middle.
+DETECTOR_P = "ACEDBACEDB"
+DETECTOR_Q = "BDECABDECA"
+DETECTOR_NETS = {"A": ("detp", "inp"), "B": ("detp", "inn"), "C": ("detn", "vbdet"), "D": ("detn", "vbdet"),
+                 "E": ("ibdet", "ibdet")}
+# video pair rows, P = xqp (collector VON, base DETN), N = xqn (VOP, DETP), dummies at the ends
+VIDEO_ROWS = ("PNNPPNNP", "NPPNNPPN")
+VIDEO_NETS = {"P": ("von", "detn", "emitp"), "N": ("vop", "detp", "emitn")}
+
+
+def detector_row(row, pcells, pattern):
+    start = row.x
+    npn(row, pcells, 1, None, None, None, dummy="vssdet")
+    for letter in pattern:
+        collector, base = DETECTOR_NETS[letter]
+        npn(row, pcells, 1, collector, base, "vssdet")
+    npn(row, pcells, 1, None, None, None, dummy="vssdet")
+    return start, row.x
+
+
+def video_row(row, pcells, pattern):
+    npn(row, pcells, 8, None, None, None, dummy="vss")
+    for letter in pattern:
+        npn(row, pcells, 8, *VIDEO_NETS[letter])
+    npn(row, pcells, 8, None, None, None, dummy="vss")
+
+
+SPINE_GAP = 2.5
+
+
+def floorplan(pcells):
+    """The rows from the bottom up."""
+    rows = []
+
+    # tails and loads of the video amplifier; ABBA so that each pair shares its centroid
+    row = Row("row_video_r")
+    resistor_group(row, pcells, 44.0, [("xrlp", 600.0, "vdd", "vop", 4), ("xrln", 600.0, "vdd", "von", 4)],
+                   [0, 1, 1, 0, 0, 1, 1, 0])
+    row.skip(3)
+    resistor_group(row, pcells, 44.0, [("xrtp", 790.0, "emitp", "tailcom", 4),
+                                       ("xrtn", 790.0, "emitn", "tailcom", 4)], [0, 1, 1, 0, 0, 1, 1, 0])
+    rows.append(row)
+
+    # detector loads, then the bias resistors
+    row = Row("row_detector_r")
+    resistor_group(row, pcells, 150.0, [("xrdp", 349.0, "vdd", "detp", 2), ("xrdn", 349.0, "vdd", "detn", 2)],
+                   [0, 1, 1, 0])
+    row.skip(3)
+    rppd(row, pcells, 10.0, 126.9, "src_nref", "vss", "xr_nref")
+    rppd(row, pcells, 10.0, 126.9, "src_ndet", "vss", "xr_ndet")
+    rppd(row, pcells, 10.0, 507.7, "src_nline", "vss", "xr_nline", 3)
+    rppd(row, pcells, 10.0, 507.7, "src_ncas", "vss", "xr_ncas", 3)
+    rppd(row, pcells, 10.0, 634.6, "src_nshunt", "vss", "xr_nshunt", 4)
+    rppd(row, pcells, 10.0, 173.1, "vdd", "src_pdet", "xr_pdet")
+    rppd(row, pcells, 10.0, 34.62, "vdd", "src_ibdet", "xr_ibdet")
+    rppd(row, pcells, 4.0, 184.6, "vdd", "src_pline", "xr_pline")
+    for k in range(1, 5):
+        rppd(row, pcells, 4.0, 11.54, "vdd", f"src_ibl{k}", f"xr_ibl{k}")
+    rppd(row, pcells, 4.0, 92.31, "vdd", "src_ibvid", "xr_ibvid")
+    rppd(row, pcells, 1.0, 182.7, "vcas", "vcas_b", "xr_vcas")
+    rppd(row, pcells, 0.5, 192.0, "vdd", "sense", "xrsense")
+    rppd(row, pcells, 2.0, 42.8, "emitp", "emitn", "xrdeg")
+    rows.append(row)
+
+    # nMOS mirrors and switches, and the MIM capacitors.
+    # The large nMOS mirror gate net (gate_n, about 25 pF of gate) runs as one Metal3 track in the
+    # channel above this row, from the spine at the left edge over every mirror gate to xoff_nref.
+    row = Row("row_nmos")
+    for half in ("ref", "det", "det", "ref"):
+        drain = "gate_n" if half == "ref" else "gate_pdet"
+        mos(row, pcells, "n", 400.0, 2.5, 10, drain, "gate_n", f"src_n{half}", "vss")
+    mos(row, pcells, "n", 200.0, 2.5, 5, "gate_pline", "gate_n", "src_nline", "vss")
+    mos(row, pcells, "n", 200.0, 2.5, 5, "gate_pcas", "gate_n", "src_ncas", "vss")
+    mos(row, pcells, "n", 160.0, 2.5, 4, "vcas_b", "gate_n", "src_nshunt", "vss")
+    mos(row, pcells, "n", 4.0, 0.5, 1, "gate_n", "pd", "vss", "vss")
+    mos(row, pcells, "n", 40.0, 0.5, 1, "iref", "pd_b", "gate_n", "vss")
+    mos(row, pcells, "n", 2.0, 0.5, 1, "pd_b", "pd", "vss", "vss")
+    for line in ("ibl1", "ibl2", "ibl3", "ibl4", "ibdet", "ibvid", "vcas"):
+        mos(row, pcells, "n", 4.0, 0.5, 1, line, "pd", "vss", "vss")
+    mos(row, pcells, "n", 80.0, 0.5, 8, "tailcom", "ibvid", "vss", "vss")
+    mos(row, pcells, "n", 5.0, 1.0, 1, "sense", "ibvid", "vss", "vss")
+    mos(row, pcells, "n", 1.0, 0.5, 1, "release", "sense", "vss", "vss")
+    mos(row, pcells, "n", 5.0, 1.0, 1, "ibvid", "ibvid", "vss", "vss")
+    row.skip(3)
+    npn(row, pcells, 1, "vcas", "vcas_b", "vss")
+    row.skip(3)
+    mim(row, pcells, 36.5, "detp", "vss")
+    mim(row, pcells, 36.5, "detn", "vss")
+    mim(row, pcells, 36.0, "vop", "vss")
+    mim(row, pcells, 36.0, "von", "vss")
+    mim(row, pcells, 25.8, "vcas", "vcas_b")
+    rows.append(row)
+
+    # pMOS mirrors; xp_det's two halves sit among xp_ibdet's ten, centroid on centroid
+    row = Row("row_pmos")
+    for unit in "IIIDIIIIDIII":
+        if unit == "D":
+            mos(row, pcells, "p", 400.0, 2.5, 10, "gate_pdet", "gate_pdet", "src_pdet", "src_pdet")
+        else:
+            mos(row, pcells, "p", 400.0, 2.5, 10, "ibdet", "gate_pdet", "src_ibdet", "src_ibdet")
+    for k in range(1, 5):
+        mos(row, pcells, "p", 800.0, 0.5, 20, f"ibl{k}", "gate_pline", f"src_ibl{k}", f"src_ibl{k}")
+    mos(row, pcells, "p", 50.0, 0.5, 2, "gate_pline", "gate_pline", "src_pline", "src_pline")
+    mos(row, pcells, "p", 100.0, 0.5, 4, "ibvid", "gate_pline", "src_ibvid", "src_ibvid")
+    mos(row, pcells, "p", 60.0, 1.0, 2, "gate_pcas", "gate_pcas", "vdd", "vdd")
+    mos(row, pcells, "p", 360.0, 1.0, 9, "vcas", "gate_pcas", "vdd", "vdd")
+    mos(row, pcells, "p", 80.0, 0.5, 2, "gate_n", "pd", "iref", "iref")
+    mos(row, pcells, "p", 4.0, 0.5, 1, "pd_b", "pd", "vdd", "vdd")
+    for gate in ("gate_pdet", "gate_pline", "gate_pcas"):
+        mos(row, pcells, "p", 4.0, 0.5, 1, gate, "pd_b", "vdd", "vdd")
+    mos(row, pcells, "p", 2.0, 0.5, 1, "release", "sense", "vdd", "vdd")
+    mos(row, pcells, "p", 10.0, 0.5, 1, "tailcom", "release", "vdd", "vdd")
+    rows.append(row)
+
+    # video pair, two rows
+    for k, pattern in enumerate(VIDEO_ROWS):
+        row = Row(f"row_video{k}")
+        video_row(row, pcells, pattern)
+        rows.append(row)
+
+    # detector array, four rows, with the centre-tap resistor and bypass at the right
+    spans = []
+    for k, pattern in enumerate((DETECTOR_P, DETECTOR_Q, DETECTOR_Q, DETECTOR_P)):
+        row = Row(f"row_detector{k}")
+        row.skip(4 * SPINE_GAP)
+        spans.append(detector_row(row, pcells, pattern))
+        row.skip(4 * SPINE_GAP)
+        if k == 2:
+            rppd(row, pcells, 2.0, 0.8, "ibdet", "vbdet", "xrbias")
+        elif k == 3:
+            mim(row, pcells, 18.0, "vbdet", "vssdet")
+        rows.append(row)
+    left = min(s[0] for s in spans)
+    right = max(s[1] for s in spans)
+    local = {"inp": [left - SPINE_GAP], "vssdet": [left - 3 * SPINE_GAP, right + 3 * SPINE_GAP],
+             "inn": [right + SPINE_GAP]}
+    return rows, local
+
+
+def assign_tracks(entries):
+    """Packs (net, x0, x1, width) intervals into tracks, first fit from the left."""
+    tracks = []
+    for net, x0, x1, width in sorted(entries, key=lambda e: (e[1], e[0])):
+        for track in tracks:
+            if track["end"] + GAP + max(track["width"], width) / 2 < x0:
+                track["nets"].append((net, x0, x1, width))
+                track["end"] = x1
+                track["width"] = max(track["width"], width)
+                break
+        else:
+            tracks.append({"nets": [(net, x0, x1, width)], "end": x1, "width": width})
+    return tracks
+
+
+def build():
+    pcells = PCells()
+    floorplan(pcells)
+    pcells.load()
+    rows, local = floorplan(pcells)
+
+    # nets that need a spine: seen in two channels or more, or a port
+    channels = {}
+    for index, row in enumerate(rows):
+        for net, x, y, side, width in row.landings:
+            channels.setdefault(net, set()).add((index, side))
+    spined = sorted(net for net in channels if net not in LOCAL and (len(channels[net]) > 1 or net in PORTS))
+    spine_x = {}
+    cursor = -2.0
+    for net in spined:
+        width = SPINE_WIDE.get(net, SPINE)
+        spine_x[net] = snap(cursor - width / 2)
+        cursor -= width + 1.0
+    for net, places in local.items():
+        spine_x[net] = places[0]
+
+    top = gdstk.Cell("core")
+    y = 0.0
+    crossings = {}
+    feeds = []
+    for index, row in enumerate(rows):
+        (x0, y0), (x1, y1) = row.cell.bounding_box()
+        for side in ("down", "up"):
+            entries = []
+            for net in {l[0] for l in row.landings if l[3] == side}:
+                xs = [l[1] for l in row.landings if l[0] == net and l[3] == side]
+                width = WIDE.get(net, TRACK)
+                if net in local:
+                    xs += local[net]
+                elif net in spine_x:
+                    xs.append(spine_x[net])
+                entries.append((net, min(xs) - 1.6, max(xs) + 1.6, width))
+            tracks = assign_tracks(entries)
+            depth = 0.8
+            levels = {}
+            track_at = {}
+            for track in tracks:
+                depth += track["width"] / 2
+                for net, a, b, width in track["nets"]:
+                    levels[net] = (depth, a, b, width)
+                depth += track["width"] / 2 + GAP
+            if side == "down":
+                base = y + depth - y0
+                row.y = base
+                for net, (offset, a, b, width) in levels.items():
+                    track_y = base + y0 - offset
+                    track_at[net] = track_y
+                    crossings.setdefault(net, []).append(track_y)
+                    box(top, "metal3", a, track_y - width / 2, b, track_y + width / 2)
+                    feeds.append((net, track_y, a, b, width))
+            else:
+                for net, (offset, a, b, width) in levels.items():
+                    track_y = row.y + y1 + offset
+                    track_at[net] = track_y
+                    crossings.setdefault(net, []).append(track_y)
+                    box(top, "metal3", a, track_y - width / 2, b, track_y + width / 2)
+                    feeds.append((net, track_y, a, b, width))
+                y = row.y + y1 + depth
+            for net, x, ly, lside, width in row.landings:
+                if lside != side:
+                    continue
+                track_y = track_at[net]
+                width = max(width, STUB)
+                end = track_y - 0.145 if side == "down" else track_y + 0.145
+                box(top, "metal2", x - width / 2, row.y + ly, x + width / 2, end)
+                box(top, "via2", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
+        top.add(gdstk.Reference(row.cell, (0, snap(row.y))))
+    height = y
+
+    # spines: Metal4 columns joining a net's tracks; port spines reach down to the bottom edge
+    routes = {}
+    for net, x in spine_x.items():
+        levels = sorted(crossings[net])
+        width = SPINE_WIDE.get(net, SPINE)
+        places = local.get(net, [x])
+        for xs in places:
+            low = levels[0] if (net in LOCAL or net not in PORTS) else 0.0
+            box(top, "metal4", xs - width / 2, low - 0.5, xs + width / 2, levels[-1] + 0.5)
+            for level in levels:
+                vias(top, "via3", xs - width / 2 + 0.05, level - 0.25, xs + width / 2 - 0.05, level + 0.25)
+        if net in PORTS:
+            if net in LOCAL:
+                pin_y = snap((levels[0] + levels[-1]) / 2)
+                routes[net] = max(abs(level - pin_y) for level in levels)
+            else:
+                pin_y = 0.5
+            xs = places[0]
+            top.add(gdstk.rectangle((xs - width / 2, pin_y - 0.5), (xs + width / 2, pin_y + 0.5),
+                                    layer=LAYER["metal4"], datatype=2))
+            top.add(gdstk.Label(net.upper(), (xs, pin_y), layer=LAYER["metal4"], texttype=25))
+
+    (cx0, cy0), (cx1, cy1) = top.bounding_box()
+    library = gdstk.Library("core", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    TARGET.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(TARGET))
+
+    # route report
+    spread = {net: max(f[3] - f[2] for f in feeds if f[0] == net) for net in LOCAL}
+    print(f"core: {cx1 - cx0:.1f} x {cy1 - cy0:.1f} um, {(cx1 - cx0) * (cy1 - cy0) / 1e6:.4f} mm2")
+    failed = False
+    for net in LOCAL:
+        flag = "" if routes[net] <= LIMIT_UM else f"  over {LIMIT_UM:g} um"
+        failed |= routes[net] > LIMIT_UM
+        print(f"route {net}: {routes[net]:.1f} um from the pin to the farthest row, "
+              f"longest track in the array {spread[net]:.1f} um{flag}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(build())
