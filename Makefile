@@ -1,9 +1,11 @@
 # ustpixel-frontend
 PYTHON ?= python3
-CONFIG := signoff/ustpixel.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+CONFIG ?= signoff/ustpixel.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup tables test unit signoff bench clean
+.PHONY: all setup tables layout test unit signoff bench clean
 
 all: signoff
 
@@ -21,15 +23,21 @@ tables: setup
 unit: setup
 	$(PYTHON) -m pytest -q
 
-# the main job: sign-off of the pixel at every corner
-signoff: tables
-	signoff run $(CONFIG)
+# the drawn core, and its picture for the docs
+layout: setup
+	$(PYTHON) layout/core.py
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
+
+# the main job: sign-off of every configuration at every corner, each run to its end
+signoff: tables layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the tests that CI runs
 test: unit signoff
 
 # one bench at one corner while designing: make bench BENCH=lna CORNER=slow_hot
-bench: setup
+# (CONFIG=signoff/core.toml for the core's own benches)
+bench: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:

@@ -23,6 +23,9 @@ cvon von vss 1p
 
 xpix rfin vop von pd iref vdd vss pixel
 
+* differential test current between the detector outputs, off for the offset
+Ivideo xpix.xcore.detp xpix.xcore.detn dc 0
+
 .options method=gear reltol=1e-4
 
 .control
@@ -41,10 +44,9 @@ echo "ddet_mv = $&ddet"
 set ddet_value = "$&ddet"
 
 * video gain
-* The loads are moved 1% apart, which shifts DETP - DETN by about 12 mV around this
+* 10 uA between the detector outputs shifts DETP - DETN by about 12 mV around this
 * sample's own operating point, and the output step gives the gain.
-alter n.xpix.xcore.xdet.xrdp.nr1 m = 1.01
-alter n.xpix.xcore.xdet.xrdn.nr1 m = 0.99
+alter ivideo dc = 10u
 tran 1n 0.5u
 let last2 = length(time) - 1
 let dout = 1000 * (v(vop)[last2] - v(von)[last2]) - $vos_value

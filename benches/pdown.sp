@@ -34,10 +34,10 @@ tran 1n 2.1u
 let ipd = -i(vdd) + i(viref)
 meas tran ipd_1 find ipd at=1.1u
 meas tran ipd_2 find ipd at=2.1u
-meas tran vg_n find v(xpix.xcore.xbias.gate_n) at=2.1u
-meas tran vg_pdet find v(xpix.xcore.xbias.gate_pdet) at=2.1u
-meas tran vg_pline find v(xpix.xcore.xbias.gate_pline) at=2.1u
-meas tran vg_pcas find v(xpix.xcore.xbias.gate_pcas) at=2.1u
+meas tran vg_n find v(xpix.xcore.xbias_gate_n) at=2.1u
+meas tran vg_pdet find v(xpix.xcore.xbias_gate_pdet) at=2.1u
+meas tran vg_pline find v(xpix.xcore.xbias_gate_pline) at=2.1u
+meas tran vg_pcas find v(xpix.xcore.xbias_gate_pcas) at=2.1u
 
 let ipd_na = ipd_2*1e9
 let ipd_1us_na = ipd_1*1e9

@@ -18,7 +18,19 @@ Rpd pd_drive pd 200
 Xiref ref_out iref_source
 Viref ref_out iref 0
 
-xpix rfin vop von pd iref vdd vss pixel
+* The pixel is built here from its blocks as in circuits/pixel.sp, with a 0 V ammeter on
+* every line that the core feeds, because device probes don't survive extraction.
+xlna rfin rfout lna_ibl1 lna_ibl2 lna_ibl3 lna_ibl4 vcas vdd vss lna
+Vibl1 ibl1 lna_ibl1 0
+Vibl2 ibl2 lna_ibl2 0
+Vibl3 ibl3 lna_ibl3 0
+Vibl4 ibl4 lna_ibl4 0
+Cw_rfout rfout vss 8f
+xbal rfout vss inp inn vbdet balun lp=276p ls=40p k=0.7
+xroutes inp inn det_return inp_c inn_c vssdet core_routes
+Vdet det_return vss 0
+Vcore vdd core_vdd 0
+xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd core_vdd vss core
 
 * readout load
 Cvop vop vss 1p
@@ -28,26 +40,26 @@ Cvon von vss 1p
 
 .control
 set num_threads=1
-save all
-+ @n.xpix.xcore.xbias.xp_ibl1.nsg13_hv_pmos[ids] @n.xpix.xcore.xbias.xp_ibl2.nsg13_hv_pmos[ids]
-+ @n.xpix.xcore.xbias.xp_ibl3.nsg13_hv_pmos[ids] @n.xpix.xcore.xbias.xp_ibl4.nsg13_hv_pmos[ids]
-+ @n.xpix.xcore.xbias.xp_ibdet.nsg13_hv_pmos[ids] @n.xpix.xcore.xbias.xp_ibvid.nsg13_hv_pmos[ids]
+save v(pd) v(vdd) v(iref) v(vcas) v(vop) v(von) v(vssdet) v(xcore.detp) v(xcore.xvid_emitp) v(xcore.xvid_emitn)
++ i(vdd) i(viref) i(vibl1) i(vibl2) i(vibl3) i(vibl4) i(vdet) i(vcore)
 tran 2n 5u
 
 * settling vectors
+* VDET carries the detector's current (IBDET and both pairs), VCORE the video amplifier
+* and the bias tree.
 let pd = v(pd)
-let i_ibl1 = @n.xpix.xcore.xbias.xp_ibl1.nsg13_hv_pmos[ids]
-let i_ibl2 = @n.xpix.xcore.xbias.xp_ibl2.nsg13_hv_pmos[ids]
-let i_ibl3 = @n.xpix.xcore.xbias.xp_ibl3.nsg13_hv_pmos[ids]
-let i_ibl4 = @n.xpix.xcore.xbias.xp_ibl4.nsg13_hv_pmos[ids]
-let i_ibdet = @n.xpix.xcore.xbias.xp_ibdet.nsg13_hv_pmos[ids]
-let i_ibvid = @n.xpix.xcore.xbias.xp_ibvid.nsg13_hv_pmos[ids]
+let i_ibl1 = i(vibl1)
+let i_ibl2 = i(vibl2)
+let i_ibl3 = i(vibl3)
+let i_ibl4 = i(vibl4)
+let i_det = i(vdet)
+let i_core = i(vcore)
 let i_vdd = -i(vdd)
-let v_vcas = v(xpix.vcas)
+let v_vcas = v(vcas)
 let v_out = v(vop) - v(von)
 set wr_singlescale
 set wr_vecnames
-wrdata wake_settle.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_ibdet i_ibvid i_vdd v_vcas v_out
+wrdata wake_settle.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core i_vdd v_vcas v_out
 
 * settled power from VDD and the reference pin
 let power = v(vdd)*(-i(vdd)) + v(iref)*i(viref)
@@ -56,29 +68,29 @@ let power_mw = power_avg*1e3
 
 * settled DC window
 * The video tails are resistors, so each tail's headroom is its emitter voltage.
-meas tran detp find v(xpix.xcore.detp) at=5u
-meas tran det_emitter find v(xpix.vssdet) at=5u
-meas tran tail_p find v(xpix.xcore.xvid.emitp) at=5u
-meas tran tail_n find v(xpix.xcore.xvid.emitn) at=5u
+meas tran detp find v(xcore.detp) at=5u
+meas tran det_emitter find v(vssdet) at=5u
+meas tran tail_p find v(xcore.xvid_emitp) at=5u
+meas tran tail_n find v(xcore.xvid_emitn) at=5u
 let det_vce_v = detp - det_emitter
 let detp_v = detp
 let tail_p_margin_v = tail_p
 let tail_n_margin_v = tail_n
 
-* settled branch currents, as a check that every probe is live
+* settled line currents
 meas tran ibl1 find i_ibl1 at=5u
 meas tran ibl2 find i_ibl2 at=5u
 meas tran ibl3 find i_ibl3 at=5u
 meas tran ibl4 find i_ibl4 at=5u
-meas tran ibdet find i_ibdet at=5u
-meas tran ibvid find i_ibvid at=5u
+meas tran idet find i_det at=5u
+meas tran icore find i_core at=5u
 meas tran vcas find v_vcas at=5u
 let ibl1_ua = ibl1*1e6
 let ibl2_ua = ibl2*1e6
 let ibl3_ua = ibl3*1e6
 let ibl4_ua = ibl4*1e6
-let ibdet_ua = ibdet*1e6
-let ibvid_ua = ibvid*1e6
+let idet_ma = idet*1e3
+let icore_ma = icore*1e3
 let vcas_v = vcas
 
 echo "power_mw = $&power_mw"
@@ -90,8 +102,8 @@ echo "ibl1_ua = $&ibl1_ua"
 echo "ibl2_ua = $&ibl2_ua"
 echo "ibl3_ua = $&ibl3_ua"
 echo "ibl4_ua = $&ibl4_ua"
-echo "ibdet_ua = $&ibdet_ua"
-echo "ibvid_ua = $&ibvid_ua"
+echo "idet_ma = $&idet_ma"
+echo "icore_ma = $&icore_ma"
 echo "vcas_v = $&vcas_v"
 .endc
 .end

@@ -9,20 +9,27 @@ Cw_rfout rfout vss 8f
 
 * balun, primary returned to ground, centre tap biases the detector bases
 * A small secondary, resonated by the detector's own input, puts about 60% of the
-* power at the detector pins. The input routes' 40 pH and 3.2 ohm limit that share.
+* power at the detector pins. The input routes (core_routes) limit that share.
 xbal rfout vss inp inn vbdet balun lp=276p ls=40p k=0.7
 
-* detector routes inside the core
-* Extraction gives their capacitance only, so their series L and R stand here, at the
-* core's pins: about 40 um of Metal5 to each input array and a short emitter return,
-* at 0.5 pH/um and 0.04 ohm/um.
-Lw_inp inp inp_r 20p
-Rw_inp inp_r inp_c 1.6
-Lw_inn inn inn_r 20p
-Rw_inn inn_r inn_c 1.6
-Lw_emit vssdet vssdet_r 10p
-Rw_emit vssdet_r vss 0.3
+xroutes inp inn vss inp_c inn_c vssdet core_routes
 
 xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd vdd vss core
 
 .ends pixel
+
+* detector routes inside the drawn core
+* Extraction gives their capacitance only, so their series L and R stand here, at the core's
+* pins. Each input route runs 32.5 um of 2 um Metal4 from its pin to the farthest of the
+* array's four rows, then up to 77 um of 2 um Metal3 along a row. Weighting every piece by the
+* square of its share of the current, at 0.5 pH/um and 0.088 ohm a square, gives about 8 pH
+* and 0.73 ohm (layout/core.py prints the figures). The emitter return has a spine on each side
+* of the array.
+.subckt core_routes inp inn return inp_c inn_c vssdet
+Lw_inp inp inp_r 8.3p
+Rw_inp inp_r inp_c 0.73
+Lw_inn inn inn_r 8.2p
+Rw_inn inn_r inn_c 0.72
+Lw_emit vssdet vssdet_r 3.6p
+Rw_emit vssdet_r return 0.32
+.ends core_routes

@@ -20,12 +20,12 @@ LAYER = {"activ": 1, "poly": 5, "cont": 6, "metal1": 8, "metal2": 10, "psd": 14,
          "topvia1": 125, "topmetal1": 126}
 
 # track and spine widths, um
-WIDE = {"vdd": 2.0, "vss": 2.0, "vssdet": 1.0, "inp": 1.0, "inn": 1.0,
+WIDE = {"vdd": 2.0, "vss": 2.0, "vssdet": 2.0, "inp": 2.0, "inn": 2.0,
         "ibl1": 1.0, "ibl2": 1.0, "ibl3": 1.0, "ibl4": 1.0, "ibdet": 1.0, "detp": 1.0, "detn": 1.0}
 SPINE_WIDE = {"vdd": 3.0, "vss": 3.0, "vssdet": 2.0, "inp": 2.0, "inn": 2.0}
 TRACK = 0.4
 SPINE = 0.6
-GAP = 0.5
+GAP = 0.4
 STUB = 0.3
 
 PORTS = ["inp", "inn", "vbdet", "vssdet", "vop", "von", "ibl1", "ibl2", "ibl3", "ibl4", "vcas", "iref", "pd",
@@ -54,17 +54,12 @@ def vias(cell, cut, x0, y0, x1, y1, size=0.19, space=0.22):
             box(cell, cut, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
 
 
-# metal pads around a via of the stack between Metal2 and Metal5
-STACK = [("metal2", "via2", "metal3"), ("metal3", "via3", "metal4"), ("metal4", "via4", "metal5")]
-
-
-def stack(cell, x, y, top="metal5"):
-    for lower, cut, upper in STACK:
+def stack(cell, x, y):
+    """Vias from Metal2 up to Metal5 on top of each other."""
+    for lower, cut, upper in (("metal2", "via2", "metal3"), ("metal3", "via3", "metal4"), ("metal4", "via4", "metal5")):
         box(cell, lower, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
         box(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         box(cell, upper, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        if upper == top:
-            break
 
 
 class PCells:
@@ -72,6 +67,12 @@ class PCells:
 
     def __init__(self):
         self.wanted = {}
+        self.cells = None
+
+    @property
+    def dry(self):
+        """True while the floorplan only collects the cells that it needs."""
+        return self.cells is None
 
     def name(self, pcell, **params):
         key = pcell + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
@@ -140,7 +141,7 @@ def mos(row, pcells, kind, w, l, ng, d, g, s, b):
     """HV MOS from the kit's PCell, with a gate bar, source and drain buses on Metal2 and well or substrate ties."""
     key = pcells.name("nmosHV" if kind == "n" else "pmosHV", w=w, l=l, ng=ng)
     finger = w / ng
-    if not hasattr(pcells, "cells"):
+    if pcells.dry:
         tie_key(pcells, kind, finger)
         return
     # The well reaches 1.5 um past every ntap1 so that the kit's own nBuLay in the tie merges
@@ -191,8 +192,7 @@ def mos(row, pcells, kind, w, l, ng, d, g, s, b):
 def npn(row, pcells, nx, c, b, e, dummy=None):
     """npn13G2 from the kit's PCell; collector up, base and emitter down. A dummy is shorted to its given net."""
     key = pcells.name("npn13G2", Nx=nx)
-    if not hasattr(pcells, "cells"):
-        row.x += 6.7 + (nx - 1) * 1.85
+    if pcells.dry:
         return
     (left, bottom), (right, _) = pcells.bbox(key)
     xo, yo = row.x - left, -bottom
@@ -202,7 +202,11 @@ def npn(row, pcells, nx, c, b, e, dummy=None):
     (ex0, ey0), (ex1, _) = pcells.shapes(key, "metal2")[0]
     if dummy:
         box(row.cell, "metal1", xo - 0.08, yo + base[1][1] - 0.01, xo + 0.08, yo + collector[0][1] + 0.01)
-    else:
+    elif b == c:
+        # diode: base tied to collector beside the emitter, so only the collector lands
+        box(row.cell, "metal1", xo + base[1][0] - 0.36, yo + base[1][1] - 0.01, xo + base[1][0] - 0.12,
+            yo + collector[0][1] + 0.01)
+    if not dummy:
         xc = xo + collector[0][0] + 0.45
         yc = yo + collector[1][1]
         box(row.cell, "metal1", xc - 0.15, yc - 0.05, xc + 0.15, yc + 0.5)
@@ -210,21 +214,22 @@ def npn(row, pcells, nx, c, b, e, dummy=None):
         row.land(c, xc, yc + 0.11, "up")
         xe = xo + ex0 + 0.4
         row.land(e, xe, yo + ey0 + 0.2, "down")
-    xb = xo + base[1][0] - 0.45
-    yb = yo + base[0][1]
-    box(row.cell, "metal1", xb - 0.15, yb - 0.5, xb + 0.15, yb + 0.05)
-    box(row.cell, "via1", xb - 0.095, yb - 0.35, xb + 0.095, yb - 0.16)
-    row.land(dummy or b, xb, yb - 0.11, "down")
+    if b != c or dummy:
+        xb = xo + base[1][0] - 0.45
+        yb = yo + base[0][1]
+        box(row.cell, "metal1", xb - 0.15, yb - 0.5, xb + 0.15, yb + 0.05)
+        box(row.cell, "via1", xb - 0.095, yb - 0.35, xb + 0.095, yb - 0.16)
+        row.land(dummy or b, xb, yb - 0.11, "down")
     row.x += right - left
 
 
-def rppd(row, pcells, w, l, a, b, name, segments=1, order=None):
-    """Series segments of one rppd; internal nodes become nets of the channels."""
-    return resistor_group(row, pcells, w, [(name, l, a, b, segments)], order)
+def rppd(row, pcells, w, l, a, b, name, segments=1):
+    resistor_group(row, pcells, w, [(name, l, a, b, segments)])
 
 
 def resistor_group(row, pcells, w, members, order=None):
-    """Several resistors of one width, their segments interleaved in the given order of member indices."""
+    """rppd resistors of one width cut into series segments, interleaved in the given order of
+    member indices. The nodes between segments become nets of the channels."""
     chains = []
     for name, l, a, b, segments in members:
         nodes = [a] + [f"{name}_{k}" for k in range(1, segments)] + [b]
@@ -238,8 +243,7 @@ def resistor_group(row, pcells, w, members, order=None):
         flipped = used[m] % 2 == 1
         used[m] += 1
         key = pcells.name("rppd", w=w, l=round(length, 3))
-        if not hasattr(pcells, "cells"):
-            row.x += w + 1.2
+        if pcells.dry:
             continue
         x0 = row.x + 0.2
         placed(row, pcells, key, x0, 0.61)
@@ -256,8 +260,7 @@ def resistor_group(row, pcells, w, members, order=None):
 def mim(row, pcells, side, top_net, bottom_net):
     """cap_cmim with its top plate taken up through TopVia1 and its bottom plate down, both to Metal2."""
     key = pcells.name("cmim", w=side, l=side)
-    if not hasattr(pcells, "cells"):
-        row.x += side + 3
+    if pcells.dry:
         return
     x0, y0 = row.x + 0.6, 4.2
     placed(row, pcells, key, x0, y0)
@@ -430,117 +433,141 @@ def assign_tracks(entries):
     return tracks
 
 
+PH_PER_UM = 0.5
+OHM_PER_SQUARE = 0.088
+
+
+def route_estimate(taps, spines, pin_y, spine_width, track_width):
+    """Series L and R of a route that feeds equal currents into many devices.
+
+    Every piece of spine and track is weighted by the square of its share of the current, which
+    gives the loss and stored energy of the real spread. Each device is fed from the nearer spine."""
+    count = len(taps)
+    inductance = resistance = 0.0
+
+    def add(length, share, width):
+        nonlocal inductance, resistance
+        inductance += PH_PER_UM * length * share ** 2
+        resistance += OHM_PER_SQUARE * length / width * share ** 2
+
+    for spine in spines:
+        fed = [(y, x) for y, x in taps if min(spines, key=lambda s: abs(s - x)) == spine]
+        for direction in (1, -1):
+            side = [(y, x) for y, x in fed if (y - pin_y) * direction > 0]
+            here = pin_y
+            for level in sorted({y for y, x in side}, key=lambda y: abs(y - pin_y)):
+                beyond = sum(1 for y, x in side if abs(y - pin_y) >= abs(level - pin_y))
+                add(abs(level - here), beyond / count, spine_width)
+                here = level
+        for level in {y for y, x in fed}:
+            xs = sorted((x for y, x in fed if y == level), key=lambda x: abs(x - spine))
+            here = spine
+            for k, x in enumerate(xs):
+                add(abs(x - here), (len(xs) - k) / count, track_width)
+                here = x
+    return inductance, resistance
+
+
+def spine_places(rows, local):
+    """x of the Metal4 spine of every net seen in two channels or more, or at a port."""
+    channels = {}
+    for index, row in enumerate(rows):
+        for net, x, y, side, width in row.landings:
+            channels.setdefault(net, set()).add((index, side))
+    places = {net: xs for net, xs in local.items()}
+    cursor = -2.0
+    for net in sorted(channels):
+        if net not in LOCAL and (len(channels[net]) > 1 or net in PORTS):
+            width = SPINE_WIDE.get(net, SPINE)
+            places[net] = [snap(cursor - width / 2)]
+            cursor -= width + 1.0
+    return places
+
+
+def channel(row, side, places, edge):
+    """Tracks for one side of a row, packed outward from the row's edge at y = edge."""
+    entries = []
+    for net in sorted({landing[0] for landing in row.landings if landing[3] == side}):
+        xs = [landing[1] for landing in row.landings if landing[0] == net and landing[3] == side]
+        xs += places.get(net, [])
+        entries.append((net, min(xs) - 1.6, max(xs) + 1.6, WIDE.get(net, TRACK)))
+    depth = 0.8
+    tracks = {}
+    for track in assign_tracks(entries):
+        depth += track["width"] / 2
+        for net, x0, x1, width in track["nets"]:
+            y = edge - depth if side == "down" else edge + depth
+            tracks[net] = (y, x0, x1, width)
+        depth += track["width"] / 2 + GAP
+    return tracks, depth
+
+
 def build():
     pcells = PCells()
     floorplan(pcells)
     pcells.load()
     rows, local = floorplan(pcells)
+    places = spine_places(rows, local)
 
-    # nets that need a spine: seen in two channels or more, or a port
-    channels = {}
-    for index, row in enumerate(rows):
-        for net, x, y, side, width in row.landings:
-            channels.setdefault(net, set()).add((index, side))
-    spined = sorted(net for net in channels if net not in LOCAL and (len(channels[net]) > 1 or net in PORTS))
-    spine_x = {}
-    cursor = -2.0
-    for net in spined:
-        width = SPINE_WIDE.get(net, SPINE)
-        spine_x[net] = snap(cursor - width / 2)
-        cursor -= width + 1.0
-    for net, places in local.items():
-        spine_x[net] = places[0]
-
+    # rows from the bottom up, each between its own two channels; M2 stubs drop onto the tracks
     top = gdstk.Cell("core")
+    levels, tracks, taps = {}, [], {}
     y = 0.0
-    crossings = {}
-    feeds = []
-    for index, row in enumerate(rows):
-        (x0, y0), (x1, y1) = row.cell.bounding_box()
+    for row in rows:
+        (_, low), (_, high) = row.cell.bounding_box()
+        row.y = y + channel(row, "down", places, 0.0)[1] - low
         for side in ("down", "up"):
-            entries = []
-            for net in {l[0] for l in row.landings if l[3] == side}:
-                xs = [l[1] for l in row.landings if l[0] == net and l[3] == side]
-                width = WIDE.get(net, TRACK)
-                if net in local:
-                    xs += local[net]
-                elif net in spine_x:
-                    xs.append(spine_x[net])
-                entries.append((net, min(xs) - 1.6, max(xs) + 1.6, width))
-            tracks = assign_tracks(entries)
-            depth = 0.8
-            levels = {}
-            track_at = {}
-            for track in tracks:
-                depth += track["width"] / 2
-                for net, a, b, width in track["nets"]:
-                    levels[net] = (depth, a, b, width)
-                depth += track["width"] / 2 + GAP
-            if side == "down":
-                base = y + depth - y0
-                row.y = base
-                for net, (offset, a, b, width) in levels.items():
-                    track_y = base + y0 - offset
-                    track_at[net] = track_y
-                    crossings.setdefault(net, []).append(track_y)
-                    box(top, "metal3", a, track_y - width / 2, b, track_y + width / 2)
-                    feeds.append((net, track_y, a, b, width))
-            else:
-                for net, (offset, a, b, width) in levels.items():
-                    track_y = row.y + y1 + offset
-                    track_at[net] = track_y
-                    crossings.setdefault(net, []).append(track_y)
-                    box(top, "metal3", a, track_y - width / 2, b, track_y + width / 2)
-                    feeds.append((net, track_y, a, b, width))
-                y = row.y + y1 + depth
-            for net, x, ly, lside, width in row.landings:
-                if lside != side:
+            found, depth = channel(row, side, places, row.y + (low if side == "down" else high))
+            for net, (level, x0, x1, width) in found.items():
+                box(top, "metal3", x0, level - width / 2, x1, level + width / 2)
+                levels.setdefault(net, []).append(level)
+                tracks.append((net, x1 - x0))
+            for net, x, start, landing_side, width in row.landings:
+                if landing_side != side:
                     continue
-                track_y = track_at[net]
-                width = max(width, STUB)
-                end = track_y - 0.145 if side == "down" else track_y + 0.145
-                box(top, "metal2", x - width / 2, row.y + ly, x + width / 2, end)
-                box(top, "via2", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
+                level = found[net][0]
+                if net in local:
+                    taps.setdefault(net, []).append((level, x))
+                end = level - 0.145 if side == "down" else level + 0.145
+                box(top, "metal2", x - width / 2, row.y + start, x + width / 2, end)
+                box(top, "via2", x - 0.095, level - 0.095, x + 0.095, level + 0.095)
         top.add(gdstk.Reference(row.cell, (0, snap(row.y))))
-    height = y
+        y = row.y + high + depth
 
-    # spines: Metal4 columns joining a net's tracks; port spines reach down to the bottom edge
-    routes = {}
-    for net, x in spine_x.items():
-        levels = sorted(crossings[net])
+    # Metal4 spines; a port's spine reaches down to the bottom edge and carries its pin there,
+    # while the detector's own routes have their pins halfway up their spines
+    pins = {}
+    for net, xs in places.items():
+        ys = sorted(levels[net])
         width = SPINE_WIDE.get(net, SPINE)
-        places = local.get(net, [x])
-        for xs in places:
-            low = levels[0] if (net in LOCAL or net not in PORTS) else 0.0
-            box(top, "metal4", xs - width / 2, low - 0.5, xs + width / 2, levels[-1] + 0.5)
-            for level in levels:
-                vias(top, "via3", xs - width / 2 + 0.05, level - 0.25, xs + width / 2 - 0.05, level + 0.25)
+        low = 0.0 if net in PORTS and net not in LOCAL else ys[0]
+        for x in xs:
+            box(top, "metal4", x - width / 2, low - 0.5, x + width / 2, ys[-1] + 0.5)
+            for level in ys:
+                vias(top, "via3", x - width / 2 + 0.05, level - 0.25, x + width / 2 - 0.05, level + 0.25)
         if net in PORTS:
-            if net in LOCAL:
-                pin_y = snap((levels[0] + levels[-1]) / 2)
-                routes[net] = max(abs(level - pin_y) for level in levels)
-            else:
-                pin_y = 0.5
-            xs = places[0]
-            top.add(gdstk.rectangle((xs - width / 2, pin_y - 0.5), (xs + width / 2, pin_y + 0.5),
+            pins[net] = snap((ys[0] + ys[-1]) / 2) if net in LOCAL else 0.5
+            top.add(gdstk.rectangle((xs[0] - width / 2, pins[net] - 0.5), (xs[0] + width / 2, pins[net] + 0.5),
                                     layer=LAYER["metal4"], datatype=2))
-            top.add(gdstk.Label(net.upper(), (xs, pin_y), layer=LAYER["metal4"], texttype=25))
+            top.add(gdstk.Label(net.upper(), (xs[0], pins[net]), layer=LAYER["metal4"], texttype=25))
 
-    (cx0, cy0), (cx1, cy1) = top.bounding_box()
     library = gdstk.Library("core", unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     TARGET.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(TARGET))
 
-    # route report
-    spread = {net: max(f[3] - f[2] for f in feeds if f[0] == net) for net in LOCAL}
-    print(f"core: {cx1 - cx0:.1f} x {cy1 - cy0:.1f} um, {(cx1 - cx0) * (cy1 - cy0) / 1e6:.4f} mm2")
+    # area and the detector's routes
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) / 1e6:.4f} mm2")
     failed = False
     for net in LOCAL:
-        flag = "" if routes[net] <= LIMIT_UM else f"  over {LIMIT_UM:g} um"
-        failed |= routes[net] > LIMIT_UM
-        print(f"route {net}: {routes[net]:.1f} um from the pin to the farthest row, "
-              f"longest track in the array {spread[net]:.1f} um{flag}")
+        reach = max(abs(level - pins[net]) for level in levels[net])
+        longest = max(length for name, length in tracks if name == net)
+        inductance, resistance = route_estimate(taps[net], local[net], pins[net], SPINE_WIDE[net], WIDE[net])
+        flag = "" if reach <= LIMIT_UM else f", over {LIMIT_UM:g} um"
+        failed |= reach > LIMIT_UM
+        print(f"route {net}: {reach:.1f} um from the pin to the farthest row{flag}, "
+              f"row tracks up to {longest:.1f} um, about {inductance:.1f} pH and {resistance:.2f} ohm")
     return 1 if failed else 0
 
 

@@ -121,14 +121,15 @@ VCAS_BAND = 0.01
 OUTPUT_BAND = 1e-3
 
 
-def wake(folder):
-    data = measure.read_columns(folder / "wake_settle.txt")
+def settling(path):
+    """Each branch's settling after the PD falling edge, and the slowest of them."""
+    data = measure.read_columns(path)
     time, pd = measure.column(data, "time"), measure.column(data, "pd")
     edge = measure.falling_edge(time, pd, (np.max(pd) + np.min(pd)) / 2)
     figures = {}
     currents = [name for name in data if name.startswith("i_")]
     if not currents:
-        raise measure.MeasureError("wake: no branch currents in the data")
+        raise measure.MeasureError(f"{path.name}: no branch currents in the data")
     for name in currents:
         figures[f"t_{name[2:]}_ns"] = measure.settling_time(time, data[name], edge, FINAL_WINDOW, relative=CURRENT_BAND)[0] * 1e9
     figures["t_vcas_ns"] = measure.settling_time(time, measure.column(data, "v_vcas"), edge, FINAL_WINDOW, relative=VCAS_BAND)[0] * 1e9
@@ -137,7 +138,15 @@ def wake(folder):
     return figures
 
 
-BENCHES = {"lna": lna, "lnatran": lnatran, "resp": resp, "wake": wake}
+def wake(folder):
+    return settling(folder / "wake_settle.txt")
+
+
+def core_wake(folder):
+    return settling(folder / "core_wake_settle.txt")
+
+
+BENCHES = {"lna": lna, "lnatran": lnatran, "resp": resp, "wake": wake, "core_wake": core_wake}
 
 
 def main(argv=None):
