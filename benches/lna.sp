@@ -3,6 +3,8 @@
 .include circuits/pixel.sp
 .include circuits/core.sp
 .include benches/fixture.sp
+* the bias block of the two-port copy, from its schematic, since the core comes drawn
+.include circuits/bias.sp
 
 * pixel, driven from a 50 ohm antenna port
 Vdd vdd 0 {vdd}

@@ -20,16 +20,16 @@ xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd vdd vss 
 
 * detector routes inside the drawn core
 * Extraction gives their capacitance only, so their series L and R stand here, at the core's
-* pins. Each input route runs 32.5 um of 2 um Metal4 from its pin to the farthest of the
-* array's four rows, then up to 77 um of 2 um Metal3 along a row. Weighting every piece by the
-* square of its share of the current, at 0.5 pH/um and 0.088 ohm a square, gives about 8 pH
-* and 0.73 ohm (layout/core.py prints the figures). The emitter return has a spine on each side
-* of the array.
+* pins. Each input runs up to 34.9 um of 2 um Metal4 from its pin to the farthest of the
+* array's four rows, then up to 77 um of 2 um Metal3 along each row. With every piece weighted
+* by the square of its share of the current, at 0.5 pH/um and 0.088 ohm a square, that is
+* about 8.5 pH and 0.75 ohm an input and 3.7 pH and 0.32 ohm for the emitter return, which
+* has a spine on each side of the array (figures printed by layout/core.py).
 .subckt core_routes inp inn return inp_c inn_c vssdet
-Lw_inp inp inp_r 8.3p
-Rw_inp inp_r inp_c 0.73
-Lw_inn inn inn_r 8.2p
-Rw_inn inn_r inn_c 0.72
-Lw_emit vssdet vssdet_r 3.6p
+Lw_inp inp inp_r 8.5p
+Rw_inp inp_r inp_c 0.75
+Lw_inn inn inn_r 8.3p
+Rw_inn inn_r inn_c 0.73
+Lw_emit vssdet vssdet_r 3.7p
 Rw_emit vssdet_r return 0.32
 .ends core_routes

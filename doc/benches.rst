@@ -2,9 +2,11 @@ Testbenches
 ===========
 
 Every bench is a plain ngspice deck in ``benches/`` that includes ``circuits/pixel.sp`` and
-``circuits/core.sp`` and gets the blocks (``lna``, ``balun``, ``detector``, ``video_amp``,
-``bias``) from the sign-off command, which also supplies the corner's models, supply and
-temperature. The readout is modelled as the readout would be built: a PMOS mirror on its own
+``circuits/core.sp`` and gets the blocks (``lna``, ``balun`` and ``core``) from the sign-off
+command, which also supplies the corner's models, supply and temperature. The core comes
+extracted from its layout (capacitance only), so a bench reads currents through its own
+elements and probes inner nets by their extracted names (``xcore.xvid_emitp`` for the
+schematic's ``xcore.xvid.emitp``). The readout is modelled as the readout would be built: a PMOS mirror on its own
 supply sources 100 uA into IREF (``benches/fixture.sp``), 1 pF loads each video output, and the
 antenna is a 50 ohm source. Where a bench writes data, ``benches/post.py BENCH`` turns it into
 figures with the code in ``ustpixel/``.
@@ -38,16 +40,29 @@ figures with the code in ``ustpixel/``.
      - the whole pixel, -60 dBm CW switched on at 4 ns with a 2 ns envelope, 45 ns
      - ``dv_mv``, the change of VOP - VON
    * - wake
-     - PD high for 2 us, falling edge at 2 us, no RF, to 5 us
+     - PD high for 2 us, falling edge at 2 us, no RF, to 5 us, with the pixel built from its
+       blocks and a 0 V ammeter in each of IBL1 to IBL4, the detector's emitter return and the
+       core's supply
      - ``wakeup_ns`` and each branch's 1% time, ``power_mw``, ``det_vce_v``, ``detp_v``,
-       the video tails' headroom, the settled branch currents and VCAS
+       the video tails' headroom, the settled line currents and VCAS
+   * - core_wake (``signoff/core.toml``)
+     - the same wake-up of the core alone, with the LNA as the load of its lines and the
+       balun's secondary as the DC path of the detector bases
+     - ``wakeup_ns`` and each branch's 1% time
    * - pdown
      - active, PD rising at 0.1 us, to 2.1 us
      - ``ipd_na`` (2.1 us) and ``ipd_1us_na`` (1.1 us), VDD plus IREF pin current, and
        the clamped mirror gate voltages
    * - offset
-     - 1 us, no RF, one fixed-seed mismatch sample a run, 20 samples at tt
+     - 1 us, no RF, one fixed-seed mismatch sample a run, 20 samples at tt, then 0.5 us more
+       with 10 uA between the detector outputs for the video gain
      - ``vos_mv``, ``ddet_mv``, ``detp_v`` and ``vid_gain``
+
+IBDET and IBVID don't leave the drawn core, so the wake benches see them only through the
+detector's emitter return (IBDET and the pair currents that it sets) and the core's supply
+current. On the schematic core both ways give the same wake-up at tt: 615.9 ns from the
+device probes of the first cut and 617.5 ns from the ammeters
+(``signoff sim signoff/core.toml core_wake --corner tt --schematic``), both set by IBDET.
 
 The responsivity comes from two parts. The transient runs until the detector outputs have
 settled (their node pole is near 3 ns), and the video amplifier, which is linear over this

@@ -61,3 +61,41 @@ pdown read 237 nA at 1.1 us and 117 nA at 2.1 us at tt and 85 C. A pMOS now pull
 to VDD in power-down, gated by IBVID inverted twice, and the current is 19.6 nA at 1.1 us and
 12.0 nA at 2.1 us (``signoff sim signoff/ustpixel.toml pdown --corner tt``). The two still
 differ by more than 10%, so a smaller node is still discharging somewhere.
+
+MIM top plates left open
+------------------------
+
+The first drawn core failed LVS on four of its six MIM capacitors (``signoff run
+signoff/core.toml --only drc,lvs``): their top plates were on nets of their own, and DRC gave
+TM1.b and MIM.e errors beside them. The kit's cmim PCell draws the TopMetal1 plate 0.36 um
+inside the MIM at 36 um (0.3 um at 25.8 um, 0.18 um at 18 um), but 0.02 um outside it at
+36.5 um, and our TopMetal1 tab started at the MIM's edge. The tab now overlaps the plate by
+2 um.
+
+Well ties against nBuLay and latch-up rules
+-------------------------------------------
+
+The kit's ntap1 carries its own nBuLay, and the DRC deck also derives nBuLay from every well
+(shrunk by 1.5 um, grown by 0.5 um). Where the two met they left slivers under 1 um, 54 to 86
+NBL.a errors. The wells now reach 1.5 um past every tie, so the tie's nBuLay lies inside the
+derived one. The first ties were 0.78 um squares at the foot of 40 um fingers, which left the
+top of each pMOS finger 39 um from a tie (21 LU.a errors). The ties are now as tall as the
+fingers, and a pMOS wider than 15 um gets a second one on its right.
+
+Detector input routes over 40 um
+--------------------------------
+
+With the video pair in the same rows as the detector array, each of the array's base channels
+held ten nets, the rows sat 28 um apart and the input routes reached 42.2 um from their pins
+(``python3 layout/core.py``). The video pair now has rows of its own, the detector's dummies
+are tied to VSSDET, and Q5's base is strapped to its collector inside each device, which left
+the routes at 32.5 um. With 2 um input tracks and INP and INN balanced around the emitter return
+they are 34.9 um.
+
+LNA bench without its second bias block
+---------------------------------------
+
+Once the core became one extracted cell, sign-off stopped supplying ``bias``, and the lna bench,
+which biases its two-port copy of the LNA with a bias block of its own, failed with "unknown
+subckt" (``signoff sim signoff/ustpixel.toml lna --corner tt``). The bench now includes
+``circuits/bias.sp`` for that copy.

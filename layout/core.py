@@ -105,11 +105,12 @@ class PCells:
 class Row:
     """Devices placed left to right; every terminal drops an M2 stub into the channel above or below."""
 
-    def __init__(self, name):
+    def __init__(self, name, first=()):
         self.cell = gdstk.Cell(name)
         self.x = 0.0
         self.landings = []
         self.y = 0.0
+        self.first = list(first)
 
     def land(self, net, x, y, side, width=STUB):
         self.landings.append((net, snap(x), snap(y), side, width))
@@ -313,84 +314,86 @@ def floorplan(pcells):
     """The rows from the bottom up."""
     rows = []
 
-    # tails and loads of the video amplifier; ABBA so that each pair shares its centroid
-    row = Row("row_video_r")
+    # Fingers are up to 200 um tall, as tall as the resistors beside them, because every
+    # finger is a device of its own in the extracted netlist and each one slows the 140 GHz
+    # transients. Each bias resistor sits next to its transistor.
+
+    # video loads and tails (ABBA, so that each pair shares its centroid), nMOS mirror
+    row = Row("row_nmos")
     resistor_group(row, pcells, 44.0, [("xrlp", 600.0, "vdd", "vop", 4), ("xrln", 600.0, "vdd", "von", 4)],
                    [0, 1, 1, 0, 0, 1, 1, 0])
     row.skip(3)
     resistor_group(row, pcells, 44.0, [("xrtp", 790.0, "emitp", "tailcom", 4),
                                        ("xrtn", 790.0, "emitn", "tailcom", 4)], [0, 1, 1, 0, 0, 1, 1, 0])
+    row.skip(3)
+    # The large nMOS mirror gate net (gate_n, about 25 pF of gate) is one Metal3 track in the
+    # channel above this row, over every mirror gate from xn_ref to xn_shunt. Its Metal4 spine
+    # at the left edge climbs past the pMOS row to the IREF switch and the clamp xoff_nref.
+    rppd(row, pcells, 10.0, 126.9, "src_nref", "vss", "xr_nref")
+    for half in ("ref", "det", "det", "ref"):
+        drain = "gate_n" if half == "ref" else "gate_pdet"
+        mos(row, pcells, "n", 400.0, 2.5, 2, drain, "gate_n", f"src_n{half}", "vss")
+    rppd(row, pcells, 10.0, 126.9, "src_ndet", "vss", "xr_ndet")
+    rppd(row, pcells, 10.0, 507.7, "src_nline", "vss", "xr_nline", 3)
+    mos(row, pcells, "n", 200.0, 2.5, 1, "gate_pline", "gate_n", "src_nline", "vss")
+    rppd(row, pcells, 10.0, 507.7, "src_ncas", "vss", "xr_ncas", 3)
+    mos(row, pcells, "n", 200.0, 2.5, 1, "gate_pcas", "gate_n", "src_ncas", "vss")
+    rppd(row, pcells, 10.0, 634.6, "src_nshunt", "vss", "xr_nshunt", 4)
+    mos(row, pcells, "n", 160.0, 2.5, 1, "vcas_b", "gate_n", "src_nshunt", "vss")
     rows.append(row)
 
-    # detector loads, then the bias resistors
-    row = Row("row_detector_r")
+    # detector loads, then the pMOS mirrors, xp_det's two halves among xp_ibdet's ten
+    row = Row("row_pmos")
     resistor_group(row, pcells, 150.0, [("xrdp", 349.0, "vdd", "detp", 2), ("xrdn", 349.0, "vdd", "detn", 2)],
                    [0, 1, 1, 0])
     row.skip(3)
-    rppd(row, pcells, 10.0, 126.9, "src_nref", "vss", "xr_nref")
-    rppd(row, pcells, 10.0, 126.9, "src_ndet", "vss", "xr_ndet")
-    rppd(row, pcells, 10.0, 507.7, "src_nline", "vss", "xr_nline", 3)
-    rppd(row, pcells, 10.0, 507.7, "src_ncas", "vss", "xr_ncas", 3)
-    rppd(row, pcells, 10.0, 634.6, "src_nshunt", "vss", "xr_nshunt", 4)
     rppd(row, pcells, 10.0, 173.1, "vdd", "src_pdet", "xr_pdet")
+    for unit in "IIIDIIIIDIII":
+        if unit == "D":
+            mos(row, pcells, "p", 400.0, 2.5, 2, "gate_pdet", "gate_pdet", "src_pdet", "src_pdet")
+        else:
+            mos(row, pcells, "p", 400.0, 2.5, 2, "ibdet", "gate_pdet", "src_ibdet", "src_ibdet")
     rppd(row, pcells, 10.0, 34.62, "vdd", "src_ibdet", "xr_ibdet")
-    rppd(row, pcells, 4.0, 184.6, "vdd", "src_pline", "xr_pline")
     for k in range(1, 5):
         rppd(row, pcells, 4.0, 11.54, "vdd", f"src_ibl{k}", f"xr_ibl{k}")
+        mos(row, pcells, "p", 800.0, 0.5, 4, f"ibl{k}", "gate_pline", f"src_ibl{k}", f"src_ibl{k}")
+    rppd(row, pcells, 4.0, 184.6, "vdd", "src_pline", "xr_pline")
+    mos(row, pcells, "p", 50.0, 0.5, 1, "gate_pline", "gate_pline", "src_pline", "src_pline")
     rppd(row, pcells, 4.0, 92.31, "vdd", "src_ibvid", "xr_ibvid")
-    rppd(row, pcells, 1.0, 182.7, "vcas", "vcas_b", "xr_vcas")
-    rppd(row, pcells, 0.5, 192.0, "vdd", "sense", "xrsense")
-    rppd(row, pcells, 2.0, 42.8, "emitp", "emitn", "xrdeg")
+    mos(row, pcells, "p", 100.0, 0.5, 1, "ibvid", "gate_pline", "src_ibvid", "src_ibvid")
     rows.append(row)
 
-    # nMOS mirrors and switches, and the MIM capacitors.
-    # The large nMOS mirror gate net (gate_n, about 25 pF of gate) runs as one Metal3 track in the
-    # channel above this row, from the spine at the left edge over every mirror gate to xoff_nref.
-    row = Row("row_nmos")
-    for half in ("ref", "det", "det", "ref"):
-        drain = "gate_n" if half == "ref" else "gate_pdet"
-        mos(row, pcells, "n", 400.0, 2.5, 10, drain, "gate_n", f"src_n{half}", "vss")
-    mos(row, pcells, "n", 200.0, 2.5, 5, "gate_pline", "gate_n", "src_nline", "vss")
-    mos(row, pcells, "n", 200.0, 2.5, 5, "gate_pcas", "gate_n", "src_ncas", "vss")
-    mos(row, pcells, "n", 160.0, 2.5, 4, "vcas_b", "gate_n", "src_nshunt", "vss")
-    mos(row, pcells, "n", 4.0, 0.5, 1, "gate_n", "pd", "vss", "vss")
-    mos(row, pcells, "n", 40.0, 0.5, 1, "iref", "pd_b", "gate_n", "vss")
-    mos(row, pcells, "n", 2.0, 0.5, 1, "pd_b", "pd", "vss", "vss")
-    for line in ("ibl1", "ibl2", "ibl3", "ibl4", "ibdet", "ibvid", "vcas"):
-        mos(row, pcells, "n", 4.0, 0.5, 1, line, "pd", "vss", "vss")
-    mos(row, pcells, "n", 80.0, 0.5, 8, "tailcom", "ibvid", "vss", "vss")
-    mos(row, pcells, "n", 5.0, 1.0, 1, "sense", "ibvid", "vss", "vss")
-    mos(row, pcells, "n", 1.0, 0.5, 1, "release", "sense", "vss", "vss")
-    mos(row, pcells, "n", 5.0, 1.0, 1, "ibvid", "ibvid", "vss", "vss")
-    row.skip(3)
+    # VCAS, the IREF switch, power-down, the video tail switch, and the MIM capacitors
+    row = Row("row_misc")
+    mos(row, pcells, "p", 60.0, 1.0, 1, "gate_pcas", "gate_pcas", "vdd", "vdd")
+    mos(row, pcells, "p", 360.0, 1.0, 4, "vcas", "gate_pcas", "vdd", "vdd")
+    rppd(row, pcells, 1.0, 182.7, "vcas", "vcas_b", "xr_vcas", 2)
     npn(row, pcells, 1, "vcas", "vcas_b", "vss")
+    row.skip(2)
+    mim(row, pcells, 25.8, "vcas", "vcas_b")
+    mos(row, pcells, "n", 4.0, 0.5, 1, "vcas", "pd", "vss", "vss")
+    mos(row, pcells, "p", 80.0, 0.5, 1, "gate_n", "pd", "iref", "iref")
+    mos(row, pcells, "n", 40.0, 0.5, 1, "iref", "pd_b", "gate_n", "vss")
+    mos(row, pcells, "n", 4.0, 0.5, 1, "gate_n", "pd", "vss", "vss")
+    mos(row, pcells, "p", 4.0, 0.5, 1, "pd_b", "pd", "vdd", "vdd")
+    mos(row, pcells, "n", 2.0, 0.5, 1, "pd_b", "pd", "vss", "vss")
+    for gate in ("gate_pdet", "gate_pline", "gate_pcas"):
+        mos(row, pcells, "p", 4.0, 0.5, 1, gate, "pd_b", "vdd", "vdd")
+    for line in ("ibl1", "ibl2", "ibl3", "ibl4", "ibdet", "ibvid"):
+        mos(row, pcells, "n", 4.0, 0.5, 1, line, "pd", "vss", "vss")
+    mos(row, pcells, "n", 5.0, 1.0, 1, "ibvid", "ibvid", "vss", "vss")
+    mos(row, pcells, "n", 80.0, 0.5, 1, "tailcom", "ibvid", "vss", "vss")
+    mos(row, pcells, "n", 5.0, 1.0, 1, "sense", "ibvid", "vss", "vss")
+    rppd(row, pcells, 0.5, 192.0, "vdd", "sense", "xrsense", 2)
+    mos(row, pcells, "p", 2.0, 0.5, 1, "release", "sense", "vdd", "vdd")
+    mos(row, pcells, "n", 1.0, 0.5, 1, "release", "sense", "vss", "vss")
+    mos(row, pcells, "p", 10.0, 0.5, 1, "tailcom", "release", "vdd", "vdd")
+    rppd(row, pcells, 2.0, 42.8, "emitp", "emitn", "xrdeg")
     row.skip(3)
     mim(row, pcells, 36.5, "detp", "vss")
     mim(row, pcells, 36.5, "detn", "vss")
     mim(row, pcells, 36.0, "vop", "vss")
     mim(row, pcells, 36.0, "von", "vss")
-    mim(row, pcells, 25.8, "vcas", "vcas_b")
-    rows.append(row)
-
-    # pMOS mirrors; xp_det's two halves sit among xp_ibdet's ten, centroid on centroid
-    row = Row("row_pmos")
-    for unit in "IIIDIIIIDIII":
-        if unit == "D":
-            mos(row, pcells, "p", 400.0, 2.5, 10, "gate_pdet", "gate_pdet", "src_pdet", "src_pdet")
-        else:
-            mos(row, pcells, "p", 400.0, 2.5, 10, "ibdet", "gate_pdet", "src_ibdet", "src_ibdet")
-    for k in range(1, 5):
-        mos(row, pcells, "p", 800.0, 0.5, 20, f"ibl{k}", "gate_pline", f"src_ibl{k}", f"src_ibl{k}")
-    mos(row, pcells, "p", 50.0, 0.5, 2, "gate_pline", "gate_pline", "src_pline", "src_pline")
-    mos(row, pcells, "p", 100.0, 0.5, 4, "ibvid", "gate_pline", "src_ibvid", "src_ibvid")
-    mos(row, pcells, "p", 60.0, 1.0, 2, "gate_pcas", "gate_pcas", "vdd", "vdd")
-    mos(row, pcells, "p", 360.0, 1.0, 9, "vcas", "gate_pcas", "vdd", "vdd")
-    mos(row, pcells, "p", 80.0, 0.5, 2, "gate_n", "pd", "iref", "iref")
-    mos(row, pcells, "p", 4.0, 0.5, 1, "pd_b", "pd", "vdd", "vdd")
-    for gate in ("gate_pdet", "gate_pline", "gate_pcas"):
-        mos(row, pcells, "p", 4.0, 0.5, 1, gate, "pd_b", "vdd", "vdd")
-    mos(row, pcells, "p", 2.0, 0.5, 1, "release", "sense", "vdd", "vdd")
-    mos(row, pcells, "p", 10.0, 0.5, 1, "tailcom", "release", "vdd", "vdd")
     rows.append(row)
 
     # video pair, two rows
@@ -399,10 +402,12 @@ def floorplan(pcells):
         video_row(row, pcells, pattern)
         rows.append(row)
 
-    # detector array, four rows, with the centre-tap resistor and bypass at the right
+    # detector array, four rows, with the centre-tap resistor and bypass at the right.
+    # INP and INN run on either side of the emitter return and swap sides in the inner rows,
+    # so that both see the same neighbours and reach as far from their pins.
     spans = []
     for k, pattern in enumerate((DETECTOR_P, DETECTOR_Q, DETECTOR_Q, DETECTOR_P)):
-        row = Row(f"row_detector{k}")
+        row = Row(f"row_detector{k}", ("inp", "vssdet", "inn") if k in (0, 3) else ("inn", "vssdet", "inp"))
         row.skip(4 * SPINE_GAP)
         spans.append(detector_row(row, pcells, pattern))
         row.skip(4 * SPINE_GAP)
@@ -469,18 +474,35 @@ def route_estimate(taps, spines, pin_y, spine_width, track_width):
 
 
 def spine_places(rows, local):
-    """x of the Metal4 spine of every net seen in two channels or more, or at a port."""
+    """x of the Metal4 spine of every net seen in two channels or more, or at a port.
+
+    Spines that serve no common channel share a column, longest first and nearest the core.
+    Every track that passes a spine on its way out couples to it, and each such pair of nets
+    costs the transient runs a matrix entry, so the columns are kept few."""
     channels = {}
     for index, row in enumerate(rows):
         for net, x, y, side, width in row.landings:
-            channels.setdefault(net, set()).add((index, side))
+            channels.setdefault(net, set()).add(2 * index + (side == "up"))
     places = {net: xs for net, xs in local.items()}
+    spined = [net for net in channels if net not in LOCAL and (len(channels[net]) > 1 or net in PORTS)]
+    columns = []
+    for net in sorted(spined, key=lambda n: (min(channels[n]) - max(channels[n]), n)):
+        low, high = min(channels[net]), max(channels[net])
+        width = SPINE_WIDE.get(net, SPINE)
+        for column in columns:
+            if all(high + 2 <= other_low or other_high + 2 <= low for other_low, other_high in column["spans"]):
+                break
+        else:
+            column = {"spans": [], "width": 0.0}
+            columns.append(column)
+        column["spans"].append((low, high))
+        column["width"] = max(column["width"], width)
+        column.setdefault("nets", []).append(net)
     cursor = -2.0
-    for net in sorted(channels):
-        if net not in LOCAL and (len(channels[net]) > 1 or net in PORTS):
-            width = SPINE_WIDE.get(net, SPINE)
-            places[net] = [snap(cursor - width / 2)]
-            cursor -= width + 1.0
+    for column in columns:
+        for net in column["nets"]:
+            places[net] = [snap(cursor - column["width"] / 2)]
+        cursor -= column["width"] + 1.0
     return places
 
 
@@ -493,7 +515,9 @@ def channel(row, side, places, edge):
         entries.append((net, min(xs) - 1.6, max(xs) + 1.6, WIDE.get(net, TRACK)))
     depth = 0.8
     tracks = {}
-    for track in assign_tracks(entries):
+    ahead = [{"nets": [entry], "width": entry[3]} for net in row.first for entry in entries if entry[0] == net]
+    rest = [entry for entry in entries if entry[0] not in row.first]
+    for track in ahead + assign_tracks(rest):
         depth += track["width"] / 2
         for net, x0, x1, width in track["nets"]:
             y = edge - depth if side == "down" else edge + depth
@@ -534,19 +558,22 @@ def build():
         top.add(gdstk.Reference(row.cell, (0, snap(row.y))))
         y = row.y + high + depth
 
-    # Metal4 spines; a port's spine reaches down to the bottom edge and carries its pin there,
-    # while the detector's own routes have their pins halfway up their spines
+    # Metal4 spines; a port's pin sits at the foot of its spine, while the detector's own
+    # routes have theirs halfway up
     pins = {}
     for net, xs in places.items():
         ys = sorted(levels[net])
         width = SPINE_WIDE.get(net, SPINE)
-        low = 0.0 if net in PORTS and net not in LOCAL else ys[0]
         for x in xs:
-            box(top, "metal4", x - width / 2, low - 0.5, x + width / 2, ys[-1] + 0.5)
+            box(top, "metal4", x - width / 2, ys[0] - 0.5, x + width / 2, ys[-1] + 0.5)
             for level in ys:
                 vias(top, "via3", x - width / 2 + 0.05, level - 0.25, x + width / 2 - 0.05, level + 0.25)
         if net in PORTS:
-            pins[net] = snap((ys[0] + ys[-1]) / 2) if net in LOCAL else 0.5
+            pins[net] = ys[0]
+            if net in LOCAL:
+                # INP and INN share their pins' height, so that the two feeds stay mirror images
+                group = [level for name in (("inp", "inn") if net in ("inp", "inn") else (net,)) for level in levels[name]]
+                pins[net] = snap((min(group) + max(group)) / 2)
             top.add(gdstk.rectangle((xs[0] - width / 2, pins[net] - 0.5), (xs[0] + width / 2, pins[net] + 0.5),
                                     layer=LAYER["metal4"], datatype=2))
             top.add(gdstk.Label(net.upper(), (xs[0], pins[net]), layer=LAYER["metal4"], texttype=25))

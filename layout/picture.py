@@ -12,6 +12,7 @@ properties = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayou
 view = lay.LayoutView()
 view.load_layout(source, True)
 view.load_layer_props(str(properties))
+view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 box = view.box()

@@ -1,0 +1,135 @@
+Core layout
+===========
+
+The core (detector, video amplifier and bias) is drawn by ``layout/core.py``, a short gdstk
+script that places the kit's own device PCells (``SG13_dev`` in KLayout) and wires them. The
+PCells are written once into ``build/layout/pcells.gds`` by ``layout/pcells.py``, which runs in
+KLayout's Python, and the script reads them back. ``make layout`` writes
+``build/gds/core.gds`` and the picture below.
+
+.. image:: core_layout.png
+   :width: 600
+
+Floorplan
+---------
+
+Devices sit in rows. Every terminal drops a short Metal2 stub into a channel of Metal3 tracks
+right above or below its row, and a net that appears in more than one channel has a Metal4
+spine in the column at the left edge. A port's spine runs down to the bottom edge and carries
+its pin there, so the level above can reach every bias and supply pin from one side. The
+detector's own routes (INP, INN and the emitter return VSSDET) are the exception and are
+described below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row (bottom up)
+     - Contents
+   * - video resistors
+     - loads ``xrlp``/``xrln`` and tails ``xrtp``/``xrtn``, each cut into four series segments
+   * - detector resistors
+     - loads ``xrdp``/``xrdn`` (two segments each, 150 um wide), then every bias resistor
+   * - nMOS
+     - the nMOS mirror (``xn_ref``, ``xn_det``, ``xn_line``, ``xn_cas``, ``xn_shunt``), the
+       power-down switches, the video tail switch and its inverter, ``xq_vcas``, and the five
+       large MIM capacitors
+   * - pMOS
+     - ``xp_det`` among ``xp_ibdet``, the four 800 um ``xp_ibl`` sources, the rest of the pMOS
+   * - video pair
+     - two rows of eight Nx = 8 devices, with a dummy at each end
+   * - detector
+     - four rows of ten Nx = 1 devices with a dummy at each end, ``xrbias`` and ``xcbias``
+       beside them
+
+Resistors longer than a row are cut into series segments of the schematic's width, and large
+MOS devices into parallel units. Sign-off's LVS merges both back, so the schematic keeps its
+values. Every pMOS has its own well with a tie on each side once it is wider than 15 um, so
+that no P+ region lies more than 20 um from a tie (LU.a). Every nMOS has a substrate tie
+beside it.
+
+Matching
+--------
+
+The detector's 40 devices form one array of four rows, ``P Q Q P`` with
+``P = Q1 Q3 Q5 Q4 Q2 Q1 Q3 Q5 Q4 Q2`` and ``Q = Q2 Q4 Q5 Q3 Q1 Q2 Q4 Q5 Q3 Q1``. Each row maps
+onto itself when mirrored with Q1 and Q2 (and Q3 and Q4) exchanged, and the four rows together
+put the centroid of every device group (Q1, Q2, the dummy pair Q3/Q4 and Q5) at the middle of
+the array. The video pair uses the same idea in two rows, ``P N N P P N N P`` over
+``N P P N N P P N``.
+
+``xp_det`` is drawn as two 400 um halves among the ten 400 um units of ``xp_ibdet`` in the order
+``I I I D I I I I D I I I``, so both sit on one centroid. The nMOS reference ``xn_ref`` and
+``xn_det`` are split the same way and placed ``R D D R``. The detector loads are segmented
+``P N N P`` and the video loads and tails ``P N N P P N N P``.
+
+Detector routes
+---------------
+
+INP and INN each have a 2 um Metal4 spine just outside the detector array, one on each side,
+with the pin halfway up it. From the spine a 2 um Metal3 track runs along the base channel of
+every row. The two spines and their pins are mirror images. Inside the array the emitter return
+runs between the two input tracks, and INP and INN swap sides in the two inner rows, so that
+each input sees the same neighbours over the whole array. VSSDET has a spine on each side,
+outside the input spines, with its pin on the left one. The detector's dummies are tied to
+VSSDET, and no substrate tie touches it.
+
+The script prints each route from its pin to the farthest row, the longest track along a row,
+and an estimate of the series L and R. That estimate weights every piece of spine and track by
+the square of its share of the current, at 0.5 pH/um and 0.088 ohm a square (Metal3 and Metal4
+of the kit's typical stack), so it gives the loss and stored energy of the current spread over
+the array. It exits non-zero when a route from its pin to the farthest row is over 40 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Pin to farthest row
+     - Longest row track
+     - Estimate
+     - Extracted capacitance
+   * - INP
+     - 34.9 um
+     - 76.6 um
+     - 8.5 pH, 0.75 ohm
+     - 74.9 fF
+   * - INN
+     - 34.9 um
+     - 75.5 um
+     - 8.3 pH, 0.73 ohm
+     - 66.8 fF
+   * - VSSDET
+     - 32.5 um
+     - 110.7 um
+     - 3.7 pH, 0.32 ohm
+     - 165 fF
+
+Extraction gives capacitance only, so ``core_routes`` in ``circuits/pixel.sp`` carries the
+estimated L and R at the core's pins in every bench. The inputs' capacitance differs by 8 fF
+because VBDET comes in from the spine column on the left and runs beside INP for longer than
+beside INN.
+
+Mirror gate net
+---------------
+
+The nMOS mirror gate (``gate_n``) charges from the 100 uA of IREF when PD falls, and it carries
+about 25 pF of gate. Its wiring is one Metal3 track in the channel above the nMOS row, from its
+spine over every mirror gate to ``xoff_nref``, plus the spine up to the IREF switch in the pMOS
+row. Extraction puts 0.87 pF of wiring on it.
+
+Building and checking
+---------------------
+
+``make layout`` draws the core and prints its size and routes. ``signoff run signoff/core.toml``
+checks it: the kit's KLayout DRC deck, LVS by Magic and netgen against ``circuits/core.sp`` and
+its blocks, extraction, and the locked wake-up row on the extracted netlist at every corner.
+The ``core_wake`` bench drives the core alone, with the whole LNA as the load of IBL1 to IBL4 and
+VCAS, the balun's secondary as the detector bases' DC path, and 0 V ammeters in every line.
+
+The configuration holds one planted fault, ``well_tie_on_vdd``, in which the second well tie of
+every wide pMOS lands on VDD. LVS catches it.
+
+Figures
+-------
+
+To be filled in from the whole run.

@@ -64,7 +64,9 @@ The project needs the sign-off command `signoff` on PATH, ngspice 45 and the IHP
 line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open
 list in `signoff/pending`.
 
-Sign-off of the pixel at every corner (the main job):
+Sign-off of the pixel and of the drawn core at every corner (the main job), which first draws
+the core into `build/gds/core.gds` and then runs `signoff run` on each configuration in
+`signoff/`:
 
     make signoff
 
@@ -72,8 +74,10 @@ The tests, as CI runs them (unit tests of the measurement code, then the whole s
 
     make test
 
-Both commands install the Python packages that they need. While designing, one bench at one
-corner runs with `make bench BENCH=lna CORNER=slow_hot`.
+Both commands install the Python packages that they need. `make layout` draws the core alone
+and prints its size and detector routes. While designing, one bench at one corner runs with
+`make bench BENCH=lna CORNER=slow_hot` (add `CONFIG=signoff/core.toml` for the core's own
+bench).
 
 ## Layout of the repository
 
@@ -84,6 +88,7 @@ corner runs with `make bench BENCH=lna CORNER=slow_hot`.
 | benches/ | ngspice testbenches and their post-processing entry point |
 | ustpixel/ | the project's own measurement code (stability factor, noise figure, noise bandwidth, delivered power, settling) |
 | tools/, tables/ | the device-table generator and its tables (npn13G2 gm/IC and fT, sg13_hv gm/ID) |
-| signoff/ | the sign-off configuration, the locked limits and the open list |
-| doc/ | design notes, the design-review table and the failure log |
+| layout/ | the core's layout script (gdstk), the step that writes the kit's PCells, and the picture script |
+| signoff/ | the sign-off configurations (`ustpixel` for the pixel, `core` for the drawn core), the locked limits and the open list |
+| doc/ | design notes, the core's layout, the design-review table and the failure log |
 | tests/ | unit tests; test inputs in tests/cases |
