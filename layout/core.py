@@ -181,10 +181,10 @@ def mos(row, pcells, kind, w, l, ng, d, g, s, b):
         row.x = active + width + 0.27 + 1.5
         return
 
-    # Wide pMOS get a second tie on the right, so that no P+ lies 20 um from one (LU.a).
-    right = active + width + 0.62
+    # one tie on the left keeps every P+ region within 20 um of it (LU.a)
     if width > 15:
-        right = tie(row, pcells, kind, active + width + 1.2, b, finger) + 1.5
+        raise ValueError(f"pMOS of {ng} fingers is too wide for a single well tie")
+    right = active + width + 0.62
     box(row.cell, "psd", active - 0.18, -0.4, active + width + 0.18, top + 0.64)
     box(row.cell, "nwell", row.x, -1.5, right, max(top + 0.73, finger + 1.5))
     row.x = right + 2.0
