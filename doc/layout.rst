@@ -26,27 +26,29 @@ described below.
 
    * - Row (bottom up)
      - Contents
-   * - video resistors
-     - loads ``xrlp``/``xrln`` and tails ``xrtp``/``xrtn``, each cut into four series segments
-   * - detector resistors
-     - loads ``xrdp``/``xrdn`` (two segments each, 150 um wide), then every bias resistor
    * - nMOS
-     - the nMOS mirror (``xn_ref``, ``xn_det``, ``xn_line``, ``xn_cas``, ``xn_shunt``), the
-       power-down switches, the video tail switch and its inverter, ``xq_vcas``, and the five
-       large MIM capacitors
+     - video loads ``xrlp``/``xrln`` and tails ``xrtp``/``xrtn`` (four series segments each),
+       then the nMOS mirror ``xn_ref``, ``xn_det``, ``xn_line``, ``xn_cas`` and ``xn_shunt``,
+       each beside its source resistor
    * - pMOS
-     - ``xp_det`` among ``xp_ibdet``, the four 800 um ``xp_ibl`` sources, the rest of the pMOS
+     - detector loads ``xrdp``/``xrdn`` (two segments each, 150 um wide), then ``xp_det`` among
+       ``xp_ibdet``, the four 800 um ``xp_ibl`` sources, ``xp_line`` and ``xp_ibvid``, each
+       beside its source resistor
+   * - misc
+     - the VCAS generator, the IREF switch, the power-down inverter and clamps, the video tail
+       switch and its inverters, ``xrdeg``, and the four 36 um MIM capacitors
    * - video pair
      - two rows of eight Nx = 8 devices, with a dummy at each end
    * - detector
      - four rows of ten Nx = 1 devices with a dummy at each end, ``xrbias`` and ``xcbias``
        beside them
 
-Resistors longer than a row are cut into series segments of the schematic's width, and large
-MOS devices into parallel units. Sign-off's LVS merges both back, so the schematic keeps its
-values. Every pMOS has its own well with a tie on each side once it is wider than 15 um, so
-that no P+ region lies more than 20 um from a tie (LU.a). Every nMOS has a substrate tie
-beside it.
+Fingers are up to 200 um tall, as tall as the resistors that share their row. Each finger
+comes out of extraction as a device of its own, and each device costs every step of the
+140 GHz transients (see the failure log). Resistors longer than a row are cut into series segments of
+the schematic's width, and large MOS devices into parallel units. Sign-off's LVS merges both
+back, so the schematic keeps its values. Every pMOS has its own well with a tie as tall as its
+fingers, and every nMOS a substrate tie beside it.
 
 Matching
 --------
@@ -113,9 +115,10 @@ Mirror gate net
 ---------------
 
 The nMOS mirror gate (``gate_n``) charges from the 100 uA of IREF when PD falls, and it carries
-about 25 pF of gate. Its wiring is one Metal3 track in the channel above the nMOS row, from its
-spine over every mirror gate to ``xoff_nref``, plus the spine up to the IREF switch in the pMOS
-row. Extraction puts 0.87 pF of wiring on it.
+about 25 pF of gate. Its wiring is one Metal3 track in the channel above the nMOS row, over every
+mirror gate from ``xn_ref`` to ``xn_shunt``, and a Metal4 spine at the left edge that climbs
+past the pMOS row to the IREF switch and the clamp ``xoff_nref`` in the misc row. Extraction
+puts 0.96 pF of wiring on it, 4% of its gate load.
 
 Building and checking
 ---------------------
@@ -126,10 +129,33 @@ its blocks, extraction, and the locked wake-up row on the extracted netlist at e
 The ``core_wake`` bench drives the core alone, with the whole LNA as the load of IBL1 to IBL4 and
 VCAS, the balun's secondary as the detector bases' DC path, and 0 V ammeters in every line.
 
-The configuration holds one planted fault, ``well_tie_on_vdd``, in which the second well tie of
-every wide pMOS lands on VDD. LVS catches it.
+The configuration holds one planted fault, ``well_tie_on_vdd``, in which every pMOS well tie
+lands on VDD. LVS catches it.
 
 Figures
 -------
 
-To be filled in from the whole run.
+The core is 990.0 x 723.5 um (0.716 mm2). It holds 79 MOS devices, 69 npn13G2 (12 of them
+dummies), 46 rppd segments and 6 MIM capacitors as drawn, and extraction adds 32.0 pF of wiring capacitance in 933
+capacitors. One whole ``signoff run signoff/core.toml`` ended in SIGNOFF PASS in 1 min 35 s
+on 8 cores: zero DRC errors, an LVS match, the fault caught by LVS, and the wake-up row on
+the extracted netlist at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core wake-up, extracted (ns)
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - ``core_wake.wakeup_ns`` (limit 1000)
+     - 435.7
+     - 459.3
+     - 451.3
+     - 412.3
+
+The schematic core in the same bench gives 617.5 ns at tt
+(``signoff sim signoff/core.toml core_wake --corner tt --schematic``). The extracted MOS
+devices carry the kit's post-layout terms (``pre_layout=0``) and their drawn junction areas in
+place of the schematic's estimates. Which of these speeds the wake-up has not been traced.

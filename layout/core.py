@@ -20,12 +20,15 @@ LAYER = {"activ": 1, "poly": 5, "cont": 6, "metal1": 8, "metal2": 10, "psd": 14,
          "topvia1": 125, "topmetal1": 126}
 
 # track and spine widths, um
-WIDE = {"vdd": 2.0, "vss": 2.0, "vssdet": 2.0, "inp": 2.0, "inn": 2.0,
+WIDE = {"vdd": 2.0, "vss": 2.0, "vssdet": 2.0, "inp": 1.0, "inn": 1.0,
         "ibl1": 1.0, "ibl2": 1.0, "ibl3": 1.0, "ibl4": 1.0, "ibdet": 1.0, "detp": 1.0, "detn": 1.0}
 SPINE_WIDE = {"vdd": 3.0, "vss": 3.0, "vssdet": 2.0, "inp": 2.0, "inn": 2.0}
 TRACK = 0.4
 SPINE = 0.6
 GAP = 0.4
+# The detector inputs' wiring capacitance detunes the balun. Narrow input tracks with wide gaps
+# (42 fF an input) gave three times the responsivity of 2 um tracks at 0.4 um (71 fF).
+CLEAR = {"inp": 1.2, "inn": 1.2}
 STUB = 0.3
 
 PORTS = ["inp", "inn", "vbdet", "vssdet", "vop", "von", "ibl1", "ibl2", "ibl3", "ibl4", "vcas", "iref", "pd",
@@ -517,12 +520,15 @@ def channel(row, side, places, edge):
     tracks = {}
     ahead = [{"nets": [entry], "width": entry[3]} for net in row.first for entry in entries if entry[0] == net]
     rest = [entry for entry in entries if entry[0] not in row.first]
+    previous = GAP
     for track in ahead + assign_tracks(rest):
-        depth += track["width"] / 2
+        clear = max([GAP] + [CLEAR.get(entry[0], GAP) for entry in track["nets"]])
+        depth += max(clear, previous) - GAP + track["width"] / 2
         for net, x0, x1, width in track["nets"]:
             y = edge - depth if side == "down" else edge + depth
             tracks[net] = (y, x0, x1, width)
         depth += track["width"] / 2 + GAP
+        previous = clear
     return tracks, depth
 
 

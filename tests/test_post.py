@@ -39,6 +39,16 @@ def test_wake_takes_the_slowest_branch(tmp_path, taus):
     assert figures["t_out_ns"] == 0.0
 
 
+def test_core_wake_reads_its_own_file(tmp_path, capsys):
+    _wake_data(tmp_path, (120e-9, 50e-9))
+    (tmp_path / "wake_settle.txt").rename(tmp_path / "core_wake_settle.txt")
+    assert post.main(["core_wake", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["wakeup_ns"]) == pytest.approx(120 * math.log(100), rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        post.wake(tmp_path)
+
+
 def test_wake_without_vcas_fails(tmp_path):
     time = np.linspace(0, 5e-6, 101)
     _write(tmp_path / "wake_settle.txt", ["time", "pd", "i_a"], np.array([time, 2.0 * (time < 2e-6), time * 0 + 1e-4]).T)
