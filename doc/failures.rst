@@ -99,3 +99,27 @@ Once the core became one extracted cell, sign-off stopped supplying ``bias``, an
 which biases its two-port copy of the LNA with a bias block of its own, failed with "unknown
 subckt" (``signoff sim signoff/ustpixel.toml lna --corner tt``). The bench now includes
 ``circuits/bias.sp`` for that copy.
+
+Extracted core too slow for the 140 GHz transients
+--------------------------------------------------
+
+The first drawn core had 40 um fingers, and every finger came out of extraction as a device of
+its own: 300 MOS devices against the schematic's 47, and 1099 coupling capacitors. The chain
+bench then ran past sign-off's 30 minute limit at tt (``signoff sim signoff/ustpixel.toml chain
+--corner tt``). A 1 ns cut of the chain deck took 19 ms a step against 3.5 ms with the
+schematic core, and merging the parallel fingers in a copy of the netlist brought it to 7 ms.
+The fingers are now up to 200 um tall (79 MOS devices), each bias resistor sits beside its
+transistor, and the chain takes 18.7 minutes at tt (6.2 ms a step, with about five other
+simulations on the machine). The coupling capacitors still cost about a third of a step, and
+KLU took a further quarter off in the same cut.
+
+Responsivity lost to the detector inputs' wiring
+------------------------------------------------
+
+With 2 um input tracks 0.4 um from their neighbours, each detector input carried about 71 fF of
+wiring, and resp at tt gave 6.30 kV/W for the detector and video per delivered watt and
+10.95 MV/W in all, against 16.9 kV/W and 55.2 MV/W from the schematic core. The balun's
+secondary resonates with the detector's own input, so the extra capacitance detunes it. 1 um
+tracks with 1.2 um gaps cut the wiring to about 42 fF an input and gave 10.33 kV/W and
+32.24 MV/W (``signoff sim signoff/ustpixel.toml resp --corner tt``), with the route
+resistance up from 0.75 to 1.15 ohm. The balun is still tuned for the schematic core.

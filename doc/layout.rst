@@ -69,12 +69,20 @@ Detector routes
 ---------------
 
 INP and INN each have a 2 um Metal4 spine just outside the detector array, one on each side,
-with the pin halfway up it. From the spine a 2 um Metal3 track runs along the base channel of
+with the pin halfway up it. From the spine a 1 um Metal3 track runs along the base channel of
 every row. The two spines and their pins are mirror images. Inside the array the emitter return
 runs between the two input tracks, and INP and INN swap sides in the two inner rows, so that
-each input sees the same neighbours over the whole array. VSSDET has a spine on each side,
-outside the input spines, with its pin on the left one. The detector's dummies are tied to
-VSSDET, and no substrate tie touches it.
+each input sees the same neighbours over the whole array. The input tracks keep 1.2 um from
+their neighbours, three times the usual gap. VSSDET has a spine on each side, outside the input
+spines, with its pin on the left one. The detector's dummies are tied to VSSDET, and no
+substrate tie touches it.
+
+The inputs' wiring capacitance matters more than their resistance. The balun's secondary
+resonates with the detector's own input, so every femtofarad of wiring detunes it. With 2 um
+tracks at the usual 0.4 um gap each input carried about 71 fF, and the detector and video gave
+6.30 kV/W per delivered watt at tt. The narrow, spaced tracks carry about 42 fF and give
+10.33 kV/W (resp bench, extracted core). The schematic core, with no wiring at all, gave
+16.9 kV/W.
 
 The script prints each route from its pin to the farthest row, the longest track along a row,
 and an estimate of the series L and R. That estimate weights every piece of spine and track by
@@ -91,23 +99,23 @@ the array. It exits non-zero when a route from its pin to the farthest row is ov
      - Estimate
      - Extracted capacitance
    * - INP
-     - 34.9 um
+     - 37.0 um
      - 76.6 um
-     - 8.5 pH, 0.75 ohm
-     - 74.9 fF
+     - 8.7 pH, 1.15 ohm
+     - 43.3 fF
    * - INN
-     - 34.9 um
+     - 37.0 um
      - 75.5 um
-     - 8.3 pH, 0.73 ohm
-     - 66.8 fF
+     - 8.6 pH, 1.13 ohm
+     - 40.3 fF
    * - VSSDET
-     - 32.5 um
+     - 34.3 um
      - 110.7 um
-     - 3.7 pH, 0.32 ohm
-     - 165 fF
+     - 3.8 pH, 0.33 ohm
+     - 131 fF
 
 Extraction gives capacitance only, so ``core_routes`` in ``circuits/pixel.sp`` carries the
-estimated L and R at the core's pins in every bench. The inputs' capacitance differs by 8 fF
+estimated L and R at the core's pins in every bench. The inputs' capacitance differs by 3 fF
 because VBDET comes in from the spine column on the left and runs beside INP for longer than
 beside INN.
 
@@ -135,9 +143,9 @@ lands on VDD. LVS catches it.
 Figures
 -------
 
-The core is 990.0 x 723.5 um (0.716 mm2). It holds 79 MOS devices, 69 npn13G2 (12 of them
-dummies), 46 rppd segments and 6 MIM capacitors as drawn, and extraction adds 32.0 pF of wiring capacitance in 933
-capacitors. One whole ``signoff run signoff/core.toml`` ended in SIGNOFF PASS in 1 min 35 s
+The core is 990.0 x 728.3 um (0.721 mm2). It holds 79 MOS devices, 69 npn13G2 (12 of them
+dummies), 46 rppd segments and 6 MIM capacitors as drawn, and extraction adds 31.9 pF of
+wiring capacitance in 933 capacitors. One whole ``signoff run signoff/core.toml`` ended in SIGNOFF PASS in 2 min 1 s
 on 8 cores: zero DRC errors, an LVS match, the fault caught by LVS, and the wake-up row on
 the extracted netlist at every corner.
 
@@ -159,3 +167,5 @@ The schematic core in the same bench gives 617.5 ns at tt
 (``signoff sim signoff/core.toml core_wake --corner tt --schematic``). The extracted MOS
 devices carry the kit's post-layout terms (``pre_layout=0``) and their drawn junction areas in
 place of the schematic's estimates. Which of these speeds the wake-up has not been traced.
+
+The pixel's own benches with the extracted core are in the README's results.

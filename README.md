@@ -57,6 +57,42 @@ far past square law. The detector and video amplifier give 16.9 kV/W per watt de
 the balun at tt (8.1 at slow_hot, 27.6 at fast_cold), with a video gain of 1.84 and a video
 bandwidth of 10.1 MHz. The pixel draws 21 mA at tt.
 
+### Drawn core
+
+The core (detector, video amplifier and bias) is now drawn and extracted (doc/layout.rst), and
+`signoff/ustpixel.toml` simulates it as extracted, with capacitance only. Its own
+configuration, `signoff/core.toml`, passed whole (`signoff run signoff/core.toml`, SIGNOFF
+PASS in 2 min): zero DRC errors, an LVS match, its planted layout fault caught, and the locked
+wake-up row of the core alone met on the extracted netlist at 412 to 459 ns over the corners.
+
+Every bench of `signoff/ustpixel.toml` was run once at tt with the extracted core
+(`signoff sim signoff/ustpixel.toml BENCH --corner tt`), the LNA and balun from their
+schematics. lnatran was also run at the other corners.
+
+| Figure at tt | Limit | First-cut schematic | Extracted core |
+|---|---|---|---|
+| LNA transducer gain at 140 GHz (dB) | >= 25 | 35.1 | 34.9 (peak at 133 GHz) |
+| LNA noise figure (dB) | <= 11 | 6.17 | 6.17 |
+| Detector and video per delivered watt (kV/W) | | 16.9 | 10.3 |
+| Responsivity at -60 dBm (MV/W) | >= 1 | 55.2 | 32.2 |
+| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.83 | 1.41 |
+| Video gain, bandwidth | | 1.84, 10.1 MHz | 1.84, 10.1 MHz |
+| Whole-chain output change at -60 dBm (mV) | >= 1 | 48.7 | 28.0 |
+| Wake-up (ns) | <= 1000 | 616 | 436 |
+| Power-down current at 85 C (nA) | <= 1000 | 12.0 | 11.8 |
+| Active power at 2.0 V (mW) | <= 60 | 42.0 | 41.8 |
+| LNA transient against .ac (dB) | <= 0.2 | | 0.188 (0.228 at slow_hot, open) |
+| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 88 | 169 |
+
+The drawn core gives 39% less per delivered watt than the schematic core. Most of that is the
+detector inputs' wiring (about 42 fF an input), which detunes the balun, still tuned for the
+schematic core: with 71 fF an input the same bench gave 6.30 kV/W. The
+offset on the extracted core is likely overstated: sign-off's extracted netlist folds each of
+Q1, Q2 and Q5, eight Nx = 1 instances as drawn, into one Nx = 8 device, so each draws a single
+mismatch sample where the drawn array has eight. chain and resp now spend 21 and 15
+minutes in their transients at tt on a busy machine, against 7 and 5 minutes with the
+schematic core, so both benches have a 60 minute limit.
+
 ## Using it
 
 The project needs the sign-off command `signoff` on PATH, ngspice 45 and the IHP SG13G2 PDK under
