@@ -96,6 +96,30 @@ Both were timed with three other simulations sharing the machine. Without RF a s
 about 1.5 ms (a 3 ns run before the drive starts). The whole ``make signoff`` took 10 min 15 s
 on 8 cores, its spec check 603 s, with one more simulation sharing the machine.
 
+The extracted core costs more a step than its schematic. Each drawn MOS finger is a device of
+its own, and the wiring adds 933 coupling capacitors that tie most of the bias nets together in
+the matrix. With the drawn core the same two runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, extracted core
+     - Time points
+     - Transient time
+     - Cost a step
+   * - ``signoff sim signoff/ustpixel.toml chain --corner tt`` (45 ns)
+     - 180,008
+     - 1289 s
+     - 7.2 ms
+   * - ``signoff sim signoff/ustpixel.toml resp --corner tt`` (30 ns)
+     - 120,008
+     - 909 s
+     - 7.6 ms
+
+These ran side by side with four to six other simulations on the machine. On a 1 ns cut of the
+chain deck, ngspice's KLU solver took a quarter off the step; the decks keep the default solver,
+since KLU breaks ``.noise``.
+
 Recorded runs
 -------------
 
