@@ -117,8 +117,8 @@ the matrix. With the drawn core the same two runs gave:
      - 7.6 ms
 
 These ran side by side with four to six other simulations on the machine. On a 1 ns cut of the
-chain deck, ngspice's KLU solver took a quarter off the step; the decks keep the default solver,
-since KLU breaks ``.noise``.
+chain deck, ngspice's KLU solver took a quarter off the step. KLU breaks ``.noise``, so resp
+can't use it, but chain and lnatran could.
 
 Recorded runs
 -------------
