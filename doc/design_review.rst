@@ -167,9 +167,9 @@ Second review
        (20 pH and 1.6 ohm an input, 10 pH and 0.3 ohm for the emitters), from about 40 um
        of route. The input routes must stay under 40 um when the array is placed.
      - CI: every bench, the extracted core's included, takes them from ``core_routes`` in
-       the pixel, now sized from the drawn routes (8.5 pH and 0.75 ohm an input, 3.7 pH and
-       0.32 ohm for the emitters). ``make layout`` fails when a route from its pin to the
-       farthest row of the array is over 40 um (34.9 um drawn).
+       the pixel, now sized from the drawn routes (8.7 pH and 1.15 ohm an input, 3.8 pH and
+       0.33 ohm for the emitters). ``make layout`` fails when a route from its pin to the
+       farthest row of the array is over 40 um (37.0 um drawn).
    * - C2
      - IBDET noise moves main and dummy together, so a nominal .noise run hides it, while
        mismatch converts it into output noise.

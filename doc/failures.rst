@@ -89,8 +89,8 @@ With the video pair in the same rows as the detector array, each of the array's 
 held ten nets, the rows sat 28 um apart and the input routes reached 42.2 um from their pins
 (``python3 layout/core.py``). The video pair now has rows of its own, the detector's dummies
 are tied to VSSDET, and Q5's base is strapped to its collector inside each device, which left
-the routes at 32.5 um. With 2 um input tracks and INP and INN balanced around the emitter return
-they are 34.9 um.
+the routes at 32.5 um. With INP and INN balanced around the emitter return, on 1 um tracks with
+1.2 um gaps, they are 37.0 um.
 
 LNA bench without its second bias block
 ---------------------------------------
