@@ -19,7 +19,8 @@ Xiref ref_out iref_source
 Viref ref_out iref 0
 
 * The pixel is built here from its blocks as in circuits/pixel.sp, with a 0 V ammeter on
-* every line that the core feeds, because device probes don't survive extraction.
+* every line that the core feeds, because device probes don't survive extraction. The balun
+* copy gives the detector bases their DC path, and its tuning has no bearing on the wake-up.
 xlna rfin rfout lna_ibl1 lna_ibl2 lna_ibl3 lna_ibl4 vcas vdd vss lna
 Vibl1 ibl1 lna_ibl1 0
 Vibl2 ibl2 lna_ibl2 0
