@@ -15,9 +15,9 @@ Floorplan
 
 Devices sit in rows. Every terminal drops a short Metal2 stub into a channel of Metal3 tracks
 right above or below its row, and a net that appears in more than one channel has a Metal4
-spine in the column at the left edge. A port's spine runs down to the bottom edge and carries
-its pin there, so the level above can reach every bias and supply pin from one side. The
-detector's own routes (INP, INN and the emitter return VSSDET) are the exception and are
+spine at the left edge. Spines that serve no common channel share a column, and a port's pin
+sits at the foot of its spine, so the level above finds every bias and supply pin on one side.
+The detector's own routes (INP, INN and the emitter return VSSDET) are the exception and are
 described below.
 
 .. list-table::
@@ -45,8 +45,8 @@ described below.
 
 Fingers are up to 200 um tall, as tall as the resistors that share their row. Each finger
 comes out of extraction as a device of its own, and each device costs every step of the
-140 GHz transients (see the failure log). Resistors longer than a row are cut into series segments of
-the schematic's width, and large MOS devices into parallel units. Sign-off's LVS merges both
+140 GHz transients (see the failure log). Resistors longer than a row are cut into series
+segments of the schematic's width, and large MOS devices into parallel units. Sign-off's LVS merges both
 back, so the schematic keeps its values. Every pMOS has its own well with a tie as tall as its
 fingers, and every nMOS a substrate tie beside it.
 
@@ -81,8 +81,8 @@ The inputs' wiring capacitance matters more than their resistance. The balun's s
 resonates with the detector's own input, so every femtofarad of wiring detunes it. With 2 um
 tracks at the usual 0.4 um gap each input carried about 71 fF, and the detector and video gave
 6.30 kV/W per delivered watt at tt. The narrow, spaced tracks carry about 42 fF and give
-10.33 kV/W (resp bench, extracted core). The schematic core, with no wiring at all, gave
-16.9 kV/W.
+10.33 kV/W (resp bench, extracted core). The first-cut schematic core, with estimated routes
+and no wiring capacitance, gave 16.9 kV/W.
 
 The script prints each route from its pin to the farthest row, the longest track along a row,
 and an estimate of the series L and R. That estimate weights every piece of spine and track by
@@ -115,18 +115,18 @@ the array. It exits non-zero when a route from its pin to the farthest row is ov
      - 131 fF
 
 Extraction gives capacitance only, so ``core_routes`` in ``circuits/pixel.sp`` carries the
-estimated L and R at the core's pins in every bench. The inputs' capacitance differs by 3 fF
-because VBDET comes in from the spine column on the left and runs beside INP for longer than
-beside INN.
+estimated L and R at the core's pins in every bench. The inputs' capacitance differs by 3 fF,
+mostly because VBDET comes in from the spine column on the left and runs beside INP for longer
+than beside INN (6.6 fF against 3.6 fF).
 
 Mirror gate net
 ---------------
 
 The nMOS mirror gate (``gate_n``) charges from the 100 uA of IREF when PD falls, and it carries
-about 25 pF of gate. Its wiring is one Metal3 track in the channel above the nMOS row, over every
+about 20 pF of gate (5400 um2 of thick-oxide gate). Its wiring is one Metal3 track in the channel above the nMOS row, over every
 mirror gate from ``xn_ref`` to ``xn_shunt``, and a Metal4 spine at the left edge that climbs
 past the pMOS row to the IREF switch and the clamp ``xoff_nref`` in the misc row. Extraction
-puts 0.96 pF of wiring on it, 4% of its gate load.
+puts 0.96 pF of wiring on it, about a twentieth of its gate load.
 
 Building and checking
 ---------------------

@@ -329,7 +329,7 @@ def floorplan(pcells):
     resistor_group(row, pcells, 44.0, [("xrtp", 790.0, "emitp", "tailcom", 4),
                                        ("xrtn", 790.0, "emitn", "tailcom", 4)], [0, 1, 1, 0, 0, 1, 1, 0])
     row.skip(3)
-    # The large nMOS mirror gate net (gate_n, about 25 pF of gate) is one Metal3 track in the
+    # The large nMOS mirror gate net (gate_n, about 20 pF of gate) is one Metal3 track in the
     # channel above this row, over every mirror gate from xn_ref to xn_shunt. Its Metal4 spine
     # at the left edge climbs past the pMOS row to the IREF switch and the clamp xoff_nref.
     rppd(row, pcells, 10.0, 126.9, "src_nref", "vss", "xr_nref")
