@@ -9,20 +9,27 @@ Cw_rfout rfout vss 8f
 
 * balun, primary returned to ground, centre tap biases the detector bases
 * A small secondary, resonated by the detector's own input, puts about 60% of the
-* power at the detector pins. The input routes' 40 pH and 3.2 ohm limit that share.
+* power at the detector pins. The input routes (core_routes) limit that share.
 xbal rfout vss inp inn vbdet balun lp=237p ls=34.3p k=0.7
 
-* detector routes inside the core
-* Extraction gives their capacitance only, so their series L and R stand here, at the
-* core's pins: about 40 um of Metal5 to each input array and a short emitter return,
-* at 0.5 pH/um and 0.04 ohm/um.
-Lw_inp inp inp_r 20p
-Rw_inp inp_r inp_c 1.6
-Lw_inn inn inn_r 20p
-Rw_inn inn_r inn_c 1.6
-Lw_emit vssdet vssdet_r 10p
-Rw_emit vssdet_r vss 0.3
+xroutes inp inn vss inp_c inn_c vssdet core_routes
 
 xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd vdd vss core
 
 .ends pixel
+
+* detector routes inside the drawn core
+* Extraction gives their capacitance only, so their series L and R stand here, at the core's
+* pins. Each input runs up to 37.0 um of 2 um Metal4 from its pin to the farthest of the
+* array's four rows, then up to 77 um of 1 um Metal3 along each row. With every piece weighted
+* by the square of its share of the current, at 0.5 pH/um and 0.088 ohm a square, that is
+* about 8.7 pH and 1.15 ohm an input and 3.8 pH and 0.33 ohm for the emitter return, which
+* has a spine on each side of the array (figures printed by layout/core.py).
+.subckt core_routes inp inn return inp_c inn_c vssdet
+Lw_inp inp inp_r 8.7p
+Rw_inp inp_r inp_c 1.15
+Lw_inn inn inn_r 8.6p
+Rw_inn inn_r inn_c 1.13
+Lw_emit vssdet vssdet_r 3.8p
+Rw_emit vssdet_r return 0.33
+.ends core_routes

@@ -109,3 +109,65 @@ NaN, ngspice printed a short row and exited with status 0, and the error went to
 which the generator did not read. A ``.nodeset`` on the cell's nodes fixed the point and left the
 others unchanged (tt, Nx = 4, 25 mA/um2 reads 18.596 dB with and without it). The generator now
 fails on anything on standard error and on a short row.
+
+MIM top plates left open
+------------------------
+
+The first drawn core failed LVS on four of its six MIM capacitors (``signoff run
+signoff/core.toml --only drc,lvs``): their top plates were on nets of their own, and DRC gave
+TM1.b and MIM.e errors beside them. The kit's cmim PCell draws the TopMetal1 plate 0.36 um
+inside the MIM at 36 um (0.3 um at 25.8 um, 0.18 um at 18 um), but 0.02 um outside it at
+36.5 um, and our TopMetal1 tab started at the MIM's edge. The tab now overlaps the plate by
+2 um.
+
+Well ties against nBuLay and latch-up rules
+-------------------------------------------
+
+The kit's ntap1 carries its own nBuLay, and the DRC deck also derives nBuLay from every well
+(shrunk by 1.5 um, grown by 0.5 um). Where the two met they left slivers under 1 um, 54 to 86
+NBL.a errors. The wells now reach 1.5 um past every tie, so the tie's nBuLay lies inside the
+derived one. The first ties were 0.78 um squares at the foot of 40 um fingers, which left the
+top of each pMOS finger 39 um from a tie (21 LU.a errors). The ties are now as tall as the
+fingers, and a pMOS wider than 15 um gets a second one on its right.
+
+Detector input routes over 40 um
+--------------------------------
+
+With the video pair in the same rows as the detector array, each of the array's base channels
+held ten nets, the rows sat 28 um apart and the input routes reached 42.2 um from their pins
+(``python3 layout/core.py``). The video pair now has rows of its own, the detector's dummies
+are tied to VSSDET, and Q5's base is strapped to its collector inside each device, which left
+the routes at 32.5 um. With INP and INN balanced around the emitter return, on 1 um tracks with
+1.2 um gaps, they are 37.0 um.
+
+LNA bench without its second bias block
+---------------------------------------
+
+Once the core became one extracted cell, sign-off stopped supplying ``bias``, and the lna bench,
+which biases its two-port copy of the LNA with a bias block of its own, failed with "unknown
+subckt" (``signoff sim signoff/ustpixel.toml lna --corner tt``). The bench now includes
+``circuits/bias.sp`` for that copy.
+
+Extracted core too slow for the 140 GHz transients
+--------------------------------------------------
+
+The first drawn core had 40 um fingers, and every finger came out of extraction as a device of
+its own: 300 MOS devices against the schematic's 47, and 1099 coupling capacitors. The chain
+bench then ran past sign-off's 30 minute limit at tt (``signoff sim signoff/ustpixel.toml chain
+--corner tt``). A 1 ns cut of the chain deck took 19 ms a step against 3.5 ms with the
+schematic core, and merging the parallel fingers in a copy of the netlist brought it to 7 ms.
+The fingers are now up to 200 um tall (79 MOS devices), each bias resistor sits beside its
+transistor, and the chain takes 18.7 minutes at tt (6.2 ms a step, with about five other
+simulations on the machine). The coupling capacitors still cost about a third of a step, and
+KLU took a further quarter off in the same cut.
+
+Responsivity lost to the detector inputs' wiring
+------------------------------------------------
+
+With 2 um input tracks 0.4 um from their neighbours, each detector input carried about 71 fF of
+wiring, and resp at tt gave 6.30 kV/W for the detector and video per delivered watt and
+10.95 MV/W in all, against 16.9 kV/W and 55.2 MV/W from the schematic core. The balun's
+secondary resonates with the detector's own input, so the extra capacitance detunes it. 1 um
+tracks with 1.2 um gaps cut the wiring to about 42 fF an input and gave 10.33 kV/W and
+32.24 MV/W (``signoff sim signoff/ustpixel.toml resp --corner tt``), with the route
+resistance up from 0.75 to 1.15 ohm. The balun is still tuned for the schematic core.

@@ -1,0 +1,171 @@
+Core layout
+===========
+
+The core (detector, video amplifier and bias) is drawn by ``layout/core.py``, a short gdstk
+script that places the kit's own device PCells (``SG13_dev`` in KLayout) and wires them. The
+PCells are written once into ``build/layout/pcells.gds`` by ``layout/pcells.py``, which runs in
+KLayout's Python, and the script reads them back. ``make layout`` writes
+``build/gds/core.gds`` and the picture below.
+
+.. image:: core_layout.png
+   :width: 600
+
+Floorplan
+---------
+
+Devices sit in rows. Every terminal drops a short Metal2 stub into a channel of Metal3 tracks
+right above or below its row, and a net that appears in more than one channel has a Metal4
+spine at the left edge. Spines that serve no common channel share a column, and a port's pin
+sits at the foot of its spine, so the level above finds every bias and supply pin on one side.
+The detector's own routes (INP, INN and the emitter return VSSDET) are the exception and are
+described below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row (bottom up)
+     - Contents
+   * - nMOS
+     - video loads ``xrlp``/``xrln`` and tails ``xrtp``/``xrtn`` (four series segments each),
+       then the nMOS mirror ``xn_ref``, ``xn_det``, ``xn_line``, ``xn_cas`` and ``xn_shunt``,
+       each beside its source resistor
+   * - pMOS
+     - detector loads ``xrdp``/``xrdn`` (two segments each, 150 um wide), then ``xp_det`` among
+       ``xp_ibdet``, the four 800 um ``xp_ibl`` sources, ``xp_line`` and ``xp_ibvid``, each
+       beside its source resistor
+   * - misc
+     - the VCAS generator, the IREF switch, the power-down inverter and clamps, the video tail
+       switch and its inverters, ``xrdeg``, and the four 36 um MIM capacitors
+   * - video pair
+     - two rows of eight Nx = 8 devices, with a dummy at each end
+   * - detector
+     - four rows of ten Nx = 1 devices with a dummy at each end, ``xrbias`` and ``xcbias``
+       beside them
+
+Fingers are up to 200 um tall, as tall as the resistors that share their row. Each finger
+comes out of extraction as a device of its own, and each device costs every step of the
+140 GHz transients (see the failure log). Resistors longer than a row are cut into series
+segments of the schematic's width, and large MOS devices into parallel units. Sign-off's LVS merges both
+back, so the schematic keeps its values. Every pMOS has its own well with a tie as tall as its
+fingers, and every nMOS a substrate tie beside it.
+
+Matching
+--------
+
+The detector's 40 devices form one array of four rows, ``P Q Q P`` with
+``P = Q1 Q3 Q5 Q4 Q2 Q1 Q3 Q5 Q4 Q2`` and ``Q = Q2 Q4 Q5 Q3 Q1 Q2 Q4 Q5 Q3 Q1``. Each row maps
+onto itself when mirrored with Q1 and Q2 (and Q3 and Q4) exchanged, and the four rows together
+put the centroid of every device group (Q1, Q2, the dummy pair Q3/Q4 and Q5) at the middle of
+the array. The video pair uses the same idea in two rows, ``P N N P P N N P`` over
+``N P P N N P P N``.
+
+``xp_det`` is drawn as two 400 um halves among the ten 400 um units of ``xp_ibdet`` in the order
+``I I I D I I I I D I I I``, so both sit on one centroid. The nMOS reference ``xn_ref`` and
+``xn_det`` are split the same way and placed ``R D D R``. The detector loads are segmented
+``P N N P`` and the video loads and tails ``P N N P P N N P``.
+
+Detector routes
+---------------
+
+INP and INN each have a 2 um Metal4 spine just outside the detector array, one on each side,
+with the pin halfway up it. From the spine a 1 um Metal3 track runs along the base channel of
+every row. The two spines and their pins are mirror images. Inside the array the emitter return
+runs between the two input tracks, and INP and INN swap sides in the two inner rows, so that
+each input sees the same neighbours over the whole array. The input tracks keep 1.2 um from
+their neighbours, three times the usual gap. VSSDET has a spine on each side, outside the input
+spines, with its pin on the left one. The detector's dummies are tied to VSSDET, and no
+substrate tie touches it.
+
+The inputs' wiring capacitance matters more than their resistance. The balun's secondary
+resonates with the detector's own input, so every femtofarad of wiring detunes it. With 2 um
+tracks at the usual 0.4 um gap each input carried about 71 fF, and the detector and video gave
+6.30 kV/W per delivered watt at tt. The narrow, spaced tracks carry about 42 fF and give
+10.33 kV/W (resp bench, extracted core). The first-cut schematic core, with estimated routes
+and no wiring capacitance, gave 16.9 kV/W.
+
+The script prints each route from its pin to the farthest row, the longest track along a row,
+and an estimate of the series L and R. That estimate weights every piece of spine and track by
+the square of its share of the current, at 0.5 pH/um and 0.088 ohm a square (Metal3 and Metal4
+of the kit's typical stack), so it gives the loss and stored energy of the current spread over
+the array. It exits non-zero when a route from its pin to the farthest row is over 40 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Pin to farthest row
+     - Longest row track
+     - Estimate
+     - Extracted capacitance
+   * - INP
+     - 37.0 um
+     - 76.6 um
+     - 8.7 pH, 1.15 ohm
+     - 43.3 fF
+   * - INN
+     - 37.0 um
+     - 75.5 um
+     - 8.6 pH, 1.13 ohm
+     - 40.3 fF
+   * - VSSDET
+     - 34.3 um
+     - 110.7 um
+     - 3.8 pH, 0.33 ohm
+     - 131 fF
+
+Extraction gives capacitance only, so ``core_routes`` in ``circuits/pixel.sp`` carries the
+estimated L and R at the core's pins in every bench. The inputs' capacitance differs by 3 fF,
+mostly because VBDET comes in from the spine column on the left and runs beside INP for longer
+than beside INN (6.6 fF against 3.6 fF).
+
+Mirror gate net
+---------------
+
+The nMOS mirror gate (``gate_n``) charges from the 100 uA of IREF when PD falls, and it carries
+about 20 pF of gate (5400 um2 of thick-oxide gate). Its wiring is one Metal3 track in the channel above the nMOS row, over every
+mirror gate from ``xn_ref`` to ``xn_shunt``, and a Metal4 spine at the left edge that climbs
+past the pMOS row to the IREF switch and the clamp ``xoff_nref`` in the misc row. Extraction
+puts 0.96 pF of wiring on it, about a twentieth of its gate load.
+
+Building and checking
+---------------------
+
+``make layout`` draws the core and prints its size and routes. ``signoff run signoff/core.toml``
+checks it: the kit's KLayout DRC deck, LVS by Magic and netgen against ``circuits/core.sp`` and
+its blocks, extraction, and the locked wake-up row on the extracted netlist at every corner.
+The ``core_wake`` bench drives the core alone, with the whole LNA as the load of IBL1 to IBL4 and
+VCAS, the balun's secondary as the detector bases' DC path, and 0 V ammeters in every line.
+
+The configuration holds one planted fault, ``well_tie_on_vdd``, in which every pMOS well tie
+lands on VDD. LVS catches it.
+
+Figures
+-------
+
+The core is 990.0 x 728.3 um (0.721 mm2). It holds 79 MOS devices, 69 npn13G2 (12 of them
+dummies), 46 rppd segments and 6 MIM capacitors as drawn, and extraction adds 31.9 pF of
+wiring capacitance in 933 capacitors. One whole ``signoff run signoff/core.toml`` ended in SIGNOFF PASS in 2 min 1 s
+on 8 cores: zero DRC errors, an LVS match, the fault caught by LVS, and the wake-up row on
+the extracted netlist at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core wake-up, extracted (ns)
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - ``core_wake.wakeup_ns`` (limit 1000)
+     - 435.7
+     - 459.3
+     - 451.3
+     - 412.3
+
+The schematic core in the same bench gives 617.5 ns at tt
+(``signoff sim signoff/core.toml core_wake --corner tt --schematic``). The extracted MOS
+devices carry the kit's post-layout terms (``pre_layout=0``) and their drawn junction areas in
+place of the schematic's estimates. Which of these speeds the wake-up has not been traced.
+
+The pixel's own benches with the extracted core are in the README's results.
