@@ -32,5 +32,8 @@ test: unit signoff
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# recorded runs, never run by CI
+include records/records.mk
+
 clean:
 	rm -rf build spec

@@ -1,0 +1,44 @@
+# Recorded runs, outside CI: each result stands in doc/records.rst with its command
+RECORDS := records/records.toml
+CROSSED := records/crossed.toml
+RECORDS_OUT := build/records
+RECORDS_JOBS ?= 2
+CROSSED_BENCHES := lna wake pdown resp
+
+.PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed
+
+# NEP on the offset row's 20 samples, over resp's nominal responsivity at the same corner.
+# A missed row must not stop a record, so the two runs may fail; the summary fails on
+# any sample or figure that is missing.
+nep-mismatch: setup
+	-signoff sim $(CONFIG) resp --corner $(CORNER) --out $(RECORDS_OUT)/resp_$(CORNER)
+	-signoff sim $(RECORDS) nepmc --corner $(CORNER) --samples 20 -j $(RECORDS_JOBS) \
+		--at responsivity_mvw=$$($(PYTHON) records/summary.py figure $(RECORDS_OUT)/resp_$(CORNER) resp responsivity_mvw) \
+		--out $(RECORDS_OUT)/nep_mismatch_$(CORNER)
+	$(PYTHON) records/summary.py nep $(RECORDS_OUT)/nep_mismatch_$(CORNER) --nominal $(RECORDS_OUT)/resp_$(CORNER)
+
+# the offset row's samples, split by block
+offset-parts: setup
+	-signoff sim $(RECORDS) offsetparts --corner $(CORNER) --samples 20 -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/offset_parts_$(CORNER)
+	$(PYTHON) records/summary.py offset $(RECORDS_OUT)/offset_parts_$(CORNER)
+
+# wake on the offset row's samples, so that the output's 1 mV band is judged away from 0 V
+wake-mismatch: setup
+	-signoff sim $(RECORDS) wake --corner $(CORNER) --samples 20 -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/wake_mismatch_$(CORNER)
+	$(PYTHON) records/summary.py wake $(RECORDS_OUT)/wake_mismatch_$(CORNER)
+
+# responsivity from one 200 ns transient against resp's split figure (about 40 minutes)
+resp-long: setup
+	signoff sim $(RECORDS) resplong --corner $(CORNER) --out $(RECORDS_OUT)/resp_long_$(CORNER)
+
+# the npn13G2 model's avalanche at the detector's emitter current
+avalanche: setup
+	signoff sim $(RECORDS) avalanche --corner $(CORNER) --out $(RECORDS_OUT)/avalanche_$(CORNER)
+
+# every node of the pixel in power-down at 85 C, and the IBDET gate clamp widened
+pdown-nodes: setup
+	signoff sim $(RECORDS) pdnodes --corner $(CORNER) --at temp=85 --out $(RECORDS_OUT)/pdown_nodes_$(CORNER)
+
+# each block's shortest bench at the crossed corners
+crossed: setup
+	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner cross_slow,cross_fast -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/crossed

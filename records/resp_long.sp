@@ -1,0 +1,79 @@
+* resp_long: responsivity at -60 dBm from one 200 ns transient through the video amplifier
+
+.include circuits/pixel.sp
+.include circuits/core.sp
+.include benches/fixture.sp
+
+.param prf_dbm=-60
+
+* resp's pixel, drive and test current
+Vdd vdd 0 {vdd}
+Vpd pd_drive 0 0
+Rpd pd_drive pd 200
+Xiref iref iref_source
+Vrf src 0 dc 0 ac 1
+Rsource src rfin 50
+Xpix rfin vop von pd iref vdd 0 pixel
+Cvop vop 0 1p
+Cvon von 0 1p
+
+Ivideo xpix.xcore.detp xpix.xcore.detn dc 0 ac 0
+
+Vlevel level 0 {prf_dbm}
+Vamplitude amplitude 0 dc 0
+Binject drive 0 v = v(amplitude) * sin(2 * 3.14159265358979 * 140g * time) * min(time / 2n, 1)
+Vinject drive inject dc 0 ac 0
+Rinject inject xpix.rfout 1e9
+
+.options method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+let prf_w = 1e-3 * 10 ^ (v(level) / 10)
+set prf_w = $&prf_w
+
+* LNA transducer gain into the balun and detector
+ac lin 1 140g 140g
+let vload = v(xpix.rfout)
+let iload = i(l.xpix.xbal.lp)
+let vsource = v(src)
+wrdata resp_long_ac.txt vload iload vsource
+let gain = 0.5 * (re(vload) * re(iload) + im(vload) * im(iload)) * 8 * 50 / (mag(vsource) ^ 2)
+set gain = $&gain
+
+* video gain at 100 kHz, for the split figure that resp reports
+alter vrf acmag = 0
+alter ivideo acmag = 1u
+ac dec 20 10k 300meg
+let vvideo_in = v(xpix.xcore.detn) - v(xpix.xcore.detp)
+let vvideo_out = v(vop) - v(von)
+wrdata resp_long_video.txt vvideo_in vvideo_out
+alter ivideo acmag = 0
+
+* drive level for the corner's delivered power
+alter rinject = 50
+alter vinject acmag = 1
+ac lin 1 140g 140g
+let vinj = v(xpix.rfout)
+let iinj = i(l.xpix.xbal.lp)
+let per_volt = 0.5 * (re(vinj) * re(iinj) + im(vinj) * im(iinj))
+let amplitude_v = sqrt($prf_w * $gain / per_volt)
+echo drive_amplitude_v = $&amplitude_v
+alter vinject acmag = 0
+alter vamplitude dc = amplitude_v
+
+* one transient for detector and video amplifier, 200 ns
+save v(xpix.xcore.detp) v(xpix.xcore.detn) v(vop) v(von) v(xpix.rfout) l.xpix.xbal.lp#branch
+tran 0.25p 200n 0 0.25p
+rusage tranpoints traniter trantime
+let vload = v(xpix.rfout)
+let iload = i(l.xpix.xbal.lp)
+let vdetector = v(xpix.xcore.detn) - v(xpix.xcore.detp)
+let vout = v(vop) - v(von)
+wrdata resp_long_tran.txt vload iload vdetector vout
+.endc
+.end
