@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Tables of the recorded runs, read from the output folders of `signoff sim`.
-
-    summary.py figure FOLDER BENCH NAME    one figure of a run at one corner, for make
-    summary.py nep FOLDER --nominal DIR    NEP over the mismatch samples, and the worst one's noise
-    summary.py offset FOLDER               offset parts over the mismatch samples
-    summary.py wake FOLDER                 wake-up and the settled output over the mismatch samples
-"""
+"""Tables of the recorded runs, read from the output folders of `signoff sim`."""
 import argparse
 import math
 import sys
@@ -130,22 +124,22 @@ def wake(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("figure")
+    one = commands.add_parser("figure", help="one figure of a run at one corner, for make")
     one.add_argument("folder")
     one.add_argument("bench")
     one.add_argument("name")
     one.set_defaults(run=figure)
-    noise = commands.add_parser("nep")
+    noise = commands.add_parser("nep", help="NEP over the mismatch samples, and the worst one's noise")
     noise.add_argument("folder")
     noise.add_argument("--nominal", required=True, help="the output folder of resp at the same corner")
     noise.add_argument("--devices", type=int, default=12, help="devices listed for the worst sample")
     noise.set_defaults(run=nep)
-    parts = commands.add_parser("offset")
+    parts = commands.add_parser("offset", help="offset parts over the mismatch samples")
     parts.add_argument("folder")
     parts.set_defaults(run=offset)
-    settling = commands.add_parser("wake")
+    settling = commands.add_parser("wake", help="wake-up and the settled output over the mismatch samples")
     settling.add_argument("folder")
     settling.set_defaults(run=wake)
     args = parser.parse_args(argv)

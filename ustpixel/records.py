@@ -1,5 +1,4 @@
-"""Figures of the recorded runs (records/records.toml): noise shares by device, the long
-responsivity transient, and tables over the mismatch samples."""
+"""Figures of the recorded runs in records/records.toml."""
 import math
 import re
 from pathlib import Path
@@ -160,11 +159,13 @@ def pdnodes(folder):
     if time is None or not time[0] <= PDOWN_TIMES[0] < PDOWN_TIMES[1] <= time[-1] + 1e-12:
         raise measure.MeasureError("pdnodes: the run does not reach 2.1 us")
     moves = {}
+    late = time >= PDOWN_TIMES[1] - 0.1e-6
     for name, values in vectors.items():
-        if name.startswith("v(") or "#" not in name and not name.startswith("i("):
-            first, last = (float(np.interp(at, time, values)) for at in PDOWN_TIMES)
-            slope = float(np.polyfit(time[time >= 2.0e-6], values[time >= 2.0e-6], 1)[0])
-            moves[name] = (last - first, slope, last)
+        if name.startswith(("i(", "@")) or "#" in name:
+            continue
+        first, last = (float(np.interp(at, time, values)) for at in PDOWN_TIMES)
+        slope = float(np.polyfit(time[late], values[late], 1)[0])
+        moves[name] = (last - first, slope, last)
     figures = {}
     for name, (change, slope, last) in sorted(moves.items(), key=lambda item: -abs(item[1][0]))[:PDOWN_SHOWN]:
         label = figure_name(name.removeprefix("v(").removesuffix(")"))

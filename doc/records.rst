@@ -1,0 +1,436 @@
+Recorded runs
+=============
+
+These runs are not part of CI. Each is a make target (``records/records.mk``) or a
+``signoff sim`` command on ``records/records.toml`` or ``records/crossed.toml``, which include the
+sign-off configuration and add the recorded benches, the mismatch rows that draw the offset row's
+samples, and the crossed corners. Every figure below is from the schematic as it stands before
+the LNA redesign, with the core's own detector emitter pin and the estimated route L and R. The
+LNA's gain will change at every corner, so the NEP, responsivity and crossed-corner records must
+be run again on the final LNA. Make exits non-zero when a record can't be read, and a missed row
+is printed as a figure, not hidden.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - What it runs
+     - Time here, one simulation at a time
+   * - ``make nep-mismatch CORNER=tt``
+     - resp, then ``records/nep_mismatch.sp`` on the 20 samples
+     - 13 min 7 s
+   * - ``make offset-parts``
+     - ``records/offset_parts.sp`` on the 20 samples
+     - 38 s
+   * - ``make wake-mismatch``
+     - wake, nominal and on the 20 samples
+     - 4 min 40 s
+   * - ``make resp-long``
+     - ``records/resp_long.sp``, one 200 ns transient
+     - 59 min 25 s
+   * - ``make avalanche CORNER=fast_cold``
+     - ``records/avalanche.sp``, one npn13G2 swept in VCE
+     - a few seconds
+   * - ``make pdown-nodes``
+     - ``records/pdown_nodes.sp`` at 85 C
+     - 25 s
+   * - ``make crossed``
+     - lna, wake, pdown and resp at cross_slow and cross_fast
+     - 14 min 52 s
+
+``RECORDS_JOBS`` (default 2) sets how many samples or corners run side by side. The times above
+are with ``RECORDS_JOBS=1`` beside up to seven simulations of other work.
+
+Mismatch samples
+----------------
+
+The offset row draws 20 fixed-seed samples at tt: sample N runs with ``.option seed=N`` and the
+kit's mismatch libraries (``signoff sim --samples 20``; ``--seed S`` moves the seeds to
+10000 S + N). Each row of ``records/records.toml`` that carries ``samples = 20`` draws the same
+samples for its own bench. The records check that the draw is the same: every sample's settled
+offset from the recorded benches equals the offset bench's ``vos_mv`` to the printed digit.
+
+The kit draws the area of every npn13G2 instance with a 10% sigma whatever its Nx, so an
+array's spread falls only with its instance count.
+
+NEP over mismatch (m8, C2)
+--------------------------
+
+``make nep-mismatch CORNER=tt`` runs resp at the corner for the nominal responsivity, then the
+whole-chain 100 Hz ``.noise`` of ``records/nep_mismatch.sp`` on each sample with that
+responsivity (``--at responsivity_mvw=``), and prints each sample's output noise, NEP and largest
+shares, and every device's and instance group's share in the worst sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal responsivity (MV/W)
+     - Nominal noise (nV/rtHz)
+     - Nominal NEP (fW/rtHz)
+     - NEP over the 20 samples (fW/rtHz)
+     - Worst sample
+   * - tt
+     - 65.5
+     - 45.6
+     - 0.696
+     - 0.704 to 2.50
+     - 17 (offset -95.4 mV), 164 nV/rtHz
+   * - slow_hot
+     - 0.793
+     - 58.3
+     - 73.5
+     - 74.0 to 221
+     - 17 (offset -99.0 mV), 175 nV/rtHz
+
+The slow_hot run is the same target with ``CORNER=slow_hot``. Its resp run missed the
+responsivity and nep rows, and make stopped there, because the recipe then took a missed row for
+an error. The recipe now carries on, and its two remaining steps were run by hand with the same
+arguments. Each sample:
+
+======  ============  ===========  =========  =================  ===============
+Sample  Offset at tt  Noise at tt  NEP at tt  Noise at slow_hot  NEP at slow_hot
+        (mV)          (nV/rtHz)    (fW/rtHz)  (nV/rtHz)          (fW/rtHz)
+======  ============  ===========  =========  =================  ===============
+1       -31.7         64.0         0.977      74.6               94.1
+2       -31.8         67.5         1.030      78.0               98.4
+3       -7.0          46.1         0.704      58.7               74.0
+4       -56.4         100.5        1.533      110.8              139.8
+5       61.1          110.4        1.685      121.1              152.7
+6       10.9          53.0         0.809      65.2               82.3
+7       -22.3         57.9         0.884      69.1               87.1
+8       -39.2         76.4         1.166      86.7               109.4
+9       -46.2         85.2         1.301      94.7               119.5
+10      -50.0         97.3         1.486      108.0              136.2
+11      12.3          48.8         0.745      61.1               77.1
+12      -70.9         122.5        1.870      132.1              166.5
+13      38.9          72.9         1.114      83.7               105.6
+14      -24.3         56.0         0.854      67.3               84.9
+15      -11.2         50.3         0.767      62.4               78.6
+16      -38.1         73.2         1.117      82.7               104.3
+17      -95.4         163.9        2.503      175.0              220.7
+18      -0.8          46.3         0.707      59.1               74.5
+19      -10.9         47.7         0.728      60.2               75.9
+20      -7.0          46.6         0.711      59.2               74.6
+======  ============  ===========  =========  =================  ===============
+
+The extra noise comes from the reference current. In the worst sample at tt, the testbench's
+IREF mirror (the two 40/2 um PMOS devices of ``benches/fixture.sp``) carries 89% of the output
+noise power (109.5 and 109.2 nV/rtHz), the detector arrays 7%, and the pixel's own mirror
+devices (``xn_det``, ``xn_ref``, ``xp_det``) 7 to 9 nV/rtHz each. At slow_hot the fixture's share
+is 81%. A noise in IREF moves IBDET, and with it both detector pairs, by the same fraction, so
+the output sees it in proportion to the sample's offset. Both corners give the same ratio, about
+1.6 ppm/rtHz at 100 Hz (155 nV/rtHz over 95 mV at tt, 157 nV/rtHz over 99 mV at slow_hot), which
+is the fixture's own relative noise. The fixture's part is 2.7 to 2.9 nV/rtHz for each mV of
+DETP - DETN.
+
+The worst sample's NEP is 3.0 times nominal at slow_hot. That ratio does not depend on the LNA,
+so a redesign that reaches the planned 25 fW/rtHz at slow_hot would still give about 75 fW/rtHz
+on sample 17, above the 50 fW/rtHz row, unless the readout's IREF noise or the offset falls.
+Without the fixture's part, sample 17 would be 1.3 times nominal. The readout's IREF noise at
+100 Hz, times the 3 sigma offset, must therefore stay under the nominal output noise, which is
+mostly the detector's and video amplifier's own and will change little with the LNA. With
+58 nV/rtHz at slow_hot and the 117 mV expected 3 sigma offset (see Offset), 0.23 ppm/rtHz keeps
+the 3 sigma die within 10% of nominal NEP, and 0.86 ppm/rtHz within twice nominal.
+
+Offset (R6, m11)
+----------------
+
+``make offset-parts`` runs ``records/offset_parts.sp`` on the offset row's samples. Each sample
+is solved once as drawn, then one group after another is set back to its nominal devices
+(npn13G2 area 1, rppd with no deviation drawn) and left there, so the parts add up to the
+sample's offset exactly. What remains with every group nominal is the rest (bias block, LNA,
+fixture and any systematic offset).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (mV at the output)
+     - Mean
+     - Sigma
+     - 3 sigma
+   * - Detector main pair Q1, Q2 (16 instances)
+     - -4.07
+     - 21.66
+     - 65.0
+   * - Detector dummy pair Q3, Q4 (16 instances)
+     - -16.23
+     - 28.44
+     - 85.3
+   * - Reference diode Q5
+     - 0.00
+     - 0.01
+     - 0.0
+   * - Detector loads RD
+     - 0.02
+     - 0.10
+     - 0.3
+   * - Video pair
+     - -0.64
+     - 2.52
+     - 7.6
+   * - Video loads
+     - -0.01
+     - 0.07
+     - 0.2
+   * - Video tails and degeneration
+     - -0.01
+     - 0.06
+     - 0.2
+   * - Rest
+     - -0.05
+     - 0.00
+     - 0.0
+   * - Whole offset
+     - -21.00
+     - 36.33
+     - 109.0
+
+The detector's main pair against its dummy carries 99.5% of the variance. Q5's draw moves both
+pairs alike, so it shifts DETP and DETN together (the offset bench's ``detp_v`` spreads by
+20.6 mV a sigma) and leaves 0.01 mV of offset. The row's figure is the mean
+plus 3 sigma, 88 mV, and the mean minus 3 sigma is -130 mV. The largest offset is sample 17,
+-95.4 mV.
+
+The figures follow from the model card. Each pair's current spreads by 10% over the square root
+of 16 instances, 2.5%, so with RD x I = 0.60 V and a video gain of 1.84 each pair gives
+27.6 mV a sigma at the output and the two together 39.0 mV, against 35.8 mV from these 20
+samples. A 3 sigma offset under 50 mV needs the detector's part under 16.5 mV a sigma, next to
+the video pair's 2.5 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change, with no trim
+     - Expected 3 sigma (mV)
+     - Cost
+   * - As drawn, 8 instances a half
+     - 117 (88 as the row reads these 20 samples)
+     - 
+   * - 45 instances a half in the main and dummy pairs (38 scaled from these samples)
+     - 50
+     - 180 detector instances in place of 32. At 62.5 uA each the pairs draw 11.3 mA, which
+       takes the active power to about 60.5 mW, past 60 mW; at 1 mA a pair the density falls to
+       0.18 mA/um2 and the junction capacitance at the input rises 5.6 times, so the balun and the
+       responsivity change.
+       The 140 GHz transients cost about three times as much a step.
+   * - Video gain 0.79 in place of 1.84
+     - 50
+     - Responsivity falls by the same factor, 2.3.
+   * - Lower RD x I
+     - in proportion
+     - The detector's output falls in the same proportion, so offset over signal is unchanged.
+
+Only the instance count moves the offset against the signal. Lowering RD x I or the video gain
+scales both alike, and larger Nx gains nothing because the model's draw does not depend on Nx.
+
+Wake-up on the worst offset sample (m6)
+---------------------------------------
+
+``make wake-mismatch`` runs wake on the offset row's 20 samples at tt. Sample 17, the largest
+offset (-95.4 mV), wakes in 629 ns, and its output's 1 mV settling sets that figure, against
+616 ns nominal, where IBDET is the slowest branch and the output never leaves its band. Across
+the samples wake-up spans 614 to 629 ns and the output's 1 mV time 0 to 629 ns, rising with the
+offset (0 ns for sample 18 at -0.8 mV, 541 ns for sample 1 at -31.7 mV). The output sits at
+0 mV while PD is high in every sample, so it always starts a whole offset away from its settled
+value.
+
+Responsivity from one 200 ns transient (F4)
+-------------------------------------------
+
+``make resp-long`` runs ``records/resp_long.sp``, which is resp with the transient held to
+200 ns and the video outputs saved. Its post script takes the responsivity from VOP - VON over
+190 to 200 ns, and resp's split figure (the detector's change over 25 to 30 ns times the 100 kHz
+video gain) from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt, -60 dBm
+     - Value
+   * - Responsivity, one 200 ns transient
+     - 65.62 MV/W
+   * - Responsivity, split as resp does it
+     - 65.51 MV/W (resp itself: 65.51 MV/W)
+   * - Split against the single transient
+     - -0.18%
+   * - Single transient, 170 to 180 ns against 190 to 200 ns
+     - 0.001%
+   * - Delivered power, both windows
+     - 3478 nW
+   * - DETN - DETP at 200 ns, and at 25 to 30 ns in resp
+     - 36.20 mV and 36.04 mV
+   * - Time points, transient time
+     - 800,008 and 3553 s (59 min 25 s in all, 4.4 ms a step)
+
+The split is within 2%, because two small errors of opposite sign nearly cancel. The detector
+has not quite settled at 30 ns (0.4% short of its 200 ns value), and the video amplifier's gain
+for this 36 mV step is 0.24% below its 100 kHz small-signal gain. The run shared the machine
+with up to seven other simulations. resp's 30 ns run took 723 s in the same period
+(``make nep-mismatch CORNER=tt``).
+
+Detector VCE against breakdown (R5)
+-----------------------------------
+
+``signoff sim signoff/ustpixel.toml wake --corner fast_cold`` prints ``det_vce_v = 1.5476``
+(DETP 1.548 V). The kit's SG13G2 Process Specification (Rev. 1.2) gives, in section 3.1
+(npn13g2), BVCEO at least 1.4 V with a target of 1.6 V, extrapolated from the 0.3 to
+0.75 mA/um2 part of the VCE(IC) characteristic (Attachment A, A.p), and BVCBO at least 3.8 V
+with a target of 4.8 V at IE = 0 and 0.1 uA (A.q), both measured at 27 C (section 1.2). The kit
+gives no figure for a base fed from a low impedance (BVCER or BVCES), which lies between the
+two. Its npn13G2 model card states 1.6 V as the maximum collector-to-emitter voltage.
+
+The detector's bases are fed from VBDET through the balun's centre tap (about 100 ohm and Q5),
+so they are close to the low-impedance case and the pairs do not run away at BVCEO. Their base
+current still reverses where (M - 1) beta reaches 1. ``make avalanche CORNER=fast_cold`` (and
+``CORNER=tt``) holds one unit emitter at the detector's 62.5 uA with its base grounded and
+sweeps VCE (``records/avalanche.sp``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Forward base current (nA)
+     - (M - 1) beta at 1.5 V
+     - (M - 1) beta at 1.55 V
+     - Base current reverses at
+   * - fast_cold
+     - 28.3
+     - 0.78
+     - 1.08
+     - 1.538 V
+   * - tt
+     - 78.3
+     - 0.40
+     - 0.56
+     - 1.648 V
+
+At fast_cold the detector runs 0.15 V above the guaranteed BVCEO at 27 C, and 0.01 V past the
+point where the model's base current reverses there. That point moves from 1.648 V at tt to
+1.538 V at fast_cold, mostly because the forward base current there is about a third as large
+(28 against 78 nA), so fast_cold is the corner to judge. The plan's 1.5 V window stays the right target, where the
+model's (M - 1) beta is 0.78, and the detector must come down by at least 0.05 V there.
+
+Power-down current tail (F5)
+----------------------------
+
+``make pdown-nodes`` runs pdown with every node saved at 85 C (``records/pdown_nodes.sp``),
+lists the nodes that move most between 1.1 and 2.1 us, prints the drain current of every pMOS
+that hangs from VDD, and repeats the run with the IBDET gate clamp ``xoff_pdet`` ten times as
+wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt, 85 C
+     - At 1.1 us (nA)
+     - At 2.1 us (nA)
+   * - Pixel current, as drawn
+     - 19.62
+     - 12.05
+   * - Pixel current, IBDET gate clamp ten times as wide
+     - 12.81
+     - 12.03
+   * - ``xoff_pdet`` drain current, as drawn
+     - 235.8
+     - 1.0
+
+The node is the IBDET mirror's pMOS gate net, ``gate_pdet`` (the gates of ``xp_det`` and
+``xp_ibdet``, 4800 by 2.5 um of gate). The 4/0.5 um clamp pulls it to VDD, and it is the node
+that moves most between 1.1 and 2.1 us, rising the last 0.58 mV. Most of the clamp's current
+returns to VDD through the gate-source capacitance and ``xr_ibdet`` (``src_ibdet`` sits 0.19 mV
+above VDD at 1.1 us and comes down with the gate), and the rest reaches ground. With the wider clamp the current at 1.1 us falls to within 0.8 nA of the one at
+2.1 us. The next nodes in the list, the LNA cascodes' middle nodes, fall by 0.26 mV and draw
+nothing from VDD. At the cross_slow corner's own -20 C the same tail is 7.47 nA at 1.1 us and
+0.25 nA at 2.1 us (``signoff sim records/crossed.toml pdown --corner cross_slow --at temp=-20``).
+The limit is 1000 nA, so no change is needed for the row. A wider clamp would also shorten the
+row's 1.1 us figure if the 10% agreement of R4 must hold.
+
+Crossed corners (dry run)
+-------------------------
+
+``records/crossed.toml`` adds two corners to the sign-off configuration. In cross_slow the
+transistors are slow (ss, hbt wcs) at -20 C and 1.9 V, with bcs resistors and capacitors. In
+cross_fast they are fast (ff, hbt bcs) at 85 C and 1.9 V, with wcs resistors and capacitors.
+``make crossed`` runs lna, wake, pdown and resp at both (14 min 52 s with one simulation at a
+time). The pd_current row holds pdown at 85 C at every corner, so cross_slow's pdown also ran
+at 85 C, and once more at its own -20 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - cross_slow
+     - cross_fast
+   * - LNA gain at 140 GHz (dB)
+     - >= 25
+     - 26.54
+     - 43.36
+   * - LNA gain at 133 and 147 GHz (dB), peak
+     -
+     - 25.90 and 25.47, 26.60 at 138 GHz
+     - 42.29 and 42.51, 43.36 at 140 GHz
+   * - LNA noise figure (dB)
+     - <= 11
+     - 6.76
+     - 5.76
+   * - S11 at 140 GHz (dB, stretch)
+     - <= -10
+     - -14.32
+     - -14.39
+   * - Least mu, 1 to 300 GHz
+     - >= 1
+     - 1.0001 at 1 GHz
+     - 1.0001 at 1 GHz
+   * - CE and CB VCE of the LNA stages (V)
+     -
+     - 0.715 to 0.717, 1.111 to 1.127
+     - 0.815 to 0.819, 0.952 to 0.975
+   * - Responsivity at -60 dBm (MV/W)
+     - >= 1
+     - 6.72
+     - 493.4
+   * - Power delivered to the balun (nW), DETN - DETP (mV)
+     -
+     - 452, 3.66
+     - 23084, 295.1
+   * - NEP at 100 Hz (fW/rtHz)
+     - <= 50
+     - 6.52
+     - 0.092
+   * - Video gain, video bandwidth (MHz)
+     -
+     - 1.842, 11.8
+     - 1.783, 8.75
+   * - Wake-up (ns), slowest branch
+     - <= 1000
+     - 621, IBDET
+     - 615, IBDET
+   * - Active power (mW)
+     - (tt only)
+     - 32.9
+     - 49.0
+   * - Detector VCE (V), video tail headroom (V)
+     - 0.45 to 1.5
+     - 1.368, 0.615
+     - 1.230, 0.637
+   * - Power-down current at 85 C, 1.1 and 2.1 us (nA)
+     - <= 1000
+     - 16.1, 5.35
+     - 39.8, 32.9
+   * - Power-down current at -20 C, 1.1 and 2.1 us (nA)
+     -
+     - 7.47, 0.25
+     -
+
+Every row holds at both crossed corners on the current schematic. What falls short is not a
+row. At cross_fast the LNA's 43.4 dB puts 23 uW on the balun at -60 dBm, past the 20 uW at which
+the detector was sized for 10% square-law error. resp at -70 dBm there
+(``signoff sim records/crossed.toml resp --corner cross_fast --at prf_dbm=-70``) gives
+511.9 MV/W at 2.22 uW delivered, so the -60 dBm figure is compressed by 3.6%. resp's split
+figure puts the video output change at 526 mV, past the video amplifier's +-0.45 V linear range,
+where the split method no longer holds. The power-down current differs by 17% between 1.1 and
+2.1 us at cross_fast, and threefold at cross_slow at 85 C, against R4's 10% (see Power-down
+current tail). The least mu again sits at 1 GHz, as F3 describes. cross_slow's LNA gain
+keeps 1.5 dB over its row.
