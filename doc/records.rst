@@ -47,8 +47,9 @@ Mismatch samples
 The offset row draws 20 fixed-seed samples at tt: sample N runs with ``.option seed=N`` and the
 kit's mismatch libraries (``signoff sim --samples 20``; ``--seed S`` moves the seeds to
 10000 S + N). Each row of ``records/records.toml`` that carries ``samples = 20`` draws the same
-samples for its own bench. The records check that the draw is the same: every sample's settled
-offset from the recorded benches equals the offset bench's ``vos_mv`` to the printed digit.
+samples for its own bench, at whatever corner it runs. The draw is the same: at tt every
+sample's settled offset in the recorded benches equals the offset bench's ``vos_mv`` to the
+printed digit.
 
 The kit draws the area of every npn13G2 instance with a 10% sigma whatever its Nx, so an
 array's spread falls only with its instance count.
@@ -430,7 +431,10 @@ the detector was sized for 10% square-law error. resp at -70 dBm there
 (``signoff sim records/crossed.toml resp --corner cross_fast --at prf_dbm=-70``) gives
 511.9 MV/W at 2.22 uW delivered, so the -60 dBm figure is compressed by 3.6%. resp's split
 figure puts the video output change at 526 mV, past the video amplifier's +-0.45 V linear range,
-where the split method no longer holds. The power-down current differs by 17% between 1.1 and
+where the split method no longer holds. The whole-chain bench
+(``signoff sim records/crossed.toml chain --corner cross_fast``, 10 min 43 s) reads 412 mV, but
+its 45 ns run ends about two video time constants (18 ns here) after the drive, so it reads some
+13% low from settling alone and can't separate the amplifier's compression. The power-down current differs by 17% between 1.1 and
 2.1 us at cross_fast, and threefold at cross_slow at 85 C, against R4's 10% (see Power-down
 current tail). The least mu again sits at 1 GHz, as F3 describes. cross_slow's LNA gain
 keeps 1.5 dB over its row.
