@@ -18,6 +18,8 @@ Rsource src rfin 50
 
 * trapezoidal at 0.25 ps: gear damps the tanks and reads low at 140 GHz
 .options method=trap
+* KLU is about 30% faster a step on the extracted core, and this deck runs no .noise
+.options klu
 .save v(vop) v(von)
 .control
 set num_threads=1

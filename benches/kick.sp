@@ -24,7 +24,8 @@ Ikick3 0 xpix.xlna.c3 pwl(0 0 20p 0 21p 100u 23p 100u 24p 0)
 Ikick4 0 xpix.xlna.c4 pwl(0 0 20p 0 21p 100u 23p 100u 24p 0)
 Ikickc 0 xpix.vcas pwl(0 0 20p 0 21p 100u 23p 100u 24p 0)
 
-.options method=trap
+* KLU is about 30% faster a step on the extracted core, and this deck runs no .noise
+.options method=trap klu
 
 .control
 set num_threads=1

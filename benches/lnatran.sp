@@ -22,6 +22,8 @@ Rsource src_ac rfin 50
 
 * the chain's integration method and step
 .options method=trap
+* KLU is about 30% faster a step on the extracted core, and this deck runs no .noise
+.options klu
 
 .control
 set num_threads=1
