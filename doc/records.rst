@@ -207,14 +207,14 @@ the video pair's 2.5 mV:
      - Cost
    * - As drawn, 8 instances a half
      - 117 (88 as the row reads these 20 samples)
-     - 
+     - none
    * - 45 instances a half in the main and dummy pairs (38 scaled from these samples)
      - 50
-     - 180 detector instances in place of 32. At 62.5 uA each the pairs draw 11.3 mA, which
-       takes the active power to about 60.5 mW, past 60 mW; at 1 mA a pair the density falls to
-       0.18 mA/um2 and the junction capacitance at the input rises 5.6 times, so the balun and the
-       responsivity change.
-       The 140 GHz transients cost about three times as much a step.
+     - 180 detector instances in place of 32, and 140 GHz transients about three times as
+       costly a step. At 62.5 uA an instance the pairs draw 11.3 mA, which takes the active
+       power to about 60.5 mW, past 60 mW. At 1 mA a pair the density falls to 0.18 mA/um2 and
+       the junction capacitance at the input rises 5.6 times, so the balun and the responsivity
+       change.
    * - Video gain 0.79 in place of 1.84
      - 50
      - Responsivity falls by the same factor, 2.3.
@@ -264,11 +264,13 @@ video gain) from the same run.
    * - Time points, transient time
      - 800,008 and 3553 s (59 min 25 s in all, 4.4 ms a step)
 
-The split is within 2%, because two small errors of opposite sign nearly cancel. The detector
+The split is within 2% at tt, because two small errors of opposite sign nearly cancel. The detector
 has not quite settled at 30 ns (0.4% short of its 200 ns value), and the video amplifier's gain
 for this 36 mV step is 0.24% below its 100 kHz small-signal gain. The run shared the machine
 with up to seven other simulations. resp's 30 ns run took 723 s in the same period
-(``make nep-mismatch CORNER=tt``).
+(``make nep-mismatch CORNER=tt``). The same deck at cross_fast, where the video output moves by
+half a volt, shows the split reading 6.1% high (see Crossed corners), so the split holds only
+while the video amplifier stays in its small-signal range.
 
 Detector VCE against breakdown (R5)
 -----------------------------------
@@ -430,11 +432,17 @@ row. At cross_fast the LNA's 43.4 dB puts 23 uW on the balun at -60 dBm, past th
 the detector was sized for 10% square-law error. resp at -70 dBm there
 (``signoff sim records/crossed.toml resp --corner cross_fast --at prf_dbm=-70``) gives
 511.9 MV/W at 2.22 uW delivered, so the -60 dBm figure is compressed by 3.6%. resp's split
-figure puts the video output change at 526 mV, past the video amplifier's +-0.45 V linear range,
-where the split method no longer holds. The whole-chain bench
-(``signoff sim records/crossed.toml chain --corner cross_fast``, 10 min 43 s) reads 412 mV, but
-its 45 ns run ends about two video time constants (18 ns here) after the drive, so it reads some
-13% low from settling alone and can't separate the amplifier's compression. The power-down current differs by 17% between 1.1 and
-2.1 us at cross_fast, and threefold at cross_slow at 85 C, against R4's 10% (see Power-down
+figure puts the video output change at 526 mV, past the video amplifier's +-0.45 V linear range.
+One 200 ns transient there
+(``signoff sim records/crossed.toml resplong --corner cross_fast``, 50 min 42 s) gives
+465.1 MV/W and a video output change of 496 mV. The video amplifier's gain for this 296 mV step
+is 1.677, 5.9% under its 100 kHz gain of 1.783, so resp's split figure (493.4 MV/W) reads 6.1%
+high at this corner, outside the 2% that F4 asks for. Detector and video amplifier together put
+the -60 dBm output 9.1% under the -70 dBm responsivity. The row still holds with a wide margin.
+The whole-chain bench (``signoff sim records/crossed.toml chain --corner cross_fast``,
+10 min 43 s) reads 412 mV, 17% under the settled 496 mV, because its 45 ns run ends about two
+video time constants (18 ns here) after the drive.
+
+The power-down current differs by 17% between 1.1 and 2.1 us at cross_fast, and threefold at cross_slow at 85 C, against R4's 10% (see Power-down
 current tail). The least mu again sits at 1 GHz, as F3 describes. cross_slow's LNA gain
 keeps 1.5 dB over its row.
