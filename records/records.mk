@@ -27,7 +27,7 @@ wake-mismatch: setup
 	-signoff sim $(RECORDS) wake --corner $(CORNER) --samples 20 -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/wake_mismatch_$(CORNER)
 	$(PYTHON) records/summary.py wake $(RECORDS_OUT)/wake_mismatch_$(CORNER)
 
-# responsivity from one 200 ns transient against resp's split figure (about 40 minutes)
+# responsivity from one 200 ns transient against resp's split figure (about an hour)
 resp-long: setup
 	signoff sim $(RECORDS) resplong --corner $(CORNER) --out $(RECORDS_OUT)/resp_long_$(CORNER)
 
