@@ -67,7 +67,7 @@ xc_vcas vcas vcas_b cap_cmim w=25.8u l=25.8u  $ 1 pF, ten times the base node
 xq_vcas vcas vcas_b vss vss npn13G2 Nx=1  $ shunt, takes what the load leaves of 130 uA
 
 * power-down gate clamps
-xoff_pdet gate_pdet pd_b vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xoff_pdet gate_pdet pd_b vdd vdd sg13_hv_pmos w=40u l=0.5u as=11.6p ad=11.6p ps=80.58u pd=80.58u  $ 4 um left this large gate net still falling at 2 us
 xoff_pline gate_pline pd_b vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xoff_pcas gate_pcas pd_b vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xoff_nref gate_n pd vss vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u

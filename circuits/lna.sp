@@ -68,8 +68,8 @@ Xr_e4 e4 vss vss rppd w=15u l=0.61u $ 15 ohm, sets the stage current against the
 Xc_e4 e4 vss cap_cmim w=57.4u l=57.4u $ 5 pF, same reason as stage 1
 Xr_cas4 vcas cb4 vss rppd w=1u l=1.52u $ isolates this CB base from the shared vcas line
 Xc_cas4 cb4 vss cap_cmim w=23.0u l=23.0u $ CB base bypass, about 1.4 ohm at 140 GHz
-Xl_c4 c4 vdd coil l=67.2p $ with lp and ls, matches into the balun
-Xc_c4 c4 rfout cap_cmim w=12.90u l=12.90u $ 252 fF, completes the L match
+Xl_c4 c4 vdd coil l=61.1p $ with lp and ls, matches into the balun
+Xc_c4 c4 rfout cap_cmim w=11.18u l=11.18u $ 189 fF, completes the L match
 Xc_dd4 vdd vss cap_cmim w=25.7u l=25.7u $ local supply bypass
 
 * stage 4 bias

@@ -8,9 +8,9 @@ xlna rfin rfout ibl1 ibl2 ibl3 ibl4 vcas vdd vss lna
 Cw_rfout rfout vss 8f
 
 * balun, primary returned to ground, centre tap biases the detector bases
-* A small secondary, resonated by the detector's own input, puts about 60% of the
-* power at the detector pins. The input routes (core_routes) limit that share.
-xbal rfout vss inp inn vbdet balun lp=237p ls=34.3p k=0.7
+* A small secondary, resonated by the detector's own input and the 42 fF of drawn wiring
+* on each input, puts about 55% of the power at the core's pins at slow_hot.
+xbal rfout vss inp inn vbdet balun lp=237p ls=16.0p k=0.7
 
 xroutes inp inn vss inp_c inn_c vssdet core_routes
 

@@ -380,8 +380,8 @@ def floorplan(pcells):
     mos(row, pcells, "n", 4.0, 0.5, 1, "gate_n", "pd", "vss", "vss")
     mos(row, pcells, "p", 4.0, 0.5, 1, "pd_b", "pd", "vdd", "vdd")
     mos(row, pcells, "n", 2.0, 0.5, 1, "pd_b", "pd", "vss", "vss")
-    for gate in ("gate_pdet", "gate_pline", "gate_pcas"):
-        mos(row, pcells, "p", 4.0, 0.5, 1, gate, "pd_b", "vdd", "vdd")
+    for gate, width in (("gate_pdet", 40.0), ("gate_pline", 4.0), ("gate_pcas", 4.0)):
+        mos(row, pcells, "p", width, 0.5, 1, gate, "pd_b", "vdd", "vdd")
     for line in ("ibl1", "ibl2", "ibl3", "ibl4", "ibdet", "ibvid"):
         mos(row, pcells, "n", 4.0, 0.5, 1, line, "pd", "vss", "vss")
     mos(row, pcells, "n", 5.0, 1.0, 1, "ibvid", "ibvid", "vss", "vss")
