@@ -130,8 +130,26 @@ the matrix. With the drawn core the same two runs gave:
      - 7.6 ms
 
 These ran side by side with four to six other simulations on the machine. On a 1 ns cut of the
-chain deck, ngspice's KLU solver took a quarter off the step. KLU breaks ``.noise``, so resp
-can't use it, but chain and lnatran could.
+chain deck, ngspice's KLU solver took 30% off the step (4.0 against 5.8 ms). ngspice refuses
+``.noise`` under KLU, so resp and sqlaw keep the default solver, and chain, lnatran and kick use
+KLU. In the whole CI run of the final design (8 simulations at a time) the transients took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, extracted core
+     - Transient time over the four corners
+   * - chain (45 ns, KLU)
+     - 988 to 1321 s
+   * - resp (30 ns)
+     - 1015 to 1415 s
+   * - sqlaw (39 ns, tt and fast_cold)
+     - 1112 and 1406 s
+
+Every one of them is over the 8 minutes that a single run was planned for, and the whole run
+took 46 min 28 s, over the 30 minutes aimed at. The extracted core's coupling capacitors and its
+79 MOS devices set the step; our own extraction with merged fingers, which sign-off accepts with
+``extracted``, is the next thing to try.
 
 Recorded runs
 -------------

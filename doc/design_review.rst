@@ -6,7 +6,8 @@ through it by hand and reported faults with a failing case (R1 to R8 serious, m1
 A second reading of the plan added C1 to C3. The table keeps each finding, the fix we took, and
 the test or run that covers it. "CI" means a row or test that every landing runs. "Recorded"
 means a run whose command and figures are given here and in the Testbenches note (Recorded
-runs). Figures come from the schematic (first cut) unless a row says otherwise.
+runs) or in Recorded runs (``doc/records.rst``). Figures come from the schematic (first cut)
+unless a row says otherwise.
 
 Serious findings
 ----------------
@@ -56,7 +57,9 @@ Serious findings
        ``ipd_na`` (1.1 and 2.1 us) and the clamped gate voltages; wake holds PD high for
        2 us first. The video pair's floating emitters first gave 237 and 117 nA; a
        pull-up on the tail node in power-down brought this to 19.6 and 12.0 nA at tt and
-       85 C. Open: the two still differ by more than 10%.
+       85 C. The node still falling was the IBDET mirror's pMOS gate (``make pdown-nodes``,
+       Recorded runs), whose 4 um clamp is now 40 um: 11.8 nA at both times on the extracted
+       core (``signoff sim signoff/ustpixel.toml pdown --corner tt``). Met.
    * - R5
      - With RD x I = 0.5 V the detector VCE nears BVCEO at fast_cold; at slow_cold an npn
        tail under DC-carrying degeneration saturates.
@@ -64,7 +67,11 @@ Serious findings
      - RD x I = 0.60 V at tt; split degeneration with no DC; resistor tails (see C3).
      - CI: wake prints ``det_vce_v``, ``detp_v`` and each tail's headroom
        (``tail_p_margin_v``, ``tail_n_margin_v``). Open: the detector VCE reaches 1.55 V at
-       fast_cold, above the 1.5 V target, because bcs rppd lowers RD by 10%.
+       fast_cold, above the 1.5 V target, because bcs rppd lowers RD by 10%. Recorded
+       (``make avalanche``): the kit's process specification (section 3.1) guarantees BVCEO of
+       1.4 V and BVCBO of 3.8 V at 27 C and gives no figure for a low-impedance base, and the
+       model's base current reverses at 1.538 V at fast_cold, 0.01 V under the detector's VCE.
+       A cascode on the detector, or RD x I raised at fast_cold, is still to be done.
    * - R6
      - Two instances a detector half give 55 mV of DETP - DETN sigma, and a video gain of 6
        saturates the 3 sigma die.
@@ -72,20 +79,26 @@ Serious findings
      - Eight separate instances a half, eight for Q5 and for each video device; video gain
        1.84, linear to +-0.45 V within 3% at tt.
      - CI: offset prints ``vos_mv``, ``ddet_mv``, ``detp_v`` and ``vid_gain`` for each of
-       its 20 fixed-seed samples.
+       its 20 fixed-seed samples. Recorded (``make offset-parts``, ``make wake-mismatch``): the
+       main pair against the dummy carries 99.5% of the offset variance, and about 45
+       instances a half would bring the 3 sigma offset under 50 mV.
    * - R7
      - Gear at 0.25 ps damps the tanks and reads 1.5 to 2.5 dB low at 140 GHz.
      - serious
      - Trapezoidal integration at 0.25 ps for every 140 GHz transient.
      - CI: row ``lna_transient`` (bench lnatran), a 2 ns CW transient of the LNA into the
-       balun and detector against .ac, within 0.2 dB at every corner.
+       balun and detector against .ac, within 0.2 dB at every corner. Open: the LNA matched at
+       slow_hot puts 140 GHz on a steep slope at fast_cold, where the trapezoidal rule's
+       warping at 0.25 ps reads 0.90 dB high (0.23 dB at 0.125 ps).
    * - R8
      - At 0.5 to 1.3 ms a step, long carrier transients break the 8 minute and 30 minute
        budgets.
      - serious
-     - chain 60 ns, resp 80 ns, eight instances a detector half.
+     - chain 45 ns, resp 30 ns, eight instances a detector half, KLU in the decks with no
+       .noise, MOS fingers up to 200 um so that the extracted core stays small.
      - Recorded: chain and resp timed at tt, and one whole sign-off run timed
-       (Testbenches, Run cost).
+       (Testbenches, Run cost). The extracted core makes every step two to three times as
+       costly as the schematic core.
 
 Minor findings
 --------------
@@ -120,16 +133,18 @@ Minor findings
    * - m5
      - The two-port mu can't see a loop through a shared VCAS, IBL or VDD bypass.
      - Each CB base has its own bypass and series resistor.
-     - CI: bench kick (no row) strikes every collector and VCAS with 100 uA for 2 ps, with the
+     - Recorded: bench kick strikes every collector and VCAS with 100 uA for 2 ps, with the
        supply behind 200 pH and 1 ohm, and prints the late swing (2.5 to 3 ns) over the early one
-       (0.1 to 0.6 ns) at RFOUT, C1, VCAS and VDD. ``signoff sim signoff/ustpixel.toml kick
+       (0.1 to 0.6 ns) at RFOUT, C1, VCAS and VDD. No row uses it, so ``signoff run`` leaves it
+       out. ``signoff sim signoff/ustpixel.toml kick
        --corner tt,slow_hot,slow_cold,fast_cold``: every ratio is below 0.08 (fast_cold: 1.6e-8
        at RFOUT, 0.008 at VDD), so nothing grows.
    * - m6
      - With no mismatch the video output stays near 0 V, so the 1 mV half of the wake-up
        row is met trivially.
      -
-     - Not built yet: a wake run on the worst offset seed.
+     - Recorded (``make wake-mismatch``): sample 17, the worst offset (-95.4 mV), wakes in
+       629 ns, set by the output's 1 mV band, against 616 ns nominal.
    * - m7
      - The model's fit 10 dB below -60 dBm moves the output by 0.1 to 0.25 mV.
      - One transient that steps between the two powers, with tight tolerances.
@@ -137,7 +152,7 @@ Minor findings
    * - m8
      - VBDET base 1/f noise leaks differentially through main and dummy mismatch.
      -
-     - Not built yet: a NEP run over the offset samples (see C2).
+     - Recorded (``make nep-mismatch``, see C2).
    * - m9
      - NETD of 1 K needs NEP below 16 fW/rtHz at the worst corner.
      - NETD budget restated.
@@ -178,10 +193,11 @@ Second review
      - IBDET noise moves main and dummy together, so a nominal .noise run hides it, while
        mismatch converts it into output noise.
      - IBDET mirrors degenerated by 0.45 V, 0.18 ppm/rtHz at 100 Hz with a noiseless IREF.
-     - Recorded in scratch runs only: 1 ppm/rtHz of IBDET noise gave 1.2 to 29 nV/rtHz at
-       the output over eight mismatch seeds. Not built yet: NEP over the offset samples.
-       The readout's IREF noise passes straight through and must be held to the same
-       0.2 ppm/rtHz.
+     - Recorded (``make nep-mismatch CORNER=slow_hot``, final design, extracted core): NEP
+       13.5 fW/rtHz nominal and 13.5 to 36.2 fW/rtHz over the offset row's 20 samples, the
+       worst (sample 11) 2.68 times nominal, with the testbench's IREF mirror carrying 76% of
+       its output noise. The readout's IREF noise passes straight through in proportion to the
+       offset, so the datasheet must hold it to about 0.2 ppm/rtHz at 100 Hz.
    * - C3
      - Split nMOS tails put their 1/f noise straight into the differential output.
      - Resistor tails with one common power-down switch, whose noise is common mode.
@@ -192,7 +208,7 @@ Review of the first cut
 -----------------------
 
 The first cut was read as netlists and waveforms, with a one-cell study of the cascode beside it.
-Its findings F1 to F7 follow. Figures are from the schematic, in the runs named.
+Its findings F1 to F7 follow. Each figure names its run, and says where the core was extracted.
 
 .. list-table::
    :header-rows: 1
@@ -209,31 +225,35 @@ Its findings F1 to F7 follow. Figures are from the schematic, in the runs named.
        Nx at tt, slow_hot and fast_cold (``tables/npn13g2_cascode.csv``). Every match was tuned
        at slow_hot, with the peak at 137 GHz there, and stages 2 to 4 now run at 6.1 mA
        (24 mA/um2, within 0.1 dB of the table's best at slow_hot).
-     - CI: lna at every corner. ``signoff sim signoff/ustpixel.toml lna --corner
-       tt,slow_hot,slow_cold,fast_cold`` gave 44.1, 27.8, 38.7 and 50.4 dB. Met.
+     - CI: lna at every corner. The CI run of the final design gave 43.8, 27.6, 38.5 and
+       49.4 dB at tt, slow_hot, slow_cold and fast_cold, with the core extracted. Met.
    * - F2
      - The LNA's own output noise sets the detector's operating point, which no transient sees.
      - The lna bench prints the output noise power into the balun over 1 to 300 GHz
        (``noise_pdel_nw``). The sqlaw bench drives the balun at that power (at least 1 uW) and
        at a tenth of it in one transient and prints the compression, held to 1 dB by the row
        ``noise_compression``.
-     - CI: sqlaw at every corner. ``signoff sim signoff/ustpixel.toml sqlaw --corner
-       fast_cold,tt`` gave 0.05 dB at tt (8.7 uW) and 3.9 dB at fast_cold (139 uW, a detector
-       swing of 1.64 V). Open, with three attempts in the failure log.
+     - CI: sqlaw at tt and fast_cold, where the noise power is highest (the lna bench prints it
+       at every corner). The CI run of the final design gave 0.01 dB at tt (8.3 uW delivered)
+       and 2.98 dB at fast_cold (200 uW delivered, a detector swing of 1.47 V). Open, with
+       three recorded attempts (``records/attempts``, failure log).
    * - F3
      - The stability row's minimum sits at 1 GHz, where the DC blocks set mu.
      - lna also prints the least mu from 10 to 300 GHz (``mu_band_min``) and its frequency.
        m5 is built as the kick bench.
-     - CI: lna. ``mu_band_min`` is 1.060 to 1.078 over the four corners (same run as F1).
+     - CI: lna. ``mu_band_min`` is 1.035 to 1.048 over the four corners (same run as F1).
    * - F4
      - resp takes the detector's factor from a 30 ns transient and the video gain from .ac,
        where the row asks for one transient of at most 200 ns.
      - The split stays in CI. A 200 ns transient of detector and video is recorded against it.
-     - Recorded (Recorded runs).
+     - Recorded (``make resp-long``, first-cut LNA): 65.62 MV/W against the split's
+       65.51 MV/W at tt, 0.18% apart. At cross_fast the split reads 6.1% high, because the
+       video amplifier's gain for that 496 mV step is 5.9% under its small-signal gain.
    * - F5
      - Power-down current still falls between 1.1 and 2.1 us.
-     - The node was looked for, with no redesign.
-     - CI: pdown. Recorded (Recorded runs).
+     - The node is the IBDET mirror's pMOS gate net, which its 4 um clamp pulled up slowly
+       (``make pdown-nodes``). The clamp is now 40 um.
+     - CI: pdown. 11.8 nA at 1.1 and at 2.1 us at tt and 85 C, extracted core (see R4).
    * - F6
      - About 200 ns pass after PD falls before any current rises, and drawn wiring adds to the
        large nMOS gate net.

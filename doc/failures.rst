@@ -27,7 +27,7 @@ We retuned every match at slow_hot with a pattern search over the coil and capac
 which the cascode table puts within 0.1 dB of the cell's best at slow_hot. The matches alone
 brought slow_hot from 19.3 to 25.8 dB; the current added 2 dB. The lna bench now gives 27.8 dB at
 slow_hot and 50.4 dB at fast_cold (``signoff sim signoff/ustpixel.toml lna --corner
-tt,slow_hot,slow_cold,fast_cold``), and active power rose from 42.0 to 52.8 mW at tt (wake).
+tt,slow_hot,slow_cold,fast_cold``), and active power rose from 42.0 to 52.6 mW at tt (wake, CI run of the final design).
 
 Most of the RF power lost in the balun
 --------------------------------------
@@ -91,7 +91,8 @@ the LNA run by a scratch pattern search with ngspice .ac:
 
 Bias that falls when cold can't serve, because slow_cold has the slow devices at the same
 temperature. The spread is the kit's HBT corners (hbt_wcs and hbt_bcs) on four cells, so the row
-``noise_compression`` stays open with its best figure, 3.9 dB.
+``noise_compression`` stays open. With the balun retuned for the drawn core, the CI run of the
+final design reads 2.98 dB at fast_cold, its best figure.
 
 sqlaw drove the detector 27,000 times too weakly
 ------------------------------------------------
@@ -171,3 +172,25 @@ secondary resonates with the detector's own input, so the extra capacitance detu
 tracks with 1.2 um gaps cut the wiring to about 42 fF an input and gave 10.33 kV/W and
 32.24 MV/W (``signoff sim signoff/ustpixel.toml resp --corner tt``), with the route
 resistance up from 0.75 to 1.15 ohm. The balun is still tuned for the schematic core.
+
+LNA transient reads high where the gain is steep
+------------------------------------------------
+
+With the LNA matched at slow_hot, lnatran read the 2 ns transient 0.90 dB over .ac at fast_cold
+and 0.36 dB at tt (``signoff sim signoff/ustpixel.toml lnatran --corner
+tt,slow_hot,slow_cold,fast_cold``, extracted core), where the first cut stayed within 0.2 dB.
+At 0.125 ps the same bench reads 0.23 and 0.08 dB, so the error falls with the square of the
+step. The trapezoidal rule at 0.25 ps (0.22 rad a step at 140 GHz) makes every L and C look
+about 0.4% larger, which moves each tank 0.4% low, and at fast_cold 140 GHz now sits on the
+rising side of the passband at about 1.3 dB/GHz. The whole-chain transient carries the same
+error at those corners, while resp is not touched, because its drive enters after the LNA and
+its LNA gain comes from .ac. Halving the step doubles every 140 GHz transient, past CI's time,
+so the row ``lna_transient`` stays open.
+
+Recorded target stopped at a missed row
+---------------------------------------
+
+``make nep-mismatch CORNER=slow_hot`` stopped after its resp run on the first-cut LNA, because
+``signoff sim`` exits 1 when a row is missed. A record must go on and print the miss, so the
+target's simulation steps may now fail, and its summary step fails on any missing sample or
+figure instead.

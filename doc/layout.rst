@@ -82,7 +82,9 @@ resonates with the detector's own input, so every femtofarad of wiring detunes i
 tracks at the usual 0.4 um gap each input carried about 71 fF, and the detector and video gave
 6.30 kV/W per delivered watt at tt. The narrow, spaced tracks carry about 42 fF and give
 10.33 kV/W (resp bench, extracted core). The first-cut schematic core, with estimated routes
-and no wiring capacitance, gave 16.9 kV/W.
+and no wiring capacitance, gave 16.9 kV/W. The balun and the LNA's last match were then retuned
+with this wiring in place (primary 237 pH, secondary 16 pH), and CI's run of the final design
+gives 14.3 kV/W at tt and 7.42 kV/W at slow_hot.
 
 The script prints each route from its pin to the farthest row, the longest track along a row,
 and an estimate of the series L and R. That estimate weights every piece of spine and track by
@@ -145,9 +147,10 @@ Figures
 
 The core is 990.0 x 728.3 um (0.721 mm2). It holds 79 MOS devices, 69 npn13G2 (12 of them
 dummies), 46 rppd segments and 6 MIM capacitors as drawn, and extraction adds 31.9 pF of
-wiring capacitance in 933 capacitors. One whole ``signoff run signoff/core.toml`` ended in SIGNOFF PASS in 2 min 1 s
-on 8 cores: zero DRC errors, an LVS match, the fault caught by LVS, and the wake-up row on
-the extracted netlist at every corner.
+wiring capacitance in 933 capacitors. In CI's whole run on a clean clone,
+``signoff run signoff/core.toml`` ended in SIGNOFF PASS in about 2 minutes on 8 cores: zero DRC
+errors, an LVS match, the fault caught by LVS, and the wake-up row on the extracted netlist at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -158,10 +161,10 @@ the extracted netlist at every corner.
      - slow_cold
      - fast_cold
    * - ``core_wake.wakeup_ns`` (limit 1000)
-     - 435.7
-     - 459.3
-     - 451.3
-     - 412.3
+     - 436.1
+     - 459.8
+     - 451.7
+     - 412.7
 
 The schematic core in the same bench gives 617.5 ns at tt
 (``signoff sim signoff/core.toml core_wake --corner tt --schematic``). The extracted MOS

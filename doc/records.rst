@@ -4,11 +4,11 @@ Recorded runs
 These runs are not part of CI. Each is a make target (``records/records.mk``) or a
 ``signoff sim`` command on ``records/records.toml`` or ``records/crossed.toml``, which include the
 sign-off configuration and add the recorded benches, the mismatch rows that draw the offset row's
-samples, and the crossed corners. Every figure below is from the schematic as it stands before
-the LNA redesign, with the core's own detector emitter pin and the estimated route L and R. The
-LNA's gain will change at every corner, so the NEP, responsivity and crossed-corner records must
-be run again on the final LNA. Make exits non-zero when a record can't be read, and a missed row
-is printed as a figure, not hidden.
+samples, and the crossed corners. Every figure below is from the schematic as it stood before
+the LNA was matched at slow_hot, with the core's own detector emitter pin and the estimated
+route L and R, unless its section says otherwise. The NEP and crossed-corner records were run
+again on the final LNA. Make exits non-zero when a record can't be read, and a missed row is
+printed as a figure, not hidden.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +133,18 @@ Without the fixture's part, sample 17 would be 1.3 times nominal. The readout's 
 mostly the detector's and video amplifier's own and will change little with the LNA. With
 58 nV/rtHz at slow_hot and the 117 mV expected 3 sigma offset (see Offset), 0.23 ppm/rtHz keeps
 the 3 sigma die within 10% of nominal NEP, and 0.86 ppm/rtHz within twice nominal.
+
+NEP over mismatch on the final design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make nep-mismatch CORNER=slow_hot`` again, on the LNA matched at slow_hot, the retuned balun
+and the extracted core: resp gives 4.251 MV/W and 57.35 nV/rtHz, so 13.49 fW/rtHz nominal (the
+same responsivity as the CI run). Over the 20 samples the NEP runs from 13.5 to 36.2 fW/rtHz.
+The worst is sample 11, 2.68 times nominal, with the testbench's IREF mirror carrying 76% of its
+output noise power (``xiref.xout`` and ``xiref.xdiode``, 95 nV/rtHz each), and the detector
+devices most of the rest. Every sample is under 50 fW/rtHz. The extracted netlist folds each of
+Q1, Q2 and Q5 into one device with a single mismatch draw, so these samples spread more than the
+drawn array would, and the figure is on the safe side.
 
 Offset (R6, m11)
 ----------------
@@ -349,8 +361,8 @@ nothing from VDD. At the cross_slow corner's own -20 C the same tail is 7.47 nA 
 The limit is 1000 nA, so no change is needed for the row. A wider clamp would also shorten the
 row's 1.1 us figure if the 10% agreement of R4 must hold.
 
-Crossed corners (dry run)
--------------------------
+Crossed corners, first-cut LNA (dry run)
+----------------------------------------
 
 ``records/crossed.toml`` adds two corners to the sign-off configuration. In cross_slow the
 transistors are slow (ss, hbt wcs) at -20 C and 1.9 V, with bcs resistors and capacitors. In
@@ -446,3 +458,73 @@ video time constants (18 ns here) after the drive.
 The power-down current differs by 17% between 1.1 and 2.1 us at cross_fast, and threefold at cross_slow at 85 C, against R4's 10% (see Power-down
 current tail). The least mu again sits at 1 GHz, as F3 describes. cross_slow's LNA gain
 keeps 1.5 dB over its row.
+
+Crossed corners, LNA matched at slow_hot
+----------------------------------------
+
+The same benches on the LNA matched at slow_hot, with the schematic core and the balun as it
+stood before its retune for the drawn wiring
+(``signoff sim build/crossed.toml lna wake pdown resp --corner cross_slow,cross_fast``, with
+``records/crossed.toml`` copied to build/, run once on 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - cross_slow
+     - cross_fast
+   * - LNA gain at 140 GHz (dB), peak
+     - >= 25
+     - 33.6, 35.0 at 145 GHz
+     - 54.4, 54.9 at 142 GHz
+   * - LNA noise figure (dB)
+     - <= 11
+     - 6.95
+     - 5.76
+   * - S11 at 140 GHz (dB, stretch)
+     - <= -10
+     - -11.5
+     - -11.0
+   * - Least mu from 10 GHz
+     - >= 1
+     - 1.061
+     - 1.078
+   * - LNA output noise into the balun (uW)
+     -
+     - 1.03
+     - 61.2
+   * - Responsivity at -60 dBm (MV/W)
+     - >= 1
+     - 34.7
+     - 1955
+   * - Power delivered to the balun (uW), DETN - DETP (mV)
+     -
+     - 2.29, 18.8
+     - 370, 1468
+   * - NEP at 100 Hz (fW/rtHz)
+     - <= 50
+     - 1.26
+     - 0.023
+   * - Wake-up (ns)
+     - <= 1000
+     - 621
+     - 615
+   * - Active power (mW)
+     - (tt only)
+     - 40.2
+     - 63.4
+   * - Power-down current at 85 C, 1.1 and 2.1 us (nA)
+     - <= 1000
+     - 16.1, 5.36
+     - 39.8, 32.9
+
+Every row of the specification holds at both corners. Two things fall short that are not
+judged there. At cross_fast the LNA gives 54.4 dB, so -60 dBm puts 370 uW on the balun and
+drives the detector outputs 1.47 V apart, far past square law, and the LNA's own noise puts
+61 uW on the balun, three times the 20 uW at which the detector stays within 1 dB. This is the
+open noise_compression row of fast_cold, met here at a hot corner because the fast HBTs and the
+high-capacitance passives tune the LNA onto 140 GHz. Active power at cross_fast is 63.4 mW, over
+the 60 mW that the specification states at typical and 2.0 V only. That is 33.4 mA from the
+1.9 V supply against 26.4 mA at tt; the run did not split it by block. The power-down clamp on the IBDET gate was widened after this run
+(see Power-down current tail), so its 1.1 and 2.1 us figures here are the old clamp's.

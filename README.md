@@ -30,68 +30,94 @@ IREF included, while PD is high.
 
 ## Results
 
-The table comes from the whole sign-off run (`make test`, as CI runs it on a clean clone) of
-the first-cut schematic, with no layout. Every figure is from the schematic. The limits are the specification's, and rows
-marked open stand in `signoff/pending` with their reason.
+The table comes from the whole sign-off run of CI on a clean clone (`make test`, commit 41c57ba),
+with the core extracted from its layout (capacitance only) and the LNA, the balun and the coils
+from their schematics and lumped models. The limits are the specification's, and rows marked
+open stand in `signoff/pending` with their reason. `signoff run signoff/ustpixel.toml` ends
+SIGNOFF OPEN, and `signoff run signoff/core.toml` ends SIGNOFF PASS.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| LNA transducer gain at 140 GHz (dB) | >= 25 | 35.1 | 19.3 | 28.6 | 49.3 | open |
-| LNA noise figure at 140 GHz (dB) | <= 11 | 6.17 | 9.54 | 6.58 | 4.09 | met |
-| Responsivity at -60 dBm (MV/W) | >= 1 | 55.2 | 0.68 | 11.4 | 2332 | open |
-| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.83 | 85.7 | 4.39 | 0.017 | open |
-| Whole-chain output change at -60 dBm (mV) | >= 1 | 48.7 | 0.56 | 9.60 | 800 | met at tt, open elsewhere |
-| Wake-up (ns) | <= 1000 | 616 | 632 | 609 | 604 | met |
-| Power-down current at 85 C (nA) | <= 1000 | 12.0 | 5.4 | 5.4 | 35.2 | met |
-| Active power at 2.0 V (mW) | <= 60 | 42.0 | | | | met |
-| Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | met |
-| S11 at 140 GHz (dB, stretch) | <= -10 | -14.2 | -15.4 | -14.6 | -13.1 | met |
-| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 88 | | | | missed |
+| LNA transducer gain at 140 GHz (dB) | >= 25 | 43.8 | 27.6 | 38.5 | 49.4 | met |
+| LNA noise figure at 140 GHz (dB) | <= 11 | 6.25 | 9.41 | 6.57 | 4.20 | met |
+| Responsivity at -60 dBm (MV/W) | >= 1 | 345 | 4.25 | 102 | 1897 | met |
+| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.13 | 13.5 | 0.49 | 0.021 | met |
+| Whole-chain output change at -60 dBm (mV) | >= 1 | 332 | 3.52 | 86.8 | 798 | met |
+| Wake-up (ns) | <= 1000 | 436 | 460 | 452 | 413 | met |
+| Power-down current at 85 C (nA) | <= 1000 | 11.8 | 5.2 | 5.2 | 32.4 | met |
+| Active power at 2.0 V (mW) | <= 60 | 52.6 | | | | met |
+| Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0005 | 1.0006 | 1.0006 | 1.0004 | met |
+| Least mu from 10 GHz | | 1.042 | 1.048 | 1.048 | 1.035 | |
+| Core wake-up, core alone (ns) | <= 1000 | 436 | 460 | 452 | 413 | met |
+| S11 at 140 GHz (dB, stretch) | <= -10 | -11.1 | -12.7 | -11.8 | -10.6 | met |
+| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 169 (88 schematic) | | | | missed |
+| LNA noise into the balun, 1 to 300 GHz (uW) | | 8.14 | 0.37 | 1.99 | 136 | |
+| Detector compression at that power (dB, own row) | <= 1 | 0.01 | | | 2.98 | open |
+| LNA transient against .ac (dB, own row) | <= 0.2 | 0.36 | 0.20 | 0.08 | 0.90 | open |
 | NETD from the model (K, stretch) | <= 1 | | | | | not built |
 | Model against transistors on responsivity (%) | <= 15 | | | | | not built |
 
-The LNA was tuned at tt, and its gain spreads by 30 dB over the corners. That spread is the
-main open problem of this first cut. At slow_hot it takes the responsivity, NEP and
-whole-chain rows below their limits. At fast_cold it puts 82 uW on the detector at -60 dBm,
-far past square law. The detector and video amplifier give 16.9 kV/W per watt delivered to
-the balun at tt (8.1 at slow_hot, 27.6 at fast_cold), with a video gain of 1.84 and a video
-bandwidth of 10.1 MHz. The pixel draws 21 mA at tt.
+Every match of the LNA is tuned at slow_hot, where the cascode cell's available gain is lowest
+(`tables/npn13g2_cascode.csv`), and stages 2 to 4 run at 6.1 mA. The same networks give 22 dB
+more at fast_cold, where the gain peaks at 60.2 dB at 151 GHz. The LNA's own output noise then
+puts 136 uW on the balun, and the detector compresses by 2.98 dB there (sqlaw), although no
+transient carries that noise. Three recorded attempts (the failure log) show that four cells with Q = 15
+coils can't hold both 25 dB at slow_hot and the 1 dB compression row at fast_cold, so that row
+stays open with its best figure. The same slope at fast_cold makes the 2 ns LNA transient read
+0.90 dB over .ac, because the trapezoidal rule at 0.25 ps moves the tanks about 0.4% low.
+
+The detector and video amplifier give 7.42 kV/W per watt delivered to the balun at slow_hot and
+14.3 kV/W at tt, with a video gain of 1.78 to 1.89 and a video bandwidth of 8.6 to 11.9 MHz. The
+drawn detector inputs carry about 42 fF of wiring each, and the balun was retuned for it. The
+detector's VCE reaches 1.54 V at fast_cold, over the kit's guaranteed BVCEO of 1.4 V (Recorded
+runs, R5), which is still open in the design-review table.
+
+The pixel has no logic: PD is a static level and no clock runs, so there is no RTL, flow or
+slack row.
 
 ### Drawn core
 
-The core (detector, video amplifier and bias) is now drawn and extracted (doc/layout.rst), and
-`signoff/ustpixel.toml` simulates it as extracted, with capacitance only. Its own
-configuration, `signoff/core.toml`, passed whole (`signoff run signoff/core.toml`, SIGNOFF
-PASS in 2 min): zero DRC errors, an LVS match, its planted layout fault caught, and the locked
-wake-up row of the core alone met on the extracted netlist at 412 to 459 ns over the corners.
+The core (detector, video amplifier and bias) is drawn by a gdstk script from the kit's PCells
+(doc/layout.rst). It is 990 x 728 um (0.72 mm2), mostly the detector and video resistors, which
+are wide for their 1/f noise. `signoff run signoff/core.toml` passes whole: zero DRC errors, an
+LVS match, its planted layout fault caught, and the locked wake-up row of the core alone met on
+the extracted netlist.
 
-Every bench of `signoff/ustpixel.toml` was run once at tt with the extracted core
-(`signoff sim signoff/ustpixel.toml BENCH --corner tt`), the LNA and balun from their
-schematics. lnatran was also run at the other corners.
+![core layout](doc/core_layout.png)
 
-| Figure at tt | Limit | First-cut schematic | Extracted core |
-|---|---|---|---|
-| LNA transducer gain at 140 GHz (dB) | >= 25 | 35.1 | 34.9 (peak at 133 GHz) |
-| LNA noise figure (dB) | <= 11 | 6.17 | 6.17 |
-| Detector and video per delivered watt (kV/W) | | 16.9 | 10.3 |
-| Responsivity at -60 dBm (MV/W) | >= 1 | 55.2 | 32.2 |
-| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.83 | 1.41 |
-| Video gain, bandwidth | | 1.84, 10.1 MHz | 1.84, 10.1 MHz |
-| Whole-chain output change at -60 dBm (mV) | >= 1 | 48.7 | 28.0 |
-| Wake-up (ns) | <= 1000 | 616 | 436 |
-| Power-down current at 85 C (nA) | <= 1000 | 12.0 | 11.8 |
-| Active power at 2.0 V (mW) | <= 60 | 42.0 | 41.8 |
-| LNA transient against .ac (dB) | <= 0.2 | | 0.188 (0.228 at slow_hot, open) |
-| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 88 | 169 |
+### Mismatch
 
-The drawn core gives 39% less per delivered watt than the schematic core. Most of that is the
-detector inputs' wiring (about 42 fF an input), which detunes the balun, still tuned for the
-schematic core: with 71 fF an input the same bench gave 6.30 kV/W. The
-offset on the extracted core is likely overstated: sign-off's extracted netlist folds each of
-Q1, Q2 and Q5, eight Nx = 1 instances as drawn, into one Nx = 8 device, so each draws a single
-mismatch sample where the drawn array has eight. chain and resp now spend 21 and 15
-minutes in their transients at tt on a busy machine, against 7 and 5 minutes with the
-schematic core, so both benches have a 60 minute limit.
+The untrimmed 3 sigma offset reads 169 mV on the extracted core and 88 mV on the schematic
+(`signoff sim signoff/ustpixel.toml offset --corner tt --samples 20 --schematic`). The extracted
+netlist folds each of Q1, Q2 and Q5 (eight Nx = 1 instances as drawn) into one Nx = 8 device, so
+each draws one mismatch sample where the drawn array has eight; the extracted figure overstates
+the spread, and the schematic figure stands in (open as a tool item). On the schematic the main
+pair against the dummy carries 99.5% of the offset variance. With the kit's 10% area sigma for
+every npn13G2 instance, about 45 instances a detector half would bring the 3 sigma offset under
+50 mV, at 11 mA more in the pairs (Recorded runs, Offset).
+
+On the offset row's 20 samples at slow_hot, the worst corner, NEP runs from 13.5 to
+36.2 fW/rtHz (`make nep-mismatch CORNER=slow_hot`, extracted core); the worst is sample 11,
+2.68 times nominal. Most of its extra noise is the testbench's IREF mirror, which detector
+mismatch turns into output noise, so the readout's reference current must be quiet: about
+0.2 ppm/rtHz at 100 Hz keeps the 3 sigma die within 10% of nominal NEP.
+
+### Crossed corners
+
+lna, wake, pdown and resp were run once at two crossed corners (doc/records.rst): slow HBTs and
+MOS at -20 C with low-resistance, low-capacitance passives, and fast ones at 85 C and 1.9 V with
+high-resistance, high-capacitance passives. Every row of the specification holds at both. At
+the fast crossing the LNA gives 54.4 dB and its own noise puts 61 uW on the balun, the same
+compression as fast_cold, and active power is 63.4 mW, over the 60 mW that the specification
+states at typical only.
+
+### Sign-off run time
+
+CI's whole run on a clean clone took 46 min 28 s on 8 cores, over the 30 minutes aimed at: the
+core's configuration 2 min, the pixel's spec check 44 min. With the extracted core every
+140 GHz step costs two to three times what the schematic core cost, and chain, resp and sqlaw
+each spend 16 to 24 minutes in their transients (doc/benches.rst, Run cost). This stands open
+in `signoff/pending` (ci-time).
 
 ## Using it
 
@@ -110,7 +136,10 @@ The tests, as CI runs them (unit tests of the measurement code, then the whole s
 
     make test
 
-Both commands install the Python packages that they need. `make layout` draws the core alone
+Both commands install the Python packages that they need. Runs too long for CI are make
+targets in `records/records.mk` (`make nep-mismatch CORNER=slow_hot`, `make offset-parts`,
+`make wake-mismatch`, `make resp-long`, `make avalanche`, `make pdown-nodes`, `make crossed`),
+and doc/records.rst gives what each printed. `make layout` draws the core alone
 and prints its size and detector routes. While designing, one bench at one corner runs with
 `make bench BENCH=lna CORNER=slow_hot` (add `CONFIG=signoff/core.toml` for the core's own
 bench).
@@ -126,5 +155,6 @@ bench).
 | tools/, tables/ | the device-table generator and its tables (npn13G2 gm/IC and fT, the cascode cell's MAG, MSG and k at 140 GHz, sg13_hv gm/ID) |
 | layout/ | the core's layout script (gdstk), the step that writes the kit's PCells, and the picture script |
 | signoff/ | the sign-off configurations (`ustpixel` for the pixel, `core` for the drawn core), the locked limits and the open list |
-| doc/ | design notes, the core's layout, the design-review table and the failure log |
+| records/ | recorded runs outside CI: their benches, configurations, make targets, and the attempts at rows out of reach |
+| doc/ | design notes, the core's layout, the design-review table, the failure log and the recorded runs |
 | tests/ | unit tests; test inputs in tests/cases |
