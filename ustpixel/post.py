@@ -211,21 +211,26 @@ def core_wake(folder):
 BENCHES = {"core_wake": core_wake, "kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def run(benches, argv=None, description=__doc__):
+    """Print one bench's figures as 'name = value'; 1 when its data can't give them."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     if not args.folder:
         parser.error("no run folder: give --folder or set SIGNOFF_DIR")
     try:
-        figures = BENCHES[args.bench](Path(args.folder))
-    except measure.MeasureError as error:
+        figures = benches[args.bench](Path(args.folder))
+    except (measure.MeasureError, OSError) as error:
         print(f"error: {args.bench} post-processing: {error}")
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return run(BENCHES, argv)
 
 
 if __name__ == "__main__":
