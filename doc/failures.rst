@@ -74,24 +74,24 @@ Matching at slow_hot leaves the LNA's peak gain 32 dB higher at fast_cold (60.2 
 against 28.1 dB at 137 GHz), because the cell itself gains that much. Its output noise then puts
 139 uW into the balun at fast_cold, and the sqlaw bench reads 3.9 dB of compression there, with
 1.64 V on the detector outputs (``signoff sim signoff/ustpixel.toml sqlaw --corner fast_cold,tt``;
-tt reads 0.05 dB at 8.7 uW). The detector stays within 1 dB up to about 20 uW, so fast_cold would
-need some 8 dB less peak gain with slow_hot held at 25 dB or more. Three attempts, each a copy of
-the LNA run by a scratch pattern search with ngspice .ac:
+tt reads 0.05 dB at 8.7 uW). The first cut's -60 dBm record at fast_cold read about 1 dB at
+82 uW, so fast_cold needs the noise power into the balun some 4 to 5 dB lower. Three attempts,
+each a copy of the LNA run by a scratch pattern search with ngspice .ac:
 
 1. Every match tuned for the most gain at 140 GHz at slow_hot (the design as it stands): 27.8 dB
    at slow_hot, fast_cold peak 60.2 dB, 139 uW of noise.
 2. The same search, now minimising the fast_cold gain integrated over 110 to 190 GHz with slow_hot
-   held at 27.3 dB or more: the integral fell by 1.25 dB and the fast_cold peak to 58.7 dB. Each
-   0.5 dB given up at slow_hot buys about 1.3 dB at fast_cold, so 8 dB would take slow_hot under
-   25 dB.
+   held at 27.3 dB or more: the integral fell by 1.25 dB and the fast_cold peak to 58.7 dB. If
+   that rate held, about 2 dB more given up at slow_hot would bring fast_cold to 1 dB, leaving
+   slow_hot near 25.7 dB with almost no margin. The search was not taken that far.
 3. A resistor in series with each cascode base bypass, to damp the cell where it is only
    potentially stable, on an earlier point of the search (27.9 dB at slow_hot, fast_cold peak
    60.8 dB): 4 ohm cost 2.0 dB at slow_hot and raised the fast_cold peak by 0.4 dB, 10 ohm cost
    5.3 dB and left the peak at 61.2 dB.
 
 Bias that falls when cold can't serve, because slow_cold has the slow devices at the same
-temperature. The spread is the kit's HBT corners (hbt_wcs and hbt_bcs) on four cells, so the row
-``noise_compression`` stays open. With the balun retuned for the drawn core, the CI run of the
+temperature. The spread is the kit's HBT corners (hbt_wcs and hbt_bcs) on four cells. The row
+``noise_compression`` stays open, and giving up slow_hot's margin is the one lever left. With the balun retuned for the drawn core, the CI run of the
 final design reads 2.98 dB at fast_cold, its best figure.
 
 sqlaw drove the detector 27,000 times too weakly

@@ -61,9 +61,9 @@ Every match of the LNA is tuned at slow_hot, where the cascode cell's available 
 (`tables/npn13g2_cascode.csv`), and stages 2 to 4 run at 6.1 mA. The same networks give 22 dB
 more at fast_cold, where the gain peaks at 60.2 dB at 151 GHz. The LNA's own output noise then
 puts 136 uW on the balun, and the detector compresses by 2.98 dB there (sqlaw), although no
-transient carries that noise. Three recorded attempts (the failure log) show that four cells with Q = 15
-coils can't hold both 25 dB at slow_hot and the 1 dB compression row at fast_cold, so that row
-stays open with its best figure. The same slope at fast_cold makes the 2 ns LNA transient read
+transient carries that noise. Three recorded attempts (the failure log) have not closed that
+row. Trading about 2 dB of slow_hot's 2.6 dB margin for less gain at fast_cold is the one lever
+left, and it is not tried yet. The same slope at fast_cold makes the 2 ns LNA transient read
 0.90 dB over .ac, because the trapezoidal rule at 0.25 ps moves the tanks about 0.4% low.
 
 The detector and video amplifier give 7.42 kV/W per watt delivered to the balun at slow_hot and
@@ -107,9 +107,9 @@ mismatch turns into output noise, so the readout's reference current must be qui
 lna, wake, pdown and resp were run once at two crossed corners (doc/records.rst): slow HBTs and
 MOS at -20 C with low-resistance, low-capacitance passives, and fast ones at 85 C and 1.9 V with
 high-resistance, high-capacitance passives. Every row of the specification holds at both. At
-the fast crossing the LNA gives 54.4 dB and its own noise puts 61 uW on the balun, the same
-compression as fast_cold, and active power is 63.4 mW, over the 60 mW that the specification
-states at typical only.
+the fast crossing the LNA gives 54.4 dB and its own noise puts 61 uW on the balun, under half
+of fast_cold's (sqlaw was not run there), and active power is 63.4 mW, over the 60 mW that the
+specification states at typical only.
 
 ### Sign-off run time
 
@@ -155,6 +155,6 @@ bench).
 | tools/, tables/ | the device-table generator and its tables (npn13G2 gm/IC and fT, the cascode cell's MAG, MSG and k at 140 GHz, sg13_hv gm/ID) |
 | layout/ | the core's layout script (gdstk), the step that writes the kit's PCells, and the picture script |
 | signoff/ | the sign-off configurations (`ustpixel` for the pixel, `core` for the drawn core), the locked limits and the open list |
-| records/ | recorded runs outside CI: their benches, configurations, make targets, and the attempts at rows out of reach |
+| records/ | recorded runs outside CI: their benches, configurations, make targets, and the recorded attempts at open rows |
 | doc/ | design notes, the core's layout, the design-review table, the failure log and the recorded runs |
 | tests/ | unit tests; test inputs in tests/cases |
