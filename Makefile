@@ -5,7 +5,7 @@ CONFIG ?= signoff/ustpixel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup tables layout test unit signoff bench clean
+.PHONY: all setup tables layout model test unit signoff bench clean
 
 all: signoff
 
@@ -28,8 +28,15 @@ layout: setup
 	$(PYTHON) layout/core.py
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
 
+# the Verilog-A pixel, which the model bench loads through the configuration's osdi list
+model: build/models/ustpixel.osdi
+
+build/models/ustpixel.osdi: models/ustpixel.va
+	mkdir -p build/models
+	openvaf $< -o $@
+
 # the main job: sign-off of every configuration at every corner, each run to its end
-signoff: tables layout
+signoff: tables layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the tests that CI runs
@@ -37,7 +44,7 @@ test: unit signoff
 
 # one bench at one corner while designing: make bench BENCH=lna CORNER=slow_hot
 # (CONFIG=signoff/core.toml for the core's own benches)
-bench: setup layout
+bench: setup layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # recorded runs, never run by CI

@@ -76,11 +76,11 @@ echo drive_amplitude_v = $&amplitude_v
 alter vinject acmag = 0
 alter vamplitude dc = amplitude_v
 
-* The detector settles within a few ns, the video amplifier's 16 ns pole far later, so
-* the transient stops once the detector has settled and the video amplifier, which is
-* linear over this swing, adds its gain from the 100 kHz run.
+* The detector's approach is exponential with a time constant near 3 ns, so post.py takes
+* its final value from three windows 2 ns apart, and the video amplifier, which is linear
+* over this swing, adds its gain from the 100 kHz run.
 save v(xpix.xcore.detp) v(xpix.xcore.detn) v(xpix.rfout) l.xpix.xbal.lp#branch
-tran 0.25p 30n 0 0.25p
+tran 0.25p 14n 0 0.25p
 rusage tranpoints traniter trantime
 let vload = v(xpix.rfout)
 let iload = i(l.xpix.xbal.lp)

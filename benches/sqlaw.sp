@@ -14,10 +14,10 @@ Xpix rfin vop von pd iref vdd 0 pixel
 Cvop vop 0 1p
 Cvon von 0 1p
 
-* 140 GHz drive at the balun's input, a tenth of the test power until 20 ns, then all of it
+* 140 GHz drive at the balun's input, a tenth of the test power until 10 ns, then all of it
 Vlow low 0 dc 0
 Vhigh high 0 dc 0
-Binject drive 0 v = (v(low) + (v(high) - v(low)) * min(max((time - 20n) / 1n, 0), 1)) * sin(2 * 3.14159265358979 * 140g * time) * min(time / 2n, 1)
+Binject drive 0 v = (v(low) + (v(high) - v(low)) * min(max((time - 10n) / 1n, 0), 1)) * sin(2 * 3.14159265358979 * 140g * time) * min(time / 2n, 1)
 Vinject drive inject dc 0 ac 0
 Rinject inject xpix.rfout 1e9
 
@@ -65,7 +65,7 @@ alter vlow dc = amplitude_low
 echo drive_amplitude_v = $&amplitude_high
 
 save v(xpix.xcore.detp) v(xpix.xcore.detn) v(xpix.rfout) l.xpix.xbal.lp#branch
-tran 0.25p 39n 0 0.25p
+tran 0.25p 20n 0 0.25p
 rusage tranpoints traniter trantime
 let vload = v(xpix.rfout)
 let iload = i(l.xpix.xbal.lp)

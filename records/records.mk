@@ -5,7 +5,7 @@ RECORDS_OUT := build/records
 RECORDS_JOBS ?= 2
 CROSSED_BENCHES := lna wake pdown resp
 
-.PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed
+.PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed fault-model
 
 # NEP on the offset row's 20 samples, over resp's nominal responsivity at the same corner.
 # A missed row must not stop a record, so the two runs may fail; the summary fails on
@@ -42,3 +42,13 @@ pdown-nodes: setup
 # each block's shortest bench at the crossed corners
 crossed: setup
 	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner cross_slow,cross_fast -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/crossed
+
+# the model bench on a copy of the tree with the planted LNA coil slip, to show which model
+# figures it moves (sign-off catches it at lna_gain and never runs the model under it)
+FAULT_COPY := $(RECORDS_OUT)/fault_lna_coil
+fault-model: setup
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	git archive HEAD | tar -x -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 < $(CURDIR)/tests/faults/lna_coil_copied.patch
+	$(MAKE) -C $(FAULT_COPY) layout model
+	cd $(FAULT_COPY) && signoff sim signoff/ustpixel.toml model --corner $(CORNER) --out $(CURDIR)/$(RECORDS_OUT)/fault_model_$(CORNER)

@@ -144,10 +144,11 @@ def _resp_data(folder, log=True):
     zero = np.zeros_like(frequency)
     _write(folder / "resp_video.txt", ["frequency", "vvideo_in", "vvideo_in", "vvideo_out", "vvideo_out"],
            np.array([frequency, np.full_like(frequency, 1e-3), zero, np.real(2e-3 * pole), np.imag(2e-3 * pole)]).T)
-    # 1 uW delivered (0.1 V and 20 uA in phase), detector output rising by 5 mV
-    time = np.arange(0, 30e-9, 0.25e-12)
+    # 1 uW delivered (0.1 V and 20 uA in phase), detector output rising by 5 mV with a 3 ns
+    # time constant, so the last window alone would read 1.3% low
+    time = np.arange(0, 14e-9, 0.25e-12)
     carrier = np.sin(2 * np.pi * 140e9 * time)
-    detector = 0.2 - 5e-3 * (1 - np.exp(-time / 2e-9))
+    detector = 0.2 - 5e-3 * (1 - np.exp(-time / 3e-9))
     _write(folder / "resp_tran.txt", ["time", "vload", "iload", "vdetector"],
            np.array([time, 0.1 * carrier, 20e-6 * carrier, -detector]).T)
     _write(folder / "resp_noise.txt", ["frequency", "output_noise"], [[100, 40e-9]])
@@ -190,3 +191,29 @@ def test_lnatran_difference(tmp_path, tran_db):
     figures = post.lnatran(tmp_path)
     assert figures["gain_ac_db"] == pytest.approx(30.0, abs=1e-6)
     assert figures["gain_error_db"] == pytest.approx(abs(tran_db - 30.0), abs=0.01)
+
+
+def _sqlaw_data(folder, low_change, high_change):
+    time = np.arange(0, 20e-9, 0.25e-12)
+    carrier = np.sin(2 * np.pi * 140e9 * time)
+    # a tenth of the power until 10 ns, then all of it: 0.1 uW, then 1 uW
+    high = time >= 10e-9
+    amplitude = np.where(high, 1.0, 1 / math.sqrt(10))
+    detector = low_change * (1 - np.exp(-time / 3e-9))
+    detector = np.where(high, low_change + (high_change - low_change) * (1 - np.exp(-(time - 10e-9) / 3e-9)), detector)
+    _write(folder / "sqlaw_tran.txt", ["time", "vload", "iload", "vdetector"],
+           np.array([time, 0.1 * amplitude * carrier, 20e-6 * amplitude * carrier, 0.5 + detector]).T)
+
+
+@pytest.mark.parametrize("low_change, high_change, compression", [(1e-3, 10e-3, 0.0), (1e-3, 5e-3, 3.0103), (2e-3, 10e-3, 3.0103), (1e-3, 20e-3, -3.0103)])
+def test_sqlaw_compression(tmp_path, low_change, high_change, compression):
+    _sqlaw_data(tmp_path, low_change, high_change)
+    figures = post.sqlaw(tmp_path)
+    assert figures["compression_db"] == pytest.approx(compression, abs=0.01)
+    assert figures["test_pdel_nw"] == pytest.approx(1000.0, rel=3e-3)
+
+
+def test_sqlaw_without_a_response_fails(tmp_path):
+    _sqlaw_data(tmp_path, 0.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        post.sqlaw(tmp_path)

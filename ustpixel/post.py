@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ustpixel import measure
+from ustpixel import measure, model
 
 SOURCE_OHMS = 50.0
 CARRIER = 140e9
@@ -82,7 +82,8 @@ def source_temperature(log):
     return value
 
 
-SETTLED = (25e-9, 30e-9)
+# three windows 2 ns apart on the detector's exponential approach, for its final value
+RESP_WINDOWS = [(8.5e-9, 9.5e-9), (10.5e-9, 11.5e-9), (12.5e-9, 13.5e-9)]
 RESISTOR_NOISE = re.compile(r"^onoise_(\S+\.nr\w*) = (\S+)\s*$", re.M)
 
 
@@ -98,10 +99,9 @@ def resp(folder):
 
     tran = measure.read_columns(folder / "resp_tran.txt")
     time = measure.column(tran, "time")
-    delivered = measure.delivered_power(time, measure.column(tran, "vload"), measure.column(tran, "iload"), CARRIER, *SETTLED)
+    delivered = measure.delivered_power(time, measure.column(tran, "vload"), measure.column(tran, "iload"), CARRIER, *RESP_WINDOWS[-1])
     # the drive starts at 0 from the operating point, whose output is the first sample
-    detector_out = measure.column(tran, "vdetector")
-    change = measure.window_mean(time, detector_out, *SETTLED, CARRIER) - float(detector_out[0])
+    change, correction = settled_change(time, measure.column(tran, "vdetector"), RESP_WINDOWS)
     if not delivered > 0:
         raise measure.MeasureError("resp: no power delivered to the balun")
     detector = video_gain * change / delivered
@@ -112,7 +112,8 @@ def resp(folder):
     figures = {"gain_db": 10 * np.log10(gain), "pdel_nw": delivered * 1e9, "ddet_mv": change * 1e3,
                "video_gain": video_gain, "video_bw_mhz": video_bandwidth / 1e6, "dv_mv": video_gain * change * 1e3,
                "rdv_kvw": detector / 1e3, "responsivity_mvw": responsivity / 1e6, "vn100_nv": output_noise * 1e9,
-               "nep_fw": output_noise / responsivity * 1e15 if responsivity > 0 else float("inf")}
+               "nep_fw": output_noise / responsivity * 1e15 if responsivity > 0 else float("inf"),
+               "settle_correction_pct": 100 * correction / change if change else float("inf")}
 
     log = folder / "run.log"
     shares = RESISTOR_NOISE.findall(log.read_text()) if log.exists() else []
@@ -123,9 +124,18 @@ def resp(folder):
     return figures
 
 
-SQLAW_LOW = (17e-9, 20e-9)
-SQLAW_HIGH = (36e-9, 39e-9)
+SQLAW_LOW = [(4.5e-9, 5.5e-9), (6.5e-9, 7.5e-9), (8.5e-9, 9.5e-9)]
+SQLAW_HIGH = [(14.5e-9, 15.5e-9), (16.5e-9, 17.5e-9), (18.5e-9, 19.5e-9)]
 VIDEO_LINEAR = 0.45
+
+
+def settled_change(time, detector, windows):
+    """The detector's final change from its first sample, extrapolated from three windows.
+
+    Returns (change, correction), the correction being what the extrapolation added."""
+    rest = float(np.real(detector[0]))
+    samples = [measure.window_mean(time, np.real(detector), start, stop, CARRIER) - rest for start, stop in windows]
+    return model.settled(samples)
 
 
 def sqlaw(folder):
@@ -133,11 +143,10 @@ def sqlaw(folder):
     tran = measure.read_columns(folder / "sqlaw_tran.txt")
     time, vload, iload = (measure.column(tran, name) for name in ("time", "vload", "iload"))
     detector = measure.column(tran, "vdetector")
-    rest = float(detector[0])
     levels = {}
-    for name, window in (("low", SQLAW_LOW), ("high", SQLAW_HIGH)):
-        delivered = measure.delivered_power(time, vload, iload, CARRIER, *window)
-        change = measure.window_mean(time, detector, *window, CARRIER) - rest
+    for name, windows in (("low", SQLAW_LOW), ("high", SQLAW_HIGH)):
+        delivered = measure.delivered_power(time, vload, iload, CARRIER, *windows[-1])
+        change = settled_change(time, detector, windows)[0]
         if not (delivered > 0 and change > 0):
             raise measure.MeasureError(f"sqlaw: no detector response at the {name} level")
         levels[name] = (delivered, change)

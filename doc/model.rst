@@ -1,0 +1,112 @@
+Behavioural model
+=================
+
+``models/ustpixel.va`` is a Verilog-A model of the whole pixel with the same pins
+(RFIN, VOP, VON, PD, IREF, VDD, VSS). OpenVAF compiles it in the build (``make model``), and
+sign-off loads it through the ``[spice] osdi`` list of ``signoff/ustpixel.toml``. It is written
+continuous-time only, with ``ddt`` on internal nodes, because OpenVAF compiles ``transition``,
+``cross``, ``timer``, ``idtmod`` and ``absdelay`` but gets them wrong.
+
+Signal path
+-----------
+
+The input is a 50 ohm resistor. The LNA is four parallel RLC sections in cascade, one a stage,
+each normalised to 1 at its own resonance, so the power gain is
+
+.. math::
+
+   G(f) = g_\mathrm{peak} \prod_{k=1}^{4} \left|1 + j Q_k \left(\frac{f}{f_k} - \frac{f_k}{f}\right)\right|^{-2}
+
+The wave at the LNA output is squared and averaged by the detector node's time constant,
+which gives the power :math:`P` delivered into the balun. The detector output follows
+
+.. math::
+
+   v_\mathrm{det} = b\, \frac{r_\mathrm{det} (P + P_n)}{1 + c_\mathrm{det} (P + P_n)}
+
+where :math:`b` is the bias state (0 in power-down, 1 when on) and :math:`P_n` is the LNA's own
+noise power into the balun, which is added only when ``self_mix`` is set. A negative
+:math:`c_\mathrm{det}` means that the detector expands a little. The video amplifier is a gain
+:math:`a_\mathrm{video}` with one pole, and drives VOP and VON about the common mode through
+10 ohm.
+
+Noise and wake-up
+-----------------
+
+The noise sources sit at the detector output, ahead of the video pole, so the output spectrum
+rolls off as the transistors' does. The white density :math:`S_w` and the 1/f corner come from the
+whole chain's ``.noise`` at the video output (100 kHz and 100 Hz), divided by the video gain
+squared. They are the noise of the detector, the loads and the video amplifier, and referred to
+the antenna they are divided by the LNA gain, as in the transistors. With ``self_mix`` set, the
+LNA noise mixes with itself in the detector and adds a white density of
+:math:`2 (P_n\, dv_\mathrm{det}/dP)^2 / B` at low frequency, the power fluctuation :math:`2 P_n^2 / B` of the noise through the slope of the detector law at :math:`P_n`, with
+:math:`B` the LNA's noise bandwidth. The transistor rows can't carry this term, because ngspice's
+devices are silent in a transient and ``.noise`` is linear.
+
+PD sets the bias state through a first-order lag of time constant :math:`\tau_\mathrm{wake}`.
+The VDD current is :math:`i_\mathrm{down} + b\, i_\mathrm{active}`, and IREF sinks
+:math:`b\, i_\mathrm{ref}`.
+
+Fitting
+-------
+
+The model bench (``benches/model.py``) is a command bench. At each corner it runs the blocks
+from sign-off's netlist (LNA and balun from their schematics, the core extracted), fits the
+parameters and runs the model. Nothing is shared with other benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Transistor run
+   * - ``g_peak``, ``f_one`` to ``f_four``, ``q_one`` to ``q_four``
+     - ``.ac`` of the pixel from the 50 ohm port, 1 to 300 GHz; least squares in dB over the
+       top 20 dB of the gain (``lna_fit_rms_db`` and ``lna_fit_worst_db`` print the residue)
+   * - ``p_noise``, ``b_noise``
+     - ``.noise`` of the LNA output into the balun from a 290 K source, 1 to 300 GHz, and the
+       radiometric noise bandwidth :math:`(\int G\,df)^2 / \int G^2\,df`
+   * - ``a_video``, ``tau_video``
+     - ``.ac`` from a current into the detector outputs to VOP - VON, 10 kHz to 300 MHz
+   * - ``s_white``, ``f_corner``
+     - whole-chain ``.noise`` at VOP - VON, 1 Hz to 100 MHz
+   * - ``r_det``, ``c_det``, ``tau_det``
+     - one transient with a 140 GHz drive at the balun's input, trapezoidal at 0.25 ps: a tenth
+       of the -60 dBm level's delivered power until 10 ns, then all of it. Each level's final value
+       is extrapolated from three windows 2 ns apart (``det_low_settle_pct`` and
+       ``det_high_settle_pct`` print what the extrapolation added)
+   * - ``tau_wake``, ``i_active``, ``i_down``, ``i_ref``
+     - a transient with no RF, PD high for 1 us and then released; ``tau_wake`` is the VDD
+       current's 1% settling time over ln 100
+   * - ``v_common``
+     - the operating point
+
+The model then runs CW at -60 dBm available from 50 ohm, once without the LNA's noise, like the
+transistors, and once with it. ``resp_error_pct`` compares the first with the transistors'
+responsivity at the same corner, which is the LNA's ``.ac`` gain at 140 GHz times the video gain
+times the detector's change per watt delivered at the high level, as the specification defines
+it.
+
+NETD
+----
+
+The model's NETD follows the definition in *D-Band Total Power Radiometer Performance
+Optimization in an SiGe HBT Technology*, Section V:
+
+.. math::
+
+   \mathrm{NETD} = \frac{\mathrm{NEP}}{k B_s \sqrt{2\tau}}, \qquad
+   \mathrm{NEP} = \frac{v_{no}(1/2\tau)}{R}
+
+with :math:`\tau` = 3.125 ms, :math:`v_{no}` the model's output noise at 160 Hz with the
+self-mixing term included, and :math:`R` the model's responsivity at 140 GHz with the LNA noise in
+its detector. Both bandwidths come from the LNA's simulated gain :math:`G(f)`, 1 to 300 GHz. A
+kelvin at the antenna delivers :math:`k \int G\,df` into the balun, which is the power that
+:math:`k B_s` at 140 GHz would deliver, so :math:`B_s = \int G\,df / G(140\,\mathrm{GHz})`
+(``signal_bw_ghz``). The self-mixing term uses the noise bandwidth
+:math:`B = (\int G\,df)^2 / \int G^2\,df` (``noise_bw_ghz``). With these two, the self-mixing
+part of NETD is the first term of the paper's system equation (Section II),
+:math:`T_\mathrm{sys} / \sqrt{B \tau}`, where :math:`T_\mathrm{sys}` is the LNA's noise power
+into the balun over :math:`k \int G\,df`. The bench prints that term as ``netd_ideal_rad_k`` next
+to the model's ``netd_rad_k`` as a check. ``netd_nep_k`` is the part from the video-band noise of
+the detector, loads and video amplifier, and the two add in quadrature to ``netd_k``.
