@@ -144,6 +144,13 @@ and prints its size and detector routes. While designing, one bench at one corne
 `make bench BENCH=lna CORNER=slow_hot` (add `CONFIG=signoff/core.toml` for the core's own
 bench).
 
+The datasheet's tables (doc/datasheet_tables.rst) are written by `make datasheet` from the
+values of two runs. The extracted columns are read from the last `make signoff`, and the
+schematic columns from one `signoff sim --schematic` run of resp, chain, wake, pdown and
+offset at every corner, which the target makes (20 to 30 minutes at two simulations). The
+target fails while `make signoff` has not been run, and `make datasheet DATASHEET_EXTRACTED=`
+writes the tables with the extracted columns as not run.
+
 ## Layout of the repository
 
 | Folder | Contents |
