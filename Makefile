@@ -49,6 +49,7 @@ bench: setup layout model
 
 # recorded runs, never run by CI
 include records/records.mk
+include records/datasheet.mk
 
 clean:
 	rm -rf build spec
