@@ -194,3 +194,43 @@ Recorded target stopped at a missed row
 ``signoff sim`` exits 1 when a row is missed. A record must go on and print the miss, so the
 target's simulation steps may now fail, and its summary step fails on any missing sample or
 figure instead.
+
+Two resonators can't carry the LNA at the carrier
+-------------------------------------------------
+
+The model's first LNA was two parallel RLC sections, fitted in dB to the gain within 20 dB of
+its peak. On the lna bench's .ac data (``signoff sim signoff/ustpixel.toml lna --corner
+tt,slow_hot,slow_cold,fast_cold``, extracted core) it read 0.50 dB high at tt and 0.64 dB low at
+fast_cold at 140 GHz, 12 to 16% of power, which alone would use most of the 15% that the model
+may differ by. Weighting the fit towards 140 GHz made the rest of the band worse (2.7 dB at tt).
+The LNA has four tuned stages, and four sections fit the same data within 0.02 dB everywhere in
+the top 20 dB, so the model has four.
+
+Tight tolerances in the detector transient
+------------------------------------------
+
+The model bench's first detector transient ran with reltol 1e-5 and vntol 1e-8, for the
+sub-millivolt low level. On the schematic core at tt it had not finished after 19 minutes and
+was stopped. With reltol 1e-4 and vntol 1e-7 the same 24 ns took 710 s on the extracted core at
+slow_hot (``signoff sim signoff/ustpixel.toml model --corner slow_hot``), with exactly the
+96,008 points that the 0.25 ps step sets, and the low level there moves the detector by 0.23 mV.
+
+Self-mixing noise taken through the detector's DC level
+-------------------------------------------------------
+
+The model first scaled its self-mixing noise by the detector's output for the LNA noise power,
+r P / (1 + c P). The power's fluctuations pass through the law's slope instead, r / (1 + c P)^2,
+so under compression the first form overstates them. At fast_cold, where the LNA puts 136 uW on
+the balun, the radiometric part of NETD read 0.153 K against 0.101 K from the radiometer
+equation, and 0.116 K with the slope (same run as the model bench at fast_cold).
+
+Schematic core runs of the datasheet
+------------------------------------
+
+The schematic column of the datasheet comes from one run of resp, chain, wake, pdown and offset
+with ``--schematic`` (``records/datasheet.mk``). wake and pdown gave no value at any corner,
+because they probe the extracted core's net names (``xcore.xvid_emitp``), which the schematic
+does not have. resp at slow_hot stopped at the first step of its transient with "Timestep too
+small" at the LNA's first CE device, after "The temperature limiting function received NaN",
+while the extracted core runs there. Neither is mended, and the datasheet reads not run in
+those cells.
