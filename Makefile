@@ -23,9 +23,11 @@ tables: setup
 unit: setup
 	$(PYTHON) -m pytest -q
 
-# the drawn core, and its picture for the docs
+# the drawn core, its reduced extraction for the benches, and its picture for the docs
 layout: setup
 	$(PYTHON) layout/core.py
+	signoff extract -D core_extracted= signoff/core.toml core
+	$(PYTHON) layout/extraction.py
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
 
 # the main job: sign-off of every configuration at every corner, each run to its end

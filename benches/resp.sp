@@ -54,6 +54,10 @@ let output_noise = onoise_spectrum
 wrdata resp_noise.txt output_noise
 print all
 
+* KLU from here on: ngspice refuses .noise under KLU, but takes the switch once the noise
+* run is done. A reset would undo it.
+option klu
+
 * video gain, from its inputs as wired (DETN - DETP) to VOP - VON, and the bandwidth
 * from a current into the detector outputs, which includes the detector node's pole
 alter vrf acmag = 0

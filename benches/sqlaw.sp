@@ -42,6 +42,10 @@ let noise_power = mean(onoise_spectrum ^ 2 * ac1.conductance) * 299e9
 let noise_pdel_nw = noise_power * 1e9
 echo noise_pdel_nw = $&noise_pdel_nw
 
+* KLU from here on: ngspice refuses .noise under KLU, but takes the switch once the noise
+* run is done. A reset would undo it.
+option klu
+
 * Test power: the noise power, but at least 1 uW so that the low level still moves
 * the detector by millivolts, far above the transient's numerical noise.
 let test_power = noise_power
