@@ -130,9 +130,9 @@ the matrix. With the drawn core the same two runs gave:
      - 7.6 ms
 
 These ran side by side with four to six other simulations on the machine. On a 1 ns cut of the
-chain deck, ngspice's KLU solver took 30% off the step (4.0 against 5.8 ms). ngspice refuses
-``.noise`` under KLU, so resp and sqlaw keep the default solver, and chain, lnatran and kick use
-KLU. In the whole CI run of the final design (8 simulations at a time) the transients took:
+chain deck, ngspice's KLU solver took 30% off the step (4.0 against 5.8 ms), so chain, lnatran
+and kick use KLU. In the whole CI run of the final design (8 simulations at a time) the
+transients took:
 
 .. list-table::
    :header-rows: 1
@@ -147,9 +147,109 @@ KLU. In the whole CI run of the final design (8 simulations at a time) the trans
      - 1112 and 1406 s
 
 Every one of them is over the 8 minutes that a single run was planned for, and the whole run
-took 46 min 28 s, over the 30 minutes aimed at. The extracted core's coupling capacitors and its
-79 MOS devices set the step; our own extraction with merged fingers, which sign-off accepts with
-``extracted``, is the next thing to try.
+took 46 min 28 s, over the 30 minutes aimed at.
+
+Reduced extraction
+~~~~~~~~~~~~~~~~~~
+
+Sign-off now simulates our own reduction of Magic's netlist (doc/layout.rst, Reduced
+extraction). To choose it we timed a cut of the resp deck: the same circuit and drive, its
+.noise left out so that KLU can run, and the transient stopped at 0.2 and at 0.6 ns. The cost a
+step is the difference of the two transient times over the 1600 steps between them, at tt, with
+one or two of our runs and four or five others on the machine. The machine's load moved every
+figure by up to 40%, so the table gives the median and the number of runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core netlist
+     - Default solver (ms a step)
+     - KLU (ms a step)
+     - Runs
+   * - Schematic
+     - 5.4
+     - 4.0
+     - 2
+   * - Magic's, as sign-off simulated it
+     - 8.1
+     - 6.9
+     - 5
+   * - MOS fingers merged
+     - 9.7
+     - 4.2
+     - 2
+   * - Coupling under 0.5, 1 and 5 fF grounded
+     - 10.7, 8.7, 8.7
+     - 6.1, 6.2, 6.6
+     - 2
+   * - Both, at 0.5, 1 and 5 fF
+     - 7.2, 5.3, 6.2
+     - 4.5, 4.3, 4.5
+     - 2
+   * - Both at 1 fF, Q1, Q2 and Q5 as drawn (first cut, one finger a device)
+     - 5.3
+     - 4.4
+     - 4
+
+Merging the fingers takes 43 MOS devices out, and grounding the small coupling takes fill-in
+out of the matrix. Writing Q1, Q2 and Q5 back as 24 instances costs about 20% again, but the
+offset row needs it. Magic's netlist and the first cut were run in turn three times, and the
+first cut was 1.4 to 1.8 times faster with the default solver and 1.25 to 1.6 times with KLU.
+On whole runs of ``signoff sim signoff/ustpixel.toml resp --corner tt`` (120,008 steps each) the
+transient took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core netlist and solver
+     - Transient time
+     - Cost a step
+   * - Magic's, default solver
+     - 1549 s
+     - 12.9 ms
+   * - Reduced, one finger a device, default solver
+     - 891 s
+     - 7.4 ms
+   * - Reduced, one finger a device, KLU after the .noise run
+     - 662 s
+     - 5.5 ms
+   * - Reduced as built, KLU after the .noise run
+     - 529 s
+     - 4.4 ms
+
+These ran one after another with other work on the machine, so they compare only roughly. The
+two first-cut runs (MOS fingers merged into one finger a device, see doc/layout.rst) agreed to
+six digits in every resp figure. Against Magic's netlist the reduced one as built gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - resp at tt, extracted core
+     - Magic's netlist
+     - Reduced netlist
+   * - ``responsivity_mvw``
+     - 345.27
+     - 341.81
+   * - ``nep_fw``
+     - 0.13166
+     - 0.13268
+   * - ``pdel_nw``
+     - 25005
+     - 24914
+   * - ``video_gain``
+     - 1.8398
+     - 1.8397
+
+Responsivity moves by 1.0%. On the cut, writing Q1, Q2 and Q5 back as drawn moved the drive
+amplitude for the same delivered power by 2.4%, so the detector's input is where the two
+netlists differ most. The offset row
+(``signoff sim signoff/ustpixel.toml offset --corner tt --samples 20``) reads 116 mV with the
+reduced netlist and 169 mV with Magic's.
+
+ngspice refuses .noise under KLU, but in ngspice-45 an ``option klu`` in the control block
+after the .noise run switches every later analysis to KLU (its log says "Using KLU as Direct
+Linear Solver" for each). A ``reset`` after it undoes the switch. resp and sqlaw now switch
+this way, and on the cut the detector output agreed with the default solver to 2 ppm.
 
 Recorded runs
 -------------

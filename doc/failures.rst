@@ -194,3 +194,20 @@ Recorded target stopped at a missed row
 ``signoff sim`` exits 1 when a row is missed. A record must go on and print the miss, so the
 target's simulation steps may now fail, and its summary step fails on any missing sample or
 figure instead.
+
+Merged MOS fingers slowed the wake-up
+-------------------------------------
+
+The first reduced netlist summed each device's fingers into one finger (``ng=1``), and
+core_wake at tt read 569.0 ns against 436.1 ns on Magic's netlist. The model takes its width a
+finger from ``w / ng``, so a 4 mm finger is not the drawn 200 um ones. With ``ng`` set to the
+number of fingers the reduced netlist reads 436.6 ns
+(``signoff sim signoff/core.toml core_wake --corner tt``).
+
+Magic's extraction looked for the reduced netlist
+-------------------------------------------------
+
+With ``extracted`` set, ``signoff extract`` checks that file before it writes Magic's netlist,
+and on a clean build it stopped with "there is no file build/extracted/core_reduced.spice". The
+path now comes from ``core_extracted`` in ``[vars]``, and ``make layout`` and the layout fault
+run the extraction with it emptied.

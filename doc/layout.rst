@@ -130,6 +130,31 @@ mirror gate from ``xn_ref`` to ``xn_shunt``, and a Metal4 spine at the left edge
 past the pMOS row to the IREF switch and the clamp ``xoff_nref`` in the misc row. Extraction
 puts 0.96 pF of wiring on it, about a twentieth of its gate load.
 
+Reduced extraction
+------------------
+
+Sign-off simulates our own netlist of the core (``extracted`` in both configurations), which
+``layout/extraction.py`` writes to ``build/extracted/core_reduced.spice`` from Magic's netlist.
+Magic's netlist has a device for every MOS finger and a capacitor for every pair of nets that
+see each other, and it folds each of Q1, Q2 and Q5 into one Nx = 8 device. The script makes
+four changes:
+
+- Parallel MOS fingers with the same gate, bulk, length and source and drain nets become one
+  device, with their widths, junction areas and perimeters summed (79 devices to 36). ``ng`` is
+  set to the number of fingers, so the model still sees the drawn finger width (see Figures).
+- Coupling under 1 fF goes to VSS on both sides, and every net pair keeps one capacitor (933
+  capacitors to 363). INP and INN keep all their coupling, because the balun's secondary
+  resonates with the detector's input.
+- Q1, Q2 and Q5 are written back as the eight Nx = 1 instances that the layout draws, so each
+  draws its own mismatch. The units are read from the detector's row patterns in
+  ``layout/core.py``. The detector's dummies stay folded, because they carry no current.
+- Devices with every terminal on one net are dropped (the four video dummies on VSS).
+
+Sign-off checks that the netlist matches the schematic and holds at least half of Magic's
+capacitance. The script keeps 32.0 pF of Magic's 31.9 pF. ``make layout`` runs Magic's
+extraction with ``core_extracted`` emptied, because the check would otherwise look for the
+reduced netlist before it is written.
+
 Building and checking
 ---------------------
 
@@ -150,7 +175,8 @@ dummies), 46 rppd segments and 6 MIM capacitors as drawn, and extraction adds 31
 wiring capacitance in 933 capacitors. In CI's whole run on a clean clone,
 ``signoff run signoff/core.toml`` ended in SIGNOFF PASS in about 2 minutes on 8 cores: zero DRC
 errors, an LVS match, the fault caught by LVS, and the wake-up row on the extracted netlist at
-every corner.
+every corner. The table is from ``signoff run signoff/core.toml -j 1`` on the reduced netlist,
+which also ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -161,14 +187,18 @@ every corner.
      - slow_cold
      - fast_cold
    * - ``core_wake.wakeup_ns`` (limit 1000)
-     - 436.1
-     - 459.8
-     - 451.7
-     - 412.7
+     - 436.6
+     - 460.3
+     - 452.1
+     - 413.2
 
 The schematic core in the same bench gives 617.5 ns at tt
-(``signoff sim signoff/core.toml core_wake --corner tt --schematic``). The extracted MOS
-devices carry the kit's post-layout terms (``pre_layout=0``) and their drawn junction areas in
-place of the schematic's estimates. Which of these speeds the wake-up has not been traced.
+(``signoff sim signoff/core.toml core_wake --corner tt --schematic``). Most of the difference is
+the finger width that the MOS model sees. The schematic gives each mirror device as one finger
+(``w=800u`` with the default ``ng=1``), while the layout draws fingers of up to 200 um. The
+reduced netlist with merged fingers but ``ng=1`` gave 569.0 ns at tt, and with ``ng`` set to the
+number of fingers 436.6 ns, against 436.1 ns from Magic's netlist
+(``signoff sim signoff/core.toml core_wake --corner tt -D core_extracted=NETLIST``, where an
+empty NETLIST selects Magic's). Grounding the small coupling alone gave 436.1 ns.
 
 The pixel's own benches with the extracted core are in the README's results.

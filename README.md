@@ -87,14 +87,15 @@ the extracted netlist.
 
 ### Mismatch
 
-The untrimmed 3 sigma offset reads 169 mV on the extracted core and 88 mV on the schematic
-(`signoff sim signoff/ustpixel.toml offset --corner tt --samples 20 --schematic`). The extracted
-netlist folds each of Q1, Q2 and Q5 (eight Nx = 1 instances as drawn) into one Nx = 8 device, so
-each draws one mismatch sample where the drawn array has eight; the extracted figure overstates
-the spread, and the schematic figure stands in (open as a tool item). On the schematic the main
-pair against the dummy carries 99.5% of the offset variance. With the kit's 10% area sigma for
-every npn13G2 instance, about 45 instances a detector half would bring the 3 sigma offset under
-50 mV, at 11 mA more in the pairs (Recorded runs, Offset).
+The untrimmed 3 sigma offset reads 116 mV on the reduced extracted core (`signoff sim
+signoff/ustpixel.toml offset --corner tt --samples 20`) and 88 mV on the schematic (the same with
+`--schematic`). Magic's netlist folds each of Q1, Q2 and Q5 into one Nx = 8 device, which draws
+one mismatch sample where the drawn array draws eight, and read 169 mV (the table's figure, from
+CI's run). Our reduction writes them back as drawn (doc/layout.rst, Reduced extraction). Twenty
+samples give a 3 sigma figure to about 16%, and the two netlists draw their samples in a different
+order. On the schematic the main pair against the dummy carries 99.5% of the offset variance. With
+the kit's 10% area sigma for every npn13G2 instance, about 45 instances a detector half would
+bring the 3 sigma offset under 50 mV, at 11 mA more in the pairs (Recorded runs, Offset).
 
 On the offset row's 20 samples at slow_hot, the worst corner, NEP runs from 13.5 to
 36.2 fW/rtHz (`make nep-mismatch CORNER=slow_hot`, extracted core); the worst is sample 11,
@@ -114,10 +115,12 @@ specification states at typical only.
 ### Sign-off run time
 
 CI's whole run on a clean clone took 46 min 28 s on 8 cores, over the 30 minutes aimed at: the
-core's configuration 2 min, the pixel's spec check 44 min. With the extracted core every
-140 GHz step costs two to three times what the schematic core cost, and chain, resp and sqlaw
-each spend 16 to 24 minutes in their transients (doc/benches.rst, Run cost). This stands open
-in `signoff/pending` (ci-time).
+core's configuration 2 min, the pixel's spec check 44 min. With Magic's extracted core every
+140 GHz step cost two to three times what the schematic core cost, and chain, resp and sqlaw
+each spent 16 to 24 minutes in their transients. Sign-off now simulates our reduced extraction
+of the core, and resp and sqlaw switch to KLU after their .noise run. That took resp's transient
+at tt from 1549 s to 529 s in single runs on a busy machine (doc/benches.rst, Run cost). The
+whole run has not been timed since, so this stands open in `signoff/pending` (ci-time).
 
 ## Using it
 
