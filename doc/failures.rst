@@ -234,3 +234,20 @@ does not have. resp at slow_hot stopped at the first step of its transient with 
 small" at the LNA's first CE device, after "The temperature limiting function received NaN",
 while the extracted core runs there. Neither is mended, and the datasheet reads not run in
 those cells.
+
+Merged MOS fingers slowed the wake-up
+-------------------------------------
+
+The first reduced netlist summed each device's fingers into one finger (``ng=1``), and
+core_wake at tt read 569.0 ns against 436.1 ns on Magic's netlist. The model takes its width a
+finger from ``w / ng``, so a 4 mm finger is not the drawn 200 um ones. With ``ng`` set to the
+number of fingers the reduced netlist reads 436.6 ns
+(``signoff sim signoff/core.toml core_wake --corner tt``).
+
+Magic's extraction looked for the reduced netlist
+-------------------------------------------------
+
+With ``extracted`` set, ``signoff extract`` checks that file before it writes Magic's netlist,
+and on a clean build it stopped with "there is no file build/extracted/core_reduced.spice". The
+path now comes from ``core_extracted`` in ``[vars]``, and ``make layout`` and the layout fault
+run the extraction with it emptied.
