@@ -42,6 +42,7 @@ bench: setup layout
 
 # recorded runs, never run by CI
 include records/records.mk
+include records/plots.mk
 
 clean:
 	rm -rf build spec

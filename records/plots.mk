@@ -1,0 +1,52 @@
+# Datasheet plots: each target runs its benches on the extracted core and writes one PNG to doc/plots/
+PLOTS := records/plots.toml
+PLOTS_OUT := build/plots
+# Each recipe runs one simulation at a time, so `make -j2 plots` keeps two going.
+PLOTS_JOBS ?= 1
+PLOTS_CORNERS := tt slow_hot slow_cold fast_cold
+PLOTS_LEVELS := -70 -60 -50
+PLOTS_TOOL := $(PYTHON) tools/plots.py
+comma := ,
+space := $(empty) $(empty)
+PLOTS_CORNER_LIST := $(subst $(space),$(comma),$(PLOTS_CORNERS))
+
+# A resp run is kept while nothing it reads has changed, so plot-noise and plot-power share
+# the one at tt and -60 dBm.
+PLOTS_RESP_INPUTS := benches/resp.sp benches/fixture.sp benches/post.py $(wildcard circuits/*.sp models/*.lib \
+	layout/*.py ustpixel/*.py) signoff/ustpixel.toml signoff/ustpixel.limits.toml build/gds/core.gds
+plots_resp = $(foreach level,$(2),$(PLOTS_OUT)/resp/$(1)/$(level)dbm/done)
+
+.PHONY: plots plot-lna plot-noise plot-wake plot-power
+
+plots: plot-lna plot-noise plot-wake plot-power
+
+build/gds/core.gds: layout/core.py layout/pcells.py | setup
+	$(PYTHON) layout/core.py
+
+# A missed row must not stop a plot, so the run may fail; the stamp needs the run's responsivity.
+$(PLOTS_OUT)/resp/%/done: $(PLOTS_RESP_INPUTS) | setup
+	-signoff sim $(CONFIG) resp --corner $(patsubst %/,%,$(dir $*)) --at prf_dbm=$(patsubst %dbm,%,$(notdir $*)) --out $(@D)
+	$(PYTHON) records/summary.py figure $(@D) resp responsivity_mvw
+	touch $@
+
+PLOTS_LNA_RUN := signoff sim $(CONFIG) lna --corner $(PLOTS_CORNER_LIST)
+PLOTS_NOISE_RUN := signoff sim $(PLOTS) noisespec --corner $(PLOTS_CORNER_LIST)
+PLOTS_WAKE_RUN := signoff sim $(CONFIG) wake --corner tt
+
+plot-lna: setup build/gds/core.gds
+	-$(PLOTS_LNA_RUN) -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/lna
+	$(PLOTS_TOOL) lna $(PLOTS_OUT)/lna --out doc/plots/lna_gain.png --command "$(PLOTS_LNA_RUN)"
+
+plot-noise: setup build/gds/core.gds $(foreach corner,$(PLOTS_CORNERS),$(call plots_resp,$(corner),-60))
+	-$(PLOTS_NOISE_RUN) -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/noise
+	$(PLOTS_TOOL) noise $(PLOTS_OUT)/noise --resp $(PLOTS_OUT)/resp --out doc/plots/noise_nep.png \
+		--command "$(PLOTS_NOISE_RUN); signoff sim $(CONFIG) resp --corner CORNER --at prf_dbm=-60, one run a corner"
+
+plot-wake: setup build/gds/core.gds
+	-$(PLOTS_WAKE_RUN) --out $(PLOTS_OUT)/wake
+	$(PLOTS_TOOL) wake $(PLOTS_OUT)/wake --out doc/plots/wake_tt.png --command "$(PLOTS_WAKE_RUN)"
+
+# transistor points only; a model's curve joins with --curve LABEL=CSV
+plot-power: setup build/gds/core.gds $(call plots_resp,tt,$(PLOTS_LEVELS))
+	$(PLOTS_TOOL) power $(foreach level,$(PLOTS_LEVELS),$(PLOTS_OUT)/resp/tt/$(level)dbm) --csv $(PLOTS_OUT)/power_tt.csv --out doc/plots/power_tt.png \
+		--command "signoff sim $(CONFIG) resp --corner tt --at prf_dbm=LEVEL, one run at each LEVEL of $(PLOTS_LEVELS) dBm"

@@ -1,0 +1,109 @@
+import math
+
+import numpy as np
+import pytest
+
+from tools import plots
+from ustpixel import measure
+
+FREQUENCY = np.logspace(0, 8, 161)
+CORNER_HZ = 10e6
+
+
+def _write(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def _one_pole(frequency):
+    return 1 / (1 + 1j * frequency / CORNER_HZ)
+
+
+def _noise_run(folder, noise=40e-9):
+    # 1 V across the balun with 20 mA in phase, from a 0.2 V source: 10 mW out of 100 uW available
+    _write(folder / "noise_spectrum_ac.txt", ["frequency", "vload", "vload", "iload", "iload", "vsource", "vsource"],
+           [[140e9, 1.0, 0.0, 0.02, 0.0, 0.2, 0.0]])
+    output = noise * np.abs(_one_pole(FREQUENCY))
+    _write(folder / "noise_spectrum_noise.txt", ["frequency", "output_noise"], np.array([FREQUENCY, output]).T)
+    response = 1.8e3 * _one_pole(FREQUENCY)
+    _write(folder / "noise_spectrum_video.txt", ["frequency", "vvideo_out", "vvideo_out"],
+           np.array([FREQUENCY, response.real, response.imag]).T)
+
+
+def test_nep_is_noise_over_the_responsivity_at_each_frequency():
+    noise = np.full(4, 50e-9)
+    shape = np.array([1.0, 1.0, 0.5, 0.1])
+    nep = plots.nep_spectrum(FREQUENCY[:4], noise, 1e6, FREQUENCY[:4], shape)
+    assert nep * 1e15 == pytest.approx([50, 50, 100, 500])
+
+
+def test_video_shape_of_one_pole():
+    shape = plots.video_shape(FREQUENCY, _one_pole(FREQUENCY))
+    assert shape[0] == pytest.approx(1.0)
+    assert np.interp(CORNER_HZ, FREQUENCY, shape) == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "negative", "no_responsivity", "other_sweep"])
+def test_nep_refuses_garbled_input(garble):
+    frequency, noise, responsivity, video = FREQUENCY[:4].copy(), np.full(4, 50e-9), 1e6, FREQUENCY[:4].copy()
+    if garble == "nan":
+        noise[2] = math.nan
+    elif garble == "negative":
+        noise[1] = -1e-9
+    elif garble == "no_responsivity":
+        responsivity = 0.0
+    else:
+        video = video * 1.1
+    with pytest.raises(measure.MeasureError):
+        plots.nep_spectrum(frequency, noise, responsivity, video, np.ones(4))
+
+
+def test_video_shape_refuses_a_dead_point():
+    response = _one_pole(FREQUENCY)
+    response[10] = 0
+    with pytest.raises(measure.MeasureError):
+        plots.video_shape(FREQUENCY, response)
+
+
+def test_noise_run_figures(tmp_path):
+    _noise_run(tmp_path)
+    figures = plots.noisespec(tmp_path)
+    assert figures["gain_db"] == pytest.approx(20.0)
+    assert figures["vn_100hz_nv"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["video_bw_mhz"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_noise_run_refuses_a_cut_file(tmp_path):
+    _noise_run(tmp_path)
+    text = (tmp_path / "noise_spectrum_noise.txt").read_text().splitlines()
+    (tmp_path / "noise_spectrum_noise.txt").write_text("\n".join(text[:50] + [text[50][:12]] + text[51:]))
+    with pytest.raises(measure.MeasureError):
+        plots.noisespec(tmp_path)
+
+
+def test_noise_run_must_match_resp():
+    plots.check_same_corner(43.80, 43.805, 57.35e-9, 57.40e-9, "tt")
+    with pytest.raises(measure.MeasureError):
+        plots.check_same_corner(43.8, 43.9, 57.35e-9, 57.35e-9, "tt")
+    with pytest.raises(measure.MeasureError):
+        plots.check_same_corner(43.8, 43.8, 57.35e-9, 60e-9, "tt")
+
+
+def test_power_csv_round_trip(tmp_path):
+    rows = [{"prf_dbm": level, "pin_nw": 1e6 * 10 ** (level / 10), "pdel_nw": 1.0, "ddet_mv": 2.0,
+             "video_gain": 1.8, "dv_mv": 3.6 * 10 ** ((level + 70) / 10), "responsivity_mvw": 36.0}
+            for level in (-70, -60, -50)]
+    plots.write_power_csv(tmp_path / "power.csv", rows, "made by the test")
+    levels, output = plots.read_curve(tmp_path / "power.csv")
+    assert list(levels) == [-70, -60, -50]
+    assert output == pytest.approx([3.6, 36, 360])
+
+
+@pytest.mark.parametrize("text", ["prf_dbm,dv_mv\n-70,3.6\n-60,nothing\n", "prf_dbm,ddet_mv\n-70,3.6\n-60,36\n",
+                                  "prf_dbm,dv_mv\n-70,3.6\n"])
+def test_power_csv_refuses_garbled_input(tmp_path, text):
+    (tmp_path / "model.csv").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        plots.read_curve(tmp_path / "model.csv")

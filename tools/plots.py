@@ -1,0 +1,423 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the runs of records/plots.mk: python3 tools/plots.py PLOT FOLDER ..."""
+import argparse
+import csv
+import math
+import re
+import sys
+import textwrap
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ustpixel import measure, post, records  # noqa: E402
+
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
+COLOURS = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:green", "fast_cold": "tab:purple"}
+SIZE = (6.0, 4.0)
+DPI = 100
+GAIN_MATCH_DB = 0.01
+NOISE_MATCH = 0.01
+
+
+# run folders
+
+def bench_runs(folder, bench):
+    """{corner: run folder} of one bench in a `signoff sim` output folder."""
+    runs = {}
+    for path in sorted((Path(folder) / "spec" / bench).glob("*")):
+        if path.is_dir():
+            corner = run_corner(path)
+            if corner in runs:
+                raise measure.MeasureError(f"two runs of {bench} at {corner} under {folder}")
+            runs[corner] = path
+    if not runs:
+        raise measure.MeasureError(f"no runs of {bench} under {folder}")
+    return runs
+
+
+def single_run(folder, bench):
+    runs = [path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir()]
+    if len(runs) != 1:
+        raise measure.MeasureError(f"expected one run of {bench} under {folder}, found {len(runs)}")
+    return runs[0]
+
+
+def run_corner(run):
+    """The corner of a run folder, named CORNER or CORNER_PARAMETER_VALUE by signoff."""
+    name = Path(run).name
+    found = [corner for corner in CORNERS if name == corner or name.startswith(corner + "_")]
+    if not found:
+        raise measure.MeasureError(f"{run}: the folder names none of the corners {', '.join(CORNERS)}")
+    return max(found, key=len)
+
+
+def cell_sources(run):
+    """{cell: 'extracted' or 'schematic'} from the header lines that signoff writes over each
+    cell's netlist in cells.spice."""
+    try:
+        text = (Path(run) / "cells.spice").read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"{run}: no cells.spice to tell the cells' source") from error
+    sources = {name: "extracted" if extracted else "schematic"
+               for name, extracted in re.findall(r"^\* (core|lna|balun)(, extracted)?\b.*$", text, re.M)}
+    if "core" not in sources:
+        raise measure.MeasureError(f"{run}: cells.spice holds no core")
+    return sources
+
+
+def one_source(runs):
+    """The cells' sources, which must be the same in every run of a plot."""
+    found = {tuple(sorted(cell_sources(run).items())) for run in runs}
+    if len(found) != 1:
+        raise measure.MeasureError(f"the runs differ in their cells' sources: {sorted(found)}")
+    return dict(found.pop())
+
+
+def source_words(sources):
+    extracted = [cell for cell, source in sources.items() if source == "extracted"]
+    schematic = [cell for cell, source in sources.items() if source == "schematic"]
+    words = []
+    if extracted:
+        words.append(" and ".join(extracted) + " extracted from the layout")
+    if schematic:
+        words.append(" and ".join(schematic) + " from the schematic")
+    return ", ".join(words)
+
+
+def all_corners(runs, what):
+    missing = [corner for corner in CORNERS if corner not in runs]
+    if missing:
+        raise measure.MeasureError(f"{what}: no run at {', '.join(missing)}")
+
+
+def figure_value(run, name):
+    figures = records.printed_figures(run / "run.log", run / "post.log")
+    value = figures.get(name)
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise measure.MeasureError(f"{run}: no figure {name} (read {value!r})")
+    return value
+
+
+# figures
+
+def gain_curve(folder):
+    ac = measure.read_columns(Path(folder) / "lna_ac.txt")
+    frequency = np.real(measure.column(ac, "frequency"))
+    gain = post.balun_gain(ac)
+    if np.any(gain <= 0):
+        raise measure.MeasureError(f"{folder}: gain not positive over the sweep")
+    return frequency, 10 * np.log10(gain)
+
+
+def video_shape(frequency, response):
+    """|H(f)| over |H| at the sweep's first point, the video response that an envelope sees."""
+    frequency, magnitude = np.asarray(frequency, dtype=float), np.abs(np.asarray(response))
+    if frequency.size < 2 or frequency.shape != magnitude.shape or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError("video response: needs a rising sweep with one value a point")
+    if not np.all(np.isfinite(magnitude)) or not np.all(magnitude > 0):
+        raise measure.MeasureError("video response: zero or non-finite points")
+    return magnitude / magnitude[0]
+
+
+def nep_spectrum(noise_frequency, noise, responsivity_vw, video_frequency, shape):
+    """NEP (W/rtHz) at each noise point: the output noise density over the responsivity at that
+    video frequency, which is the low-frequency responsivity times the video response."""
+    noise_frequency, noise = np.asarray(noise_frequency, dtype=float), np.asarray(noise, dtype=float)
+    if noise_frequency.shape != noise.shape or noise.size < 2 or np.any(np.diff(noise_frequency) <= 0):
+        raise measure.MeasureError("NEP: needs a rising noise sweep with one value a point")
+    if not np.all(np.isfinite(noise)) or np.any(noise < 0):
+        raise measure.MeasureError("NEP: negative or non-finite noise density")
+    if not (math.isfinite(responsivity_vw) and responsivity_vw > 0):
+        raise measure.MeasureError(f"NEP: responsivity {responsivity_vw} is not positive")
+    video_frequency = np.asarray(video_frequency, dtype=float)
+    if not np.allclose(noise_frequency, video_frequency, rtol=1e-6):
+        raise measure.MeasureError("NEP: the noise and video sweeps differ")
+    return noise / (responsivity_vw * np.asarray(shape, dtype=float))
+
+
+def check_same_corner(noise_gain_db, resp_gain_db, noise_100, resp_noise_100, where):
+    """The noise run and the resp run must be the same circuit at the same corner."""
+    if abs(noise_gain_db - resp_gain_db) > GAIN_MATCH_DB:
+        raise measure.MeasureError(f"{where}: LNA gain {noise_gain_db:.3f} dB here, {resp_gain_db:.3f} dB in resp")
+    if not abs(noise_100 / resp_noise_100 - 1) <= NOISE_MATCH:
+        raise measure.MeasureError(f"{where}: {noise_100 * 1e9:.3f} nV/rtHz at 100 Hz here, "
+                                   f"{resp_noise_100 * 1e9:.3f} in resp")
+
+
+def noise_run(run):
+    """(frequency, output noise, video shape, LNA gain in dB) of one noisespec run."""
+    run = Path(run)
+    gain = post.carrier_gain(run / "noise_spectrum_ac.txt")
+    noise = measure.read_columns(run / "noise_spectrum_noise.txt")
+    video = measure.read_columns(run / "noise_spectrum_video.txt")
+    frequency = np.real(measure.column(noise, "frequency"))
+    video_frequency = np.real(measure.column(video, "frequency"))
+    if not np.allclose(frequency, video_frequency, rtol=1e-6):
+        raise measure.MeasureError(f"{run}: the noise and video sweeps differ")
+    shape = video_shape(video_frequency, measure.column(video, "vvideo_out"))
+    return frequency, np.real(measure.column(noise, "output_noise")), shape, 10 * math.log10(gain)
+
+
+def noisespec(folder):
+    """Printed figures of one noisespec run."""
+    frequency, noise, shape, gain_db = noise_run(folder)
+    figures = {"gain_db": gain_db}
+    for name, at in (("1hz", 1), ("100hz", 100), ("10khz", 1e4), ("1mhz", 1e6)):
+        figures[f"vn_{name}_nv"] = measure.interpolate(frequency, noise, at) * 1e9
+    figures["video_bw_mhz"] = measure.bandwidth_3db(frequency, shape) / 1e6
+    return figures
+
+
+POWER_COLUMNS = ["prf_dbm", "pin_nw", "pdel_nw", "ddet_mv", "video_gain", "dv_mv", "responsivity_mvw"]
+
+
+def power_points(runs):
+    """One row a resp run, sorted by input power."""
+    rows = []
+    for run in runs:
+        level = re.search(r"^\.param prf_dbm=(\S+)\s*$", (run / "run.sp").read_text(), re.M)
+        if not level:
+            raise measure.MeasureError(f"{run}: the deck sets no prf_dbm")
+        prf = float(level.group(1))
+        row = {"prf_dbm": prf, "pin_nw": 1e6 * 10 ** (prf / 10)}
+        for name in POWER_COLUMNS[2:]:
+            row[name] = figure_value(run, name)
+        rows.append(row)
+    levels = [row["prf_dbm"] for row in rows]
+    if len(set(levels)) != len(levels):
+        raise measure.MeasureError(f"two runs at one input power: {levels}")
+    return sorted(rows, key=lambda row: row["prf_dbm"])
+
+
+def write_power_csv(path, rows, source):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {source}\n")
+        writer = csv.DictWriter(handle, fieldnames=POWER_COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({name: f"{row[name]:.6g}" for name in POWER_COLUMNS})
+
+
+def read_curve(path):
+    """(input power in dBm, video output in mV) of a CSV with prf_dbm and dv_mv columns."""
+    try:
+        with open(path, newline="") as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+    except OSError as error:
+        raise measure.MeasureError(f"can't read {path}: {error}") from error
+    reader = csv.DictReader(lines)
+    if not reader.fieldnames or not {"prf_dbm", "dv_mv"} <= set(reader.fieldnames):
+        raise measure.MeasureError(f"{path}: needs prf_dbm and dv_mv columns")
+    try:
+        points = [(float(row["prf_dbm"]), float(row["dv_mv"])) for row in reader]
+    except (TypeError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: unparsed row ({error})") from error
+    if len(points) < 2 or not all(math.isfinite(a) and math.isfinite(b) for a, b in points):
+        raise measure.MeasureError(f"{path}: fewer than two finite points")
+    return np.array(points).T
+
+
+# drawing
+
+def new_figure(rows=1):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    pyplot.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7})
+    figure, axes = pyplot.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=True, squeeze=False)
+    return figure, axes[:, 0]
+
+
+def caption(figure, command, sources, bottom):
+    text = textwrap.fill(f"{command} ({source_words(sources)})", 104)
+    figure.text(0.01, 0.01, text, fontsize=6, family="monospace", va="bottom", ha="left")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+
+
+def save(figure, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    print(f"wrote {path}")
+
+
+def plot_lna(args):
+    runs = bench_runs(args.folder, "lna")
+    all_corners(runs, "lna")
+    figure, (axes,) = new_figure()
+    for corner in CORNERS:
+        frequency, gain_db = gain_curve(runs[corner])
+        band = (frequency >= 100e9) & (frequency <= 180e9)
+        axes.plot(frequency[band] / 1e9, gain_db[band], color=COLOURS[corner], label=corner)
+        at_carrier = measure.interpolate(frequency, gain_db, post.CARRIER)
+        print(f"{corner}: {at_carrier:.2f} dB at 140 GHz, peak {gain_db[band].max():.2f} dB "
+              f"at {frequency[band][np.argmax(gain_db[band])] / 1e9:.0f} GHz")
+    axes.axhline(25, color="grey", linestyle="--", linewidth=0.8)
+    axes.axvline(140, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlim(100, 180)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Transducer gain into the balun (dB)")
+    axes.set_title("LNA transducer gain")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="lower center", ncol=4)
+    caption(figure, args.command, one_source(runs.values()), 0.07)
+    save(figure, args.out)
+
+
+def plot_noise(args):
+    runs = bench_runs(args.folder, "noisespec")
+    all_corners(runs, "noisespec")
+    resp = {}
+    for corner in CORNERS:
+        resp[corner] = single_run(Path(args.resp) / corner / "-60dbm", "resp")
+    figure, (top, bottom) = new_figure(2)
+    for corner in CORNERS:
+        frequency, noise, shape, gain_db = noise_run(runs[corner])
+        responsivity = figure_value(resp[corner], "responsivity_mvw") * 1e6
+        check_same_corner(gain_db, figure_value(resp[corner], "gain_db"), measure.interpolate(frequency, noise, 100),
+                          figure_value(resp[corner], "vn100_nv") * 1e-9, corner)
+        nep = nep_spectrum(frequency, noise, responsivity, frequency, shape)
+        top.loglog(frequency, noise * 1e9, color=COLOURS[corner], label=corner)
+        bottom.loglog(frequency, nep * 1e15, color=COLOURS[corner], label=corner)
+        print(f"{corner}: {responsivity / 1e6:.4g} MV/W from {resp[corner]}, at 100 Hz "
+              f"{measure.interpolate(frequency, noise, 100) * 1e9:.4g} nV/rtHz and "
+              f"{measure.interpolate(frequency, nep, 100) * 1e15:.4g} fW/rtHz, at 1 MHz "
+              f"{measure.interpolate(frequency, nep, 1e6) * 1e15:.4g} fW/rtHz")
+    bottom.axhline(50, color="grey", linestyle="--", linewidth=0.8)
+    top.set_ylabel("VOP - VON noise (nV/rtHz)")
+    bottom.set_ylabel("NEP (fW/rtHz)")
+    bottom.set_xlabel("Video frequency (Hz)")
+    bottom.set_xlim(1, 100e6)
+    top.set_title("Output noise and NEP, responsivity at -60 dBm from resp")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3, which="major")
+    top.legend(loc="upper right", ncol=4)
+    source = one_source(list(runs.values()) + list(resp.values()))
+    caption(figure, args.command, source, 0.09)
+    save(figure, args.out)
+
+
+def plot_wake(args):
+    runs = bench_runs(args.folder, "wake")
+    if set(runs) != {"tt"}:
+        raise measure.MeasureError(f"wake: expected one run at tt, found {sorted(runs)}")
+    run = runs["tt"]
+    data = measure.read_columns(run / "wake_settle.txt")
+    time, pd = measure.column(data, "time"), measure.column(data, "pd")
+    edge = measure.falling_edge(time, pd, (np.max(pd) + np.min(pd)) / 2)
+    after = time - edge
+    shown = (after >= -0.1e-6) & (after <= 1e-6)
+    wakeup = figure_value(run, "wakeup_ns")
+
+    figure, (top, bottom) = new_figure(2)
+    output = measure.column(data, "v_out")
+    top.plot(after[shown] * 1e9, output[shown] * 1e3, color="black")
+    top.set_ylabel("VOP - VON (mV)")
+    lines = [("i_ibl1", "IBL1"), ("i_ibl2", "IBL2"), ("i_ibl3", "IBL3"), ("i_ibl4", "IBL4"),
+             ("i_det", "detector return"), ("i_core", "core supply")]
+    for name, label in lines:
+        current = measure.column(data, name)
+        final = measure.settling_time(time, current, edge, post.FINAL_WINDOW, relative=post.CURRENT_BAND)[1]
+        if not final != 0:
+            raise measure.MeasureError(f"wake: {name} settles at zero")
+        bottom.plot(after[shown] * 1e9, 100 * current[shown] / final, label=f"{label} ({final_label(final)})")
+    bottom.set_ylim(-5, 115)
+    bottom.set_ylabel("Share of settled current (%)")
+    bottom.set_xlabel("Time from the PD falling edge (ns)")
+    for axes in (top, bottom):
+        axes.axvline(wakeup, color="grey", linestyle="--", linewidth=0.8)
+        axes.grid(alpha=0.3)
+    bottom.legend(loc="lower right", ncol=2)
+    top.set_title(f"Wake-up at tt, {wakeup:.0f} ns to the last 1% (dashed)")
+    caption(figure, args.command, one_source([run]), 0.07)
+    print(f"tt: wake-up {wakeup:.1f} ns, settled VOP - VON {output[-1] * 1e3:.3f} mV")
+    save(figure, args.out)
+
+
+def final_label(current):
+    value = abs(current)
+    return f"{value * 1e3:.3g} mA" if value >= 1e-3 else f"{value * 1e6:.3g} uA"
+
+
+def plot_power(args):
+    runs = [single_run(folder, "resp") for folder in args.folders]
+    if len(runs) < 2:
+        raise measure.MeasureError("power: fewer than two resp runs")
+    corners = {run_corner(run) for run in runs}
+    if len(corners) != 1:
+        raise measure.MeasureError(f"power: runs at more than one corner {sorted(corners)}")
+    corner = corners.pop()
+    rows = power_points(runs)
+    source = one_source(runs)
+    write_power_csv(args.csv, rows, f"{args.command} ({source_words(source)}); "
+                    "dv_mv is resp's detector change times its low-frequency video gain")
+    print(f"wrote {args.csv}")
+
+    figure, (axes,) = new_figure()
+    levels = np.array([row["prf_dbm"] for row in rows])
+    output = np.array([row["dv_mv"] for row in rows])
+    axes.semilogy(levels, output, "o-", color="black", label=f"transistors, resp at {corner}")
+    square_law = output[0] * 10 ** ((levels - levels[0]) / 10)
+    axes.semilogy(levels, square_law, ":", color="grey", label=f"square law from {levels[0]:g} dBm")
+    for label, path in args.curve:
+        model_levels, model_output = read_curve(path)
+        axes.semilogy(model_levels, model_output, "s--", label=label)
+    for row in rows:
+        print(f"{row['prf_dbm']:g} dBm: {row['dv_mv']:.4g} mV, {row['responsivity_mvw']:.4g} MV/W, "
+              f"{row['pdel_nw'] / 1e3:.4g} uW into the balun")
+    axes.set_xlabel("Input power at RFIN (dBm)")
+    axes.set_ylabel("Change of VOP - VON (mV)")
+    axes.set_title("Video output against input power")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(loc="upper left")
+    caption(figure, args.command, source, 0.07)
+    save(figure, args.out)
+
+
+def curve_argument(text):
+    label, _, path = text.partition("=")
+    if not label or not path:
+        raise argparse.ArgumentTypeError("give LABEL=CSV")
+    return label, path
+
+
+BENCHES = {"noisespec": noisespec}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["post"]:
+        return post.run(BENCHES, argv[1:], description="post script of the datasheet benches")
+    parser = argparse.ArgumentParser(description=__doc__)
+    plots = parser.add_subparsers(dest="plot", required=True)
+    for name, run in (("lna", plot_lna), ("noise", plot_noise), ("wake", plot_wake), ("power", plot_power)):
+        command = plots.add_parser(name)
+        if name == "power":
+            command.add_argument("folders", nargs="+", help="output folders of resp, one a level")
+        else:
+            command.add_argument("folder")
+        command.add_argument("--out", required=True, help="the PNG")
+        command.add_argument("--command", required=True, help="the command that made the data, for the caption")
+        command.set_defaults(run=run)
+        if name == "noise":
+            command.add_argument("--resp", required=True, help="folder of resp runs, CORNER/-60dbm each")
+        if name == "power":
+            command.add_argument("--csv", required=True, help="the transistor points")
+            command.add_argument("--curve", type=curve_argument, action="append", default=[],
+                                 help="another curve, LABEL=CSV with prf_dbm and dv_mv columns")
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (measure.MeasureError, OSError) as error:
+        print(f"error: {args.plot} plot: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
