@@ -40,9 +40,11 @@ def test_nep_is_noise_over_the_responsivity_at_each_frequency():
 
 
 def test_video_shape_of_one_pole():
-    shape = plots.video_shape(FREQUENCY, _one_pole(FREQUENCY))
+    shape = plots.video_shape(FREQUENCY, _one_pole(FREQUENCY), 1e4)
     assert shape[0] == pytest.approx(1.0)
     assert np.interp(CORNER_HZ, FREQUENCY, shape) == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        plots.video_shape(FREQUENCY, _one_pole(FREQUENCY), 1e9)
 
 
 @pytest.mark.parametrize("garble", ["nan", "negative", "no_responsivity", "other_sweep"])
@@ -64,7 +66,7 @@ def test_video_shape_refuses_a_dead_point():
     response = _one_pole(FREQUENCY)
     response[10] = 0
     with pytest.raises(measure.MeasureError):
-        plots.video_shape(FREQUENCY, response)
+        plots.video_shape(FREQUENCY, response, 1e4)
 
 
 def test_noise_run_figures(tmp_path):
@@ -92,8 +94,8 @@ def test_noise_run_must_match_resp():
 
 
 def test_power_csv_round_trip(tmp_path):
-    rows = [{"prf_dbm": level, "pin_nw": 1e6 * 10 ** (level / 10), "pdel_nw": 1.0, "ddet_mv": 2.0,
-             "video_gain": 1.8, "dv_mv": 3.6 * 10 ** ((level + 70) / 10), "responsivity_mvw": 36.0}
+    rows = [{"prf_dbm": level, "pin_dbm": level, "gain_db": 40.0, "pdel_nw": 1e6 * 10 ** ((level + 40) / 10),
+             "ddet_mv": 2.0, "video_gain": 1.8, "dv_mv": 3.6 * 10 ** ((level + 70) / 10), "responsivity_mvw": 36.0}
             for level in (-70, -60, -50)]
     plots.write_power_csv(tmp_path / "power.csv", rows, "made by the test")
     levels, output = plots.read_curve(tmp_path / "power.csv")
@@ -101,8 +103,14 @@ def test_power_csv_round_trip(tmp_path):
     assert output == pytest.approx([3.6, 36, 360])
 
 
-@pytest.mark.parametrize("text", ["prf_dbm,dv_mv\n-70,3.6\n-60,nothing\n", "prf_dbm,ddet_mv\n-70,3.6\n-60,36\n",
-                                  "prf_dbm,dv_mv\n-70,3.6\n"])
+def test_input_power_is_delivered_power_over_gain():
+    assert plots.input_power_dbm(25e-6, 43.98) == pytest.approx(-60.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        plots.input_power_dbm(0.0, 43.98)
+
+
+@pytest.mark.parametrize("text", ["pin_dbm,dv_mv\n-70,3.6\n-60,nothing\n", "pin_dbm,ddet_mv\n-70,3.6\n-60,36\n",
+                                  "pin_dbm,dv_mv\n-70,3.6\n"])
 def test_power_csv_refuses_garbled_input(tmp_path, text):
     (tmp_path / "model.csv").write_text(text)
     with pytest.raises(measure.MeasureError):

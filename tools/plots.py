@@ -112,14 +112,14 @@ def gain_curve(folder):
     return frequency, 10 * np.log10(gain)
 
 
-def video_shape(frequency, response):
-    """|H(f)| over |H| at the sweep's first point, the video response that an envelope sees."""
+def video_shape(frequency, response, reference):
+    """|H(f)| over |H| at the reference frequency, the video response that an envelope sees."""
     frequency, magnitude = np.asarray(frequency, dtype=float), np.abs(np.asarray(response))
     if frequency.size < 2 or frequency.shape != magnitude.shape or np.any(np.diff(frequency) <= 0):
         raise measure.MeasureError("video response: needs a rising sweep with one value a point")
     if not np.all(np.isfinite(magnitude)) or not np.all(magnitude > 0):
         raise measure.MeasureError("video response: zero or non-finite points")
-    return magnitude / magnitude[0]
+    return magnitude / measure.interpolate(frequency, magnitude, reference)
 
 
 def nep_spectrum(noise_frequency, noise, responsivity_vw, video_frequency, shape):
@@ -147,8 +147,9 @@ def check_same_corner(noise_gain_db, resp_gain_db, noise_100, resp_noise_100, wh
                                    f"{resp_noise_100 * 1e9:.3f} in resp")
 
 
-def noise_run(run):
-    """(frequency, output noise, video shape, LNA gain in dB) of one noisespec run."""
+def noise_run(run, reference=None):
+    """(frequency, output noise, video shape, LNA gain in dB) of one noisespec run, the shape
+    taken against the reference frequency or the sweep's first point."""
     run = Path(run)
     gain = post.carrier_gain(run / "noise_spectrum_ac.txt")
     noise = measure.read_columns(run / "noise_spectrum_noise.txt")
@@ -157,7 +158,8 @@ def noise_run(run):
     video_frequency = np.real(measure.column(video, "frequency"))
     if not np.allclose(frequency, video_frequency, rtol=1e-6):
         raise measure.MeasureError(f"{run}: the noise and video sweeps differ")
-    shape = video_shape(video_frequency, measure.column(video, "vvideo_out"))
+    reference = video_frequency[0] if reference is None else reference
+    shape = video_shape(video_frequency, measure.column(video, "vvideo_out"), reference)
     return frequency, np.real(measure.column(noise, "output_noise")), shape, 10 * math.log10(gain)
 
 
@@ -171,7 +173,8 @@ def noisespec(folder):
     return figures
 
 
-POWER_COLUMNS = ["prf_dbm", "pin_nw", "pdel_nw", "ddet_mv", "video_gain", "dv_mv", "responsivity_mvw"]
+POWER_COLUMNS = ["prf_dbm", "pin_dbm", "gain_db", "pdel_nw", "ddet_mv", "video_gain", "dv_mv", "responsivity_mvw"]
+VIDEO_LINEAR_MV = 450
 
 
 def power_points(runs):
@@ -181,15 +184,23 @@ def power_points(runs):
         level = re.search(r"^\.param prf_dbm=(\S+)\s*$", (run / "run.sp").read_text(), re.M)
         if not level:
             raise measure.MeasureError(f"{run}: the deck sets no prf_dbm")
-        prf = float(level.group(1))
-        row = {"prf_dbm": prf, "pin_nw": 1e6 * 10 ** (prf / 10)}
+        row = {"prf_dbm": float(level.group(1))}
         for name in POWER_COLUMNS[2:]:
             row[name] = figure_value(run, name)
+        row["pin_dbm"] = input_power_dbm(row["pdel_nw"] * 1e-9, row["gain_db"])
         rows.append(row)
     levels = [row["prf_dbm"] for row in rows]
     if len(set(levels)) != len(levels):
         raise measure.MeasureError(f"two runs at one input power: {levels}")
     return sorted(rows, key=lambda row: row["prf_dbm"])
+
+
+def input_power_dbm(delivered_w, gain_db):
+    """The input power that the LNA's .ac gain turns into the power the transient delivered,
+    which is a few percent off the nominal level that set resp's drive."""
+    if not (delivered_w > 0 and math.isfinite(gain_db)):
+        raise measure.MeasureError(f"power: delivered {delivered_w} W at {gain_db} dB gain")
+    return 10 * math.log10(delivered_w / 1e-3) - gain_db
 
 
 def write_power_csv(path, rows, source):
@@ -204,17 +215,17 @@ def write_power_csv(path, rows, source):
 
 
 def read_curve(path):
-    """(input power in dBm, video output in mV) of a CSV with prf_dbm and dv_mv columns."""
+    """(input power in dBm, video output in mV) of a CSV with pin_dbm and dv_mv columns."""
     try:
         with open(path, newline="") as handle:
             lines = [line for line in handle if not line.startswith("#")]
     except OSError as error:
         raise measure.MeasureError(f"can't read {path}: {error}") from error
     reader = csv.DictReader(lines)
-    if not reader.fieldnames or not {"prf_dbm", "dv_mv"} <= set(reader.fieldnames):
-        raise measure.MeasureError(f"{path}: needs prf_dbm and dv_mv columns")
+    if not reader.fieldnames or not {"pin_dbm", "dv_mv"} <= set(reader.fieldnames):
+        raise measure.MeasureError(f"{path}: needs pin_dbm and dv_mv columns")
     try:
-        points = [(float(row["prf_dbm"]), float(row["dv_mv"])) for row in reader]
+        points = [(float(row["pin_dbm"]), float(row["dv_mv"])) for row in reader]
     except (TypeError, ValueError) as error:
         raise measure.MeasureError(f"{path}: unparsed row ({error})") from error
     if len(points) < 2 or not all(math.isfinite(a) and math.isfinite(b) for a, b in points):
@@ -277,7 +288,10 @@ def plot_noise(args):
         resp[corner] = single_run(Path(args.resp) / corner / "-60dbm", "resp")
     figure, (top, bottom) = new_figure(2)
     for corner in CORNERS:
-        frequency, noise, shape, gain_db = noise_run(runs[corner])
+        # resp's responsivity holds at the first point of its video-gain sweep
+        video = measure.read_columns(resp[corner] / "resp_video.txt")
+        reference = float(np.real(measure.column(video, "frequency"))[0])
+        frequency, noise, shape, gain_db = noise_run(runs[corner], reference)
         responsivity = figure_value(resp[corner], "responsivity_mvw") * 1e6
         check_same_corner(gain_db, figure_value(resp[corner], "gain_db"), measure.interpolate(frequency, noise, 100),
                           figure_value(resp[corner], "vn100_nv") * 1e-9, corner)
@@ -359,20 +373,22 @@ def plot_power(args):
     print(f"wrote {args.csv}")
 
     figure, (axes,) = new_figure()
-    levels = np.array([row["prf_dbm"] for row in rows])
+    levels = np.array([row["pin_dbm"] for row in rows])
     output = np.array([row["dv_mv"] for row in rows])
     axes.semilogy(levels, output, "o-", color="black", label=f"transistors, resp at {corner}")
     square_law = output[0] * 10 ** ((levels - levels[0]) / 10)
-    axes.semilogy(levels, square_law, ":", color="grey", label=f"square law from {levels[0]:g} dBm")
+    axes.semilogy(levels, square_law, ":", color="grey", label=f"square law from {rows[0]['prf_dbm']:g} dBm")
+    axes.axhline(VIDEO_LINEAR_MV, color="grey", linestyle="--", linewidth=0.8)
+    axes.text(levels[0], VIDEO_LINEAR_MV * 1.1, "video amplifier linear to 450 mV", fontsize=7, color="grey")
     for label, path in args.curve:
         model_levels, model_output = read_curve(path)
         axes.semilogy(model_levels, model_output, "s--", label=label)
     for row in rows:
-        print(f"{row['prf_dbm']:g} dBm: {row['dv_mv']:.4g} mV, {row['responsivity_mvw']:.4g} MV/W, "
-              f"{row['pdel_nw'] / 1e3:.4g} uW into the balun")
-    axes.set_xlabel("Input power at RFIN (dBm)")
-    axes.set_ylabel("Change of VOP - VON (mV)")
-    axes.set_title("Video output against input power")
+        print(f"{row['prf_dbm']:g} dBm: {row['dv_mv']:.4g} mV at {row['pin_dbm']:.2f} dBm, "
+              f"{row['responsivity_mvw']:.4g} MV/W, {row['pdel_nw'] / 1e3:.4g} uW into the balun")
+    axes.set_xlabel("Input power (dBm), balun power over LNA gain")
+    axes.set_ylabel("Detector change x video gain (mV)")
+    axes.set_title("Video output against input power, from resp's split figure")
     axes.grid(alpha=0.3, which="both")
     axes.legend(loc="upper left")
     caption(figure, args.command, source, 0.07)
@@ -409,7 +425,7 @@ def main(argv=None):
         if name == "power":
             command.add_argument("--csv", required=True, help="the transistor points")
             command.add_argument("--curve", type=curve_argument, action="append", default=[],
-                                 help="another curve, LABEL=CSV with prf_dbm and dv_mv columns")
+                                 help="another curve, LABEL=CSV with pin_dbm and dv_mv columns")
     args = parser.parse_args(argv)
     try:
         args.run(args)
