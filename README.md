@@ -111,6 +111,47 @@ the fast crossing the LNA gives 54.4 dB and its own noise puts 61 uW on the balu
 of fast_cold's (sqlaw was not run there), and active power is 63.4 mW, over the 60 mW that the
 specification states at typical only.
 
+### Datasheet curves
+
+The curves below come from `make -j2 plots` (records/plots.mk), with the core extracted from its
+layout and the LNA and balun from their schematics. Each names in its caption the command that
+made its data.
+
+![LNA gain](doc/plots/lna_gain.png)
+
+The LNA's transducer gain into the balun peaks at 138 GHz at slow_hot (27.8 dB) and at 151 GHz at
+fast_cold (60.2 dB). At 140 GHz it runs from 27.6 dB (slow_hot) to 49.4 dB (fast_cold).
+
+![Output noise and NEP](doc/plots/noise_nep.png)
+
+The output noise density of VOP - VON comes from one `.noise` run of the whole chain from 1 Hz to
+100 MHz (`records/noise_spectrum.sp`), and NEP divides it by resp's responsivity at -60 dBm from
+a run at the same corner, scaled by the video response at each frequency. The plot refuses a
+pair of runs whose LNA gain differs by more than 0.01 dB or whose 100 Hz noise differs by more
+than 1%. The output noise is flat at 36 to 44 nV/rtHz from a few kHz to the video amplifier's
+pole, and its 1/f part reaches the flat level at 18 Hz (fast_cold) to 79 Hz (slow_hot). At
+slow_hot NEP is 13.5 fW/rtHz at 100 Hz and 10.2 fW/rtHz at 1 MHz, and it rises past 50 fW/rtHz
+below about 3.3 Hz.
+
+![Wake-up](doc/plots/wake_tt.png)
+
+After the PD falling edge IBL1 to IBL4 are within 1% at 352 to 354 ns and the core's supply at
+401 ns. The detector's emitter return, which carries IBDET and the pair currents it sets, comes
+last and sets the 436 ns wake-up at tt. IBDET and IBVID don't leave the drawn core, so the
+detector return and the core's supply stand in for them. The output dips to -11.6 mV on the way
+and settles at the extracted core's 9.0 mV offset.
+
+![Video output against input power](doc/plots/power_tt.png)
+
+The transistor points are resp's split figure at tt (detector change times its low-frequency
+video gain), one run at each of -70, -60 and -50 dBm. They are plotted against the delivered
+power over the LNA's .ac gain, which is 0.1 to 0.95 dB above the nominal level because the
+detector's input changes with the drive. The responsivity falls from 350 MV/W at -70 dBm to
+345 MV/W at -60 dBm and 192 MV/W at -50 dBm, where the 2.4 V point lies far past the video
+amplifier's linear range and no real output would reach it. The points are also written to
+`build/plots/power_tt.csv`, and a model's curve is added with `--curve LABEL=CSV` (columns
+`pin_dbm` and `dv_mv`).
+
 ### Sign-off run time
 
 CI's whole run on a clean clone took 46 min 28 s on 8 cores, over the 30 minutes aimed at: the
@@ -139,7 +180,9 @@ The tests, as CI runs them (unit tests of the measurement code, then the whole s
 Both commands install the Python packages that they need. Runs too long for CI are make
 targets in `records/records.mk` (`make nep-mismatch CORNER=slow_hot`, `make offset-parts`,
 `make wake-mismatch`, `make resp-long`, `make avalanche`, `make pdown-nodes`, `make crossed`),
-and doc/records.rst gives what each printed. `make layout` draws the core alone
+and doc/records.rst gives what each printed. `make -j2 plots` runs the datasheet curves of
+`records/plots.mk` into `doc/plots/` (about 80 minutes here, most of it six resp runs, which are kept
+for later runs while nothing that they read has changed). `make layout` draws the core alone
 and prints its size and detector routes. While designing, one bench at one corner runs with
 `make bench BENCH=lna CORNER=slow_hot` (add `CONFIG=signoff/core.toml` for the core's own
 bench).
