@@ -52,6 +52,7 @@ bench: setup layout model
 # recorded runs, never run by CI
 include records/records.mk
 include records/datasheet.mk
+include records/plots.mk
 
 clean:
 	rm -rf build spec
