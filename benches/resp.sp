@@ -16,7 +16,7 @@ Xpix rfin vop von pd iref vdd 0 pixel
 Cvop vop 0 1p
 Cvon von 0 1p
 
-* differential test current into the detector outputs, for the video gain at 100 kHz
+* differential test current into the detector outputs, for the video gain at 10 kHz
 Ivideo xpix.xcore.detp xpix.xcore.detn dc 0 ac 0
 
 * 140 GHz drive at the balun's input for the transient, open during the gain and noise runs
@@ -82,7 +82,7 @@ alter vamplitude dc = amplitude_v
 
 * The detector's approach is exponential with a time constant near 3 ns, so post.py takes
 * its final value from three windows 2 ns apart, and the video amplifier, which is linear
-* over this swing, adds its gain from the 100 kHz run.
+* over this swing, adds its gain from the 10 kHz point of the sweep.
 save v(xpix.xcore.detp) v(xpix.xcore.detn) v(xpix.rfout) l.xpix.xbal.lp#branch
 tran 0.25p 14n 0 0.25p
 rusage tranpoints traniter trantime

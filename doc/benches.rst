@@ -79,7 +79,7 @@ device probes of the first cut and 617.5 ns from the ammeters
 
 The responsivity comes from two parts. The transient runs until the detector outputs have
 settled (their node pole is near 3 ns), and the video amplifier, which is linear over this
-swing, adds its gain from the 100 kHz point of the sweep. Waiting for the video amplifier's
+swing, adds its gain from the 10 kHz point of the sweep. Waiting for the video amplifier's
 16 ns pole in the transient would have tripled its length. The whole-chain bench still checks
 the video output itself.
 

@@ -84,14 +84,15 @@ def nepmc(folder):
     return figures
 
 
-SPLIT_WINDOW = post.SETTLED
+SPLIT_WINDOWS = post.RESP_WINDOWS
 FINAL_WINDOW = (190e-9, 200e-9)
 EARLIER_WINDOW = (170e-9, 180e-9)
 
 
 def resplong(folder):
     """Responsivity from the video output of one 200 ns transient, against resp's split
-    figure (detector transient to 30 ns times the 100 kHz video gain) from the same run."""
+    figure (the detector's final value from resp's three windows to 13.5 ns, times the video
+    gain at the sweep's first point) from the same run."""
     folder = Path(folder)
     gain = post.carrier_gain(folder / "resp_long_ac.txt")
     video = measure.read_columns(folder / "resp_long_video.txt")
@@ -115,8 +116,8 @@ def resplong(folder):
     def change(signal, window):
         return measure.window_mean(time, signal, *window, carrier) - float(signal[0])
 
-    split_delivered = delivered(SPLIT_WINDOW)
-    split = gain * video_gain * change(detector, SPLIT_WINDOW) / split_delivered
+    split_delivered = delivered(SPLIT_WINDOWS[-1])
+    split = gain * video_gain * post.settled_change(time, detector, SPLIT_WINDOWS)[0] / split_delivered
     final_delivered = delivered(FINAL_WINDOW)
     whole = gain * change(output, FINAL_WINDOW) / final_delivered
     earlier = gain * change(output, EARLIER_WINDOW) / delivered(EARLIER_WINDOW)
