@@ -46,7 +46,16 @@ plot-wake: setup build/gds/core.gds
 	-$(PLOTS_WAKE_RUN) --out $(PLOTS_OUT)/wake
 	$(PLOTS_TOOL) wake $(PLOTS_OUT)/wake --out doc/plots/wake_tt.png --command "$(PLOTS_WAKE_RUN)"
 
-# transistor points only; a model's curve joins with --curve LABEL=CSV
-plot-power: setup build/gds/core.gds $(call plots_resp,tt,$(PLOTS_LEVELS))
+# the model's curve, with the parameters that its bench fits at tt
+PLOTS_MODEL_RUN := signoff sim $(CONFIG) model --corner tt
+$(PLOTS_OUT)/model/done: $(PLOTS_RESP_INPUTS) benches/model.py models/ustpixel.va | setup model
+	-$(PLOTS_MODEL_RUN) --out $(@D)
+	touch $@
+
+$(PLOTS_OUT)/model_tt.csv: $(PLOTS_OUT)/model/done tools/model_curve.py
+	$(PYTHON) tools/model_curve.py $(PLOTS_OUT)/model/spec/model/tt --csv $@
+
+plot-power: setup build/gds/core.gds $(call plots_resp,tt,$(PLOTS_LEVELS)) $(PLOTS_OUT)/model_tt.csv
 	$(PLOTS_TOOL) power $(foreach level,$(PLOTS_LEVELS),$(PLOTS_OUT)/resp/tt/$(level)dbm) --csv $(PLOTS_OUT)/power_tt.csv --out doc/plots/power_tt.png \
+		--curve "Verilog-A model, fitted at tt ($(PLOTS_MODEL_RUN))=$(PLOTS_OUT)/model_tt.csv" \
 		--command "signoff sim $(CONFIG) resp --corner tt --at prf_dbm=LEVEL, one run at each LEVEL of $(PLOTS_LEVELS) dBm"
