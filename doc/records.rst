@@ -528,3 +528,39 @@ corner because the fast HBTs and the high-capacitance passives tune the LNA onto
 the 60 mW that the specification states at typical and 2.0 V only. That is 33.4 mA from the
 1.9 V supply against 26.4 mA at tt; the run did not split it by block. The power-down clamp on the IBDET gate was widened after this run
 (see Power-down current tail), so its 1.1 and 2.1 us figures here are the old clamp's.
+
+Model under the LNA coil fault
+------------------------------
+
+The planted LNA fault (``tests/faults/lna_coil_copied.patch``, the last stage's 61.1 pH copied
+into the second stage's collector coil) is caught by sign-off at lna_gain, which never runs the
+model under it. ``make fault-model CORNER=slow_hot`` applies the patch to a copy of the tree,
+draws and extracts its core, and runs the model bench there, on the reduced extraction. Against
+the same bench on the design (``signoff sim signoff/ustpixel.toml model --corner slow_hot``, run
+on Magic's netlist before the reduced extraction), the fault moves the model's figures so:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Design
+     - With the fault
+   * - LNA gain at 140 GHz, fitted (dB)
+     - 27.58
+     - 23.89
+   * - Lowest fitted resonance, ``f_one`` (GHz)
+     - 134.6
+     - 118.7
+   * - Model responsivity at -60 dBm (MV/W)
+     - 4.23
+     - 1.79
+   * - NETD from the model (K)
+     - 0.71
+     - 0.98
+   * - Model against transistors (%)
+     - 0.14
+     - 0.34
+
+The model follows the fault, since it is fitted to the faulted LNA, and still agrees with the
+transistors. NETD stays just under its 1 K stretch limit, because the NEP part grows while the
+noise bandwidth widens from 25.0 to 30.5 GHz.

@@ -182,10 +182,13 @@ def read_netlist(spec_folder, config):
     pattern = re.compile(r"^\* (\S+?)(, extracted by (.+))?$")
     kinds = {}
     for cells in sorted(Path(spec_folder).glob("*/*/cells.spice")):
+        # sign-off heads each cell once, and a netlist of the project's own may repeat the name
+        seen = set()
         with open(cells) as handle:
             for line in handle:
                 match = pattern.match(line.rstrip("\n"))
-                if match and match.group(1) in config.cells:
+                if match and match.group(1) in config.cells and match.group(1) not in seen:
+                    seen.add(match.group(1))
                     kind = f"extracted by {match.group(3)}" if match.group(2) else "schematic"
                     kinds.setdefault(match.group(1), set()).add(kind)
     if not kinds:
@@ -322,7 +325,7 @@ def spread_table(title, lead, rows, runs, config):
         for run in runs:
             line += spread(row, run, config, notes)
         lines.append(line)
-    out = [title, "-" * len(title), "", lead + " " + run_sentence(runs), ""]
+    out = [title, "~" * len(title), "", lead + " " + run_sentence(runs), ""]
     return out + list_table(title, header, lines) + note_lines(notes)
 
 
@@ -349,7 +352,7 @@ def offset_table(rows, runs):
                               number(low), number(high), limit_text(row), row.unit])
     lead = ("The offset is untrimmed, with no RF, over fixed-seed mismatch samples. "
             "Sign-off holds both ends, mean - 3 sigma and mean + 3 sigma, to the limit.")
-    out = [title, "-" * len(title), "", lead + " " + run_sentence(runs), ""]
+    out = [title, "~" * len(title), "", lead + " " + run_sentence(runs), ""]
     return out + list_table(title, header, lines) + note_lines(notes)
 
 
