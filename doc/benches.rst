@@ -32,12 +32,13 @@ figures with the code in ``ustpixel/``.
      - ``gain_error_db``
    * - resp
      - .ac gain at 140 GHz, .noise at 100 Hz of the whole chain, a video-gain sweep from a
-       current into the detector outputs, and a 30 ns transient with a 140 GHz drive at the
+       current into the detector outputs, and a 14 ns transient with a 140 GHz drive at the
        balun primary, set for the corner's delivered power (``prf_dbm``, default -60, plus
-       the gain just measured)
+       the gain just measured), under KLU after the .noise run
      - ``pdel_nw``, ``ddet_mv``, ``video_gain``, ``video_bw_mhz``, ``rdv_kvw``,
-       ``responsivity_mvw``, ``vn100_nv``, ``nep_fw`` and each resistor's share of the
-       100 Hz output noise (``vn100_*_nv``)
+       ``responsivity_mvw``, ``vn100_nv``, ``nep_fw``, what the extrapolation added
+       (``settle_correction_pct``) and each resistor's share of the 100 Hz output noise
+       (``vn100_*_nv``)
    * - chain
      - the whole pixel, -60 dBm CW switched on at 4 ns with a 2 ns envelope, 45 ns
      - ``dv_mv``, the change of VOP - VON
@@ -57,9 +58,9 @@ figures with the code in ``ustpixel/``.
        the clamped mirror gate voltages
    * - sqlaw
      - .ac and .noise of the whole pixel (1 to 300 GHz, source at 290 K) for the LNA's output
-       noise power into the balun, then one 39 ns transient with a 140 GHz drive at the balun
-       primary: a tenth of the test power until 20 ns, then all of it (the noise power, at
-       least 1 uW)
+       noise power into the balun, then one 20 ns transient with a 140 GHz drive at the balun
+       primary, under KLU: a tenth of the test power until 10 ns, then all of it (the noise
+       power, at least 1 uW)
      - ``noise_pdel_nw``, ``test_pdel_nw``, the detector's responsivity at each level and
        ``compression_db``
    * - kick
@@ -70,6 +71,14 @@ figures with the code in ``ustpixel/``.
      - 1 us, no RF, one fixed-seed mismatch sample a run, 20 samples at tt, then 0.5 us more
        with 10 uA between the detector outputs for the video gain
      - ``vos_mv``, ``ddet_mv``, ``detp_v`` and ``vid_gain``
+   * - model (``benches/model.py``)
+     - a command bench: the pixel's .ac and .noise (LNA, 1 to 300 GHz), the video gain sweep
+       and the whole chain's .noise at the video output, one 20 ns detector transient at a
+       tenth of the -60 dBm level's delivered power and then all of it, and a 2.5 us wake-up
+       with no RF; then the Verilog-A model fitted to them (doc/model.rst), run CW at -60 dBm
+       for 80 ns at 0.05 ps and by .noise at 160 Hz
+     - ``resp_error_pct``, ``netd_k`` with ``netd_rad_k`` and ``netd_nep_k``, the model's and
+       the transistors' responsivity, the fit's residues and every fitted parameter
 
 IBDET and IBVID don't leave the drawn core, so the wake benches see them only through the
 detector's emitter return (IBDET and the pair currents that it sets) and the core's supply
@@ -77,11 +86,15 @@ current. On the schematic core both ways give the same wake-up at tt: 615.9 ns f
 device probes of the first cut and 617.5 ns from the ammeters
 (``signoff sim signoff/core.toml core_wake --corner tt --schematic``), both set by IBDET.
 
-The responsivity comes from two parts. The transient runs until the detector outputs have
-settled (their node pole is near 3 ns), and the video amplifier, which is linear over this
-swing, adds its gain from the 10 kHz point of the sweep. Waiting for the video amplifier's
-16 ns pole in the transient would have tripled its length. The whole-chain bench still checks
-the video output itself.
+The responsivity comes from two parts. The detector outputs approach their final value
+exponentially with a time constant near 3 ns, so the transient stops at 14 ns and the final
+value is extrapolated from the means over three 1 ns windows 2 ns apart (Aitken's rule on the
+geometric series). The video amplifier, which is linear over this swing, adds its gain from the
+10 kHz point of the sweep. Waiting for the video amplifier's 16 ns pole in the transient would
+have tripled its length. The whole-chain bench still checks the video output itself. sqlaw and
+the model bench take each of their two levels the same way. On the 30 ns transients of the CI
+run before this change, the extrapolated value lies within 0.13% of the 25 to 30 ns mean at
+tt, slow_hot and slow_cold and 0.9% at fast_cold, where the detector overshoots a little.
 
 Run cost
 --------
@@ -250,6 +263,32 @@ ngspice refuses .noise under KLU, but in ngspice-45 an ``option klu`` in the con
 after the .noise run switches every later analysis to KLU (its log says "Using KLU as Direct
 Linear Solver" for each). A ``reset`` after it undoes the switch. resp and sqlaw now switch
 this way, and on the cut the detector output agreed with the default solver to 2 ppm.
+
+Whole run on the reduced extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reduced extraction, KLU after the .noise runs and the shorter detector transients, the
+clean-clone CI run at commit 6d8ad29 took 23 min 58 s on 8 cores, of which the pixel's spec
+check took 1160 s and its two faults 104 s. Its transients took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, reduced extraction
+     - Transient time over the corners
+   * - chain (45 ns, KLU)
+     - 706 to 936 s
+   * - model, detector (20 ns, KLU)
+     - 340 to 416 s
+   * - model, the Verilog-A pixel (80 ns at 0.05 ps)
+     - 36 to 43 s
+   * - resp (14 ns, KLU after .noise)
+     - 240 to 329 s
+   * - sqlaw (20 ns, KLU after .noise, tt and fast_cold)
+     - 301 and 360 s
+
+sqlaw started last in that run, because the benches start in the configuration's order, and
+the longest now come first.
 
 Recorded runs
 -------------

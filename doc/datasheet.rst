@@ -82,4 +82,111 @@ and fast_cold gives the most gain.
 
 .. include:: datasheet_tables.rst
 
-SUMMARY_PLACEHOLDER
+Power-down and wake-up
+----------------------
+
+While PD is high, every mirror gate of the bias block is clamped, every branch line and VCAS is
+pulled low, and the IREF input is opened, so the pixel draws 5 to 33 nA at 85 C, IREF included.
+When PD falls, the mirror tree, VCAS, the LNA's bases, the detector and the video amplifier come
+up in turn. Every bias current is within 1% of its settled value and the video output within
+1 mV 413 to 460 ns after the edge, and the detector's emitter return is the last to settle.
+The readout may start integrating 0.5 us after PD falls. On the offset row's worst sample the
+output band sets the wake-up, at 629 ns (doc/records.rst, on the schematic before the LNA was
+matched at slow_hot).
+
+Offset
+------
+
+The output offset is untrimmed. Its 3 sigma spread over 20 fixed-seed mismatch samples is about
+106 mV about a 10 mV mean on the extracted core (116 mV at the far end), and 109 mV on the
+schematic, so it misses the 50 mV stretch row. Nearly all of it is the mismatch of the main
+detector pair against its dummy, whose npn13G2 instances the kit draws with a 10% area sigma.
+The readout must take the offset out, for example by storing the dark output of each pixel.
+
+NETD
+----
+
+NETD comes from the Verilog-A model, whose parameters the model bench fits to the transistors
+at each corner, with an integration time of 3.125 ms (doc/model.rst gives the formula and its
+reference). Its two parts add in quadrature: the LNA noise mixing with itself in the detector,
+and the video-band noise of the detector, its loads and the video amplifier, divided by the LNA
+gain ahead of them. The run is the clean-clone CI run named in the tables.
+
+.. list-table:: NETD from the model, 3.125 ms
+   :header-rows: 1
+
+   * - Corner
+     - NETD (K)
+     - Radiometric part (K)
+     - Video-noise part (K)
+     - Tsys (K)
+     - Noise bandwidth (GHz)
+     - Model NEP at 160 Hz (fW/rtHz)
+   * - tt
+     - 0.155
+     - 0.155
+     - 0.006
+     - 1259
+     - 21.4
+     - 3.31
+   * - slow_hot
+     - 0.707
+     - 0.302
+     - 0.639
+     - 2694
+     - 25.2
+     - 13.7
+   * - slow_cold
+     - 0.164
+     - 0.162
+     - 0.029
+     - 1359
+     - 23.0
+     - 2.74
+   * - fast_cold
+     - 0.114
+     - 0.114
+     - 0.0002
+     - 772
+     - 18.9
+     - 17.8
+
+At slow_hot the LNA's 27.6 dB leaves the video-band noise as the larger part, and NETD is
+0.71 K against the 1 K stretch row. At the other corners the LNA's gain makes the pixel
+radiometer-limited. The model NEP includes the self-mixing noise, which the transistor NEP row
+leaves out, so it is above the row's figures at tt and fast_cold.
+
+Curves
+------
+
+The curves were made by the make targets in ``records/plots.mk`` on Magic's extracted core,
+before sign-off moved to the project's reduced extraction, and with resp's 30 ns transient. Each
+names its command at its foot. The reduced extraction moves responsivity at tt by 1.0%
+(doc/benches.rst, Run cost).
+
+.. figure:: plots/lna_gain.png
+
+   LNA transducer gain into the balun and detector at the four corners (``make plot-lna``).
+   Every match is tuned at slow_hot, and fast_cold peaks at 151 GHz.
+
+.. figure:: plots/power_tt.png
+
+   Video output against input power at tt, transistors and the Verilog-A model
+   (``make plot-power``). The model's compression is fitted between -70 and -60 dBm, so it
+   departs from the transistors above -55 dBm, where the video amplifier has also left its
+   linear range.
+
+.. figure:: plots/noise_nep.png
+
+   Output noise density and NEP against video frequency at the four corners
+   (``make plot-noise``), without self-mixing.
+
+.. figure:: plots/wake_tt.png
+
+   Wake-up at tt with no RF: bias line currents and the video output after PD falls
+   (``make plot-wake``).
+
+.. figure:: core_layout.png
+
+   The drawn core, 990 x 728 um: the detector array, its IBDET mirror and reference and the
+   loads are common-centroid (doc/layout.rst).

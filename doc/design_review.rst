@@ -89,16 +89,20 @@ Serious findings
      - CI: row ``lna_transient`` (bench lnatran), a 2 ns CW transient of the LNA into the
        balun and detector against .ac, within 0.2 dB at every corner. Open: the LNA matched at
        slow_hot puts 140 GHz on a steep slope at fast_cold, where the trapezoidal rule's
-       warping at 0.25 ps reads 0.90 dB high (0.23 dB at 0.125 ps).
+       warping at 0.25 ps reads 0.87 dB high (0.35 dB at tt, clean-clone CI run at commit
+       6d8ad29; 0.23 dB at fast_cold at 0.125 ps). resp, sqlaw and the model bench drive the
+       balun directly and take the LNA's gain from .ac, so only chain carries this error.
    * - R8
      - At 0.5 to 1.3 ms a step, long carrier transients break the 8 minute and 30 minute
        budgets.
      - serious
-     - chain 45 ns, resp 30 ns, eight instances a detector half, KLU in the decks with no
-       .noise, MOS fingers up to 200 um so that the extracted core stays small.
-     - Recorded: chain and resp timed at tt, and one whole sign-off run timed
-       (Testbenches, Run cost). The extracted core makes every step two to three times as
-       costly as the schematic core.
+     - chain 45 ns, eight instances a detector half, KLU in every 140 GHz transient (after
+       the .noise run where a deck has one), MOS fingers up to 200 um. resp, sqlaw and the
+       model bench take the detector's final value from three windows of its exponential
+       approach, so they run 14, 20 and 20 ns. Sign-off simulates the project's reduced
+       extraction of the core, with merged fingers and small coupling capacitors grounded.
+     - CI: the whole clean-clone run at commit 6d8ad29 took 23 min 58 s on 8 cores
+       (Testbenches, Run cost).
 
 Minor findings
 --------------
@@ -147,8 +151,15 @@ Minor findings
        629 ns, set by the output's 1 mV band, against 616 ns nominal.
    * - m7
      - The model's fit 10 dB below -60 dBm moves the output by 0.1 to 0.25 mV.
-     - One transient that steps between the two powers, with tight tolerances.
-     - Not built yet (the model bench).
+     - One transient that steps from a tenth of the -60 dBm level's delivered power to all of
+       it, with reltol 1e-4 and vntol 1e-7 (1e-5 and 1e-8 were too slow, failure log). Each
+       level's final value is extrapolated from three windows 2 ns apart.
+     - CI: the model bench prints what the extrapolation added at each level
+       (``det_low_settle_pct``, ``det_high_settle_pct``, 4.9 to 9.8%) and the LNA fit's worst
+       residue (at most 0.022 dB), and holds ``model_agreement`` at every corner: 0.16, 0.35,
+       0.23 and 5.2% at tt, slow_hot, slow_cold and fast_cold (clean-clone CI run at commit
+       6d8ad29, core extracted). At fast_cold the balun takes 29% more power than the
+       small-signal drive predicts, which the model's linear input can't follow.
    * - m8
      - VBDET base 1/f noise leaks differentially through main and dummy mismatch.
      -
@@ -156,7 +167,10 @@ Minor findings
    * - m9
      - NETD of 1 K needs NEP below 16 fW/rtHz at the worst corner.
      - NETD budget restated.
-     - Not built yet (the model bench).
+     - CI: the model bench prints ``netd_k`` and its radiometric and video-noise parts at every
+       corner: 0.155, 0.707, 0.164 and 0.114 K at tt, slow_hot, slow_cold and fast_cold (same
+       run as m7). At slow_hot the video-noise part is 0.64 K and the radiometric part
+       0.30 K.
    * - m10
      - A 50 ohm source's available power reads up to 1.25 dB off the power delivered to a
        balun tuned to the LNA.
@@ -234,9 +248,12 @@ Its findings F1 to F7 follow. Each figure names its run, and says where the core
        at a tenth of it in one transient and prints the compression, held to 1 dB by the row
        ``noise_compression``.
      - CI: sqlaw at tt and fast_cold, where the noise power is highest (the lna bench prints it
-       at every corner). The CI run of the final design gave 0.01 dB at tt (8.3 uW delivered)
-       and 2.98 dB at fast_cold (200 uW delivered, a detector swing of 1.47 V). Open, with
-       three recorded attempts (``records/attempts``, failure log).
+       at every corner). The clean-clone CI run at commit 6d8ad29 gave 0.002 dB at tt and
+       2.44 dB at fast_cold (188 uW delivered, a detector swing of 1.53 V), on the reduced
+       extraction and with each level's final value extrapolated from three windows. The run
+       before both changes read 2.98 dB there. Open, with three recorded attempts
+       (``records/attempts``, failure log). The model carries the same compression in its
+       noisy runs, which NETD uses.
    * - F3
      - The stability row's minimum sits at 1 GHz, where the DC blocks set mu.
      - lna also prints the least mu from 10 to 300 GHz (``mu_band_min``) and its frequency.
@@ -246,6 +263,9 @@ Its findings F1 to F7 follow. Each figure names its run, and says where the core
      - resp takes the detector's factor from a 30 ns transient and the video gain from .ac,
        where the row asks for one transient of at most 200 ns.
      - The split stays in CI. A 200 ns transient of detector and video is recorded against it.
+       resp now stops at 14 ns and extrapolates the detector's final value from three windows
+       2 ns apart; on the 30 ns transients of the run before, that reads within 0.13% of the
+       25 to 30 ns mean at tt, slow_hot and slow_cold, and 0.9% at fast_cold.
      - Recorded (``make resp-long``, first-cut LNA): 65.62 MV/W against the split's
        65.51 MV/W at tt, 0.18% apart. At cross_fast the split reads 6.1% high, because the
        video amplifier's gain for that 496 mV step is 5.9% under its small-signal gain.

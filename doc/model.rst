@@ -87,6 +87,18 @@ responsivity at the same corner, which is the LNA's ``.ac`` gain at 140 GHz time
 times the detector's change per watt delivered at the high level, as the specification defines
 it.
 
+Agreement
+---------
+
+In the clean-clone CI run at commit 6d8ad29 (core extracted) the model's responsivity at
+-60 dBm lies 0.16, 0.35, 0.23 and 5.2% from the transistors' at tt, slow_hot, slow_cold and
+fast_cold. The LNA fit's worst residue in the top 20 dB is 0.022 dB, and the detector law
+passes through both of its points, so most of what is left at three corners is the settling
+of the two transients. At fast_cold the detector compresses, and the balun takes 29% more power
+at the high level than the small-signal drive predicts, because the detector's input changes
+with the drive. The transistors' responsivity is taken at that larger power, while the model's
+input is linear and delivers the small-signal power, so the model reads 5.2% high there.
+
 NETD
 ----
 

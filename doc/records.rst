@@ -536,8 +536,8 @@ The planted LNA fault (``tests/faults/lna_coil_copied.patch``, the last stage's 
 into the second stage's collector coil) is caught by sign-off at lna_gain, which never runs the
 model under it. ``make fault-model CORNER=slow_hot`` applies the patch to a copy of the tree,
 draws and extracts its core, and runs the model bench there, on the reduced extraction. Against
-the same bench on the design (``signoff sim signoff/ustpixel.toml model --corner slow_hot``, run
-on Magic's netlist before the reduced extraction), the fault moves the model's figures so:
+the same bench on the design in the clean-clone CI run at commit 6d8ad29, the fault moves the
+model's figures so:
 
 .. list-table::
    :header-rows: 1
@@ -546,21 +546,21 @@ on Magic's netlist before the reduced extraction), the fault moves the model's f
      - Design
      - With the fault
    * - LNA gain at 140 GHz, fitted (dB)
-     - 27.58
+     - 27.59
      - 23.89
    * - Lowest fitted resonance, ``f_one`` (GHz)
-     - 134.6
+     - 134.4
      - 118.7
    * - Model responsivity at -60 dBm (MV/W)
-     - 4.23
+     - 4.20
      - 1.79
    * - NETD from the model (K)
      - 0.71
      - 0.98
    * - Model against transistors (%)
-     - 0.14
+     - 0.35
      - 0.34
 
 The model follows the fault, since it is fitted to the faulted LNA, and still agrees with the
 transistors. NETD stays just under its 1 K stretch limit, because the NEP part grows while the
-noise bandwidth widens from 25.0 to 30.5 GHz.
+noise bandwidth widens from 25.2 to 30.5 GHz.

@@ -30,50 +30,72 @@ IREF included, while PD is high.
 
 ## Results
 
-The table comes from the whole sign-off run of CI on a clean clone (`make test`, commit 41c57ba),
-with the core extracted from its layout (capacitance only) and the LNA, the balun and the coils
-from their schematics and lumped models. The limits are the specification's, and rows marked
-open stand in `signoff/pending` with their reason. `signoff run signoff/ustpixel.toml` ends
-SIGNOFF OPEN, and `signoff run signoff/core.toml` ends SIGNOFF PASS.
+The datasheet (doc/datasheet.rst) gives the pixel's characteristics over the corners, its
+power-down and wake-up, its offset, NETD and its main curves. The table below comes from the
+whole sign-off run of CI on a clean clone (`make test`, commit 6d8ad29), with the core extracted
+from its layout (capacitance only, our reduction of Magic's netlist) and the LNA, the balun and
+the coils from their schematics and lumped models. Rows marked (model) come from the Verilog-A
+model. The limits are the specification's, and rows marked open stand in `signoff/pending` with
+their reason. `signoff run signoff/ustpixel.toml` ends SIGNOFF OPEN, and `signoff run
+signoff/core.toml` ends SIGNOFF PASS.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| LNA transducer gain at 140 GHz (dB) | >= 25 | 43.8 | 27.6 | 38.5 | 49.4 | met |
+| LNA transducer gain at 140 GHz (dB) | >= 25 | 43.8 | 27.6 | 38.4 | 49.5 | met |
 | LNA noise figure at 140 GHz (dB) | <= 11 | 6.25 | 9.41 | 6.57 | 4.20 | met |
-| Responsivity at -60 dBm (MV/W) | >= 1 | 345 | 4.25 | 102 | 1897 | met |
-| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.13 | 13.5 | 0.49 | 0.021 | met |
-| Whole-chain output change at -60 dBm (mV) | >= 1 | 332 | 3.52 | 86.8 | 798 | met |
-| Wake-up (ns) | <= 1000 | 436 | 460 | 452 | 413 | met |
-| Power-down current at 85 C (nA) | <= 1000 | 11.8 | 5.2 | 5.2 | 32.4 | met |
+| Responsivity at -60 dBm (MV/W) | >= 1 | 341 | 4.22 | 100 | 1941 | met |
+| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.13 | 13.7 | 0.50 | 0.020 | met |
+| Whole-chain output change at -60 dBm (mV) | >= 1 | 328 | 3.50 | 85.8 | 806 | met |
+| Wake-up (ns) | <= 1000 | 437 | 460 | 452 | 413 | met |
+| Power-down current at 85 C (nA) | <= 1000 | 11.9 | 5.3 | 5.3 | 32.5 | met |
 | Active power at 2.0 V (mW) | <= 60 | 52.6 | | | | met |
 | Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0005 | 1.0006 | 1.0006 | 1.0004 | met |
-| Least mu from 10 GHz | | 1.042 | 1.048 | 1.048 | 1.035 | |
-| Core wake-up, core alone (ns) | <= 1000 | 436 | 460 | 452 | 413 | met |
+| Core wake-up, core alone (ns) | <= 1000 | 437 | 460 | 452 | 413 | met |
+| Model against transistors on responsivity (%, model) | <= 15 | 0.16 | 0.35 | 0.23 | 5.2 | met |
+| NETD, 3.125 ms (K, model, stretch) | <= 1 | 0.155 | 0.707 | 0.164 | 0.114 | met |
 | S11 at 140 GHz (dB, stretch) | <= -10 | -11.1 | -12.7 | -11.8 | -10.6 | met |
-| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 169 (88 schematic) | | | | missed |
-| LNA noise into the balun, 1 to 300 GHz (uW) | | 8.14 | 0.37 | 1.99 | 136 | |
-| Detector compression at that power (dB, own row) | <= 1 | 0.01 | | | 2.98 | open |
-| LNA transient against .ac (dB, own row) | <= 0.2 | 0.36 | 0.20 | 0.08 | 0.90 | open |
-| NETD from the model (K, stretch) | <= 1 | | | | | not built |
-| Model against transistors on responsivity (%) | <= 15 | | | | | not built |
+| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 116 (88 schematic) | | | | missed |
+| LNA noise into the balun, 1 to 300 GHz (uW) | | 8.15 | 0.38 | 2.00 | 135 | |
+| Detector compression at that power (dB, own row) | <= 1 | 0.002 | | | 2.44 | open |
+| LNA transient against .ac (dB, own row) | <= 0.2 | 0.35 | 0.20 | 0.08 | 0.87 | open |
 
 Every match of the LNA is tuned at slow_hot, where the cascode cell's available gain is lowest
 (`tables/npn13g2_cascode.csv`), and stages 2 to 4 run at 6.1 mA. The same networks give 22 dB
-more at fast_cold, where the gain peaks at 60.2 dB at 151 GHz. The LNA's own output noise then
-puts 136 uW on the balun, and the detector compresses by 2.98 dB there (sqlaw), although no
+more at fast_cold, where the gain peaks at 60.1 dB at 151 GHz. The LNA's own output noise then
+puts 135 uW on the balun, and the detector compresses by 2.44 dB there (sqlaw), although no
 transient carries that noise. Three recorded attempts (the failure log) have not closed that
 row. Trading about 2 dB of slow_hot's 2.6 dB margin for less gain at fast_cold is the one lever
 left, and it is not tried yet. The same slope at fast_cold makes the 2 ns LNA transient read
-0.90 dB over .ac, because the trapezoidal rule at 0.25 ps moves the tanks about 0.4% low.
+0.87 dB over .ac, because the trapezoidal rule at 0.25 ps moves the tanks about 0.4% low. Only
+the whole-chain transient carries that error, because resp, sqlaw and the model drive the
+balun directly and take the LNA's gain from .ac.
 
-The detector and video amplifier give 7.42 kV/W per watt delivered to the balun at slow_hot and
-14.3 kV/W at tt, with a video gain of 1.78 to 1.89 and a video bandwidth of 8.6 to 11.9 MHz. The
+The detector and video amplifier give 7.35 kV/W per watt delivered to the balun at slow_hot and
+14.2 kV/W at tt, with a video gain of 1.78 to 1.89 and a video bandwidth of 8.6 to 11.8 MHz. The
 drawn detector inputs carry about 42 fF of wiring each, and the balun was retuned for it. The
 detector's VCE reaches 1.54 V at fast_cold, over the kit's guaranteed BVCEO of 1.4 V (Recorded
 runs, R5), which is still open in the design-review table.
 
 The pixel has no logic: PD is a static level and no clock runs, so there is no RTL, flow or
 slack row.
+
+### Model and NETD
+
+`models/ustpixel.va` is a Verilog-A model of the whole pixel, compiled by OpenVAF in the build
+and loaded through the configuration's osdi list (doc/model.rst). Its LNA is four resonators,
+its detector a square law with compression, and it carries the video amplifier's pole, the
+white and 1/f video noise, the LNA noise mixing with itself in the detector, and the wake-up
+from PD. The model bench (`benches/model.py`) fits it at each corner to its own transistor
+runs, then compares its responsivity at -60 dBm with the transistors' and computes NETD. The
+model agrees within 0.35% at three corners and 5.2% at fast_cold, where the balun takes 29%
+more power at -60 dBm than the small-signal drive predicts and the model's linear input can't
+follow. NETD is 0.71 K at slow_hot, 0.64 K of it from the video-band noise, and 0.11 to 0.16 K
+at the other corners, where the LNA's noise dominates.
+
+The second planted circuit fault copies the last stage's 61.1 pH into the second stage's
+collector coil. Sign-off catches it at lna_gain (23.9 dB at slow_hot), and the model follows it:
+its lowest fitted resonance moves from 134.4 to 118.7 GHz and its responsivity at slow_hot from
+4.20 to 1.79 MV/W (`make fault-model CORNER=slow_hot`, doc/records.rst).
 
 ### Drawn core
 
@@ -112,61 +134,18 @@ the fast crossing the LNA gives 54.4 dB and its own noise puts 61 uW on the balu
 of fast_cold's (sqlaw was not run there), and active power is 63.4 mW, over the 60 mW that the
 specification states at typical only.
 
-### Datasheet curves
-
-The curves below come from `make -j2 plots` (records/plots.mk), with the core extracted from its
-layout and the LNA and balun from their schematics. Each names in its caption the command that
-made its data.
-
-![LNA gain](doc/plots/lna_gain.png)
-
-The LNA's transducer gain into the balun peaks at 138 GHz at slow_hot (27.8 dB) and at 151 GHz at
-fast_cold (60.2 dB). At 140 GHz it runs from 27.6 dB (slow_hot) to 49.4 dB (fast_cold).
-
-![Output noise and NEP](doc/plots/noise_nep.png)
-
-The output noise density of VOP - VON comes from one `.noise` run of the whole chain from 1 Hz to
-100 MHz (`records/noise_spectrum.sp`), and NEP divides it by resp's responsivity at -60 dBm from
-a run at the same corner, scaled by the video response at each frequency. The plot refuses a
-pair of runs whose LNA gain differs by more than 0.01 dB or whose 100 Hz noise differs by more
-than 1%. The output noise is flat at 36 to 44 nV/rtHz from a few kHz to the video amplifier's
-pole, and its 1/f part reaches the flat level at 18 Hz (fast_cold) to 79 Hz (slow_hot). At
-slow_hot NEP is 13.5 fW/rtHz at 100 Hz and 10.2 fW/rtHz at 1 MHz, and it rises past 50 fW/rtHz
-below about 3.3 Hz.
-
-![Wake-up](doc/plots/wake_tt.png)
-
-After the PD falling edge IBL1 to IBL4 are within 1% at 352 to 354 ns and the core's supply at
-401 ns. The detector's emitter return, which carries IBDET and the pair currents it sets, comes
-last and sets the 436 ns wake-up at tt. IBDET and IBVID don't leave the drawn core, so the
-detector return and the core's supply stand in for them. The output dips to -11.6 mV on the way
-and settles at the extracted core's 9.0 mV offset.
-
-![Video output against input power](doc/plots/power_tt.png)
-
-The transistor points are resp's split figure at tt (detector change times its low-frequency
-video gain), one run at each of -70, -60 and -50 dBm. They are plotted against the delivered
-power over the LNA's .ac gain, which is 0.1 to 0.95 dB above the nominal level because the
-detector's input changes with the drive. The responsivity falls from 350 MV/W at -70 dBm to
-345 MV/W at -60 dBm and 192 MV/W at -50 dBm, where the 2.4 V point lies far past the video
-amplifier's linear range and no real output would reach it. The points are also written to
-`build/plots/power_tt.csv`, and a model's curve is added with `--curve LABEL=CSV` (columns
-`pin_dbm` and `dv_mv`).
-
 ### Sign-off run time
 
-CI's whole run on a clean clone took 46 min 28 s on 8 cores, over the 30 minutes aimed at: the
-core's configuration 2 min, the pixel's spec check 44 min. With Magic's extracted core every
-140 GHz step cost two to three times what the schematic core cost, and chain, resp and sqlaw
-each spent 16 to 24 minutes in their transients. Sign-off now simulates our reduced extraction
-of the core, and resp and sqlaw switch to KLU after their .noise run. That took resp's transient
-at tt from 1549 s to 529 s in single runs on a busy machine (doc/benches.rst, Run cost). The
-whole run has not been timed since, so this stands open in `signoff/pending` (ci-time).
+CI's whole run on a clean clone at commit 6d8ad29 took 23 min 58 s on 8 cores, within the
+30 minutes aimed at. Sign-off simulates our reduced extraction of the core (doc/layout.rst),
+every 140 GHz transient runs under KLU, and resp, sqlaw and the model bench stop their detector
+transients at 14 to 20 ns and extrapolate the final value (doc/benches.rst, Run cost). The
+longest single run is chain at fast_cold, 936 s of transient.
 
 ## Using it
 
-The project needs the sign-off command `signoff` on PATH, ngspice 45 and the IHP SG13G2 PDK under
-`$PDK_ROOT`, and Python 3.11 with pip. `signoff` is the project's sign-off: only a run whose last
+The project needs the sign-off command `signoff` on PATH, ngspice 45, OpenVAF and the IHP SG13G2
+PDK under `$PDK_ROOT`, and Python 3.11 with pip. `signoff` is the project's sign-off: only a run whose last
 line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open
 list in `signoff/pending`.
 
@@ -182,8 +161,8 @@ The tests, as CI runs them (unit tests of the measurement code, then the whole s
 
 Both commands install the Python packages that they need. Runs too long for CI are make
 targets in `records/records.mk` (`make nep-mismatch CORNER=slow_hot`, `make offset-parts`,
-`make wake-mismatch`, `make resp-long`, `make avalanche`, `make pdown-nodes`, `make crossed`),
-and doc/records.rst gives what each printed. `make -j2 plots` runs the datasheet curves of
+`make wake-mismatch`, `make resp-long`, `make avalanche`, `make pdown-nodes`, `make crossed`,
+`make fault-model`), and doc/records.rst gives what each printed. `make -j2 plots` runs the datasheet curves of
 `records/plots.mk` into `doc/plots/` (about 80 minutes here, most of it six resp runs, which are kept
 for later runs while nothing that they read has changed). `make layout` draws the core alone
 and prints its size and detector routes. While designing, one bench at one corner runs with
@@ -202,12 +181,12 @@ writes the tables with the extracted columns as not run.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: `lna`, `detector`, `video_amp`, `bias`, and the levels `core` and `pixel` |
-| models/ | lumped coil and balun models, Q = 15 at 140 GHz |
-| benches/ | ngspice testbenches and their post-processing entry point |
-| ustpixel/ | the project's own measurement code (stability factor, noise figure, noise bandwidth, delivered power, settling) |
-| tools/, tables/ | the device-table generator and its tables (npn13G2 gm/IC and fT, the cascode cell's MAG, MSG and k at 140 GHz, sg13_hv gm/ID) |
-| layout/ | the core's layout script (gdstk), the step that writes the kit's PCells, and the picture script |
+| models/ | lumped coil and balun models, Q = 15 at 140 GHz, and the Verilog-A model of the pixel |
+| benches/ | ngspice testbenches, their post-processing entry point, and the model bench |
+| ustpixel/ | the project's own measurement code (stability factor, noise figure, noise bandwidth, delivered power, settling), the model's fits and NETD |
+| tools/, tables/ | the device-table generator and its tables (npn13G2 gm/IC and fT, the cascode cell's MAG, MSG and k at 140 GHz, sg13_hv gm/ID), and the datasheet's table, plot and model-curve scripts |
+| layout/ | the core's layout script (gdstk), the step that writes the kit's PCells, the reduced extraction and the picture script |
 | signoff/ | the sign-off configurations (`ustpixel` for the pixel, `core` for the drawn core), the locked limits and the open list |
 | records/ | recorded runs outside CI: their benches, configurations, make targets, and the recorded attempts at open rows |
-| doc/ | design notes, the core's layout, the design-review table, the failure log and the recorded runs |
+| doc/ | the datasheet and its plots, the model, the core's layout, the testbenches, the design-review table, the failure log and the recorded runs |
 | tests/ | unit tests; test inputs in tests/cases |
