@@ -13,7 +13,7 @@ Cvop vop 0 1p
 Cvon von 0 1p
 
 * antenna: 1 nW available from 50 ohm, 2 ns envelope
-Bantenna src 0 v = 632.456u * sin(2 * 3.14159265358979 * 140g * time) * min(max((time - 4n) / 2n, 0), 1)
+Bantenna src 0 v = 632.456u * sin(2 * 3.14159265358979 * {carrier_tran} * time) * min(max((time - 4n) / 2n, 0), 1)
 Rsource src rfin 50
 
 * trapezoidal at 0.25 ps: gear damps the tanks and reads low at 140 GHz

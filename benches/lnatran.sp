@@ -15,7 +15,7 @@ Cvon von 0 1p
 * antenna: 10 pW available from 50 ohm, on from the start
 * At -60 dBm the fast_cold LNA (49 dB) compresses by about 0.6 dB, which would hide
 * the integration error that this bench looks for.
-Bantenna src 0 v = v(level) * sin(2 * 3.14159265358979 * 140g * time)
+Bantenna src 0 v = v(level) * sin(2 * 3.14159265358979 * {carrier_tran} * time)
 Vlevel level 0 dc 63.2456u
 Vsmall src_ac src dc 0 ac 1
 Rsource src_ac rfin 50

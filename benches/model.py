@@ -113,7 +113,7 @@ echo per_volt_squared = $&per_watt
 DETECTOR = """\
 * model: detector transient at a tenth of the power, then all of it
 {pixel}
-Binject drive 0 v = ({low} + ({high} - {low}) * min(max((time - {step}) / 1n, 0), 1)) * sin(2 * 3.14159265358979 * 140g * time) * min(time / 2n, 1)
+Binject drive 0 v = ({low} + ({high} - {low}) * min(max((time - {step}) / 1n, 0), 1)) * sin(2 * 3.14159265358979 * {{carrier_tran}} * time) * min(time / 2n, 1)
 Rinject drive xpix.rfout 50
 
 * trapezoidal at 0.25 ps, KLU, and tight tolerances: the low level moves the detector by
@@ -224,7 +224,7 @@ def echoed(log, name):
 
 
 def window_means(time, signal, windows):
-    return [measure.window_mean(time, signal, start, stop, CARRIER) for start, stop in windows]
+    return [measure.window_mean(time, signal, start, stop, post.TRANSIENT_CARRIER) for start, stop in windows]
 
 
 def main():
@@ -272,7 +272,7 @@ def main():
     levels = {}
     for name, windows in (("low", LOW_WINDOWS), ("high", HIGH_WINDOWS)):
         final, correction = model.settled([value - rest for value in window_means(time, detector, windows)])
-        delivered = measure.delivered_power(time, vload, iload, CARRIER, *windows[-1])
+        delivered = measure.delivered_power(time, vload, iload, post.TRANSIENT_CARRIER, *windows[-1])
         levels[name] = (delivered, final)
         figures[f"det_{name}_settle_pct"] = 100 * correction / final if final else float("inf")
     (low_power, low_change), (high_power_seen, high_change) = levels["low"], levels["high"]

@@ -22,7 +22,7 @@ Ivideo xpix.xcore.detp xpix.xcore.detn dc 0 ac 0
 * 140 GHz drive at the balun's input for the transient, open during the gain and noise runs
 Vlevel level 0 {prf_dbm}
 Vamplitude amplitude 0 dc 0
-Binject drive 0 v = v(amplitude) * sin(2 * 3.14159265358979 * 140g * time) * min(time / 2n, 1)
+Binject drive 0 v = v(amplitude) * sin(2 * 3.14159265358979 * {carrier_tran} * time) * min(time / 2n, 1)
 Vinject drive inject dc 0 ac 0
 Rinject inject xpix.rfout 1e9
 

@@ -17,7 +17,7 @@ Cvon von 0 1p
 * 140 GHz drive at the balun's input, a tenth of the test power until 10 ns, then all of it
 Vlow low 0 dc 0
 Vhigh high 0 dc 0
-Binject drive 0 v = (v(low) + (v(high) - v(low)) * min(max((time - 10n) / 1n, 0), 1)) * sin(2 * 3.14159265358979 * 140g * time) * min(time / 2n, 1)
+Binject drive 0 v = (v(low) + (v(high) - v(low)) * min(max((time - 10n) / 1n, 0), 1)) * sin(2 * 3.14159265358979 * {carrier_tran} * time) * min(time / 2n, 1)
 Vinject drive inject dc 0 ac 0
 Rinject inject xpix.rfout 1e9
 

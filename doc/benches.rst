@@ -28,7 +28,8 @@ figures with the code in ``ustpixel/``.
        and CB VCE, the source temperature read before .noise, and the output noise power into
        the balun (``noise_pdel_nw``)
    * - lnatran
-     - 2 ns CW transient of the whole pixel at -80 dBm, trapezoidal at 0.25 ps, against .ac
+     - 2 ns CW transient of the whole pixel at -80 dBm, trapezoidal at 0.25 ps and at the
+       pre-warped carrier, against .ac at 140 GHz
      - ``gain_error_db``
    * - resp
      - .ac gain at 140 GHz, .noise at 100 Hz of the whole chain, a video-gain sweep from a
@@ -100,7 +101,10 @@ Run cost
 --------
 
 The 140 GHz transients need trapezoidal integration with a step of at most 0.25 ps, so their
-cost is set by the number of HBTs in the pixel (69) and the length of carrier.
+cost is set by the number of HBTs in the pixel (69) and the length of carrier. At that step the
+trapezoidal rule answers a tone at f as the circuit does at tan(pi f h) / (pi h), so every
+transient drives at 139.43985 GHz, which lands on exactly 140 GHz (``carrier_tran`` in
+``benches/fixture.sp``), and post.py averages over whole periods of that carrier.
 
 .. list-table::
    :header-rows: 1

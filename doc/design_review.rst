@@ -85,13 +85,13 @@ Serious findings
    * - R7
      - Gear at 0.25 ps damps the tanks and reads 1.5 to 2.5 dB low at 140 GHz.
      - serious
-     - Trapezoidal integration at 0.25 ps for every 140 GHz transient.
+     - Trapezoidal integration at 0.25 ps for every 140 GHz transient, driven at a carrier
+       pre-warped to 139.43985 GHz, which the trapezoidal rule maps onto exactly 140 GHz.
      - CI: row ``lna_transient`` (bench lnatran), a 2 ns CW transient of the LNA into the
-       balun and detector against .ac, within 0.2 dB at every corner. Open: the LNA matched at
-       slow_hot puts 140 GHz on a steep slope at fast_cold, where the trapezoidal rule's
-       warping at 0.25 ps reads 0.87 dB high (0.35 dB at tt, clean-clone CI run at commit
-       6d8ad29; 0.23 dB at fast_cold at 0.125 ps). resp, sqlaw and the model bench drive the
-       balun directly and take the LNA's gain from .ac, so only chain carries this error.
+       balun and detector against .ac, within 0.2 dB at every corner. Without the pre-warp
+       the LNA matched at slow_hot read 0.87 dB high at fast_cold, where 140 GHz sits on a
+       steep slope (clean-clone CI run at commit 6d8ad29); with it, 0.022 dB at tt and
+       0.004 dB at fast_cold (failure log).
    * - R8
      - At 0.5 to 1.3 ms a step, long carrier transients break the 8 minute and 30 minute
        budgets.

@@ -184,8 +184,14 @@ step. The trapezoidal rule at 0.25 ps (0.22 rad a step at 140 GHz) makes every L
 about 0.4% larger, which moves each tank 0.4% low, and at fast_cold 140 GHz now sits on the
 rising side of the passband at about 1.3 dB/GHz. The whole-chain transient carries the same
 error at those corners, while resp is not touched, because its drive enters after the LNA and
-its LNA gain comes from .ac. Halving the step doubles every 140 GHz transient, past CI's time,
-so the row ``lna_transient`` stays open.
+its LNA gain comes from .ac. Halving the step doubles every 140 GHz transient, past CI's time.
+
+At a fixed step the trapezoidal rule is the bilinear transform, which answers a tone at f as
+the circuit does at tan(pi f h) / (pi h), 140.56 GHz for 140 GHz at 0.25 ps. Every 140 GHz
+transient now drives at 139.43985 GHz, which the rule maps onto exactly 140 GHz
+(``carrier_tran`` in ``benches/fixture.sp``), and the same bench reads 0.022 dB at tt and
+0.004 dB at fast_cold (``signoff sim signoff/ustpixel.toml lnatran --corner tt,fast_cold``,
+reduced extraction). The step stays at 0.25 ps.
 
 Recorded target stopped at a missed row
 ---------------------------------------

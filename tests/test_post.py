@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -147,7 +149,7 @@ def _resp_data(folder, log=True):
     # 1 uW delivered (0.1 V and 20 uA in phase), detector output rising by 5 mV with a 3 ns
     # time constant, so the last window alone would read 1.3% low
     time = np.arange(0, 14e-9, 0.25e-12)
-    carrier = np.sin(2 * np.pi * 140e9 * time)
+    carrier = np.sin(2 * np.pi * post.TRANSIENT_CARRIER * time)
     detector = 0.2 - 5e-3 * (1 - np.exp(-time / 3e-9))
     _write(folder / "resp_tran.txt", ["time", "vload", "iload", "vdetector"],
            np.array([time, 0.1 * carrier, 20e-6 * carrier, -detector]).T)
@@ -185,7 +187,7 @@ def test_lnatran_difference(tmp_path, tran_db):
            [[140e9, vload, 0, vload / 50, 0, 1, 0]])
     delivered = 1e-11 * 10 ** (tran_db / 10)
     time = np.arange(0, 2e-9, 0.25e-12)
-    carrier = np.sin(2 * np.pi * 140e9 * time)
+    carrier = np.sin(2 * np.pi * post.TRANSIENT_CARRIER * time)
     _write(tmp_path / "lnatran_tran.txt", ["time", "vload", "iload"],
            np.array([time, carrier, 2 * delivered * carrier]).T)
     figures = post.lnatran(tmp_path)
@@ -195,7 +197,7 @@ def test_lnatran_difference(tmp_path, tran_db):
 
 def _sqlaw_data(folder, low_change, high_change):
     time = np.arange(0, 20e-9, 0.25e-12)
-    carrier = np.sin(2 * np.pi * 140e9 * time)
+    carrier = np.sin(2 * np.pi * post.TRANSIENT_CARRIER * time)
     # a tenth of the power until 10 ns, then all of it: 0.1 uW, then 1 uW
     high = time >= 10e-9
     amplitude = np.where(high, 1.0, 1 / math.sqrt(10))
@@ -217,3 +219,12 @@ def test_sqlaw_without_a_response_fails(tmp_path):
     _sqlaw_data(tmp_path, 0.0, 0.0)
     with pytest.raises(measure.MeasureError):
         post.sqlaw(tmp_path)
+
+
+def test_transient_carrier_is_the_prewarped_140_ghz_of_the_decks():
+    # the trapezoidal rule maps a tone at f onto tan(pi f h) / (pi h)
+    h = post.TRANSIENT_STEP
+    assert math.tan(math.pi * post.TRANSIENT_CARRIER * h) / (math.pi * h) == pytest.approx(140e9, rel=2e-6)
+    fixture = (Path(__file__).resolve().parent.parent / "benches/fixture.sp").read_text()
+    found = re.findall(r"^\.param carrier_tran = (\S+)g$", fixture, re.M)
+    assert [float(value) * 1e9 for value in found] == [pytest.approx(post.TRANSIENT_CARRIER, rel=1e-9)]

@@ -11,6 +11,9 @@ from ustpixel import measure, model
 
 SOURCE_OHMS = 50.0
 CARRIER = 140e9
+# the pre-warped carrier of the 140 GHz transients (benches/fixture.sp), for whole-period means
+TRANSIENT_CARRIER = 139.43985e9
+TRANSIENT_STEP = 0.25e-12
 
 
 def balun_gain(ac):
@@ -99,7 +102,7 @@ def resp(folder):
 
     tran = measure.read_columns(folder / "resp_tran.txt")
     time = measure.column(tran, "time")
-    delivered = measure.delivered_power(time, measure.column(tran, "vload"), measure.column(tran, "iload"), CARRIER, *RESP_WINDOWS[-1])
+    delivered = measure.delivered_power(time, measure.column(tran, "vload"), measure.column(tran, "iload"), TRANSIENT_CARRIER, *RESP_WINDOWS[-1])
     # the drive starts at 0 from the operating point, whose output is the first sample
     change, correction = settled_change(time, measure.column(tran, "vdetector"), RESP_WINDOWS)
     if not delivered > 0:
@@ -134,7 +137,7 @@ def settled_change(time, detector, windows):
 
     Returns (change, correction), the correction being what the extrapolation added."""
     rest = float(np.real(detector[0]))
-    samples = [measure.window_mean(time, np.real(detector), start, stop, CARRIER) - rest for start, stop in windows]
+    samples = [measure.window_mean(time, np.real(detector), start, stop, TRANSIENT_CARRIER) - rest for start, stop in windows]
     return model.settled(samples)
 
 
@@ -145,7 +148,7 @@ def sqlaw(folder):
     detector = measure.column(tran, "vdetector")
     levels = {}
     for name, windows in (("low", SQLAW_LOW), ("high", SQLAW_HIGH)):
-        delivered = measure.delivered_power(time, vload, iload, CARRIER, *windows[-1])
+        delivered = measure.delivered_power(time, vload, iload, TRANSIENT_CARRIER, *windows[-1])
         change = settled_change(time, detector, windows)[0]
         if not (delivered > 0 and change > 0):
             raise measure.MeasureError(f"sqlaw: no detector response at the {name} level")
@@ -177,7 +180,7 @@ def lnatran(folder):
     small_signal = carrier_gain(folder / "lnatran_ac.txt")
     tran = measure.read_columns(folder / "lnatran_tran.txt")
     delivered = measure.delivered_power(measure.column(tran, "time"), measure.column(tran, "vload"),
-                                        measure.column(tran, "iload"), CARRIER, *LNATRAN_WINDOW)
+                                        measure.column(tran, "iload"), TRANSIENT_CARRIER, *LNATRAN_WINDOW)
     if not delivered > 0:
         raise measure.MeasureError("lnatran: no power delivered in the transient")
     available = LNATRAN_AMPLITUDE ** 2 / (8 * SOURCE_OHMS)
