@@ -23,7 +23,7 @@ Vibl4 ibl4 lna_ibl4 0
 
 * The balun's secondary is the detector bases' DC path to VBDET. Its tuning has no
 * bearing on the wake-up.
-xbal rfout vss inp inn vbdet balun lp=237p ls=16.0p k=0.7
+xbal rfout vss inp inn vbdet balun lp={balun_lp} ls={balun_ls} k=0.7
 xroutes inp inn det_return inp_c inn_c vssdet core_routes
 Vdet det_return vss 0
 

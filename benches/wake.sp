@@ -27,7 +27,7 @@ Vibl2 ibl2 lna_ibl2 0
 Vibl3 ibl3 lna_ibl3 0
 Vibl4 ibl4 lna_ibl4 0
 Cw_rfout rfout vss 8f
-xbal rfout vss inp inn vbdet balun lp=237p ls=16.0p k=0.7
+xbal rfout vss inp inn vbdet balun lp={balun_lp} ls={balun_ls} k=0.7
 xroutes inp inn det_return inp_c inn_c vssdet core_routes
 Vdet det_return vss 0
 Vcore vdd core_vdd 0

@@ -1,5 +1,8 @@
 * pixel: LNA, balun and core
 
+* balun windings, also used by the wake benches that build the pixel from its blocks
+.param balun_lp=237p balun_ls=16.0p
+
 .subckt pixel rfin vop von pd iref vdd vss
 
 xlna rfin rfout ibl1 ibl2 ibl3 ibl4 vcas vdd vss lna
@@ -10,7 +13,7 @@ Cw_rfout rfout vss 8f
 * balun, primary returned to ground, centre tap biases the detector bases
 * A small secondary, resonated by the detector's own input and the 42 fF of drawn wiring
 * on each input, puts about 55% of the power at the core's pins at slow_hot.
-xbal rfout vss inp inn vbdet balun lp=237p ls=16.0p k=0.7
+xbal rfout vss inp inn vbdet balun lp={balun_lp} ls={balun_ls} k=0.7
 
 xroutes inp inn vss inp_c inn_c vssdet core_routes
 
