@@ -2,8 +2,11 @@
 .subckt lna rfin rfout ibl1 ibl2 ibl3 ibl4 vcas vdd vss
 
 * Every match is tuned at slow_hot, where the cell's available gain is lowest
-* (tables/npn13g2_cascode.csv). The same networks give over 20 dB more at fast_cold,
+* (tables/npn13g2_cascode.csv). The same networks give about 20 dB more at fast_cold,
 * where the cell alone is only potentially stable, so mu is checked at every corner.
+* The interstage and output matches give up about 1.9 dB at slow_hot to halve the noise
+* power that the LNA puts on the balun at fast_cold, which would otherwise compress the
+* detector there.
 
 * input match
 Xc_in rfin in1 cap_cmim w=19.49u l=19.49u $ 573 fF, DC block, part of the input match
@@ -17,8 +20,8 @@ Xr_e1 es1 vss vss rppd w=15u l=1.49u $ 30 ohm, sets 3 mA against the reference
 Xc_e1 es1 vss cap_cmim w=57.4u l=57.4u $ 5 pF puts the RC corner at 1 to 2 GHz. At 1 pF the capacitive emitter gave mu < 0 near 30 GHz at fast_cold.
 Xr_cas1 vcas cb1 vss rppd w=1u l=1.52u $ isolates this CB base from the shared vcas line
 Xc_cas1 cb1 vss cap_cmim w=23.0u l=23.0u $ CB base bypass, about 1.4 ohm at 140 GHz
-Xl_c1 c1 vdd coil l=40.1p $ resonates the collector and base 2 near 140 GHz
-Xc_c1 c1 b2 cap_cmim w=3.85u l=3.85u $ 23 fF, completes the L match
+Xl_c1 c1 vdd coil l=37.1p $ resonates the collector and base 2 near 140 GHz
+Xc_c1 c1 b2 cap_cmim w=3.70u l=3.70u $ 21 fF, completes the L match
 Xc_dd1 vdd vss cap_cmim w=25.7u l=25.7u $ local supply bypass
 
 * stage 1 bias
@@ -34,7 +37,7 @@ Xr_e2 e2 vss vss rppd w=15u l=0.61u $ 15 ohm, sets the stage current against the
 Xc_e2 e2 vss cap_cmim w=57.4u l=57.4u $ 5 pF, same reason as stage 1
 Xr_cas2 vcas cb2 vss rppd w=1u l=1.52u $ isolates this CB base from the shared vcas line
 Xc_cas2 cb2 vss cap_cmim w=23.0u l=23.0u $ CB base bypass, about 1.4 ohm at 140 GHz
-Xl_c2 c2 vdd coil l=42.8p $ resonates the collector and base 3 near 140 GHz
+Xl_c2 c2 vdd coil l=39.7p $ resonates the collector and base 3 near 140 GHz
 Xc_c2 c2 b3 cap_cmim w=3.30u l=3.30u $ 17 fF, completes the L match
 Xc_dd2 vdd vss cap_cmim w=25.7u l=25.7u $ local supply bypass
 
@@ -52,7 +55,7 @@ Xc_e3 e3 vss cap_cmim w=57.4u l=57.4u $ 5 pF, same reason as stage 1
 Xr_cas3 vcas cb3 vss rppd w=1u l=1.52u $ isolates this CB base from the shared vcas line
 Xc_cas3 cb3 vss cap_cmim w=23.0u l=23.0u $ CB base bypass, about 1.4 ohm at 140 GHz
 Xl_c3 c3 vdd coil l=40.9p $ resonates the collector and base 4 near 140 GHz
-Xc_c3 c3 b4 cap_cmim w=3.68u l=3.68u $ 21 fF, completes the L match
+Xc_c3 c3 b4 cap_cmim w=3.82u l=3.82u $ 23 fF, completes the L match
 Xc_dd3 vdd vss cap_cmim w=25.7u l=25.7u $ local supply bypass
 
 * stage 3 bias
@@ -68,8 +71,8 @@ Xr_e4 e4 vss vss rppd w=15u l=0.61u $ 15 ohm, sets the stage current against the
 Xc_e4 e4 vss cap_cmim w=57.4u l=57.4u $ 5 pF, same reason as stage 1
 Xr_cas4 vcas cb4 vss rppd w=1u l=1.52u $ isolates this CB base from the shared vcas line
 Xc_cas4 cb4 vss cap_cmim w=23.0u l=23.0u $ CB base bypass, about 1.4 ohm at 140 GHz
-Xl_c4 c4 vdd coil l=61.1p $ with lp and ls, matches into the balun
-Xc_c4 c4 rfout cap_cmim w=11.18u l=11.18u $ 189 fF, completes the L match
+Xl_c4 c4 vdd coil l=66.0p $ with lp and ls, matches into the balun
+Xc_c4 c4 rfout cap_cmim w=12.07u l=12.07u $ 221 fF, completes the L match
 Xc_dd4 vdd vss cap_cmim w=25.7u l=25.7u $ local supply bypass
 
 * stage 4 bias

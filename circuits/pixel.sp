@@ -1,7 +1,7 @@
 * pixel: LNA, balun and core
 
 * balun windings, also used by the wake benches that build the pixel from its blocks
-.param balun_lp=237p balun_ls=16.0p
+.param balun_lp=174p balun_ls=17.3p
 
 .subckt pixel rfin vop von pd iref vdd vss
 
@@ -11,8 +11,8 @@ xlna rfin rfout ibl1 ibl2 ibl3 ibl4 vcas vdd vss lna
 Cw_rfout rfout vss 8f
 
 * balun, primary returned to ground, centre tap biases the detector bases
-* A small secondary, resonated by the detector's own input and the 42 fF of drawn wiring
-* on each input, puts about 55% of the power at the core's pins at slow_hot.
+* A small secondary is resonated by the detector's own input and the 42 fF of drawn wiring
+* on each input.
 xbal rfout vss inp inn vbdet balun lp={balun_lp} ls={balun_ls} k=0.7
 
 xroutes inp inn vss inp_c inn_c vssdet core_routes

@@ -292,7 +292,8 @@ check took 1160 s and its two faults 104 s. Its transients took:
      - 301 and 360 s
 
 sqlaw started last in that run, because the benches start in the configuration's order, and
-the longest now come first.
+the longest now come first. The run at commit be0d846, with that order and the pre-warped
+carrier, took 24 min 10 s.
 
 Recorded runs
 -------------

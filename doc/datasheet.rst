@@ -130,29 +130,29 @@ gain ahead of them. The run is the clean-clone CI run named in the tables.
      - 21.4
      - 3.31
    * - slow_hot
-     - 0.707
+     - 0.700
      - 0.302
-     - 0.639
+     - 0.632
      - 2694
      - 25.2
-     - 13.7
+     - 13.6
    * - slow_cold
      - 0.164
-     - 0.162
-     - 0.029
+     - 0.161
+     - 0.028
      - 1359
      - 23.0
-     - 2.74
+     - 2.73
    * - fast_cold
      - 0.114
      - 0.114
      - 0.0002
      - 772
      - 18.9
-     - 17.8
+     - 17.7
 
 At slow_hot the LNA's 27.6 dB leaves the video-band noise as the larger part, and NETD is
-0.71 K against the 1 K stretch row. At the other corners the LNA's gain makes the pixel
+0.70 K against the 1 K stretch row. At the other corners the LNA's gain makes the pixel
 radiometer-limited. The model NEP includes the self-mixing noise, which the transistor NEP row
 leaves out, so it is above the row's figures at tt and fast_cold.
 
@@ -160,9 +160,10 @@ Curves
 ------
 
 The curves were made by the make targets in ``records/plots.mk`` on Magic's extracted core,
-before sign-off moved to the project's reduced extraction, and with resp's 30 ns transient. Each
-names its command at its foot. The reduced extraction moves responsivity at tt by 1.0%
-(doc/benches.rst, Run cost).
+before sign-off moved to the project's reduced extraction, with resp's 30 ns transient and a
+140 GHz carrier that was not yet pre-warped. Each names its command at its foot. The reduced
+extraction moves responsivity at tt by 1.0% (doc/benches.rst, Run cost). The model's curve on
+the power plot uses the parameters that the model bench fitted at tt in the same state.
 
 .. figure:: plots/lna_gain.png
 

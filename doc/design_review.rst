@@ -101,7 +101,7 @@ Serious findings
        model bench take the detector's final value from three windows of its exponential
        approach, so they run 14, 20 and 20 ns. Sign-off simulates the project's reduced
        extraction of the core, with merged fingers and small coupling capacitors grounded.
-     - CI: the whole clean-clone run at commit 6d8ad29 took 23 min 58 s on 8 cores
+     - CI: the whole clean-clone run at commit be0d846 took 24 min 10 s on 8 cores
        (Testbenches, Run cost).
 
 Minor findings
@@ -155,10 +155,10 @@ Minor findings
        it, with reltol 1e-4 and vntol 1e-7 (1e-5 and 1e-8 were too slow, failure log). Each
        level's final value is extrapolated from three windows 2 ns apart.
      - CI: the model bench prints what the extrapolation added at each level
-       (``det_low_settle_pct``, ``det_high_settle_pct``, 4.9 to 9.8%) and the LNA fit's worst
-       residue (at most 0.022 dB), and holds ``model_agreement`` at every corner: 0.16, 0.35,
-       0.23 and 5.2% at tt, slow_hot, slow_cold and fast_cold (clean-clone CI run at commit
-       6d8ad29, core extracted). At fast_cold the balun takes 29% more power than the
+       (``det_low_settle_pct``, ``det_high_settle_pct``, 3.7 to 9.7%) and the LNA fit's worst
+       residue (at most 0.022 dB), and holds ``model_agreement`` at every corner: 0.14, 0.34,
+       0.24 and 4.4% at tt, slow_hot, slow_cold and fast_cold (clean-clone CI run at commit
+       be0d846, core extracted). At fast_cold the balun takes 27% more power than the
        small-signal drive predicts, which the model's linear input can't follow.
    * - m8
      - VBDET base 1/f noise leaks differentially through main and dummy mismatch.
@@ -168,8 +168,8 @@ Minor findings
      - NETD of 1 K needs NEP below 16 fW/rtHz at the worst corner.
      - NETD budget restated.
      - CI: the model bench prints ``netd_k`` and its radiometric and video-noise parts at every
-       corner: 0.155, 0.707, 0.164 and 0.114 K at tt, slow_hot, slow_cold and fast_cold (same
-       run as m7). At slow_hot the video-noise part is 0.64 K and the radiometric part
+       corner: 0.155, 0.700, 0.164 and 0.114 K at tt, slow_hot, slow_cold and fast_cold (same
+       run as m7). At slow_hot the video-noise part is 0.63 K and the radiometric part
        0.30 K.
    * - m10
      - A 50 ohm source's available power reads up to 1.25 dB off the power delivered to a
@@ -248,10 +248,10 @@ Its findings F1 to F7 follow. Each figure names its run, and says where the core
        at a tenth of it in one transient and prints the compression, held to 1 dB by the row
        ``noise_compression``.
      - CI: sqlaw at tt and fast_cold, where the noise power is highest (the lna bench prints it
-       at every corner). The clean-clone CI run at commit 6d8ad29 gave 0.002 dB at tt and
-       2.44 dB at fast_cold (188 uW delivered, a detector swing of 1.53 V), on the reduced
-       extraction and with each level's final value extrapolated from three windows. The run
-       before both changes read 2.98 dB there. Open, with three recorded attempts
+       at every corner). The clean-clone CI run at commit be0d846 gave -0.002 dB at tt and
+       2.39 dB at fast_cold (184 uW delivered, a detector swing of 1.53 V), on the reduced
+       extraction, at the pre-warped carrier and with each level's final value extrapolated
+       from three windows. The run before these changes read 2.98 dB there. Open, with three recorded attempts
        (``records/attempts``, failure log). The model carries the same compression in its
        noisy runs, which NETD uses.
    * - F3

@@ -90,14 +90,14 @@ it.
 Agreement
 ---------
 
-In the clean-clone CI run at commit 6d8ad29 (core extracted) the model's responsivity at
--60 dBm lies 0.16, 0.35, 0.23 and 5.2% from the transistors' at tt, slow_hot, slow_cold and
+In the clean-clone CI run at commit be0d846 (core extracted) the model's responsivity at
+-60 dBm lies 0.14, 0.34, 0.24 and 4.4% from the transistors' at tt, slow_hot, slow_cold and
 fast_cold. The LNA fit's worst residue in the top 20 dB is 0.022 dB, and the detector law
 passes through both of its points, so most of what is left at three corners is the settling
-of the two transients. At fast_cold the detector compresses, and the balun takes 29% more power
+of the two transients. At fast_cold the detector compresses, and the balun takes 27% more power
 at the high level than the small-signal drive predicts, because the detector's input changes
 with the drive. The transistors' responsivity is taken at that larger power, while the model's
-input is linear and delivers the small-signal power, so the model reads 5.2% high there.
+input is linear and delivers the small-signal power, so the model reads 4.4% high there.
 
 NETD
 ----

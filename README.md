@@ -32,7 +32,7 @@ IREF included, while PD is high.
 
 The datasheet (doc/datasheet.rst) gives the pixel's characteristics over the corners, its
 power-down and wake-up, its offset, NETD and its main curves. The table below comes from the
-whole sign-off run of CI on a clean clone (`make test`, commit 6d8ad29), with the core extracted
+whole sign-off run of CI on a clean clone (`make test`, commit be0d846), with the core extracted
 from its layout (capacitance only, our reduction of Magic's netlist) and the LNA, the balun and
 the coils from their schematics and lumped models. Rows marked (model) come from the Verilog-A
 model. The limits are the specification's, and rows marked open stand in `signoff/pending` with
@@ -43,35 +43,33 @@ signoff/core.toml` ends SIGNOFF PASS.
 |---|---|---|---|---|---|---|
 | LNA transducer gain at 140 GHz (dB) | >= 25 | 43.8 | 27.6 | 38.4 | 49.5 | met |
 | LNA noise figure at 140 GHz (dB) | <= 11 | 6.25 | 9.41 | 6.57 | 4.20 | met |
-| Responsivity at -60 dBm (MV/W) | >= 1 | 341 | 4.22 | 100 | 1941 | met |
-| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.13 | 13.7 | 0.50 | 0.020 | met |
-| Whole-chain output change at -60 dBm (mV) | >= 1 | 328 | 3.50 | 85.8 | 806 | met |
+| Responsivity at -60 dBm (MV/W) | >= 1 | 344 | 4.26 | 101 | 1980 | met |
+| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.13 | 13.6 | 0.49 | 0.020 | met |
+| Whole-chain output change at -60 dBm (mV) | >= 1 | 304 | 3.66 | 87.5 | 803 | met |
 | Wake-up (ns) | <= 1000 | 437 | 460 | 452 | 413 | met |
 | Power-down current at 85 C (nA) | <= 1000 | 11.9 | 5.3 | 5.3 | 32.5 | met |
 | Active power at 2.0 V (mW) | <= 60 | 52.6 | | | | met |
 | Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0005 | 1.0006 | 1.0006 | 1.0004 | met |
 | Core wake-up, core alone (ns) | <= 1000 | 437 | 460 | 452 | 413 | met |
-| Model against transistors on responsivity (%, model) | <= 15 | 0.16 | 0.35 | 0.23 | 5.2 | met |
-| NETD, 3.125 ms (K, model, stretch) | <= 1 | 0.155 | 0.707 | 0.164 | 0.114 | met |
+| Model against transistors on responsivity (%, model) | <= 15 | 0.14 | 0.34 | 0.24 | 4.4 | met |
+| NETD, 3.125 ms (K, model, stretch) | <= 1 | 0.155 | 0.700 | 0.164 | 0.114 | met |
 | S11 at 140 GHz (dB, stretch) | <= -10 | -11.1 | -12.7 | -11.8 | -10.6 | met |
 | Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 116 (88 schematic) | | | | missed |
 | LNA noise into the balun, 1 to 300 GHz (uW) | | 8.15 | 0.38 | 2.00 | 135 | |
-| Detector compression at that power (dB, own row) | <= 1 | 0.002 | | | 2.44 | open |
-| LNA transient against .ac (dB, own row) | <= 0.2 | 0.35 | 0.20 | 0.08 | 0.87 | open |
+| Detector compression at that power (dB, own row) | <= 1 | -0.002 | | | 2.39 | open |
+| LNA transient against .ac (dB, own row) | <= 0.2 | 0.022 | 0.050 | 0.033 | 0.004 | met |
 
 Every match of the LNA is tuned at slow_hot, where the cascode cell's available gain is lowest
 (`tables/npn13g2_cascode.csv`), and stages 2 to 4 run at 6.1 mA. The same networks give 22 dB
 more at fast_cold, where the gain peaks at 60.1 dB at 151 GHz. The LNA's own output noise then
-puts 135 uW on the balun, and the detector compresses by 2.44 dB there (sqlaw), although no
-transient carries that noise. Three recorded attempts (the failure log) have not closed that
-row. Trading about 2 dB of slow_hot's 2.6 dB margin for less gain at fast_cold is the one lever
-left, and it is not tried yet. The same slope at fast_cold makes the 2 ns LNA transient read
-0.87 dB over .ac, because the trapezoidal rule at 0.25 ps moves the tanks about 0.4% low. Only
-the whole-chain transient carries that error, because resp, sqlaw and the model drive the
-balun directly and take the LNA's gain from .ac.
+puts 135 uW on the balun, and the detector compresses by 2.39 dB there (sqlaw), although no
+transient carries that noise. That row stays open (records/attempts and `signoff/pending`).
+Every 140 GHz transient drives at a carrier pre-warped for the trapezoidal rule, 139.44 GHz,
+which the rule at 0.25 ps answers as the circuit does at 140 GHz, so the 2 ns LNA transient
+reads within 0.05 dB of .ac at every corner (0.87 dB high at fast_cold before).
 
-The detector and video amplifier give 7.35 kV/W per watt delivered to the balun at slow_hot and
-14.2 kV/W at tt, with a video gain of 1.78 to 1.89 and a video bandwidth of 8.6 to 11.8 MHz. The
+The detector and video amplifier give 7.42 kV/W per watt delivered to the balun at slow_hot and
+14.3 kV/W at tt, with a video gain of 1.78 to 1.89 and a video bandwidth of 8.6 to 11.8 MHz. The
 drawn detector inputs carry about 42 fF of wiring each, and the balun was retuned for it. The
 detector's VCE reaches 1.54 V at fast_cold, over the kit's guaranteed BVCEO of 1.4 V (Recorded
 runs, R5), which is still open in the design-review table.
@@ -87,9 +85,9 @@ its detector a square law with compression, and it carries the video amplifier's
 white and 1/f video noise, the LNA noise mixing with itself in the detector, and the wake-up
 from PD. The model bench (`benches/model.py`) fits it at each corner to its own transistor
 runs, then compares its responsivity at -60 dBm with the transistors' and computes NETD. The
-model agrees within 0.35% at three corners and 5.2% at fast_cold, where the balun takes 29%
+model agrees within 0.34% at three corners and 4.4% at fast_cold, where the balun takes 27%
 more power at -60 dBm than the small-signal drive predicts and the model's linear input can't
-follow. NETD is 0.71 K at slow_hot, 0.64 K of it from the video-band noise, and 0.11 to 0.16 K
+follow. NETD is 0.70 K at slow_hot, 0.63 K of it from the video-band noise, and 0.11 to 0.16 K
 at the other corners, where the LNA's noise dominates.
 
 The second planted circuit fault copies the last stage's 61.1 pH into the second stage's
@@ -136,11 +134,12 @@ specification states at typical only.
 
 ### Sign-off run time
 
-CI's whole run on a clean clone at commit 6d8ad29 took 23 min 58 s on 8 cores, within the
-30 minutes aimed at. Sign-off simulates our reduced extraction of the core (doc/layout.rst),
-every 140 GHz transient runs under KLU, and resp, sqlaw and the model bench stop their detector
-transients at 14 to 20 ns and extrapolate the final value (doc/benches.rst, Run cost). The
-longest single run is chain at fast_cold, 936 s of transient.
+CI's whole run on a clean clone at commit be0d846 took 24 min 10 s on 8 cores, within the
+30 minutes aimed at (23 min 58 s at commit 6d8ad29). Sign-off simulates our reduced extraction
+of the core (doc/layout.rst), every 140 GHz transient runs under KLU, and resp, sqlaw and the
+model bench stop their detector transients at 14 to 20 ns and extrapolate the final value
+(doc/benches.rst, Run cost). The
+longest single run is chain at fast_cold, about 15 minutes of transient.
 
 ## Using it
 
