@@ -24,7 +24,10 @@ xpix rfin vop von pd iref vdd vss pixel
 Cvop vop vss 1p
 Cvon von vss 1p
 
-.options method=gear reltol=1e-4
+* The operating point at tt and 85 C stalled in the HBTs' self-heating ("timestep too small")
+* once the LNA's coils were retuned. 1e15 ohm from every node to ground lets it converge and
+* adds at most a few fA a node to the currents read here.
+.options method=gear reltol=1e-4 rshunt=1e15
 
 .control
 set num_threads=1

@@ -90,9 +90,16 @@ each a copy of the LNA run by a scratch pattern search with ngspice .ac:
    5.3 dB and left the peak at 61.2 dB.
 
 Bias that falls when cold can't serve, because slow_cold has the slow devices at the same
-temperature. The spread is the kit's HBT corners (hbt_wcs and hbt_bcs) on four cells. The row
-``noise_compression`` stays open, and giving up slow_hot's margin is the one lever left. With the balun retuned for the drawn core, the CI run of the
-final design reads 2.98 dB at fast_cold, its best figure.
+temperature. The spread is the kit's HBT corners (hbt_wcs and hbt_bcs) on four cells. With the
+balun retuned for the drawn core, CI read 2.98 dB at fast_cold, and 2.39 dB on the reduced
+extraction at the pre-warped carrier (clean-clone CI run at commit be0d846).
+
+4. Attempt 2's search taken to slow_hot at 25.8 dB, with the balun's windings in the search:
+   the fast_cold integral fell by 3.0 dB, the noise into the balun from 135 to 71 uW, and sqlaw
+   read 0.41 dB at fast_cold (``signoff sim signoff/ustpixel.toml sqlaw --corner fast_cold,tt``,
+   reduced extraction). The design now takes these values (``records/attempts``), at the cost
+   of slow_hot's margin, which is 0.7 dB, and of NETD at slow_hot, which rises from 0.70 to
+   about 0.92 K.
 
 sqlaw drove the detector 27,000 times too weakly
 ------------------------------------------------
