@@ -123,59 +123,56 @@ gain ahead of them. The run is the clean-clone CI run named in the tables.
      - Noise bandwidth (GHz)
      - Model NEP at 160 Hz (fW/rtHz)
    * - tt
-     - 0.155
-     - 0.155
-     - 0.006
-     - 1259
-     - 21.4
-     - 3.31
+     - 0.149
+     - 0.149
+     - 0.010
+     - 1369
+     - 27.1
+     - 5.70
    * - slow_hot
-     - 0.700
-     - 0.302
-     - 0.632
-     - 2694
-     - 25.2
-     - 13.6
+     - 0.919
+     - 0.322
+     - 0.861
+     - 3122
+     - 29.7
+     - 20.2
    * - slow_cold
-     - 0.164
-     - 0.161
-     - 0.028
-     - 1359
-     - 23.0
-     - 2.73
+     - 0.166
+     - 0.160
+     - 0.042
+     - 1497
+     - 27.9
+     - 3.74
    * - fast_cold
-     - 0.114
-     - 0.114
+     - 0.094
+     - 0.094
      - 0.0002
-     - 772
-     - 18.9
-     - 17.7
+     - 812
+     - 24.5
+     - 20.6
 
-At slow_hot the LNA's 27.6 dB leaves the video-band noise as the larger part, and NETD is
-0.70 K against the 1 K stretch row. At the other corners the LNA's gain makes the pixel
+At slow_hot the LNA's 25.7 dB leaves the video-band noise as the larger part, and NETD is
+0.92 K against the 1 K stretch row. At the other corners the LNA's gain makes the pixel
 radiometer-limited. The model NEP includes the self-mixing noise, which the transistor NEP row
-leaves out, so it is above the row's figures at tt and fast_cold.
+leaves out, so it is above the row's figures at tt, slow_cold and fast_cold.
 
 Curves
 ------
 
-The curves were made by the make targets in ``records/plots.mk`` on Magic's extracted core,
-before sign-off moved to the project's reduced extraction, with resp's 30 ns transient and a
-140 GHz carrier that was not yet pre-warped. Each names its command at its foot. The reduced
-extraction moves responsivity at tt by 1.0% (doc/benches.rst, Run cost). The model's curve on
-the power plot uses the parameters that the model bench fitted at tt in the same state.
+The curves were made by the make targets in ``records/plots.mk`` on the design as signed off,
+with the core's reduced extraction and the pre-warped carrier. Each names its command at its
+foot.
 
 .. figure:: plots/lna_gain.png
 
    LNA transducer gain into the balun and detector at the four corners (``make plot-lna``).
-   Every match is tuned at slow_hot, and fast_cold peaks at 151 GHz.
+   Every match is tuned at slow_hot, and fast_cold peaks at 156 GHz.
 
 .. figure:: plots/power_tt.png
 
    Video output against input power at tt, transistors and the Verilog-A model
-   (``make plot-power``). The model's compression is fitted between -70 and -60 dBm, so it
-   departs from the transistors above -55 dBm, where the video amplifier has also left its
-   linear range.
+   (``make plot-power``). The model's compression is fitted between -70 and -60 dBm and
+   extrapolated above, where the video amplifier has also left its linear range.
 
 .. figure:: plots/noise_nep.png
 

@@ -90,8 +90,9 @@ Serious findings
      - CI: row ``lna_transient`` (bench lnatran), a 2 ns CW transient of the LNA into the
        balun and detector against .ac, within 0.2 dB at every corner. Without the pre-warp
        the LNA matched at slow_hot read 0.87 dB high at fast_cold, where 140 GHz sits on a
-       steep slope (clean-clone CI run at commit 6d8ad29); with it, 0.022 dB at tt and
-       0.004 dB at fast_cold (failure log).
+       steep slope (clean-clone CI run at commit 6d8ad29); with it, 0.022, 0.043, 0.029 and
+       0.001 dB at tt, slow_hot, slow_cold and fast_cold (clean-clone CI run at commit
+       d058721).
    * - R8
      - At 0.5 to 1.3 ms a step, long carrier transients break the 8 minute and 30 minute
        budgets.
@@ -155,11 +156,12 @@ Minor findings
        it, with reltol 1e-4 and vntol 1e-7 (1e-5 and 1e-8 were too slow, failure log). Each
        level's final value is extrapolated from three windows 2 ns apart.
      - CI: the model bench prints what the extrapolation added at each level
-       (``det_low_settle_pct``, ``det_high_settle_pct``, 3.7 to 9.7%) and the LNA fit's worst
-       residue (at most 0.022 dB), and holds ``model_agreement`` at every corner: 0.14, 0.34,
-       0.24 and 4.4% at tt, slow_hot, slow_cold and fast_cold (clean-clone CI run at commit
-       be0d846, core extracted). At fast_cold the balun takes 27% more power than the
-       small-signal drive predicts, which the model's linear input can't follow.
+       (``det_low_settle_pct``, ``det_high_settle_pct``, 3.6 to 9.7%) and the LNA fit's worst
+       residue (at most 0.052 dB), and holds ``model_agreement`` at every corner: 0.04, 0.37,
+       0.03 and 0.92% at tt, slow_hot, slow_cold and fast_cold (clean-clone CI run at commit
+       d058721, core extracted). Before the LNA gave up gain at fast_cold, the balun took 27%
+       more power there than the small-signal drive predicted, which the model's linear input
+       can't follow, and the model read 4.4% high.
    * - m8
      - VBDET base 1/f noise leaks differentially through main and dummy mismatch.
      -
@@ -168,9 +170,9 @@ Minor findings
      - NETD of 1 K needs NEP below 16 fW/rtHz at the worst corner.
      - NETD budget restated.
      - CI: the model bench prints ``netd_k`` and its radiometric and video-noise parts at every
-       corner: 0.155, 0.700, 0.164 and 0.114 K at tt, slow_hot, slow_cold and fast_cold (same
-       run as m7). At slow_hot the video-noise part is 0.63 K and the radiometric part
-       0.30 K.
+       corner: 0.149, 0.919, 0.166 and 0.094 K at tt, slow_hot, slow_cold and fast_cold (same
+       run as m7). At slow_hot the video-noise part is 0.86 K and the radiometric part
+       0.32 K, so the 1 K stretch row holds with little to spare.
    * - m10
      - A 50 ohm source's available power reads up to 1.25 dB off the power delivered to a
        balun tuned to the LNA.
@@ -239,8 +241,9 @@ Its findings F1 to F7 follow. Each figure names its run, and says where the core
        Nx at tt, slow_hot and fast_cold (``tables/npn13g2_cascode.csv``). Every match was tuned
        at slow_hot, with the peak at 137 GHz there, and stages 2 to 4 now run at 6.1 mA
        (24 mA/um2, within 0.1 dB of the table's best at slow_hot).
-     - CI: lna at every corner. The CI run of the final design gave 43.8, 27.6, 38.5 and
-       49.4 dB at tt, slow_hot, slow_cold and fast_cold, with the core extracted. Met.
+     - CI: lna at every corner. The clean-clone CI run at commit d058721 gave 39.1, 25.7, 35.5
+       and 45.0 dB at tt, slow_hot, slow_cold and fast_cold, with the core extracted, after the
+       matches gave up 1.9 dB at slow_hot for F2. Met, with 0.7 dB to spare.
    * - F2
      - The LNA's own output noise sets the detector's operating point, which no transient sees.
      - The lna bench prints the output noise power into the balun over 1 to 300 GHz
@@ -248,12 +251,11 @@ Its findings F1 to F7 follow. Each figure names its run, and says where the core
        at a tenth of it in one transient and prints the compression, held to 1 dB by the row
        ``noise_compression``.
      - CI: sqlaw at tt and fast_cold, where the noise power is highest (the lna bench prints it
-       at every corner). The clean-clone CI run at commit be0d846 gave -0.002 dB at tt and
-       2.39 dB at fast_cold (184 uW delivered, a detector swing of 1.53 V), on the reduced
-       extraction, at the pre-warped carrier and with each level's final value extrapolated
-       from three windows. The run before these changes read 2.98 dB there. Open, with three recorded attempts
-       (``records/attempts``, failure log). The model carries the same compression in its
-       noisy runs, which NETD uses.
+       at every corner). After the fourth recorded attempt (``records/attempts``, failure log)
+       the interstage and output matches and the balun give up 1.9 dB at slow_hot and halve
+       the noise power at fast_cold, 71 uW. The clean-clone CI run at commit d058721 gave
+       -0.01 dB at tt and 0.41 dB at fast_cold (79 uW delivered). Met. The model carries the
+       same compression in its noisy runs, which NETD uses.
    * - F3
      - The stability row's minimum sits at 1 GHz, where the DC blocks set mu.
      - lna also prints the least mu from 10 to 300 GHz (``mu_band_min``) and its frequency.

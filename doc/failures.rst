@@ -264,3 +264,15 @@ With ``extracted`` set, ``signoff extract`` checks that file before it writes Ma
 and on a clean build it stopped with "there is no file build/extracted/core_reduced.spice". The
 path now comes from ``core_extracted`` in ``[vars]``, and ``make layout`` and the layout fault
 run the extraction with it emptied.
+
+Power-down operating point stalled after the LNA retune
+--------------------------------------------------------
+
+With the LNA's coils and the balun retuned (attempt 4 at noise compression), the clean-clone CI
+run at commit c6e6970 failed: pdown at tt and 85 C stopped with "Transient op failed, timestep
+too small", after ngspice reported a singular matrix at the RD midpoints and "The temperature
+limiting function received NaN" from the HBTs' self-heating. The circuit at DC had changed only
+by the coils' series resistance, which scales with L, so the operating point had been near
+failing before. ``gminsteps`` with ``noopiter``, and source stepping, still failed. A 1e15 ohm
+shunt from every node to ground (``rshunt``) converges and reads 11.891 nA, as before
+(``signoff sim signoff/ustpixel.toml pdown --corner tt --at temp=85``).

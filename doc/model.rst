@@ -90,14 +90,15 @@ it.
 Agreement
 ---------
 
-In the clean-clone CI run at commit be0d846 (core extracted) the model's responsivity at
--60 dBm lies 0.14, 0.34, 0.24 and 4.4% from the transistors' at tt, slow_hot, slow_cold and
-fast_cold. The LNA fit's worst residue in the top 20 dB is 0.022 dB, and the detector law
-passes through both of its points, so most of what is left at three corners is the settling
-of the two transients. At fast_cold the detector compresses, and the balun takes 27% more power
-at the high level than the small-signal drive predicts, because the detector's input changes
-with the drive. The transistors' responsivity is taken at that larger power, while the model's
-input is linear and delivers the small-signal power, so the model reads 4.4% high there.
+In the clean-clone CI run at commit d058721 (core extracted) the model's responsivity at
+-60 dBm lies 0.04, 0.37, 0.03 and 0.92% from the transistors' at tt, slow_hot, slow_cold and
+fast_cold. The LNA fit's worst residue in the top 20 dB is 0.052 dB, and the detector law
+passes through both of its points, so what is left is mostly the settling of the two
+transients. Where the detector compresses, the balun takes more power at the high level than
+the small-signal drive predicts, because the detector's input changes with the drive: 5% at
+fast_cold here, and 27% with the LNA before it gave up gain at fast_cold, when the model read
+4.4% high. The transistors' responsivity is taken at that larger power, while the model's
+input is linear and delivers the small-signal power.
 
 NETD
 ----

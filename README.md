@@ -32,45 +32,48 @@ IREF included, while PD is high.
 
 The datasheet (doc/datasheet.rst) gives the pixel's characteristics over the corners, its
 power-down and wake-up, its offset, NETD and its main curves. The table below comes from the
-whole sign-off run of CI on a clean clone (`make test`, commit be0d846), with the core extracted
+whole sign-off run of CI on a clean clone (`make test`, commit d058721), with the core extracted
 from its layout (capacitance only, our reduction of Magic's netlist) and the LNA, the balun and
 the coils from their schematics and lumped models. Rows marked (model) come from the Verilog-A
 model. The limits are the specification's, and rows marked open stand in `signoff/pending` with
-their reason. `signoff run signoff/ustpixel.toml` ends SIGNOFF OPEN, and `signoff run
-signoff/core.toml` ends SIGNOFF PASS.
+their reason. Every row is met except the offset stretch row, which gates nothing, and
+`signoff/pending` is empty. `signoff run signoff/core.toml` ends SIGNOFF PASS.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| LNA transducer gain at 140 GHz (dB) | >= 25 | 43.8 | 27.6 | 38.4 | 49.5 | met |
-| LNA noise figure at 140 GHz (dB) | <= 11 | 6.25 | 9.41 | 6.57 | 4.20 | met |
-| Responsivity at -60 dBm (MV/W) | >= 1 | 344 | 4.26 | 101 | 1980 | met |
-| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.13 | 13.6 | 0.49 | 0.020 | met |
-| Whole-chain output change at -60 dBm (mV) | >= 1 | 304 | 3.66 | 87.5 | 803 | met |
+| LNA transducer gain at 140 GHz (dB) | >= 25 | 39.1 | 25.7 | 35.5 | 45.0 | met |
+| LNA noise figure at 140 GHz (dB) | <= 11 | 6.72 | 9.95 | 6.99 | 4.57 | met |
+| Responsivity at -60 dBm (MV/W) | >= 1 | 115 | 2.74 | 50.6 | 835 | met |
+| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.39 | 21.1 | 0.98 | 0.047 | met |
+| Whole-chain output change at -60 dBm (mV) | >= 1 | 104 | 2.35 | 43.9 | 711 | met |
 | Wake-up (ns) | <= 1000 | 437 | 460 | 452 | 413 | met |
 | Power-down current at 85 C (nA) | <= 1000 | 11.9 | 5.3 | 5.3 | 32.5 | met |
 | Active power at 2.0 V (mW) | <= 60 | 52.6 | | | | met |
-| Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0005 | 1.0006 | 1.0006 | 1.0004 | met |
+| Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0008 | 1.0009 | 1.0009 | 1.0006 | met |
+| Least mu from 10 GHz | | 1.057 | 1.065 | 1.065 | 1.049 | |
 | Core wake-up, core alone (ns) | <= 1000 | 437 | 460 | 452 | 413 | met |
-| Model against transistors on responsivity (%, model) | <= 15 | 0.14 | 0.34 | 0.24 | 4.4 | met |
-| NETD, 3.125 ms (K, model, stretch) | <= 1 | 0.155 | 0.700 | 0.164 | 0.114 | met |
-| S11 at 140 GHz (dB, stretch) | <= -10 | -11.1 | -12.7 | -11.8 | -10.6 | met |
+| Model against transistors on responsivity (%, model) | <= 15 | 0.04 | 0.37 | 0.03 | 0.92 | met |
+| NETD, 3.125 ms (K, model, stretch) | <= 1 | 0.149 | 0.919 | 0.166 | 0.094 | met |
+| S11 at 140 GHz (dB, stretch) | <= -10 | -11.3 | -12.4 | -11.5 | -11.0 | met |
 | Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 116 (88 schematic) | | | | missed |
-| LNA noise into the balun, 1 to 300 GHz (uW) | | 8.15 | 0.38 | 2.00 | 135 | |
-| Detector compression at that power (dB, own row) | <= 1 | -0.002 | | | 2.39 | open |
-| LNA transient against .ac (dB, own row) | <= 0.2 | 0.022 | 0.050 | 0.033 | 0.004 | met |
+| LNA noise into the balun, 1 to 300 GHz (uW) | | 5.33 | 0.32 | 1.51 | 70.8 | |
+| Detector compression at that power (dB, own row) | <= 1 | -0.01 | | | 0.41 | met |
+| LNA transient against .ac (dB, own row) | <= 0.2 | 0.022 | 0.043 | 0.029 | 0.001 | met |
 
 Every match of the LNA is tuned at slow_hot, where the cascode cell's available gain is lowest
-(`tables/npn13g2_cascode.csv`), and stages 2 to 4 run at 6.1 mA. The same networks give 22 dB
-more at fast_cold, where the gain peaks at 60.1 dB at 151 GHz. The LNA's own output noise then
-puts 135 uW on the balun, and the detector compresses by 2.39 dB there (sqlaw), although no
-transient carries that noise. That row stays open (records/attempts and `signoff/pending`).
-Every 140 GHz transient drives at a carrier pre-warped for the trapezoidal rule, 139.44 GHz,
-which the rule at 0.25 ps answers as the circuit does at 140 GHz, so the 2 ns LNA transient
-reads within 0.05 dB of .ac at every corner (0.87 dB high at fast_cold before).
+(`tables/npn13g2_cascode.csv`), and stages 2 to 4 run at 6.1 mA. The same networks give about
+19 dB more at fast_cold, where the gain peaks at 56.0 dB at 156 GHz, and the LNA's own output
+noise puts 71 uW on the balun there, although no transient carries that noise. The interstage
+and output matches and the balun give up 1.9 dB at slow_hot to halve that noise power, so that
+the detector stays within 0.41 dB of square law under it (sqlaw, records/attempts). That leaves
+slow_hot 0.7 dB above its 25 dB row. Every 140 GHz transient drives at a carrier pre-warped for
+the trapezoidal rule, 139.44 GHz, which the rule at 0.25 ps answers as the circuit does at
+140 GHz, so the 2 ns LNA transient reads within 0.05 dB of .ac at every corner (0.87 dB high at
+fast_cold before).
 
-The detector and video amplifier give 7.42 kV/W per watt delivered to the balun at slow_hot and
+The detector and video amplifier give 7.33 kV/W per watt delivered to the balun at slow_hot and
 14.3 kV/W at tt, with a video gain of 1.78 to 1.89 and a video bandwidth of 8.6 to 11.8 MHz. The
-drawn detector inputs carry about 42 fF of wiring each, and the balun was retuned for it. The
+drawn detector inputs carry about 42 fF of wiring each, and the balun is tuned for it. The
 detector's VCE reaches 1.54 V at fast_cold, over the kit's guaranteed BVCEO of 1.4 V (Recorded
 runs, R5), which is still open in the design-review table.
 
@@ -85,15 +88,12 @@ its detector a square law with compression, and it carries the video amplifier's
 white and 1/f video noise, the LNA noise mixing with itself in the detector, and the wake-up
 from PD. The model bench (`benches/model.py`) fits it at each corner to its own transistor
 runs, then compares its responsivity at -60 dBm with the transistors' and computes NETD. The
-model agrees within 0.34% at three corners and 4.4% at fast_cold, where the balun takes 27%
-more power at -60 dBm than the small-signal drive predicts and the model's linear input can't
-follow. NETD is 0.70 K at slow_hot, 0.63 K of it from the video-band noise, and 0.11 to 0.16 K
-at the other corners, where the LNA's noise dominates.
+model agrees within 0.92% at every corner. NETD is 0.92 K at slow_hot, 0.86 K of it from the
+video-band noise, and 0.09 to 0.17 K at the other corners, where the LNA's noise dominates.
 
-The second planted circuit fault copies the last stage's 61.1 pH into the second stage's
-collector coil. Sign-off catches it at lna_gain (23.9 dB at slow_hot), and the model follows it:
-its lowest fitted resonance moves from 134.4 to 118.7 GHz and its responsivity at slow_hot from
-4.20 to 1.79 MV/W (`make fault-model CORNER=slow_hot`, doc/records.rst).
+The second planted circuit fault copies the last stage's 66.0 pH into the second stage's
+collector coil. Sign-off catches it at lna_gain, and the model follows it (`make fault-model
+CORNER=slow_hot`, doc/records.rst).
 
 ### Drawn core
 
