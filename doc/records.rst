@@ -523,7 +523,8 @@ Every row of the specification holds at both corners. Two things fall short that
 judged there. At cross_fast the LNA gives 54.4 dB, so -60 dBm puts 370 uW on the balun and
 drives the detector outputs 1.47 V apart, far past square law, and the LNA's own noise puts
 61 uW on the balun, three times the 20 uW for which the plan sized the detector (sqlaw was not
-run at this corner). This is the open noise_compression row of fast_cold, met here at a hot
+run at this corner). This is the concern of the noise_compression row at fast_cold, which
+was open when this ran, met here at a hot
 corner because the fast HBTs and the high-capacitance passives tune the LNA onto 140 GHz. Active power at cross_fast is 63.4 mW, over
 the 60 mW that the specification states at typical and 2.0 V only. That is 33.4 mA from the
 1.9 V supply against 26.4 mA at tt; the run did not split it by block. The power-down clamp on the IBDET gate was widened after this run

@@ -115,3 +115,13 @@ def test_power_csv_refuses_garbled_input(tmp_path, text):
     (tmp_path / "model.csv").write_text(text)
     with pytest.raises(measure.MeasureError):
         plots.read_curve(tmp_path / "model.csv")
+
+
+def test_cell_sources_take_signoffs_heading_of_each_cell(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* The cells of bench resp\n* core, extracted by the project\n* core, reduced by layout/extraction.py\n"
+        ".subckt core a b\n.ends core\n* lna\n.subckt lna a b\n.ends lna\n")
+    assert plots.cell_sources(tmp_path) == {"core": "extracted", "lna": "schematic"}
+    (tmp_path / "cells.spice").write_text("* lna\n.subckt lna a b\n.ends lna\n")
+    with pytest.raises(measure.MeasureError):
+        plots.cell_sources(tmp_path)

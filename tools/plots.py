@@ -61,8 +61,10 @@ def cell_sources(run):
         text = (Path(run) / "cells.spice").read_text()
     except OSError as error:
         raise measure.MeasureError(f"{run}: no cells.spice to tell the cells' source") from error
-    sources = {name: "extracted" if extracted else "schematic"
-               for name, extracted in re.findall(r"^\* (core|lna|balun)(, extracted)?\b.*$", text, re.M)}
+    # signoff heads each cell once; a netlist of the project's own may repeat the name below
+    sources = {}
+    for name, extracted in re.findall(r"^\* (core|lna|balun)(, extracted)?\b.*$", text, re.M):
+        sources.setdefault(name, "extracted" if extracted else "schematic")
     if "core" not in sources:
         raise measure.MeasureError(f"{run}: cells.spice holds no core")
     return sources

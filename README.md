@@ -127,10 +127,13 @@ mismatch turns into output noise, so the readout's reference current must be qui
 
 lna, wake, pdown and resp were run once at two crossed corners (doc/records.rst): slow HBTs and
 MOS at -20 C with low-resistance, low-capacitance passives, and fast ones at 85 C and 1.9 V with
-high-resistance, high-capacitance passives. Every row of the specification holds at both. At
-the fast crossing the LNA gives 54.4 dB and its own noise puts 61 uW on the balun, under half
-of fast_cold's (sqlaw was not run there), and active power is 63.4 mW, over the 60 mW that the
-specification states at typical only.
+high-resistance, high-capacitance passives. Every row of the specification held at both, on
+the LNA before it gave up gain at slow_hot. At the fast crossing that LNA gave 54.4 dB and its
+own noise put 61 uW on the balun (sqlaw was not run there), and active power is 63.4 mW, over
+the 60 mW that the specification states at typical only. On the LNA as signed off, the lna bench
+alone was run again there (`signoff sim records/crossed.toml lna --corner
+cross_slow,cross_fast`): 29.0 and 49.2 dB, NF 7.7 and 6.1 dB, and 35 uW of noise on the balun
+at the fast crossing.
 
 ### Sign-off run time
 
