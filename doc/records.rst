@@ -533,12 +533,12 @@ the 60 mW that the specification states at typical and 2.0 V only. That is 33.4 
 Model under the LNA coil fault
 ------------------------------
 
-The planted LNA fault (``tests/faults/lna_coil_copied.patch``, the last stage's 61.1 pH copied
+The planted LNA fault (``tests/faults/lna_coil_copied.patch``, the last stage's 66.0 pH copied
 into the second stage's collector coil) is caught by sign-off at lna_gain, which never runs the
-model under it. ``make fault-model CORNER=slow_hot`` applies the patch to a copy of the tree,
-draws and extracts its core, and runs the model bench there, on the reduced extraction. Against
-the same bench on the design in the clean-clone CI run at commit 6d8ad29, the fault moves the
-model's figures so:
+model under it. ``make fault-model CORNER=slow_hot`` applies the patch to a copy of the tree at
+commit f6f6633, draws and extracts its core, and runs the model bench there. Against the same
+bench on the design in the clean-clone CI run at commit c6e6970 (the same circuit), the fault
+moves the model's figures so:
 
 .. list-table::
    :header-rows: 1
@@ -547,21 +547,21 @@ model's figures so:
      - Design
      - With the fault
    * - LNA gain at 140 GHz, fitted (dB)
-     - 27.59
-     - 23.89
+     - 25.71
+     - 21.90
    * - Lowest fitted resonance, ``f_one`` (GHz)
-     - 134.4
-     - 118.7
+     - 130.6
+     - 114.3
    * - Model responsivity at -60 dBm (MV/W)
-     - 4.20
-     - 1.79
+     - 2.73
+     - 1.13
    * - NETD from the model (K)
-     - 0.71
-     - 0.98
+     - 0.92
+     - 1.34
    * - Model against transistors (%)
-     - 0.35
-     - 0.34
+     - 0.37
+     - 0.19
 
 The model follows the fault, since it is fitted to the faulted LNA, and still agrees with the
-transistors. NETD stays just under its 1 K stretch limit, because the NEP part grows while the
-noise bandwidth widens from 25.2 to 30.5 GHz.
+transistors. NETD at slow_hot goes over its 1 K stretch row, and the noise bandwidth widens from
+29.7 to 35.6 GHz.

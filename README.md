@@ -92,8 +92,9 @@ model agrees within 0.92% at every corner. NETD is 0.92 K at slow_hot, 0.86 K of
 video-band noise, and 0.09 to 0.17 K at the other corners, where the LNA's noise dominates.
 
 The second planted circuit fault copies the last stage's 66.0 pH into the second stage's
-collector coil. Sign-off catches it at lna_gain, and the model follows it (`make fault-model
-CORNER=slow_hot`, doc/records.rst).
+collector coil. Sign-off catches it at lna_gain (21.9 dB at slow_hot), and the model follows it:
+its lowest fitted resonance moves from 130.6 to 114.3 GHz and its responsivity at slow_hot from
+2.73 to 1.13 MV/W (`make fault-model CORNER=slow_hot`, doc/records.rst).
 
 ### Drawn core
 
