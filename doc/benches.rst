@@ -293,7 +293,8 @@ check took 1160 s and its two faults 104 s. Its transients took:
 
 sqlaw started last in that run, because the benches start in the configuration's order, and
 the longest now come first. The run at commit be0d846, with that order and the pre-warped
-carrier, took 24 min 10 s.
+carrier, took 24 min 10 s. The run at commit d058721, the design as signed off, took
+28 min 10 s with two to four of our recorded runs sharing the machine.
 
 Recorded runs
 -------------

@@ -66,6 +66,10 @@ Operating conditions
      - 100
      - 100
      - uA
+   * - IREF noise at 100 Hz, relative to IREF
+     -
+     - 0.2
+     - ppm/rtHz
    * - Load on each video output
      -
      - 1
@@ -74,6 +78,10 @@ Operating conditions
      - 50
      - 50
      - ohm
+
+IREF's noise passes to the output in proportion to the detector's mismatch, so a noisy
+reference raises NEP on a mismatched die. The 0.2 ppm/rtHz keeps a 3 sigma die within about 10%
+of the nominal NEP (doc/records.rst, NEP over mismatch).
 
 Every figure below was simulated at four corners of process, supply and temperature: tt (2.0 V,
 27 C), slow_hot (ss, wcs passives and HBTs, 1.9 V, 85 C), slow_cold (the same at -20 C) and
@@ -172,7 +180,9 @@ foot.
 
    Video output against input power at tt, transistors and the Verilog-A model
    (``make plot-power``). The model's compression is fitted between -70 and -60 dBm and
-   extrapolated above, where the video amplifier has also left its linear range.
+   extrapolated above. At tt the detector hardly compresses, and the two agree within a few
+   percent up to -50 dBm, where the video amplifier has left its linear range and the
+   transistor point is resp's split figure rather than a real output.
 
 .. figure:: plots/noise_nep.png
 

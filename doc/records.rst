@@ -530,6 +530,17 @@ the 60 mW that the specification states at typical and 2.0 V only. That is 33.4 
 1.9 V supply against 26.4 mA at tt; the run did not split it by block. The power-down clamp on the IBDET gate was widened after this run
 (see Power-down current tail), so its 1.1 and 2.1 us figures here are the old clamp's.
 
+NEP over mismatch on the LNA as signed off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make nep-mismatch CORNER=slow_hot RECORDS_JOBS=2`` at commit f6f6633, after the LNA gave up
+1.9 dB at slow_hot, on the reduced extraction, which writes Q1, Q2 and Q5 back as their eight
+drawn instances each: resp gives 2.738 MV/W and 57.84 nV/rtHz, so 21.13 fW/rtHz nominal. Over
+the 20 samples NEP runs from 21.2 to 49.8 fW/rtHz. The worst is sample 18 (offset -72.1 mV),
+2.36 times nominal, with the testbench's IREF mirror carrying 75% of its output noise power
+(``xiref.xout`` and ``xiref.xdiode``, 83 nV/rtHz each). Every sample is under 50 fW/rtHz, the
+worst by 0.4%, so the readout's IREF noise limit in the datasheet matters.
+
 Model under the LNA coil fault
 ------------------------------
 

@@ -37,7 +37,8 @@ from its layout (capacitance only, our reduction of Magic's netlist) and the LNA
 the coils from their schematics and lumped models. Rows marked (model) come from the Verilog-A
 model. The limits are the specification's, and rows marked open stand in `signoff/pending` with
 their reason. Every row is met except the offset stretch row, which gates nothing, and
-`signoff/pending` is empty. `signoff run signoff/core.toml` ends SIGNOFF PASS.
+`signoff/pending` is empty: `signoff run signoff/ustpixel.toml` and `signoff run
+signoff/core.toml` both end SIGNOFF PASS.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
@@ -118,11 +119,12 @@ order. On the schematic the main pair against the dummy carries 99.5% of the off
 the kit's 10% area sigma for every npn13G2 instance, about 45 instances a detector half would
 bring the 3 sigma offset under 50 mV, at 11 mA more in the pairs (Recorded runs, Offset).
 
-On the offset row's 20 samples at slow_hot, the worst corner, NEP runs from 13.5 to
-36.2 fW/rtHz (`make nep-mismatch CORNER=slow_hot`, extracted core); the worst is sample 11,
-2.68 times nominal. Most of its extra noise is the testbench's IREF mirror, which detector
-mismatch turns into output noise, so the readout's reference current must be quiet: about
-0.2 ppm/rtHz at 100 Hz keeps the 3 sigma die within 10% of nominal NEP.
+On the offset row's 20 samples at slow_hot, the worst corner, NEP runs from 21.2 to
+49.8 fW/rtHz (`make nep-mismatch CORNER=slow_hot`, reduced extraction, the LNA as signed off);
+the worst is sample 18, 2.36 times nominal and just under the 50 fW/rtHz row. 75% of its output
+noise is the testbench's IREF mirror, which detector mismatch turns into output noise, so the
+readout's reference current must be quiet: about 0.2 ppm/rtHz at 100 Hz keeps the 3 sigma die
+within 10% of nominal NEP (datasheet, Operating conditions).
 
 ### Crossed corners
 
