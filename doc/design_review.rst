@@ -25,11 +25,12 @@ Serious findings
      - LNA gain falls at slow_hot (lower fT, tanks detuned low) and rises at fast_cold, so a
        30 dB typical design misses 25 dB at slow_hot.
      - serious
-     - Size at slow_hot first and centre the passband between the extremes. Not done yet:
-       the first cut was tuned at tt.
-     - Recorded: ``signoff sim signoff/ustpixel.toml lna --corner slow_hot`` and
-       ``--corner fast_cold``. The spread is far wider than the plan's 16 dB (see below),
-       so the row ``lna_gain`` is open. CI runs lna at every corner.
+     - Size at slow_hot first and centre the passband between the extremes. The first cut
+       was tuned at tt; every match is now tuned at slow_hot (F1), and the matches give up
+       1.9 dB there to hold the detector in square law at fast_cold (F2).
+     - CI: lna at every corner. The spread is far wider than the plan's 16 dB: 25.7 dB at
+       slow_hot and 45.0 dB at fast_cold (clean-clone CI run at commit d058721), so the row
+       ``lna_gain`` is met with 0.7 dB to spare.
    * - R2
      - The detector's current responsivity is 5 to 10 A/W, not 1 A/W, so -60 dBm plus the
        LNA gain drives the detector out of square law at fast_cold.
