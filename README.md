@@ -140,8 +140,8 @@ at the fast crossing.
 
 ### Sign-off run time
 
-CI's whole run on a clean clone at commit be0d846 took 24 min 10 s on 8 cores, within the
-30 minutes aimed at (23 min 58 s at commit 6d8ad29). Sign-off simulates our reduced extraction
+CI's whole run on a clean clone of the design as signed off (commit 861c92d) took 23 min 56 s on
+8 cores, within the 30 minutes aimed at, and ended SIGNOFF PASS for both configurations. Sign-off simulates our reduced extraction
 of the core (doc/layout.rst), every 140 GHz transient runs under KLU, and resp, sqlaw and the
 model bench stop their detector transients at 14 to 20 ns and extrapolate the final value
 (doc/benches.rst, Run cost). The
