@@ -269,16 +269,17 @@ def main():
     tran = measure.read_columns(folder / "model_detector.txt")
     time, vload, iload, detector = (np.real(measure.column(tran, name)) for name in ("time", "vload", "iload", "vdetector"))
     rest = float(detector[0])
-    levels = {}
+    levels, samples = {}, {}
     for name, windows in (("low", LOW_WINDOWS), ("high", HIGH_WINDOWS)):
-        final, correction = model.settled([value - rest for value in window_means(time, detector, windows)])
+        samples[name] = [value - rest for value in window_means(time, detector, windows)]
+        final, correction = model.settled(samples[name])
         delivered = measure.delivered_power(time, vload, iload, post.TRANSIENT_CARRIER, *windows[-1])
         levels[name] = (delivered, final)
         figures[f"det_{name}_settle_pct"] = 100 * correction / final if final else float("inf")
     (low_power, low_change), (high_power_seen, high_change) = levels["low"], levels["high"]
     responsivity_det, compression = model.square_law(low_power, low_change, high_power_seen, high_change)
-    ratios = [value - rest for value in window_means(time, detector, HIGH_WINDOWS)]
-    settle_ratio = (ratios[2] - ratios[1]) / (ratios[1] - ratios[0]) if ratios[1] != ratios[0] else 0.0
+    first, second, third = samples["high"]
+    settle_ratio = (third - second) / (second - first) if second != first else 0.0
     tau_det = -2e-9 / math.log(settle_ratio) if 0 < settle_ratio < 1 else 3e-9
     transistor = gain_carrier * video_gain * high_change / high_power_seen
 

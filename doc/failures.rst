@@ -276,3 +276,13 @@ by the coils' series resistance, which scales with L, so the operating point had
 failing before. ``gminsteps`` with ``noopiter``, and source stepping, still failed. A 1e15 ohm
 shunt from every node to ground (``rshunt``) converges and reads 11.891 nA, as before
 (``signoff sim signoff/ustpixel.toml pdown --corner tt --at temp=85``).
+
+Reduced netlist read as a schematic
+-----------------------------------
+
+Once sign-off simulated the reduced extraction, the datasheet generator refused the first
+clean-clone run ("core simulated both extracted and schematic"), and the noise plot's caption
+called the core schematic. Both read every ``* core`` heading in ``cells.spice``, and the
+reduced netlist's own first line, ``* core, reduced by layout/extraction.py``, follows
+sign-off's ``* core, extracted by the project``. Both now take sign-off's heading, the first
+for each cell, with a unit test each way in ``tests/test_plots.py``.
