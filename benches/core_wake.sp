@@ -12,6 +12,7 @@ Vss vss 0 0
 Vpd pd_drive vss PWL(0 {vdd} 2u {vdd} 2.0001u 0)
 Rpd pd_drive pd 200
 Xiref iref iref_source
+Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
 
 * the whole LNA as the load of IBL1 to IBL4 and VCAS, its input terminated
 Rrf rfin vss 50
@@ -29,7 +30,7 @@ Vdet det_return vss 0
 
 * the core on its own supply ammeter
 Vcore vdd core_vdd 0
-xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd core_vdd vss core
+xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 gain1 gain2 gain3 gain4 core_vdd vss core
 
 * readout load
 Cvop vop vss 1p

@@ -13,3 +13,32 @@ Xout out gate supply supply sg13_hv_pmos w=40u l=2u as=11.6p ad=11.6p ps=80.58u 
 * tan(pi f h) / (pi h), 0.4% higher at 140 GHz, so every tank reads detuned. The transients
 * drive at 139.43985 GHz, which the rule maps onto exactly 140 GHz (pre-warping).
 .param carrier_tran = 139.43985g
+
+* gain code of stages 2 to 4, as the readout's calibration sets it
+* The sign-off corners' codes are a committed table, which the calib bench checks against
+* the calibration rule at every corner. A deck knows its temperature and supply but not its
+* corner's name, and the four corners differ in those two, so the table is keyed by them. Any
+* other condition gets code 0, stages 2 to 4 off, so that a run outside the table fails its
+* gain instead of passing at a guessed code. A run sets its own code with gain_code >= 0
+* (records runs at other temperatures, the crossed corners, wake at the lowest code).
+.param gain_code = -1
+.param gain_code_lowest = 11
+.subckt gain_setting gain0 gain1 gain2 gain3 gain4 code=-1
+Bcode code 0 v = {code} >= 0 ? {code} :
++ (abs(temper - 27) < 0.5 && abs({vdd} - 2.0) < 0.01) ? 31 :
++ (abs(temper - 85) < 0.5 && abs({vdd} - 1.9) < 0.01) ? 31 :
++ (abs(temper + 20) < 0.5 && abs({vdd} - 1.9) < 0.01) ? 31 :
++ (abs(temper + 20) < 0.5 && abs({vdd} - 2.1) < 0.01) ? {gain_code_lowest} : 0
+
+* each bit at VDD level through 200 ohm, like PD
+Bbit0 drive0 0 v = {vdd} * (floor(v(code)) - 2 * floor(v(code) / 2))
+Bbit1 drive1 0 v = {vdd} * (floor(v(code) / 2) - 2 * floor(v(code) / 4))
+Bbit2 drive2 0 v = {vdd} * (floor(v(code) / 4) - 2 * floor(v(code) / 8))
+Bbit3 drive3 0 v = {vdd} * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
+Bbit4 drive4 0 v = {vdd} * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
+Rbit0 drive0 gain0 200
+Rbit1 drive1 gain1 200
+Rbit2 drive2 gain2 200
+Rbit3 drive3 gain3 200
+Rbit4 drive4 gain4 200
+.ends gain_setting

@@ -11,9 +11,10 @@ Vdd vdd 0 {vdd}
 Vpd pd_drive 0 0
 Rpd pd_drive pd 200
 Xiref iref iref_source
+Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
 Vrf src 0 dc 0 ac 1
 Rsource src rfin 50
-Xpix rfin vop von pd iref vdd 0 pixel
+Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd 0 pixel
 Cvop vop 0 1p
 Cvon von 0 1p
 
@@ -21,7 +22,7 @@ Cvon von 0 1p
 Vp1 rfin2 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout2 0 dc 0 ac 0 portnum 2 z0 50
 Xlna2 rfin2 rfout2 ibl1b ibl2b ibl3b ibl4b vcasb vdd 0 lna
-Xbias2 iref2 0 ibl1b ibl2b ibl3b ibl4b ibdetb ibvidb vcasb vdd 0 bias
+Xbias2 iref2 0 gain0 gain1 gain2 gain3 gain4 ibl1b ibl2b ibl3b ibl4b ibdetb ibvidb vcasb vdd 0 bias
 Xiref2 iref2 iref_source
 Rdetb ibdetb 0 4k
 Rvidb ibvidb 0 10k

@@ -16,9 +16,10 @@ Rpd pd_drive pd 200
 
 * reference current, measured at the pin
 Xiref ref_out iref_source
+Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
 Viref ref_out iref 0
 
-xpix rfin vop von pd iref vdd vss pixel
+xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd vss pixel
 
 * readout load
 Cvop vop vss 1p

@@ -16,6 +16,7 @@ Rpd pd_drive pd 200
 
 * reference current, measured at the pin
 Xiref ref_out iref_source
+Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
 Viref ref_out iref 0
 
 * The pixel is built here from its blocks as in circuits/pixel.sp, with a 0 V ammeter on
@@ -31,7 +32,7 @@ xbal rfout vss inp inn vbdet balun lp={balun_lp} ls={balun_ls} k=0.7
 xroutes inp inn det_return inp_c inn_c vssdet core_routes
 Vdet det_return vss 0
 Vcore vdd core_vdd 0
-xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd core_vdd vss core
+xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 gain1 gain2 gain3 gain4 core_vdd vss core
 
 * readout load
 Cvop vop vss 1p
