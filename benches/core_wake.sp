@@ -12,7 +12,9 @@ Vss vss 0 0
 Vpd pd_drive vss PWL(0 {vdd} 2u {vdd} 2.0001u 0)
 Rpd pd_drive pd 200
 Xiref iref iref_source
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
+* the corner's code, then the lowest code of the table
+.param wake_lowest = 0
+Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code} lowest={wake_lowest}
 
 * the whole LNA as the load of IBL1 to IBL4 and VCAS, its input terminated
 Rrf rfin vss 50
@@ -40,22 +42,27 @@ Cvon von vss 1p
 
 .control
 set num_threads=1
-save v(pd) v(vcas) v(vop) v(von) i(vibl1) i(vibl2) i(vibl3) i(vibl4) i(vdet) i(vcore)
-tran 2n 5u
+* the lowest code of the table first, then the corner's own
+foreach lowest 1 0
+  alterparam wake_lowest = $lowest
+  reset
+  save v(pd) v(vcas) v(vop) v(von) i(vibl1) i(vibl2) i(vibl3) i(vibl4) i(vdet) i(vcore)
+  tran 2n 5u
 
-* The detector's current (IBDET and both pairs) returns through VDET, and the core's
-* supply current carries the video amplifier and the bias tree.
-let pd = v(pd)
-let i_ibl1 = i(vibl1)
-let i_ibl2 = i(vibl2)
-let i_ibl3 = i(vibl3)
-let i_ibl4 = i(vibl4)
-let i_det = i(vdet)
-let i_core = i(vcore)
-let v_vcas = v(vcas)
-let v_out = v(vop) - v(von)
-set wr_singlescale
-set wr_vecnames
-wrdata core_wake_settle.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core v_vcas v_out
+  * The detector's current (IBDET and both pairs) returns through VDET, and the core's
+  * supply current carries the video amplifier and the bias tree.
+  let pd = v(pd)
+  let i_ibl1 = i(vibl1)
+  let i_ibl2 = i(vibl2)
+  let i_ibl3 = i(vibl3)
+  let i_ibl4 = i(vibl4)
+  let i_det = i(vdet)
+  let i_core = i(vcore)
+  let v_vcas = v(vcas)
+  let v_out = v(vop) - v(von)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata core_wake_settle_{$lowest}.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core v_vcas v_out
+end
 .endc
 .end

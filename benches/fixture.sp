@@ -20,15 +20,17 @@ Xout out gate supply supply sg13_hv_pmos w=40u l=2u as=11.6p ad=11.6p ps=80.58u 
 * corner's name, and the four corners differ in those two, so the table is keyed by them. Any
 * other condition gets code 0, stages 2 to 4 off, so that a run outside the table fails its
 * gain instead of passing at a guessed code. A run sets its own code with gain_code >= 0
-* (records runs at other temperatures, the crossed corners, wake at the lowest code).
+* (records runs at other temperatures, the crossed corners), and lowest=1 gives the lowest
+* code of the table (the wake benches).
 .param gain_code = -1
-.param gain_code_lowest = 11
-.subckt gain_setting gain0 gain1 gain2 gain3 gain4 code=-1
-Bcode code 0 v = {code} >= 0 ? {code} :
-+ (abs(temper - 27) < 0.5 && abs({vdd} - 2.0) < 0.01) ? 31 :
-+ (abs(temper - 85) < 0.5 && abs({vdd} - 1.9) < 0.01) ? 31 :
-+ (abs(temper + 20) < 0.5 && abs({vdd} - 1.9) < 0.01) ? 31 :
-+ (abs(temper + 20) < 0.5 && abs({vdd} - 2.1) < 0.01) ? {gain_code_lowest} : 0
+.param code_tt = 31 code_slow_hot = 31 code_slow_cold = 31 code_fast_cold = 11
+.param gain_code_lowest = {min(min(code_tt, code_slow_hot), min(code_slow_cold, code_fast_cold))}
+.subckt gain_setting gain0 gain1 gain2 gain3 gain4 code=-1 lowest=0
+Bcode code 0 v = {lowest} > 0 ? {gain_code_lowest} : {code} >= 0 ? {code} :
++ (abs(temper - 27) < 0.5 && abs({vdd} - 2.0) < 0.01) ? {code_tt} :
++ (abs(temper - 85) < 0.5 && abs({vdd} - 1.9) < 0.01) ? {code_slow_hot} :
++ (abs(temper + 20) < 0.5 && abs({vdd} - 1.9) < 0.01) ? {code_slow_cold} :
++ (abs(temper + 20) < 0.5 && abs({vdd} - 2.1) < 0.01) ? {code_fast_cold} : 0
 
 * each bit at VDD level through 200 ohm, like PD
 Bbit0 drive0 0 v = {vdd} * (floor(v(code)) - 2 * floor(v(code) / 2))

@@ -16,8 +16,12 @@ Rpd pd_drive pd 200
 
 * reference current, measured at the pin
 Xiref ref_out iref_source
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
 Viref ref_out iref 0
+
+* gain code, all fingers selected first and then none, so that every bit's switches are
+* seen in both states in power-down
+.param pdown_code = 31
+Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={pdown_code}
 
 xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd vss pixel
 
@@ -33,11 +37,25 @@ Cvon von vss 1p
 .control
 set num_threads=1
 tran 1n 2.1u
+let ipd = -i(vdd) + i(viref)
+meas tran ipd_all find ipd at=2.1u
+let ipd_all_na = ipd_all*1e9
+echo "ipd_all_na = $&ipd_all_na"
+set ipd_all = "$&ipd_all"
 
-* supply plus reference pin current
+alterparam pdown_code = 0
+reset
+tran 1n 2.1u
+
+* supply plus reference pin current, the larger of the two codes
 let ipd = -i(vdd) + i(viref)
 meas tran ipd_1 find ipd at=1.1u
 meas tran ipd_2 find ipd at=2.1u
+let ipd_none_na = ipd_2*1e9
+echo "ipd_none_na = $&ipd_none_na"
+if $ipd_all > ipd_2
+  let ipd_2 = $ipd_all
+end
 meas tran vg_n find v(xpix.xcore.xbias_gate_n) at=2.1u
 meas tran vg_pdet find v(xpix.xcore.xbias_gate_pdet) at=2.1u
 meas tran vg_pline find v(xpix.xcore.xbias_gate_pline) at=2.1u

@@ -16,7 +16,9 @@ Rpd pd_drive pd 200
 
 * reference current, measured at the pin
 Xiref ref_out iref_source
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
+* the corner's code, then the lowest code of the table
+.param wake_lowest = 0
+Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code} lowest={wake_lowest}
 Viref ref_out iref 0
 
 * The pixel is built here from its blocks as in circuits/pixel.sp, with a 0 V ammeter on
@@ -42,26 +44,31 @@ Cvon von vss 1p
 
 .control
 set num_threads=1
-save v(pd) v(vdd) v(iref) v(vcas) v(vop) v(von) v(vssdet) v(xcore.detp) v(xcore.xvid_emitp) v(xcore.xvid_emitn)
-+ i(vdd) i(viref) i(vibl1) i(vibl2) i(vibl3) i(vibl4) i(vdet) i(vcore)
-tran 2n 5u
+* the lowest code of the table first, then the corner's own, which the figures below read
+foreach lowest 1 0
+  alterparam wake_lowest = $lowest
+  reset
+  save v(pd) v(vdd) v(iref) v(vcas) v(vop) v(von) v(vssdet) v(xcore.detp) v(xcore.xvid_emitp) v(xcore.xvid_emitn)
+  + i(vdd) i(viref) i(vibl1) i(vibl2) i(vibl3) i(vibl4) i(vdet) i(vcore)
+  tran 2n 5u
 
-* settling vectors
-* VDET carries the detector's current (IBDET and both pairs), VCORE the video amplifier
-* and the bias tree.
-let pd = v(pd)
-let i_ibl1 = i(vibl1)
-let i_ibl2 = i(vibl2)
-let i_ibl3 = i(vibl3)
-let i_ibl4 = i(vibl4)
-let i_det = i(vdet)
-let i_core = i(vcore)
-let i_vdd = -i(vdd)
-let v_vcas = v(vcas)
-let v_out = v(vop) - v(von)
-set wr_singlescale
-set wr_vecnames
-wrdata wake_settle.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core i_vdd v_vcas v_out
+  * settling vectors
+  * VDET carries the detector's current (IBDET and both pairs), VCORE the video amplifier
+  * and the bias tree.
+  let pd = v(pd)
+  let i_ibl1 = i(vibl1)
+  let i_ibl2 = i(vibl2)
+  let i_ibl3 = i(vibl3)
+  let i_ibl4 = i(vibl4)
+  let i_det = i(vdet)
+  let i_core = i(vcore)
+  let i_vdd = -i(vdd)
+  let v_vcas = v(vcas)
+  let v_out = v(vop) - v(von)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wake_settle_{$lowest}.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core i_vdd v_vcas v_out
+end
 
 * settled power from VDD and the reference pin
 let power = v(vdd)*(-i(vdd)) + v(iref)*i(viref)

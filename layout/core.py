@@ -32,7 +32,7 @@ CLEAR = {"inp": 1.2, "inn": 1.2}
 STUB = 0.3
 
 PORTS = ["inp", "inn", "vbdet", "vssdet", "vop", "von", "ibl1", "ibl2", "ibl3", "ibl4", "vcas", "iref", "pd",
-         "vdd", "vss"]
+         "gain0", "gain1", "gain2", "gain3", "gain4", "vdd", "vss"]
 LOCAL = ("inp", "inn", "vssdet")
 
 
@@ -288,6 +288,9 @@ DETECTOR_P = "ACEDBACEDB"
 DETECTOR_Q = "BDECABDECA"
 DETECTOR_NETS = {"A": ("detp", "inp"), "B": ("detp", "inn"), "C": ("detn", "vbdet"), "D": ("detn", "vbdet"),
                  "E": ("ibdet", "ibdet")}
+# gain code fingers a bit: pMOS width, its fingers, source resistor length and its segments
+GAIN_FINGERS = [(25.8, 1, 178.8, 2), (51.6, 1, 89.4, 1), (103.2, 2, 44.7, 1), (206.4, 3, 22.35, 1),
+                (412.8, 5, 11.18, 1)]
 # video pair rows, P = xqp (collector VON, base DETN), N = xqn (VOP, DETP), dummies at the ends
 VIDEO_ROWS = ("PNNPPNNP", "NPPNNPPN")
 VIDEO_NETS = {"P": ("von", "detn", "emitp"), "N": ("vop", "detp", "emitn")}
@@ -357,9 +360,8 @@ def floorplan(pcells):
         else:
             mos(row, pcells, "p", 400.0, 2.5, 2, "ibdet", "gate_pdet", "src_ibdet", "src_ibdet")
     rppd(row, pcells, 10.0, 34.62, "vdd", "src_ibdet", "xr_ibdet")
-    for k in range(1, 5):
-        rppd(row, pcells, 4.0, 11.54, "vdd", f"src_ibl{k}", f"xr_ibl{k}")
-        mos(row, pcells, "p", 800.0, 0.5, 4, f"ibl{k}", "gate_pline", f"src_ibl{k}", f"src_ibl{k}")
+    rppd(row, pcells, 4.0, 11.54, "vdd", "src_ibl1", "xr_ibl1")
+    mos(row, pcells, "p", 800.0, 0.5, 4, "ibl1", "gate_pline", "src_ibl1", "src_ibl1")
     rppd(row, pcells, 4.0, 184.6, "vdd", "src_pline", "xr_pline")
     mos(row, pcells, "p", 50.0, 0.5, 1, "gate_pline", "gate_pline", "src_pline", "src_pline")
     rppd(row, pcells, 4.0, 92.31, "vdd", "src_ibvid", "xr_ibvid")
@@ -392,6 +394,22 @@ def floorplan(pcells):
     mos(row, pcells, "n", 1.0, 0.5, 1, "release", "sense", "vss", "vss")
     mos(row, pcells, "p", 10.0, 0.5, 1, "tailcom", "release", "vdd", "vdd")
     rppd(row, pcells, 2.0, 42.8, "emitp", "emitn", "xrdeg")
+    row.skip(3)
+
+    # Gain code: each bit's inverter, pass gate and off clamp, then its finger of stages 2 to 4.
+    # The fingers are cut to this row's height, which leaves the pMOS row no wider. Every net
+    # but the code pins lands on one side of the row, so that it needs no spine.
+    for bit, (width, fingers, length, segments) in enumerate(GAIN_FINGERS):
+        mos(row, pcells, "p", 2.0, 0.5, 1, f"gain{bit}_b", f"gain{bit}", "vdd", "vdd")
+        mos(row, pcells, "n", 1.0, 0.5, 1, f"gain{bit}_b", f"gain{bit}", "vss", "vss")
+        mos(row, pcells, "n", 4.0, 0.5, 1, f"gate_g{bit}", f"gain{bit}", "gate_pline", "vss")
+        mos(row, pcells, "p", 8.0, 0.5, 1, f"gate_g{bit}", f"gain{bit}_b", "gate_pline", "vdd")
+        mos(row, pcells, "p", 2.0, 0.5, 1, f"gate_g{bit}", f"gain{bit}", "vdd", "vdd")
+        for line in (2, 3, 4):
+            ends = ("vdd", f"src_ibl{line}_{bit}") if segments == 2 else (f"src_ibl{line}_{bit}", "vdd")
+            rppd(row, pcells, 2.0, length, *ends, f"xr_ibl{line}_{bit}", segments)
+            mos(row, pcells, "p", width, 0.5, fingers, f"ibl{line}", f"gate_g{bit}", f"src_ibl{line}_{bit}",
+                f"src_ibl{line}_{bit}")
     row.skip(3)
     mim(row, pcells, 36.5, "detp", "vss")
     mim(row, pcells, 36.5, "detn", "vss")

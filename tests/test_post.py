@@ -17,7 +17,7 @@ def _write(path, names, rows):
             handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
 
 
-def _wake_data(folder, taus):
+def _wake_data(folder, taus, name="wake_settle_0.txt"):
     time = np.linspace(0, 5e-6, 20001)
     edge = 2e-6
     pd = np.where(time < edge, 2.0, 0.0)
@@ -29,21 +29,38 @@ def _wake_data(folder, taus):
     names += ["v_vcas", "v_out"]
     columns.append(np.where(time < edge, 0.0, 1.7 * (1 - np.exp(-(time - edge) / 20e-9))))
     columns.append(np.full_like(time, 3e-3))
-    _write(folder / "wake_settle.txt", names, np.array(columns).T)
+    _write(folder / name, names, np.array(columns).T)
 
 
 @pytest.mark.parametrize("taus", [(50e-9, 120e-9), (120e-9, 50e-9)])
 def test_wake_takes_the_slowest_branch(tmp_path, taus):
     _wake_data(tmp_path, taus)
+    _wake_data(tmp_path, (50e-9, 60e-9), "wake_settle_1.txt")
     figures = post.wake(tmp_path)
     assert figures["wakeup_ns"] == pytest.approx(120 * math.log(100), rel=0.01)
     assert min(figures["t_branch0_ns"], figures["t_branch1_ns"]) == pytest.approx(50 * math.log(100), rel=0.01)
     assert figures["t_out_ns"] == 0.0
 
 
-def test_core_wake_reads_its_own_file(tmp_path, capsys):
+@pytest.mark.parametrize("slow", ["wake_settle_0.txt", "wake_settle_1.txt"])
+def test_wake_takes_the_slower_code(tmp_path, slow):
+    for name in ("wake_settle_0.txt", "wake_settle_1.txt"):
+        _wake_data(tmp_path, (200e-9, 50e-9) if name == slow else (100e-9, 50e-9), name)
+    figures = post.wake(tmp_path)
+    assert figures["wakeup_ns"] == pytest.approx(200 * math.log(100), rel=0.01)
+    other = "wakeup_code_ns" if slow.endswith("1.txt") else "wakeup_lowest_ns"
+    assert figures[other] == pytest.approx(100 * math.log(100), rel=0.01)
+
+
+def test_wake_without_the_lowest_code_fails(tmp_path):
     _wake_data(tmp_path, (120e-9, 50e-9))
-    (tmp_path / "wake_settle.txt").rename(tmp_path / "core_wake_settle.txt")
+    with pytest.raises(measure.MeasureError):
+        post.wake(tmp_path)
+
+
+def test_core_wake_reads_its_own_file(tmp_path, capsys):
+    for index in (0, 1):
+        _wake_data(tmp_path, (120e-9, 50e-9), f"core_wake_settle_{index}.txt")
     assert post.main(["core_wake", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["wakeup_ns"]) == pytest.approx(120 * math.log(100), rel=0.01)
@@ -53,7 +70,8 @@ def test_core_wake_reads_its_own_file(tmp_path, capsys):
 
 def test_wake_without_vcas_fails(tmp_path):
     time = np.linspace(0, 5e-6, 101)
-    _write(tmp_path / "wake_settle.txt", ["time", "pd", "i_a"], np.array([time, 2.0 * (time < 2e-6), time * 0 + 1e-4]).T)
+    for index in (0, 1):
+        _write(tmp_path / f"wake_settle_{index}.txt", ["time", "pd", "i_a"], np.array([time, 2.0 * (time < 2e-6), time * 0 + 1e-4]).T)
     with pytest.raises(measure.MeasureError):
         post.wake(tmp_path)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ustpixel import measure, model
+from ustpixel import calibration, measure, model
 
 SOURCE_OHMS = 50.0
 CARRIER = 140e9
@@ -160,6 +160,65 @@ def sqlaw(folder):
             "compression_db": compression, "video_swing_share": high_change / VIDEO_LINEAR}
 
 
+CALIB_NOISE = re.compile(r"^calib_noise_(\d+)\.txt$")
+TABLE_CODE = re.compile(r"^table_code = (\S+)\s*$", re.M)
+# gain steps are held from this code up, where the LNA gives its gain
+STEP_FROM = 10
+
+
+def calib(folder):
+    """The calibration rule at this corner: the code it picks, the rise there and one code up,
+    the table's code, and the LNA's largest gain step from STEP_FROM up."""
+    found = TABLE_CODE.findall((folder / "run.log").read_text()) if (folder / "run.log").exists() else []
+    if len(found) != 1:
+        raise measure.MeasureError("calib: the log gives no single table code")
+    table = float(found[0])
+    if table != round(table):
+        raise measure.MeasureError(f"calib: table code {table} is not a whole number")
+
+    powers, gains = {}, {}
+    for path in sorted(folder.iterdir()):
+        match = CALIB_NOISE.match(path.name)
+        if not match:
+            continue
+        code = int(match.group(1))
+        data = measure.read_columns(path)
+        frequency = np.real(measure.column(data, "frequency"))
+        vload, iload = measure.column(data, "vload"), measure.column(data, "iload")
+        conductance = np.real(iload / vload)
+        powers[code] = measure.noise_power(frequency, np.real(measure.column(data, "output_noise")), conductance)
+        gain = measure.transducer_gain(vload, iload, measure.column(data, "vsource"), SOURCE_OHMS)
+        gains[code] = 10 * np.log10(measure.interpolate(frequency, gain, CARRIER))
+
+    video = measure.read_columns(folder / "calib_video.txt")
+    video_in, video_out = measure.column(video, "vvideo_in"), measure.column(video, "vvideo_out")
+    if abs(video_in[0]) == 0:
+        raise measure.MeasureError("calib: the video gain run gives no input")
+    video_gain = float(np.real(video_out[0] / video_in[0]))
+
+    tran = measure.read_columns(folder / "calib_tran.txt")
+    time = measure.column(tran, "time")
+    delivered = measure.delivered_power(time, measure.column(tran, "vload"), measure.column(tran, "iload"), TRANSIENT_CARRIER, *RESP_WINDOWS[-1])
+    change = settled_change(time, measure.column(tran, "vdetector"), RESP_WINDOWS)[0]
+    if not (delivered > 0 and change > 0):
+        raise measure.MeasureError("calib: no detector response to the test power")
+    responsivity = video_gain * change / delivered
+
+    code = calibration.pick(powers, responsivity)
+    rise = calibration.rises(powers, responsivity)
+    figures = {"code_rule": code, "code_table": table, "table_error": code - table,
+               "rdv_kvw": responsivity / 1e3, "rise_mv": rise[code] * 1e3}
+    if code < calibration.TOP_CODE:
+        figures["rise_above_mv"] = rise[code + 1] * 1e3
+    figures["noise_pdel_nw"] = powers[code] * 1e9
+    figures["gain_db"] = gains[code]
+    steps = [abs(gains[step] - gains[step - 1]) for step in range(STEP_FROM + 1, calibration.TOP_CODE + 1)]
+    figures["gain_step_max_db"] = max(steps)
+    figures["gain_top_db"] = gains[calibration.TOP_CODE]
+    figures["gain_step_from_db"] = gains[STEP_FROM]
+    return figures
+
+
 KICK_EARLY = (0.1e-9, 0.6e-9)
 KICK_LATE = (2.5e-9, 3e-9)
 
@@ -212,15 +271,26 @@ def settling(path):
     return figures
 
 
+def both_codes(folder, stem):
+    """Settling at the corner's own code, and at the table's lowest code, whose slower lines
+    the wake-up must also meet; wakeup_ns is the slower of the two."""
+    figures = settling(folder / f"{stem}_0.txt")
+    lowest = settling(folder / f"{stem}_1.txt")
+    figures["wakeup_code_ns"] = figures["wakeup_ns"]
+    figures["wakeup_lowest_ns"] = lowest["wakeup_ns"]
+    figures["wakeup_ns"] = max(figures["wakeup_ns"], lowest["wakeup_ns"])
+    return figures
+
+
 def wake(folder):
-    return settling(folder / "wake_settle.txt")
+    return both_codes(folder, "wake_settle")
 
 
 def core_wake(folder):
-    return settling(folder / "core_wake_settle.txt")
+    return both_codes(folder, "core_wake_settle")
 
 
-BENCHES = {"core_wake": core_wake, "kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
+BENCHES = {"calib": calib, "core_wake": core_wake, "kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
 
 
 def run(benches, argv=None, description=__doc__):
