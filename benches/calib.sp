@@ -50,6 +50,19 @@ set table_code = "$&table_code"
 let supply = v(vdd)
 set supply = "$&supply"
 
+* the balun's load conductance, driven from its own input alone
+* With stages 2 to 4 nearly off, stage 1 still reaches the detector through the IBL1 line, so
+* the primary's V and I under the antenna's drive no longer give the load at low codes.
+alter vrf acmag = 0
+alter rinject = 50
+alter vinject acmag = 1
+ac lin 60 5g 300g
+let conductance = real(i(l.xpix.xbal.lp) / v(xpix.rfout))
+set loadplot = $curplot
+alter vinject acmag = 0
+alter rinject = 1e9
+alter vrf acmag = 1
+
 * The antenna sits at the die's temperature during calibration, so the source keeps the
 * circuit temperature here, unlike the 290 K source of the lna and sqlaw benches.
 * Every code from the top down, each as one .ac and one .noise run on a 5 GHz grid, which
@@ -75,8 +88,9 @@ foreach code 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9
   let vload = {$acplot}.vload
   let iload = {$acplot}.iload
   let vsource = {$acplot}.vsource
+  let conductance = {$loadplot}.conductance
   let output_noise = onoise_spectrum
-  wrdata calib_noise_{$code}.txt output_noise vload iload vsource
+  wrdata calib_noise_{$code}.txt output_noise conductance vload iload vsource
 end
 
 * KLU from here on: ngspice refuses .noise under KLU, but takes the switch once the noise

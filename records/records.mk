@@ -3,9 +3,11 @@ RECORDS := records/records.toml
 CROSSED := records/crossed.toml
 RECORDS_OUT := build/records
 RECORDS_JOBS ?= 2
-CROSSED_BENCHES := lna wake pdown resp
+CROSSED_BENCHES := lna headroom wake pdown resp
+TEMPSTEP := records/tempstep.toml
+TEMPSTEP_BENCHES := lna resp headroom
 
-.PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed fault-model
+.PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed tempstep fault-model
 
 # NEP on the offset row's 20 samples, over resp's nominal responsivity at the same corner.
 # A missed row must not stop a record, so the two runs may fail; the summary fails on
@@ -39,9 +41,26 @@ avalanche: setup
 pdown-nodes: setup
 	signoff sim $(RECORDS) pdnodes --corner $(CORNER) --at temp=85 --out $(RECORDS_OUT)/pdown_nodes_$(CORNER)
 
-# each block's shortest bench at the crossed corners
+# The crossed corners share their temperature and supply with a sign-off corner, so the code
+# table would give them that corner's code. Each is calibrated first, and its benches run at the
+# code that the rule picks there. A missed row must not stop the record.
 crossed: setup
-	signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner cross_slow,cross_fast -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/crossed
+	for corner in cross_slow cross_fast; do \
+		signoff sim $(CROSSED) calib --corner $$corner --out $(RECORDS_OUT)/crossed_calib_$$corner; \
+		code=$$($(PYTHON) records/summary.py figure $(RECORDS_OUT)/crossed_calib_$$corner calib code_rule) || exit 1; \
+		signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $$corner --at gain_code=$$code -j $(RECORDS_JOBS) \
+			--out $(RECORDS_OUT)/crossed_$$corner; \
+	done
+
+# temperature step: each process end calibrated at 27 C, then run 10 and 20 C either side at
+# that code, for the step after which the readout must calibrate again
+tempstep: setup
+	for end in fast slow; do \
+		signoff sim $(TEMPSTEP) calib --corner $${end}_t27 --out $(RECORDS_OUT)/tempstep_calib_$$end; \
+		code=$$($(PYTHON) records/summary.py figure $(RECORDS_OUT)/tempstep_calib_$$end calib code_rule) || exit 1; \
+		signoff sim $(TEMPSTEP) $(TEMPSTEP_BENCHES) --corner $${end}_t7,$${end}_t17,$${end}_t27,$${end}_t37,$${end}_t47 \
+			--at gain_code=$$code -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/tempstep_$$end; \
+	done
 
 # the model bench on a copy of the tree with the planted LNA coil slip, to show which model
 # figures it moves (sign-off catches it at lna_gain and never runs the model under it)

@@ -246,3 +246,54 @@ def test_transient_carrier_is_the_prewarped_140_ghz_of_the_decks():
     fixture = (Path(__file__).resolve().parent.parent / "benches/fixture.sp").read_text()
     found = re.findall(r"^\.param carrier_tran = (\S+)g$", fixture, re.M)
     assert [float(value) * 1e9 for value in found] == [pytest.approx(post.TRANSIENT_CARRIER, rel=1e-9)]
+
+
+def _calib_data(folder, table_code=12, codes=range(32)):
+    # noise power into a 20 mS load: 1 nW at code 0 and 0.25 uW a code above it, flat over
+    # 5 to 300 GHz; gain 40 dB at code 31, falling 0.5 dB a code
+    frequency = np.linspace(5e9, 300e9, 60)
+    conductance = np.full_like(frequency, 20e-3)
+    zero = np.zeros_like(frequency)
+    for code in codes:
+        power = 1e-9 + 0.25e-6 * code
+        density = np.sqrt(power / (295e9 * 20e-3)) * np.ones_like(frequency)
+        gain = 10 ** ((40 - 0.5 * (31 - code)) / 10)
+        vload = np.full_like(frequency, math.sqrt(2 * gain / (8 * 50) * 50))
+        _write(folder / f"calib_noise_{code}.txt",
+               ["frequency", "output_noise", "conductance", "vload", "vload", "iload", "iload", "vsource", "vsource"],
+               np.array([frequency, density, conductance, vload, zero, vload / 50, zero,
+                         np.ones_like(frequency), zero]).T)
+    _write(folder / "calib_video.txt", ["frequency", "vvideo_in", "vvideo_in", "vvideo_out", "vvideo_out"],
+           [[1e4, 1e-3, 0, 2e-3, 0]])
+    # 1 uW delivered, detector 10 mV a uW with a 3 ns approach: 20 kV/W with the video gain of 2
+    time = np.arange(0, 14e-9, 0.25e-12)
+    carrier = np.sin(2 * np.pi * post.TRANSIENT_CARRIER * time)
+    detector = 10e-3 * (1 - np.exp(-time / 3e-9))
+    _write(folder / "calib_tran.txt", ["time", "vload", "iload", "vdetector"],
+           np.array([time, 0.1 * carrier, 20e-6 * carrier, detector]).T)
+    (folder / "run.log").write_text(f"table_code = {table_code}\n")
+
+
+def test_calib_known_answer(tmp_path):
+    # 20 kV/W x 0.25 uW is 5 mV a code, so code 20 rises exactly 100 mV and 21 rises 105 mV
+    _calib_data(tmp_path, table_code=21)
+    figures = post.calib(tmp_path)
+    assert figures["rdv_kvw"] == pytest.approx(20.0, rel=5e-3)
+    assert figures["code_rule"] in (19, 20)
+    assert figures["rise_above_mv"] == pytest.approx(5 * (figures["code_rule"] + 1), rel=5e-3)
+    assert figures["table_error"] == figures["code_rule"] - 21
+    assert figures["gain_top_db"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["gain_step_max_db"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_calib_without_a_code_fails(tmp_path):
+    _calib_data(tmp_path, codes=[code for code in range(32) if code != 25])
+    with pytest.raises(measure.MeasureError):
+        post.calib(tmp_path)
+
+
+def test_calib_without_table_code_fails(tmp_path):
+    _calib_data(tmp_path)
+    (tmp_path / "run.log").write_text("table_code = twelve\n")
+    with pytest.raises(measure.MeasureError):
+        post.calib(tmp_path)

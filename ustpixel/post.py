@@ -172,7 +172,10 @@ def calib(folder):
     found = TABLE_CODE.findall((folder / "run.log").read_text()) if (folder / "run.log").exists() else []
     if len(found) != 1:
         raise measure.MeasureError("calib: the log gives no single table code")
-    table = float(found[0])
+    try:
+        table = float(found[0])
+    except ValueError:
+        raise measure.MeasureError(f"calib: table code {found[0]!r} is not a number") from None
     if table != round(table):
         raise measure.MeasureError(f"calib: table code {table} is not a whole number")
 
@@ -185,7 +188,7 @@ def calib(folder):
         data = measure.read_columns(path)
         frequency = np.real(measure.column(data, "frequency"))
         vload, iload = measure.column(data, "vload"), measure.column(data, "iload")
-        conductance = np.real(iload / vload)
+        conductance = np.real(measure.column(data, "conductance"))
         powers[code] = measure.noise_power(frequency, np.real(measure.column(data, "output_noise")), conductance)
         gain = measure.transducer_gain(vload, iload, measure.column(data, "vsource"), SOURCE_OHMS)
         gains[code] = 10 * np.log10(measure.interpolate(frequency, gain, CARRIER))
