@@ -21,7 +21,7 @@ Cvon von 0 1p
 Vp1 rfin2 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout2 0 dc 0 ac 0 portnum 2 z0 50
 Xlna2 rfin2 rfout2 ibl1b ibl2b ibl3b ibl4b vcasb vdd 0 lna
-Xbias2 iref2 0 ibl1b ibl2b ibl3b ibl4b ibdetb ibvidb vcasb vdd 0 bias
+Xbias2 iref2 0 ibl1b ibl2b ibl3b ibl4b ibdetb ibvidb vcasb vcdetb vdd 0 bias
 Xiref2 iref2 iref_source
 Rdetb ibdetb 0 4k
 Rvidb ibvidb 0 10k

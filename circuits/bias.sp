@@ -1,6 +1,6 @@
 * bias: degenerated HV-MOS mirror tree, VCAS shunt reference and power-down switches
 
-.subckt bias iref pd ibl1 ibl2 ibl3 ibl4 ibdet ibvid vcas vdd vss
+.subckt bias iref pd ibl1 ibl2 ibl3 ibl4 ibdet ibvid vcas vcdet vdd vss
 
 * power-down inverter
 xinv_p pd_b pd vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
@@ -66,6 +66,17 @@ xr_vcas vcas vcas_b vss rppd w=1u l=182.7u  $ 47.5 kohm, 0.95 V at 20 uA
 xc_vcas vcas vcas_b cap_cmim w=25.8u l=25.8u  $ 1 pF, ten times the base node
 xq_vcas vcas vcas_b vss vss npn13G2 Nx=1  $ shunt, takes what the load leaves of 130 uA
 
+* VCDET
+* A one-finger replica of the detector cascodes, at their current density, sits on
+* 24 kohm. The cascodes then hold their sources at 25 uA x 24 kohm, about 0.6 V, with
+* body effect and VGS matched. VCDET reaches 1.58 V at slow_cold, which leaves too
+* little for a degenerated source, and the feed is a finger of the undegenerated
+* VCAS mirror instead.
+xp_cdet vcdet gate_pcas vdd vdd sg13_hv_pmos w=60u l=1u as=17.4p ad=17.4p ps=120.6u pd=120.6u  $ 25 uA, same as xp_cas
+xn_cdet vcdet vcdet src_cdet vss sg13_hv_nmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u  $ a fortieth of each 800 um cascode
+xr_cdet src_cdet vss vss rppd w=2u l=184.6u  $ 24 kohm
+xc_cdet vcdet vss cap_cmim w=25.8u l=25.8u  $ 1 pF
+
 * power-down gate clamps
 xoff_pdet gate_pdet pd_b vdd vdd sg13_hv_pmos w=40u l=0.5u as=11.6p ad=11.6p ps=80.58u pd=80.58u  $ 4 um left this large gate net still falling at 2 us
 xoff_pline gate_pline pd_b vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
@@ -80,5 +91,6 @@ xoff_ibl4 ibl4 pd vss vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd
 xoff_ibdet ibdet pd vss vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xoff_ibvid ibvid pd vss vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xoff_vcas vcas pd vss vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xoff_vcdet vcdet pd vss vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 .ends bias

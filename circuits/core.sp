@@ -4,11 +4,11 @@
 * so that the level above can carry that route's inductance and resistance.
 .subckt core inp inn vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd vdd vss
 
-xdet inp inn vbdet detp detn ibdet vssdet vdd vss detector
+xdet inp inn vbdet detp detn ibdet vcdet vssdet vdd vss detector
 
 * RF pulls DETP down, so DETN drives the non-inverting input and VOP rises with RF
 xvid detn detp vop von ibvid vdd vss video_amp
 
-xbias iref pd ibl1 ibl2 ibl3 ibl4 ibdet ibvid vcas vdd vss bias
+xbias iref pd ibl1 ibl2 ibl3 ibl4 ibdet ibvid vcas vcdet vdd vss bias
 
 .ends core

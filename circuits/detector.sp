@@ -1,6 +1,6 @@
 * detector: npn13G2 square-law pair, dummy pair and reference diode
 
-.subckt detector inp inn vbdet detp detn ibdet vssdet vdd vss
+.subckt detector inp inn vbdet detp detn ibdet vcdet vssdet vdd vss
 
 * reference diode Q5
 * Eight unit emitters share the 500 uA, so every detector emitter runs at 62.5 uA
@@ -25,47 +25,62 @@ xcbias vbdet vssdet cap_cmim w=18u l=18u
 * main pair Q1 Q2
 * Eight unit emitters a half at Q5's density, 0.5 mA. The 1 mA pair keeps the
 * square-law error under 10% at 20 uW delivered.
-xq1_01 detp inp vssdet vss npn13G2 Nx=1
-xq1_02 detp inp vssdet vss npn13G2 Nx=1
-xq1_03 detp inp vssdet vss npn13G2 Nx=1
-xq1_04 detp inp vssdet vss npn13G2 Nx=1
-xq1_05 detp inp vssdet vss npn13G2 Nx=1
-xq1_06 detp inp vssdet vss npn13G2 Nx=1
-xq1_07 detp inp vssdet vss npn13G2 Nx=1
-xq1_08 detp inp vssdet vss npn13G2 Nx=1
+xq1_01 colp inp vssdet vss npn13G2 Nx=1
+xq1_02 colp inp vssdet vss npn13G2 Nx=1
+xq1_03 colp inp vssdet vss npn13G2 Nx=1
+xq1_04 colp inp vssdet vss npn13G2 Nx=1
+xq1_05 colp inp vssdet vss npn13G2 Nx=1
+xq1_06 colp inp vssdet vss npn13G2 Nx=1
+xq1_07 colp inp vssdet vss npn13G2 Nx=1
+xq1_08 colp inp vssdet vss npn13G2 Nx=1
 
-xq2_01 detp inn vssdet vss npn13G2 Nx=1
-xq2_02 detp inn vssdet vss npn13G2 Nx=1
-xq2_03 detp inn vssdet vss npn13G2 Nx=1
-xq2_04 detp inn vssdet vss npn13G2 Nx=1
-xq2_05 detp inn vssdet vss npn13G2 Nx=1
-xq2_06 detp inn vssdet vss npn13G2 Nx=1
-xq2_07 detp inn vssdet vss npn13G2 Nx=1
-xq2_08 detp inn vssdet vss npn13G2 Nx=1
+xq2_01 colp inn vssdet vss npn13G2 Nx=1
+xq2_02 colp inn vssdet vss npn13G2 Nx=1
+xq2_03 colp inn vssdet vss npn13G2 Nx=1
+xq2_04 colp inn vssdet vss npn13G2 Nx=1
+xq2_05 colp inn vssdet vss npn13G2 Nx=1
+xq2_06 colp inn vssdet vss npn13G2 Nx=1
+xq2_07 colp inn vssdet vss npn13G2 Nx=1
+xq2_08 colp inn vssdet vss npn13G2 Nx=1
 
 * dummy pair Q3 Q4
-xq3_01 detn vbdet vssdet vss npn13G2 Nx=1
-xq3_02 detn vbdet vssdet vss npn13G2 Nx=1
-xq3_03 detn vbdet vssdet vss npn13G2 Nx=1
-xq3_04 detn vbdet vssdet vss npn13G2 Nx=1
-xq3_05 detn vbdet vssdet vss npn13G2 Nx=1
-xq3_06 detn vbdet vssdet vss npn13G2 Nx=1
-xq3_07 detn vbdet vssdet vss npn13G2 Nx=1
-xq3_08 detn vbdet vssdet vss npn13G2 Nx=1
+xq3_01 coln vbdet vssdet vss npn13G2 Nx=1
+xq3_02 coln vbdet vssdet vss npn13G2 Nx=1
+xq3_03 coln vbdet vssdet vss npn13G2 Nx=1
+xq3_04 coln vbdet vssdet vss npn13G2 Nx=1
+xq3_05 coln vbdet vssdet vss npn13G2 Nx=1
+xq3_06 coln vbdet vssdet vss npn13G2 Nx=1
+xq3_07 coln vbdet vssdet vss npn13G2 Nx=1
+xq3_08 coln vbdet vssdet vss npn13G2 Nx=1
 
-xq4_01 detn vbdet vssdet vss npn13G2 Nx=1
-xq4_02 detn vbdet vssdet vss npn13G2 Nx=1
-xq4_03 detn vbdet vssdet vss npn13G2 Nx=1
-xq4_04 detn vbdet vssdet vss npn13G2 Nx=1
-xq4_05 detn vbdet vssdet vss npn13G2 Nx=1
-xq4_06 detn vbdet vssdet vss npn13G2 Nx=1
-xq4_07 detn vbdet vssdet vss npn13G2 Nx=1
-xq4_08 detn vbdet vssdet vss npn13G2 Nx=1
+xq4_01 coln vbdet vssdet vss npn13G2 Nx=1
+xq4_02 coln vbdet vssdet vss npn13G2 Nx=1
+xq4_03 coln vbdet vssdet vss npn13G2 Nx=1
+xq4_04 coln vbdet vssdet vss npn13G2 Nx=1
+xq4_05 coln vbdet vssdet vss npn13G2 Nx=1
+xq4_06 coln vbdet vssdet vss npn13G2 Nx=1
+xq4_07 coln vbdet vssdet vss npn13G2 Nx=1
+xq4_08 coln vbdet vssdet vss npn13G2 Nx=1
+
+* cascodes
+* The cascodes hold each pair's joined collectors at 0.54 to 0.65 V over the corners,
+* well under the kit's guaranteed BVCEO of 1.4 V (SG13G2 Process Specification,
+* section 3.1), whatever VDD and RD do. We use nMOS because the gate takes no current,
+* and the channel noise reaches DETP divided by 1 + gm ro of the pair. At 800 um the
+* VGS stays low enough that VCDET is 0.3 V under VDD at slow_cold. The replica in the
+* bias block is one 20 um finger at the same density.
+xmcasc_p detp vcdet colp vss sg13_hv_nmos w=800u l=0.5u ng=40 as=232p ad=232p ps=1601u pd=1601u
+xmcasc_n detn vcdet coln vss sg13_hv_nmos w=800u l=0.5u ng=40 as=232p ad=232p ps=1601u pd=1601u
+
+* collector RF return
+* About 0.5 pF returns the pairs' 140 GHz and harmonic currents to the emitters,
+* which keeps them out of the cascode and its gate line.
+xccolp colp vssdet cap_cmim w=18u l=18u
+xccoln coln vssdet cap_cmim w=18u l=18u
 
 * loads
-* RD x 1 mA is 0.60 V at tt, the top of the window, because bcs rppd is 10% low
-* and fast_cold still leaves the pairs at VCE = 1.55 V. At 150 um rppd carries
-* 6.6 uA/um, which keeps its 1/f noise under the pairs' shot noise.
+* RD x 1 mA is 0.60 V at tt. At 150 um rppd carries 6.6 uA/um, which keeps its
+* 1/f noise under the pairs' shot noise.
 xrdp vdd detp vss rppd w=150u l=349u
 xrdn vdd detn vss rppd w=150u l=349u
 
