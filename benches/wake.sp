@@ -41,7 +41,8 @@ Cvon von vss 1p
 
 .control
 set num_threads=1
-save v(pd) v(vdd) v(iref) v(vcas) v(vop) v(von) v(vssdet) v(xcore.detp) v(xcore.xvid_emitp) v(xcore.xvid_emitn)
+save v(pd) v(vdd) v(iref) v(vcas) v(vop) v(von) v(vssdet) v(xcore.detp) v(xcore.xdet_colp) v(xcore.xdet_coln)
++ v(xcore.xvid_emitp) v(xcore.xvid_emitn) v(xcore.vcdet)
 + i(vdd) i(viref) i(vibl1) i(vibl2) i(vibl3) i(vibl4) i(vdet) i(vcore)
 tran 2n 5u
 
@@ -68,12 +69,18 @@ meas tran power_avg avg power from=4.5u to=5u
 let power_mw = power_avg*1e3
 
 * settled DC window
+* The detector's VCE is the higher of the two pairs' collectors over the emitter return.
 * The video tails are resistors, so each tail's headroom is its emitter voltage.
 meas tran detp find v(xcore.detp) at=5u
+meas tran colp find v(xcore.xdet_colp) at=5u
+meas tran coln find v(xcore.xdet_coln) at=5u
 meas tran det_emitter find v(vssdet) at=5u
+meas tran vcdet find v(xcore.vcdet) at=5u
 meas tran tail_p find v(xcore.xvid_emitp) at=5u
 meas tran tail_n find v(xcore.xvid_emitn) at=5u
-let det_vce_v = detp - det_emitter
+let det_vce_v = (colp + coln + abs(colp - coln)) / 2 - det_emitter
+let casc_vds_v = detp - colp
+let vcdet_v = vcdet
 let detp_v = detp
 let tail_p_margin_v = tail_p
 let tail_n_margin_v = tail_n
@@ -96,6 +103,8 @@ let vcas_v = vcas
 
 echo "power_mw = $&power_mw"
 echo "det_vce_v = $&det_vce_v"
+echo "casc_vds_v = $&casc_vds_v"
+echo "vcdet_v = $&vcdet_v"
 echo "detp_v = $&detp_v"
 echo "tail_p_margin_v = $&tail_p_margin_v"
 echo "tail_n_margin_v = $&tail_n_margin_v"
