@@ -156,7 +156,30 @@ def _resp_data(folder, log=True):
     _write(folder / "resp_noise.txt", ["frequency", "output_noise"], [[100, 40e-9]])
     if log:
         (folder / "run.log").write_text("onoise_n.xpix.xcore.xdet.xrdp.nr1 = 1.0e-08\n"
-                                        "onoise_n.xpix.xcore.xdet.xrdp.nr1_body 1/f noise = 9.0e-09\n")
+                                        "onoise_n.xpix.xcore.xdet.xrdp.nr1_body 1/f noise = 9.0e-09\n"
+                                        + _cascode_log(("xpix.xcore.xdet.xmcasc_p", "xpix.xcore.xdet.xmcasc_n")))
+    (folder / "cells.spice").write_text(SCHEMATIC_CASCODES)
+
+
+SCHEMATIC_CASCODES = """.subckt detector inp inn vbdet detp detn ibdet vcdet vssdet vdd vss
+xmcasc_p detp vcdet colp vss sg13_hv_nmos w=800u l=0.5u ng=40
+xmcasc_n detn vcdet coln vss sg13_hv_nmos w=800u l=0.5u ng=40
+xoff_vcdet vcdet pd vss vss sg13_hv_nmos w=4u l=0.5u
+.ends detector
+"""
+# extraction names devices by number and may put the source first
+EXTRACTED_CASCODES = """.subckt core inp inn vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd vdd vss
+X57 xdet_colp vcdet detp vss sg13_hv_nmos ad=2.7e-10 w=0.0008 l=0.5u ng=40
+X58 detn vcdet xdet_coln vss sg13_hv_nmos ad=2.7e-10 w=0.0008 l=0.5u ng=40
+X59 xbias_pd_b pd vss vss sg13_hv_nmos w=2e-06 l=0.5u
+.ends core
+"""
+
+
+def _cascode_log(paths, values=(3e-9, 4e-9)):
+    lines = [f"onoise_n.{path}.nsg13_hv_nmos = {value:.4e}\n" for path, value in zip(paths, values)]
+    lines += [f"onoise_n.{path}.nsg13_hv_nmos_flicker = 1.0e-08\n" for path in paths]
+    return "".join(lines) + "onoise_n.xpix.xlna.x57.nsg13_hv_nmos = 1.0e-06\n"
 
 
 def test_resp_figures(tmp_path):
@@ -172,6 +195,27 @@ def test_resp_figures(tmp_path):
     assert figures["nep_fw"] == pytest.approx(4.0, rel=3e-3)
     assert figures["vn100_n_xpix_xcore_xdet_xrdp_nr1_nv"] == pytest.approx(10.0)
     assert not any("body" in name for name in figures)
+
+
+def test_resp_cascode_share(tmp_path):
+    _resp_data(tmp_path)
+    assert post.resp(tmp_path)["vn100_cascode_nv"] == pytest.approx(5.0)
+
+
+def test_resp_cascode_share_on_the_extracted_core(tmp_path):
+    _resp_data(tmp_path)
+    (tmp_path / "cells.spice").write_text(EXTRACTED_CASCODES)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text() + _cascode_log(("xpix.xcore.x57", "xpix.xcore.x58"), (6e-9, 8e-9)))
+    assert post.cascode_devices(EXTRACTED_CASCODES) == {"x57", "x58"}
+    assert post.resp(tmp_path)["vn100_cascode_nv"] == pytest.approx(10.0)
+
+
+def test_resp_without_cascodes_fails(tmp_path):
+    _resp_data(tmp_path)
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_CASCODES.replace("colp", "detp_c"))
+    with pytest.raises(measure.MeasureError):
+        post.resp(tmp_path)
 
 
 def test_resp_without_resistor_noise_fails(tmp_path):

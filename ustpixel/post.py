@@ -88,6 +88,12 @@ def source_temperature(log):
 # three windows 2 ns apart on the detector's exponential approach, for its final value
 RESP_WINDOWS = [(8.5e-9, 9.5e-9), (10.5e-9, 11.5e-9), (12.5e-9, 13.5e-9)]
 RESISTOR_NOISE = re.compile(r"^onoise_(\S+\.nr\w*) = (\S+)\s*$", re.M)
+NMOS_NOISE = re.compile(r"^onoise_n\.(\S+)\.(\w+)\.nsg13_hv_nmos = (\S+)\s*$", re.M)
+# the detector cascodes run from DETP or DETN to a pair's joined collectors, which the
+# extracted core names after the detector instance
+CASCODE_OUTPUTS = {"detp", "detn"}
+CASCODE_SOURCES = {"colp", "coln", "xdet_colp", "xdet_coln"}
+CASCODE_PARENTS = {"xdet", "xcore"}
 
 
 def resp(folder):
@@ -124,7 +130,35 @@ def resp(folder):
         raise measure.MeasureError("resp: the log lists no resistor's noise at 100 Hz")
     for name, value in dict(shares).items():
         figures["vn100_" + re.sub(r"\W", "_", name) + "_nv"] = float(value) * 1e9
+    figures["vn100_cascode_nv"] = cascode_noise(folder / "cells.spice", log.read_text()) * 1e9
     return figures
+
+
+def cascode_devices(netlist):
+    """Instance names of the detector cascodes in a netlist, lower case as ngspice prints them.
+
+    Extraction may swap a MOS device's drain and source, so either order is taken."""
+    names = set()
+    for line in netlist.lower().splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].startswith("x") or words[5] != "sg13_hv_nmos":
+            continue
+        ends = {words[1], words[3]}
+        if ends & CASCODE_OUTPUTS and ends & CASCODE_SOURCES:
+            names.add(words[0])
+    return names
+
+
+def cascode_noise(netlist, log):
+    """Root-sum-square of the two detector cascodes' shares of the output noise."""
+    if not netlist.exists():
+        raise measure.MeasureError(f"resp: no netlist {netlist.name} beside the run")
+    names = cascode_devices(netlist.read_text())
+    shares = [float(value) for path, name, value in NMOS_NOISE.findall(log)
+              if name in names and path.split(".")[-1] in CASCODE_PARENTS]
+    if len(names) != 2 or len(shares) != 2:
+        raise measure.MeasureError(f"resp: {len(names)} detector cascodes in the netlist and {len(shares)} in the noise listing, not two")
+    return float(np.hypot(*shares))
 
 
 SQLAW_LOW = [(4.5e-9, 5.5e-9), (6.5e-9, 7.5e-9), (8.5e-9, 9.5e-9)]
