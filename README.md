@@ -74,9 +74,17 @@ fast_cold before).
 
 The detector and video amplifier give 7.33 kV/W per watt delivered to the balun at slow_hot and
 14.3 kV/W at tt, with a video gain of 1.78 to 1.89 and a video bandwidth of 8.6 to 11.8 MHz. The
-drawn detector inputs carry about 42 fF of wiring each, and the balun is tuned for it. The
-detector's VCE reaches 1.54 V at fast_cold, over the kit's guaranteed BVCEO of 1.4 V (Recorded
-runs, R5), which is still open in the design-review table.
+drawn detector inputs carry about 42 fF of wiring each, and the balun is tuned for it. As
+signed off, the detector's VCE reaches 1.54 V at fast_cold, over the kit's guaranteed BVCEO of
+1.4 V (Recorded runs, R5).
+
+Each detector half now has an sg13_hv nMOS cascode (800/0.5 um) between its pair's joined
+collectors and DETP or DETN. Its gate line, VCDET, comes from a one-finger replica on 24 kohm in
+the bias block, fed 25 uA from the VCAS mirror and pulled to VSS in power-down. On the schematic
+the pairs' VCE at rest is 0.54 V at fast_cold and at most 0.65 V elsewhere, and at 20 uW
+delivered to the balun the least VCE is 0.48 V (fast_cold) and the least cascode VDS 0.49 V
+(slow_cold). The drawn core and its extraction predate the cascodes, so sign-off refuses the
+core's benches until the layout is redrawn, and the table above is still the design as signed off.
 
 The pixel has no logic: PD is a static level and no clock runs, so there is no RTL, flow or
 slack row.
