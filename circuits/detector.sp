@@ -68,9 +68,10 @@ xq4_08 coln vbdet vssdet vss npn13G2 Nx=1
 * section 3.1), whatever VDD and RD do. We use nMOS because the gate takes no current,
 * and the channel noise reaches DETP divided by 1 + gm ro of the pair. At 800 um the
 * VGS stays low enough that VCDET is 0.3 V under VDD at slow_cold. The replica in the
-* bias block is one 20 um finger at the same density.
-xmcasc_p detp vcdet colp vss sg13_hv_nmos w=800u l=0.5u ng=40 as=232p ad=232p ps=1601u pd=1601u
-xmcasc_n detn vcdet coln vss sg13_hv_nmos w=800u l=0.5u ng=40 as=232p ad=232p ps=1601u pd=1601u
+* bias block is a 20 um device at the same density. Each is drawn as 160 fingers of 5 um,
+* in two halves crossed between the video rows.
+xmcasc_p detp vcdet colp vss sg13_hv_nmos w=800u l=0.5u ng=160 as=155p ad=152p ps=882u pd=861u
+xmcasc_n detn vcdet coln vss sg13_hv_nmos w=800u l=0.5u ng=160 as=155p ad=152p ps=882u pd=861u
 
 * collector RF return
 * About 0.5 pF returns the pairs' 140 GHz and harmonic currents to the emitters,

@@ -286,7 +286,7 @@ def mim(row, pcells, side, top_net, bottom_net):
 # feeds are mirror images, and rows P, Q, Q, P put every device's centroid in the middle.
 DETECTOR_P = "ACEDBACEDB"
 DETECTOR_Q = "BDECABDECA"
-DETECTOR_NETS = {"A": ("detp", "inp"), "B": ("detp", "inn"), "C": ("detn", "vbdet"), "D": ("detn", "vbdet"),
+DETECTOR_NETS = {"A": ("colp", "inp"), "B": ("colp", "inn"), "C": ("coln", "vbdet"), "D": ("coln", "vbdet"),
                  "E": ("ibdet", "ibdet")}
 # gain code fingers a bit: pMOS width, its fingers, source resistor length and its segments
 GAIN_FINGERS = [(25.8, 1, 178.8, 2), (51.6, 1, 89.4, 1), (103.2, 2, 44.7, 1), (206.4, 3, 22.35, 1),
@@ -320,9 +320,9 @@ def floorplan(pcells):
     """The rows from the bottom up."""
     rows = []
 
-    # Fingers are up to 200 um tall, as tall as the resistors beside them, because every
-    # finger is a device of its own in the extracted netlist and each one slows the 140 GHz
-    # transients. Each bias resistor sits next to its transistor.
+    # Fingers are up to 200 um tall in the nMOS row, as tall as the video resistors beside them,
+    # and up to about 175 um in the pMOS row, which keeps the core within its old area with the
+    # cascodes and the gain fingers added. Each bias resistor sits next to its transistor.
 
     # video loads and tails (ABBA, so that each pair shares its centroid), nMOS mirror
     row = Row("row_nmos")
@@ -356,13 +356,13 @@ def floorplan(pcells):
     rppd(row, pcells, 10.0, 173.1, "vdd", "src_pdet", "xr_pdet")
     for unit in "IIIDIIIIDIII":
         if unit == "D":
-            mos(row, pcells, "p", 400.0, 2.5, 2, "gate_pdet", "gate_pdet", "src_pdet", "src_pdet")
+            mos(row, pcells, "p", 400.0, 2.5, 4, "gate_pdet", "gate_pdet", "src_pdet", "src_pdet")
         else:
-            mos(row, pcells, "p", 400.0, 2.5, 2, "ibdet", "gate_pdet", "src_ibdet", "src_ibdet")
+            mos(row, pcells, "p", 400.0, 2.5, 4, "ibdet", "gate_pdet", "src_ibdet", "src_ibdet")
     rppd(row, pcells, 10.0, 34.62, "vdd", "src_ibdet", "xr_ibdet")
     rppd(row, pcells, 4.0, 11.54, "vdd", "src_ibl1", "xr_ibl1")
-    mos(row, pcells, "p", 800.0, 0.5, 4, "ibl1", "gate_pline", "src_ibl1", "src_ibl1")
-    rppd(row, pcells, 4.0, 184.6, "vdd", "src_pline", "xr_pline")
+    mos(row, pcells, "p", 800.0, 0.5, 5, "ibl1", "gate_pline", "src_ibl1", "src_ibl1")
+    rppd(row, pcells, 4.0, 184.6, "vdd", "src_pline", "xr_pline", 2)
     mos(row, pcells, "p", 50.0, 0.5, 1, "gate_pline", "gate_pline", "src_pline", "src_pline")
     rppd(row, pcells, 4.0, 92.31, "vdd", "src_ibvid", "xr_ibvid")
     mos(row, pcells, "p", 100.0, 0.5, 1, "ibvid", "gate_pline", "src_ibvid", "src_ibvid")
@@ -396,6 +396,14 @@ def floorplan(pcells):
     rppd(row, pcells, 2.0, 42.8, "emitp", "emitn", "xrdeg")
     row.skip(3)
 
+    # VCDET replica, its bypass and its power-down pull-down
+    mos(row, pcells, "p", 60.0, 1.0, 1, "vcdet", "gate_pcas", "vdd", "vdd")
+    mos(row, pcells, "n", 20.0, 0.5, 1, "vcdet", "vcdet", "src_cdet", "vss")
+    rppd(row, pcells, 2.0, 184.6, "src_cdet", "vss", "xr_cdet", 2)
+    mim(row, pcells, 25.8, "vcdet", "vss")
+    mos(row, pcells, "n", 4.0, 0.5, 1, "vcdet", "pd", "vss", "vss")
+    row.skip(3)
+
     # Gain code: each bit's inverter, pass gate and off clamp, then its finger of stages 2 to 4.
     # The fingers are cut to this row's height, which leaves the pMOS row no wider. Every net
     # but the code pins lands on one side of the row, so that it needs no spine.
@@ -417,15 +425,21 @@ def floorplan(pcells):
     mim(row, pcells, 36.0, "von", "vss")
     rows.append(row)
 
-    # video pair, two rows
+    # video pair, two rows, each ending in half of both detector cascodes, crossed between the
+    # rows so that the two share a centroid. Fingers of 5 um keep them to the height of the
+    # HBT rows, and DETP and DETN already run in these channels.
     for k, pattern in enumerate(VIDEO_ROWS):
         row = Row(f"row_video{k}")
         video_row(row, pcells, pattern)
+        row.skip(3)
+        for half in ("pn" if k == 0 else "np"):
+            mos(row, pcells, "n", 400.0, 0.5, 80, f"det{half}", "vcdet", f"col{half}", "vss")
         rows.append(row)
 
     # detector array, four rows, with the centre-tap resistor and bypass at the right.
     # INP and INN run on either side of the emitter return and swap sides in the inner rows,
     # so that both see the same neighbours and reach as far from their pins.
+    # The collector capacitors sit beside the centre-tap bypass.
     spans = []
     for k, pattern in enumerate((DETECTOR_P, DETECTOR_Q, DETECTOR_Q, DETECTOR_P)):
         row = Row(f"row_detector{k}", ("inp", "vssdet", "inn") if k in (0, 3) else ("inn", "vssdet", "inp"))
@@ -436,6 +450,8 @@ def floorplan(pcells):
             rppd(row, pcells, 2.0, 0.8, "ibdet", "vbdet", "xrbias")
         elif k == 3:
             mim(row, pcells, 18.0, "vbdet", "vssdet")
+            mim(row, pcells, 18.0, "colp", "vssdet")
+            mim(row, pcells, 18.0, "coln", "vssdet")
         rows.append(row)
     left = min(s[0] for s in spans)
     right = max(s[1] for s in spans)

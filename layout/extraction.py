@@ -14,6 +14,7 @@ MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 HBT_MODEL = "npn13g2"
 # The balun's secondary resonates with the detector's input, so the inputs keep all their coupling
 KEEP = ("inp", "inn")
+DETECTOR_INNER = {"colp": "xdet_colp", "coln": "xdet_coln"}
 JUNCTION = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
           "a": 1e-18}
@@ -193,12 +194,13 @@ def drawn_units():
     sys.path.insert(0, str(ROOT))
     from layout import core
 
-    # The dummies stay folded: they carry no current, so their draw moves nothing.
+    # The dummies stay folded: they carry no current, so their draw moves nothing. The pairs'
+    # collectors are nets of the detector alone, which the extraction names after the instance.
     units = {}
     for pattern in (core.DETECTOR_P, core.DETECTOR_Q):
         for letter in pattern:
             collector, base = core.DETECTOR_NETS[letter]
-            units[(collector, base, "vssdet")] = 1
+            units[(DETECTOR_INNER.get(collector, collector), base, "vssdet")] = 1
     return units
 
 

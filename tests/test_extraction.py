@@ -118,5 +118,5 @@ def test_missing_ends_fails():
 
 def test_detector_units_from_layout():
     units = extraction.drawn_units()
-    for nets in (("detp", "inp", "vssdet"), ("detp", "inn", "vssdet"), ("ibdet", "ibdet", "vssdet")):
+    for nets in (("xdet_colp", "inp", "vssdet"), ("xdet_colp", "inn", "vssdet"), ("ibdet", "ibdet", "vssdet")):
         assert units[nets] == 1
