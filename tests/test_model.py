@@ -100,3 +100,42 @@ def test_radiometer_equation():
     assert model.radiometer_equation(1155.0, 15e9, 3.125e-3) == pytest.approx(0.1687, abs=1e-4)
     with pytest.raises(MeasureError):
         model.radiometer_equation(1155.0, 0.0, 3.125e-3)
+
+
+def clip_sweep(gain=1.88, limit=0.85, soft=1.0, sharpness=20.0):
+    current = np.linspace(-1.5e-3, 3e-3, 181)
+    change = 530.0 * current
+    output = model.video_law(change, gain, limit, soft, sharpness)
+    # the other side folds back, as the transistors do
+    output = np.where(current < 0, np.maximum(output, -0.6 + 0.3 * np.maximum(-change - 0.5, 0)), output)
+    return current, change, output
+
+
+def test_video_law_keeps_its_gain_and_holds_its_limit():
+    slope = (model.video_law(1e-6, 1.84, 0.75, 0.8, 17.6) - model.video_law(-1e-6, 1.84, 0.75, 0.8, 17.6)) / 2e-6
+    assert slope == pytest.approx(1.84, rel=1e-6)
+    assert model.video_law(1.04, 1.84, 0.75, 0.8, 17.6) == pytest.approx(0.75, abs=1e-3)
+    assert model.video_law(-1.04, 1.84, 0.75, 0.8, 17.6) == pytest.approx(-0.75, abs=1e-3)
+
+
+def test_video_fit_gives_back_the_law_and_the_other_side():
+    current, change, output = clip_sweep()
+    limit, soft, sharpness, worst, floor = model.fit_video_law(current, change + 0.01, output - 0.02, 1.88)
+    assert limit == pytest.approx(0.85, rel=0.01)
+    assert soft == pytest.approx(1.0, rel=0.05)
+    assert worst < 1e-3
+    assert floor == pytest.approx(-0.6, abs=0.01)
+
+
+def test_video_fit_refuses_garbled_or_short_sweeps():
+    current, change, output = clip_sweep()
+    with pytest.raises(MeasureError):
+        model.fit_video_law(current[::-1], change[::-1], output[::-1], 1.88)
+    with pytest.raises(MeasureError):
+        model.fit_video_law(current, -change, output, 1.88)
+    with pytest.raises(MeasureError):
+        model.fit_video_law(current, change, -output, 1.88)
+    with pytest.raises(MeasureError):
+        model.fit_video_law(current[:80], change[:80], output[:80], 1.88)
+    with pytest.raises(MeasureError):
+        model.fit_video_law(current, change, np.full_like(output, np.nan), 1.88)

@@ -85,6 +85,56 @@ def square_law(low_power, low_change, high_power, high_change):
     return responsivity, slope * responsivity
 
 
+def video_law(change, gain, limit, soft, sharpness):
+    """VOP - VON of the video stage for a change of DETN - DETP, as in models/ustpixel.va.
+
+    A tanh of input scale `soft` gives the pair's gradual compression, and a clip of order
+    `sharpness` holds the output under `limit`. The slope at zero is exactly `gain`."""
+    drive = gain * soft * np.tanh(np.asarray(change, dtype=float) / soft)
+    ratio = drive / limit
+    return drive / (1 + (ratio * ratio + 1e-12) ** (0.5 * sharpness)) ** (1 / sharpness)
+
+
+def fit_video_law(current, change, output, gain):
+    """limit, soft and sharpness of video_law fitted to a DC sweep of the current drawn from DETP.
+
+    The fit takes the side that the detector drives (DETN - DETP rising from rest) as far as
+    the input still follows the current, because past that the detector's pair saturates and
+    the points crowd at the end. Returns (limit, soft, sharpness, worst residue in V, lowest
+    output on the other side)."""
+    current, change, output = (np.asarray(values, dtype=float) for values in (current, change, output))
+    if current.size < 20 or not (current.shape == change.shape == output.shape) or np.any(np.diff(current) <= 0):
+        raise MeasureError("video fit needs a rising current sweep with one input and output a point")
+    if not (np.all(np.isfinite(change)) and np.all(np.isfinite(output)) and gain > 0):
+        raise MeasureError("video fit needs finite points and a positive small-signal gain")
+    if not current[0] < 0 < current[-1]:
+        raise MeasureError("video fit: the sweep must cross zero current")
+    change = change - np.interp(0.0, current, change)
+    output = output - np.interp(0.0, current, output)
+
+    follows = np.gradient(change, current)
+    at_rest = np.interp(0.0, current, follows)
+    if not at_rest > 0:
+        raise MeasureError("video fit: DETN - DETP does not rise with the current drawn from DETP")
+    driving = current >= 0
+    driven = driving & (np.cumsum(driving & (follows <= 0.5 * at_rest)) == 0)
+    fitted, measured = change[driven], output[driven]
+    if fitted.size < 10 or not np.all(np.diff(fitted) > 0):
+        raise MeasureError("video fit: too few points on the driven side")
+    top = float(np.max(measured))
+    if not top > 0:
+        raise MeasureError("video fit: the output does not rise with the input")
+    if fitted[-1] * gain < 1.2 * top:
+        raise MeasureError("video fit: the sweep stops short of the clip")
+
+    def residue(parameters):
+        return video_law(fitted, gain, *parameters) - measured
+
+    result = least_squares(residue, [top, 1.0, 10.0], bounds=([0.2 * top, 0.05, 2.0], [5 * top, 20.0, 60.0]))
+    limit, soft, sharpness = (float(value) for value in result.x)
+    return limit, soft, sharpness, float(np.max(np.abs(result.fun))), float(np.min(output[current < 0]))
+
+
 def white_and_flicker(frequency, noise, white_at, flicker_at):
     """White density (V2/Hz) at white_at and the 1/f corner from the density at flicker_at."""
     frequency, noise = np.asarray(frequency, dtype=float), np.asarray(noise, dtype=float)
