@@ -9,6 +9,9 @@
 //   tau_det   s     detector node settling                                            detector transient
 //   a_video   V/V   video gain                                                        video .ac
 //   tau_video s     video pole, with the 1 pF loads                                   video .ac
+//   v_limit   V     video output limit                                                video DC sweep
+//   v_soft    V     input scale of the video pair's gradual compression               video DC sweep
+//   n_clip    -     order of the clip at v_limit                                      video DC sweep
 //   v_common  V     output common mode                                                operating point
 //   s_white   V2/Hz white noise at DETN - DETP                                        chain .noise
 //   f_corner  Hz    its 1/f corner                                                    chain .noise
@@ -24,7 +27,8 @@
 //   wave at the LNA output  a = sqrt(g_peak) H1(s) H2(s) H3(s) H4(s) V(rfin), into r_wave
 //   detected power          p = a^2 / r_wave, low-passed by tau_det
 //   detector output         v_det = b r_det (p + p_n) / (1 + c_det (p + p_n))
-//   video output            V(vop) - V(von) = a_video v_det / (1 + s tau_video)
+//   video drive             d = a_video v_soft tanh(v_det / v_soft)
+//   video output            V(vop) - V(von) = d / (1 + |d / v_limit|^n_clip)^(1 / n_clip) / (1 + s tau_video)
 // Each H is a parallel RLC of 1 ohm driven by 1 A/V, so its peak is 1 at its own resonance.
 
 `include "constants.vams"
@@ -49,6 +53,9 @@ module ustpixel(rfin, vop, von, pd, iref, vdd, vss);
     parameter real tau_det = 3e-9 from (0:inf);
     parameter real a_video = 1.8 from [0:inf);
     parameter real tau_video = 16e-9 from (0:inf);
+    parameter real v_limit = 0.85 from (0:inf);
+    parameter real v_soft = 1.0 from (0:inf);
+    parameter real n_clip = 20 from [2:60];
     parameter real v_common = 1.0;
     parameter real s_white = 1e-16 from [0:inf);
     parameter real f_corner = 1e3 from [0:inf);
@@ -65,7 +72,7 @@ module ustpixel(rfin, vop, von, pd, iref, vdd, vss);
     parameter real r_out = 10 from (0:inf);
     parameter real v_switch = 0.02 from (0:inf);
 
-    real omega_one, omega_two, omega_three, omega_four, wave, total, law, fluctuation, target;
+    real omega_one, omega_two, omega_three, omega_four, wave, total, law, fluctuation, target, drive, ratio;
 
     analog begin
         omega_one = 2 * `M_PI * f_one;
@@ -108,8 +115,11 @@ module ustpixel(rfin, vop, von, pd, iref, vdd, vss);
         I(detected) <+ flicker_noise(V(bias) * V(bias) * s_white * f_corner, 1, "video_flicker");
         I(detected) <+ white_noise(self_mix * 2 * pow(V(bias) * fluctuation, 2) / b_noise, "self_mixing");
 
-        // video amplifier
-        I(video) <+ V(video) + tau_video * ddt(V(video)) - a_video * V(detected);
+        // video amplifier, compression ahead of its pole
+        // The small term keeps pow's argument off zero, where its derivative is not defined.
+        drive = a_video * v_soft * tanh(V(detected) / v_soft);
+        ratio = drive / v_limit;
+        I(video) <+ V(video) + tau_video * ddt(V(video)) - drive / pow(1 + pow(ratio * ratio + 1e-12, 0.5 * n_clip), 1 / n_clip);
         I(vop, vss) <+ (V(vop, vss) - v_common - 0.5 * V(video)) / r_out;
         I(von, vss) <+ (V(von, vss) - v_common + 0.5 * V(video)) / r_out;
 
