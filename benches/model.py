@@ -30,6 +30,9 @@ WAKE_EDGE = 1e-6
 WAKE_STOP = 2.5e-6
 WAKE_FINAL = 0.3e-6
 
+# video stage's DC sweep, a current drawn from DETP as the detector's pair draws it
+CLIP_SWEEP = (-1.5e-3, 3e-3, 25e-6)
+
 # model transient, CW from the start
 MODEL_STEP = 0.05e-12
 MODEL_STOP = 80e-9
@@ -58,6 +61,8 @@ BLOCKS = """\
 {pixel}
 * differential test current into the detector outputs, for the video gain
 Ivideo xpix.xcore.detp xpix.xcore.detn dc 0 ac 0
+* current drawn from DETP alone, for the video stage's large-signal transfer
+Iclip xpix.xcore.detp 0 dc 0
 
 * 140 GHz injection at the balun's input, open until the last run
 Vinject inject 0 dc 0 ac 0
@@ -99,6 +104,12 @@ let vvideo_in = v(xpix.xcore.detn) - v(xpix.xcore.detp)
 let vvideo_out = v(vop) - v(von)
 wrdata model_video.txt vvideo_in vvideo_out
 alter ivideo acmag = 0
+
+* video transfer out to its clip both ways
+dc iclip {clip_sweep}
+let vvideo_in = v(xpix.xcore.detn) - v(xpix.xcore.detp)
+let vvideo_out = v(vop) - v(von)
+wrdata model_video_dc.txt vvideo_in vvideo_out
 
 * power delivered into the balun a volt of injection
 alter rinject = 50
@@ -238,7 +249,7 @@ def main():
 
     # LNA, noise and video amplifier
     pixel = PIXEL.format(header=header, netlist=netlist, root=ROOT, pd_source="Vpd pd_drive 0 0")
-    log = run_ngspice(folder, "model_blocks", BLOCKS.format(pixel=pixel))
+    log = run_ngspice(folder, "model_blocks", BLOCKS.format(pixel=pixel, clip_sweep=" ".join(f"{value:.4e}" for value in CLIP_SWEEP)))
     post.source_temperature(folder / "model_blocks.log")
     ac = measure.read_columns(folder / "model_lna_ac.txt")
     frequency = np.real(measure.column(ac, "frequency"))
@@ -255,6 +266,9 @@ def main():
     video_in, video_out = measure.column(video, "vvideo_in"), measure.column(video, "vvideo_out")
     video_gain = float(np.real(video_out[0] / video_in[0]))
     video_bandwidth = measure.bandwidth_3db(np.real(measure.column(video, "frequency")), video_out)
+    sweep = measure.read_columns(folder / "model_video_dc.txt")
+    video_limit, video_soft, clip_order, video_residue, video_floor = model.fit_video_law(
+        *(np.real(measure.column(sweep, name)) for name in ("i-sweep", "vvideo_in", "vvideo_out")), video_gain)
     chain_noise = measure.read_columns(folder / "model_video_noise.txt")
     white, corner = model.white_and_flicker(np.real(measure.column(chain_noise, "frequency")),
                                             np.real(measure.column(chain_noise, "output_noise")), 1e5, 100.0)
@@ -299,6 +313,7 @@ def main():
     parameters = {
         "g_peak": peak, "r_det": responsivity_det, "c_det": compression, "tau_det": tau_det,
         "a_video": video_gain, "tau_video": 1 / (2 * math.pi * video_bandwidth), "v_common": common,
+        "v_limit": video_limit, "v_soft": video_soft, "n_clip": clip_order,
         "s_white": white / video_gain ** 2, "f_corner": corner, "p_noise": noise_power, "b_noise": bandwidth,
         "tau_wake": max(settle, 1e-9) / math.log(100), "i_active": max(active - down, 0.0), "i_down": max(down, 0.0),
         "i_ref": max(reference, 0.0)}
@@ -322,7 +337,12 @@ def main():
     # a kelvin at the antenna delivers k times the integral of G, which is k B_signal times
     # the gain at the carrier, where the responsivity is taken
     signal_bandwidth = np.trapezoid(gain, frequency) / gain_carrier
-    netd, netd_rad, netd_nep = model.netd(whole_noise, video_noise, noisy_responsivity, signal_bandwidth, INTEGRATION)
+    # Under the LNA's noise the video stage can sit in its clip, where the model answers -60 dBm
+    # with nothing and NETD has no bound. We print it as infinite rather than stop the bench.
+    if noisy_responsivity > 0:
+        netd, netd_rad, netd_nep = model.netd(whole_noise, video_noise, noisy_responsivity, signal_bandwidth, INTEGRATION)
+    else:
+        netd = netd_rad = netd_nep = math.inf
     system_temperature = noise_power / (model.BOLTZMANN * np.trapezoid(gain, frequency))
 
     figures.update({
@@ -330,13 +350,18 @@ def main():
         "resp_model_mvw": model_responsivity / 1e6, "resp_transistor_mvw": transistor / 1e6,
         "netd_k": netd, "netd_rad_k": netd_rad, "netd_nep_k": netd_nep,
         "netd_ideal_rad_k": model.radiometer_equation(system_temperature, bandwidth, INTEGRATION),
-        "tsys_k": system_temperature, "nep_model_fw": whole_noise / noisy_responsivity * 1e15,
+        "tsys_k": system_temperature, "nep_model_fw": whole_noise / noisy_responsivity * 1e15 if noisy_responsivity > 0 else math.inf,
         "resp_noisy_mvw": noisy_responsivity / 1e6,
+        "self_mix_rise_mv": 1e3 * (echoed(log, "rest_noisy_v") - echoed(log, "rest_v")),
+        "self_mix_linear_mv": 1e3 * video_gain * responsivity_det * noise_power / (1 + compression * noise_power),
+        "self_mix_resp_db": 20 * math.log10(noisy_responsivity / model_responsivity) if noisy_responsivity > 0 else -math.inf,
         "gain_db": 10 * math.log10(gain_carrier), "gain_fit_db": 10 * math.log10(fit_carrier),
         "gain_peak_fit_db": 10 * math.log10(peak), "lna_fit_rms_db": fit_rms, "lna_fit_worst_db": fit_worst,
         "noise_bw_ghz": bandwidth / 1e9, "signal_bw_ghz": signal_bandwidth / 1e9, "noise_pdel_nw": noise_power * 1e9,
         "rdet_vw": responsivity_det, "cdet_per_uw": compression * 1e-6, "tau_det_ns": tau_det * 1e9,
         "video_gain": video_gain, "video_bw_mhz": video_bandwidth / 1e6,
+        "video_limit_v": video_limit, "video_soft_v": video_soft, "video_clip_order": clip_order,
+        "video_fit_residue_mv": 1e3 * video_residue, "video_floor_v": video_floor,
         "white_nv": math.sqrt(white) * 1e9, "corner_hz": corner,
         "tau_wake_ns": parameters["tau_wake"] * 1e9, "i_active_ma": parameters["i_active"] * 1e3})
     for index, name in enumerate(("one", "two", "three", "four")):
