@@ -197,12 +197,17 @@ let rest_noisy = v(vop_noisy) - v(von_noisy)
 echo rest_v = $&rest
 echo rest_noisy_v = $&rest_noisy
 * a one-point .noise leaves only its spectrum plot, which is then the current one
-noise v(vop, von) vrf lin 1 {noise_at} {noise_at}
-let video_noise = onoise_spectrum
-echo video_noise = $&video_noise
 noise v(vop_noisy, von_noisy) vrf_noisy lin 1 {noise_at} {noise_at}
 let whole_noise = onoise_spectrum
 echo whole_noise = $&whole_noise
+* The video-band noise is taken at the same operating point as the whole noise, because the LNA's
+* noise power moves the video stage along its compression. A huge noise bandwidth removes the
+* self-mixing term alone.
+altermod pixel_noisy b_noise=1e30
+noise v(vop_noisy, von_noisy) vrf_noisy lin 1 {noise_at} {noise_at}
+let video_noise = onoise_spectrum
+echo video_noise = $&video_noise
+altermod pixel_noisy b_noise={b_noise}
 save v(vop) v(von) v(vop_noisy) v(von_noisy)
 tran {step} {stop} 0 {step}
 rusage tranpoints trantime
@@ -324,7 +329,7 @@ def main():
     log = run_ngspice(folder, "model_run", MODEL.format(
         vdd=vdd, temp=temp, parameters=" ".join(f"{key}={value:.8e}" for key, value in parameters.items()),
         amplitude=f"{2 * math.sqrt(2 * SOURCE_OHMS * ANTENNA_W):.8e}", noise_at=f"{NOISE_AT:.6g}",
-        step=f"{MODEL_STEP:.4e}", stop=f"{MODEL_STOP:.4e}"))
+        step=f"{MODEL_STEP:.4e}", stop=f"{MODEL_STOP:.4e}", b_noise=f"{bandwidth:.8e}"))
     out = measure.read_columns(folder / "model_tran.txt")
     model_time = np.real(measure.column(out, "time"))
     responses = {}
