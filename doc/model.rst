@@ -26,9 +26,23 @@ which gives the power :math:`P` delivered into the balun. The detector output fo
 
 where :math:`b` is the bias state (0 in power-down, 1 when on) and :math:`P_n` is the LNA's own
 noise power into the balun, which is added only when ``self_mix`` is set. A negative
-:math:`c_\mathrm{det}` means that the detector expands a little. The video amplifier is a gain
-:math:`a_\mathrm{video}` with one pole, and drives VOP and VON about the common mode through
-10 ohm.
+:math:`c_\mathrm{det}` means that the detector expands a little.
+
+The video amplifier compresses ahead of its pole, as the transistor pair does:
+
+.. math::
+
+   d = a_\mathrm{video}\, v_\mathrm{soft} \tanh\frac{v_\mathrm{det}}{v_\mathrm{soft}}, \qquad
+   V_\mathrm{OP} - V_\mathrm{ON} = \frac{d}{\left(1 + |d / v_\mathrm{limit}|^{n_\mathrm{clip}}\right)^{1/n_\mathrm{clip}}}
+   \cdot \frac{1}{1 + s \tau_\mathrm{video}}
+
+The tanh carries the pair's gradual compression and the second factor clips the output at
+:math:`v_\mathrm{limit}`. The slope at rest is exactly :math:`a_\mathrm{video}`, so the small-signal
+gain is unchanged. The output drives VOP and VON about the common mode through
+10 ohm. With ``self_mix`` set, the LNA's noise power moves the stage along this law, and both the
+-60 dBm response and the output noise are then taken at that operating point. At fast_cold the
+noise alone drives the stage into its clip, as it drives the transistors (see Video compression
+below).
 
 Noise and wake-up
 -----------------
@@ -68,6 +82,11 @@ parameters and runs the model. Nothing is shared with other benches.
        radiometric noise bandwidth :math:`(\int G\,df)^2 / \int G^2\,df`
    * - ``a_video``, ``tau_video``
      - ``.ac`` from a current into the detector outputs to VOP - VON, 10 kHz to 300 MHz
+   * - ``v_limit``, ``v_soft``, ``n_clip``
+     - ``.dc`` sweep of a current drawn from DETP alone, -1.5 to 3 mA in 25 uA steps, so that the
+       common mode falls with DETP as it does under RF. Least squares to VOP - VON against DETN -
+       DETP on the side the detector drives, with ``a_video`` held, up to where DETN - DETP
+       stops following the current because the detector's pair saturates
    * - ``s_white``, ``f_corner``
      - whole-chain ``.noise`` at VOP - VON, 1 Hz to 100 MHz
    * - ``r_det``, ``c_det``, ``tau_det``
@@ -100,6 +119,79 @@ fast_cold here, and 27% with the LNA before it gave up gain at fast_cold, when t
 4.4% high. The transistors' responsivity is taken at that larger power, while the model's
 input is linear and delivers the small-signal power.
 
+With the video compression in the model (the runs in the next section), the figures are 0.24,
+0.37, 0.06 and 6.3%. At fast_cold the -60 dBm signal alone puts 0.40 V on the video input, where
+the measured transfer is already 5% under its small-signal gain. The transistors' responsivity,
+as the specification defines it, takes the small-signal video gain, so the model now reads 6.3%
+under it there.
+
+Video compression
+-----------------
+
+The table gives the fit and what it does under self-mixing at each corner. Every figure comes
+from the model bench run alone (``signoff sim signoff/ustpixel.toml model --corner CORNER``) at
+commit 40ffe9e, with the core extracted and the LNA and balun from their schematics. The fit
+columns describe the transistors' DC sweep. The last three columns are the model's, with
+``self_mix`` set: the rise of VOP - VON at rest (``self_mix_rise_mv``), what a linear stage
+would give (``self_mix_linear_mv``), and the -60 dBm response on top of the noise against the
+same from rest (``self_mix_resp_db``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``v_limit`` (V)
+     - ``v_soft`` (V)
+     - ``n_clip``
+     - Worst residue (mV)
+     - Rise (mV)
+     - Linear (mV)
+     - Response (dB)
+   * - tt
+     - 0.751
+     - 0.801
+     - 17.6
+     - 1.9
+     - 75.9
+     - 76.0
+     - -0.08
+   * - slow_hot
+     - 0.672
+     - 0.661
+     - 16.2
+     - 1.5
+     - 2.4
+     - 2.4
+     - 0.17
+   * - slow_cold
+     - 0.540
+     - 0.551
+     - 16.9
+     - 1.3
+     - 21.6
+     - 21.6
+     - -0.02
+   * - fast_cold
+     - 0.851
+     - 0.999
+     - 19.7
+     - 2.3
+     - 851
+     - 1815
+     - -112.5
+
+At fast_cold the LNA's noise would move a linear stage by 1.8 V. The model's output sits at
+its clip instead and answers -60 dBm 112 dB below its response from rest, which is the
+saturated pixel that the transistors show. The other corners stay on the gradual part of the
+law, and slow_hot's small gain comes from the detector's expansion. The other side of the
+sweep, which the detector never drives, clips lower and folds back (``video_floor_v``, -0.61 to
+-0.83 V). The law is odd and does not carry that.
+
+The model puts every video-band noise source ahead of the compression, so in the clip it
+scales the amplifier's own noise down with the signal. NETD at fast_cold (0.53 K in this run)
+is therefore optimistic, because the transistors' loads and degeneration add their noise after
+the clip.
+
 NETD
 ----
 
@@ -122,4 +214,8 @@ part of NETD is the first term of the paper's system equation (Section II),
 :math:`T_\mathrm{sys} / \sqrt{B \tau}`, where :math:`T_\mathrm{sys}` is the LNA's noise power
 into the balun over :math:`k \int G\,df`. The bench prints that term as ``netd_ideal_rad_k`` next
 to the model's ``netd_rad_k`` as a check. ``netd_nep_k`` is the part from the video-band noise of
-the detector, loads and video amplifier, and the two add in quadrature to ``netd_k``.
+the detector, loads and video amplifier, and the two add in quadrature to ``netd_k``. We take
+that part at the same operating point as the whole noise, from the noisy instance with a huge
+``b_noise`` so that its self-mixing term vanishes, because the video stage's slope there can be
+far under :math:`a_\mathrm{video}`. Where the stage clips, the model can answer -60 dBm with
+nothing, and the bench then prints NETD as infinite.

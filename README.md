@@ -85,11 +85,13 @@ slack row.
 
 `models/ustpixel.va` is a Verilog-A model of the whole pixel, compiled by OpenVAF in the build
 and loaded through the configuration's osdi list (doc/model.rst). Its LNA is four resonators,
-its detector a square law with compression, and it carries the video amplifier's pole, the
-white and 1/f video noise, the LNA noise mixing with itself in the detector, and the wake-up
-from PD. The model bench (`benches/model.py`) fits it at each corner to its own transistor
+its detector a square law with compression, and it carries the video amplifier's pole and its
+measured compression, the white and 1/f video noise, the LNA noise mixing with itself in the
+detector, and the wake-up from PD. The model bench (`benches/model.py`) fits it at each corner to its own transistor
 runs, then compares its responsivity at -60 dBm with the transistors' and computes NETD. The
-model agrees within 0.92% at every corner. NETD is 0.92 K at slow_hot, 0.86 K of it from the
+model agrees within 0.92% at every corner. With the video compression it reads 6.3% under the
+transistors at fast_cold, where -60 dBm alone already compresses the video stage by 5%
+(doc/model.rst, Video compression). NETD is 0.92 K at slow_hot, 0.86 K of it from the
 video-band noise, and 0.09 to 0.17 K at the other corners, where the LNA's noise dominates.
 
 The second planted circuit fault copies the last stage's 66.0 pH into the second stage's
