@@ -299,3 +299,21 @@ def test_swing_ratio_refuses_an_empty_window():
     time = np.linspace(0, 1e-9, 100)
     with pytest.raises(measure.MeasureError):
         measure.swing_ratio(time, np.sin(time * 1e11), (0.1e-9, 0.6e-9), (2.5e-9, 3e-9))
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, 2.5])
+def test_tone_power_takes_one_tone_of_two(phase):
+    # 2 uW at 139.44 GHz and 5 uW at 129.55 GHz into 50 ohm, the current 30 degrees behind
+    time = np.arange(0, 4e-9, 0.25e-12)
+    lag = math.radians(30)
+    tones = [(139.43985e9, 2e-6), (129.551065e9, 5e-6)]
+    voltage = sum(math.sqrt(2 * 50 * power / math.cos(lag)) * np.sin(2 * np.pi * frequency * time + phase) for frequency, power in tones)
+    current = sum(math.sqrt(2 * power / (50 * math.cos(lag))) * np.sin(2 * np.pi * frequency * time + phase - lag) for frequency, power in tones)
+    for frequency, power in tones:
+        assert measure.tone_power(time, voltage, current, frequency, 0.5e-9, 3.5e-9) == pytest.approx(power, rel=2e-3)
+
+
+def test_tone_power_outside_the_data_fails():
+    time = np.arange(0, 1e-9, 0.25e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_power(time, np.sin(time), np.sin(time), 140e9, 0.5e-9, 1.5e-9)

@@ -167,6 +167,23 @@ def delivered_power(time, voltage, current, frequency, start, stop):
     return window_mean(time, np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float), start, stop, frequency)
 
 
+def tone_power(time, voltage, current, frequency, start, stop):
+    """1/2 Re{V I*} of the one tone at frequency between start and stop, where other tones may sit.
+
+    V and I come from a Hann-weighted lock-in on the samples themselves, whose leakage from a
+    tone ten or more bins away is under 1e-3 of its amplitude."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if not (frequency > 0 and stop > start and start >= time[0] and stop <= time[-1] + 1e-15) or np.count_nonzero(inside) < 16:
+        raise MeasureError("tone power: the window lies outside the data")
+    grid = time[inside]
+    weight = 0.5 - 0.5 * np.cos(2 * np.pi * (grid - start) / (stop - start))
+    reference = weight * np.exp(-2j * np.pi * frequency * grid)
+    norm = np.trapezoid(weight, grid)
+    phasors = [2 * np.trapezoid(reference * np.asarray(value, dtype=float)[inside], grid) / norm for value in (voltage, current)]
+    return float(0.5 * np.real(phasors[0] * np.conj(phasors[1])))
+
+
 def window_mean(time, signal, start, stop, frequency):
     """Mean of a signal over the whole carrier periods between start and stop, so the ripple averages out."""
     time = np.asarray(time, dtype=float)
