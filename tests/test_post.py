@@ -228,3 +228,114 @@ def test_transient_carrier_is_the_prewarped_140_ghz_of_the_decks():
     fixture = (Path(__file__).resolve().parent.parent / "benches/fixture.sp").read_text()
     found = re.findall(r"^\.param carrier_tran = (\S+)g$", fixture, re.M)
     assert [float(value) * 1e9 for value in found] == [pytest.approx(post.TRANSIENT_CARRIER, rel=1e-9)]
+
+
+STANDIN_CARRIER = 129.551065e9
+
+
+def _headroom_data(folder, rest_change, with_change, standin_carrier=STANDIN_CARRIER, standin_phase=0.0, log=True):
+    frequency = np.linspace(1e9, 300e9, 60)
+    zero = np.zeros_like(frequency)
+    _write(folder / "headroom_ac.txt", ["frequency", "vload", "vload", "iload", "iload"],
+           np.array([frequency, np.ones_like(frequency), zero, np.full_like(frequency, 0.02), zero]).T)
+    # 2 uW of white noise into 50 ohm over 299 GHz
+    density = math.sqrt(2e-6 / (0.02 * 299e9))
+    _write(folder / "headroom_noise.txt", ["frequency", "output_noise"], np.array([frequency, np.full_like(frequency, density)]).T)
+
+    # signal 1 uW in the first two segments, stand-in 3 uW from the second on, into 50 ohm
+    segment = post.HEADROOM_SEGMENT
+    time = np.arange(0, 3 * segment, 1e-12)
+    signal = math.sqrt(2 * 50 * 1e-6) * np.sin(2 * np.pi * post.TRANSIENT_CARRIER * time) * (time < 2 * segment)
+    standin = math.sqrt(2 * 50 * 3e-6) * np.sin(2 * np.pi * standin_carrier * time + standin_phase) * (time >= segment)
+    vload = signal + standin
+
+    # DETP falls 20, then 40 more, then rises 15 mV, each with a 3 ns time constant; DETN sits still
+    levels = [1.40, 1.38, 1.34, 1.355]
+    detp = np.full_like(time, levels[0])
+    for index in range(3):
+        after = time >= index * segment
+        detp[after] = levels[index] + (levels[index + 1] - levels[index]) * (1 - np.exp(-(time[after] - index * segment) / 3e-9))
+    detn = np.full_like(time, 1.41)
+    np.savetxt(folder / "headroom_tran.txt", np.array([time, vload, vload / 50, detp, detn, np.full_like(time, 2e-3)]).T,
+               header=" time vload iload detp detn vssdet", comments="")
+
+    vout = [0.0, rest_change, 0.3 + with_change, 0.3]
+    _write(folder / "headroom_video.txt", ["v-sweep", "detp", "detn", "vout"],
+           np.array([np.arange(4.0), levels, np.full(4, 1.41), vout]).T)
+    if log:
+        (folder / "run.log").write_text(f"source_temp_c = 27\nstandin_tran_hz = {standin_carrier:.9e}\n")
+
+
+@pytest.mark.parametrize("rest_change, with_change, expected", [(0.1, 0.1, 0.0), (0.1, 0.05, 3.0103), (0.05, 0.1, 3.0103), (0.1, 0.0794328, 1.0)])
+def test_headroom_figures(tmp_path, rest_change, with_change, expected):
+    _headroom_data(tmp_path, rest_change, with_change)
+    figures = post.headroom(tmp_path)
+    assert figures["headroom_db"] == pytest.approx(expected, abs=1e-4)
+    assert figures["dv_rest_mv"] == pytest.approx(rest_change * 1e3)
+    assert figures["dv_with_mv"] == pytest.approx(with_change * 1e3)
+    assert figures["noise_pdel_nw"] == pytest.approx(2000.0, rel=1e-6)
+    assert figures["signal_pdel_nw"] == pytest.approx(1000.0, rel=2e-3)
+    assert figures["signal_with_pdel_nw"] == pytest.approx(1000.0, rel=2e-3)
+    assert figures["standin_pdel_nw"] == pytest.approx(3000.0, rel=2e-3)
+    # DETN - DETP: 20 mV from rest, 40 mV on the stand-in, 70 mV at the largest power
+    assert figures["ddet_rest_mv"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["ddet_with_mv"] == pytest.approx(15.0, abs=1e-3)
+    assert figures["video_in_high_mv"] == pytest.approx(70.0, abs=1e-3)
+    assert figures["det_vce_min_v"] == pytest.approx(1.338, abs=1e-6)
+
+
+@pytest.mark.parametrize("carrier, phase", [(STANDIN_CARRIER, 0.0), (STANDIN_CARRIER, 2.0), (149.311766e9, 0.0)])
+def test_headroom_powers_do_not_see_the_standin_carrier_or_phase(tmp_path, carrier, phase):
+    _headroom_data(tmp_path, 0.1, 0.09, standin_carrier=carrier, standin_phase=phase)
+    figures = post.headroom(tmp_path)
+    assert figures["signal_with_pdel_nw"] == pytest.approx(1000.0, rel=2e-3)
+    assert figures["standin_pdel_nw"] == pytest.approx(3000.0, rel=2e-3)
+
+
+def test_headroom_of_a_saturated_chain_fails_its_row(tmp_path):
+    _headroom_data(tmp_path, 0.1, -0.01)
+    assert post.headroom(tmp_path)["headroom_db"] == float("inf")
+
+
+def test_headroom_without_a_response_from_rest_fails(tmp_path):
+    _headroom_data(tmp_path, -0.1, 0.1)
+    with pytest.raises(measure.MeasureError):
+        post.headroom(tmp_path)
+
+
+def test_headroom_refuses_video_states_off_the_transient(tmp_path):
+    _headroom_data(tmp_path, 0.1, 0.1)
+    lines = (tmp_path / "headroom_video.txt").read_text().splitlines()
+    words = lines[3].split()
+    words[1] = f"{float(words[1]) + 1e-3:.10e}"
+    lines[3] = " " + " ".join(words)
+    (tmp_path / "headroom_video.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="detp"):
+        post.headroom(tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["no video", "garbled video", "three states", "no carrier", "no noise"])
+def test_headroom_with_missing_or_garbled_input_fails(tmp_path, damage):
+    _headroom_data(tmp_path, 0.1, 0.1, log=damage != "no carrier")
+    video = tmp_path / "headroom_video.txt"
+    if damage == "no video":
+        video.unlink()
+    elif damage == "garbled video":
+        video.write_text(video.read_text().replace("e-01", "e-0x", 1))
+    elif damage == "three states":
+        video.write_text("\n".join(video.read_text().splitlines()[:4]) + "\n")
+    elif damage == "no carrier":
+        (tmp_path / "run.log").write_text("source_temp_c = 27\n")
+    else:
+        (tmp_path / "headroom_noise.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.headroom(tmp_path)
+
+
+def test_headroom_deck_segments_and_standin_carrier_match_post():
+    deck = (Path(__file__).resolve().parent.parent / "benches/headroom.sp").read_text()
+    assert re.findall(r"^\.param segment = (\S+)n$", deck, re.M) == [f"{post.HEADROOM_SEGMENT * 1e9:g}"]
+    h = post.TRANSIENT_STEP
+    # the deck pre-warps the stand-in as fixture.sp does the carrier
+    for nominal, drive in ((130e9, STANDIN_CARRIER), (150e9, 149.311766e9)):
+        assert math.atan(math.pi * nominal * h) / (math.pi * h) == pytest.approx(drive, rel=1e-8)

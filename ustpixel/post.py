@@ -74,15 +74,22 @@ BAND_START = 10e9
 SOURCE_TEMP = re.compile(r"^source_temp_c = (\S+)\s*$", re.M)
 
 
-def source_temperature(log):
+def source_temperature(log, bench="lna"):
     """The source resistor's temperature as the bench read it before the .noise run."""
-    found = SOURCE_TEMP.findall(log.read_text()) if log.exists() else []
-    if len(found) != 1:
-        raise measure.MeasureError("lna: the log gives no single source temperature")
-    value = float(found[0])
+    value = logged_value(log, SOURCE_TEMP, bench, "source temperature")
     if not -40 <= value <= 125:
-        raise measure.MeasureError(f"lna: source temperature read as {value} C, so no analysis ran before it")
+        raise measure.MeasureError(f"{bench}: source temperature read as {value} C, so no analysis ran before it")
     return value
+
+
+def logged_value(log, pattern, bench, what):
+    found = pattern.findall(log.read_text()) if log.exists() else []
+    if len(found) != 1:
+        raise measure.MeasureError(f"{bench}: the log gives no single {what}")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise measure.MeasureError(f"{bench}: {what} unparsed ({error})") from error
 
 
 # three windows 2 ns apart on the detector's exponential approach, for its final value
@@ -160,6 +167,85 @@ def sqlaw(folder):
             "compression_db": compression, "video_swing_share": high_change / VIDEO_LINEAR}
 
 
+# Segments of the headroom transient: signal from rest, signal on the stand-in, stand-in alone.
+# Each is 6 ns to keep the run near 6 minutes, so the three windows come earlier and closer
+# than resp's. On a run at tt with 14 ns segments, windows from 2.5 ns in put the detector's
+# share of the headroom 0.02 dB off the one from windows 8.5 ns in.
+HEADROOM_SEGMENT = 6e-9
+HEADROOM_WINDOWS = [(2.0e-9, 2.7e-9), (3.4e-9, 4.1e-9), (4.8e-9, 5.5e-9)]
+HEADROOM_STATES = ("rest", "signal", "both", "standin")
+# the deck's own extrapolation must land on ours, to well under a millivolt at the video output
+HEADROOM_FORCE_TOLERANCE = 50e-6
+STANDIN_TRAN = re.compile(r"^standin_tran_hz = (\S+)\s*$", re.M)
+
+
+def headroom(folder):
+    """VOP - VON response to the signal on the noise stand-in against the same from rest, in dB."""
+    figures = {"source_temp_c": source_temperature(folder / "run.log", "headroom")}
+    ac = measure.read_columns(folder / "headroom_ac.txt")
+    noise = measure.read_columns(folder / "headroom_noise.txt")
+    frequency = np.real(measure.column(noise, "frequency"))
+    if frequency.shape != np.real(measure.column(ac, "frequency")).shape or not np.allclose(frequency, np.real(measure.column(ac, "frequency"))):
+        raise measure.MeasureError("headroom: the noise and ac sweeps differ")
+    conductance = np.real(measure.column(ac, "iload") / measure.column(ac, "vload"))
+    noise_power = measure.noise_power(frequency, np.real(measure.column(noise, "output_noise")), conductance)
+    figures["noise_pdel_nw"] = noise_power * 1e9
+
+    standin_carrier = logged_value(folder / "run.log", STANDIN_TRAN, "headroom", "stand-in carrier")
+    video = measure.read_columns(folder / "headroom_video.txt")
+    forced = {name: np.real(measure.column(video, name)) for name in ("detp", "detn", "vout")}
+    if any(values.size != len(HEADROOM_STATES) for values in forced.values()):
+        raise measure.MeasureError(f"headroom: the video sweep holds no {len(HEADROOM_STATES)} states")
+
+    tran = measure.read_columns(folder / "headroom_tran.txt")
+    time, vload, iload = (measure.column(tran, name) for name in ("time", "vload", "iload"))
+
+    def power(carrier, segment):
+        start = segment * HEADROOM_SEGMENT
+        return measure.tone_power(time, vload, iload, carrier, start + HEADROOM_WINDOWS[0][0], start + HEADROOM_WINDOWS[-1][1])
+
+    figures["signal_pdel_nw"] = power(TRANSIENT_CARRIER, 0) * 1e9
+    figures["signal_with_pdel_nw"] = power(TRANSIENT_CARRIER, 1) * 1e9
+    figures["standin_pdel_nw"] = power(standin_carrier, 2) * 1e9
+    if not (figures["signal_pdel_nw"] > 0 and figures["standin_pdel_nw"] > 0):
+        raise measure.MeasureError("headroom: no signal or stand-in power delivered to the balun")
+
+    # the final detector outputs of each state, the rest state being the operating point
+    finals = {}
+    for name in ("detp", "detn"):
+        trace = np.real(measure.column(tran, name))
+        finals[name] = [float(trace[0])]
+        for segment in range(3):
+            shift = segment * HEADROOM_SEGMENT
+            means = [measure.window_mean(time, trace, start + shift, stop + shift, TRANSIENT_CARRIER) for start, stop in HEADROOM_WINDOWS]
+            finals[name].append(model.settled(means)[0])
+
+    for name in ("detp", "detn"):
+        worst = float(np.max(np.abs(forced[name] - finals[name])))
+        if worst > HEADROOM_FORCE_TOLERANCE:
+            raise measure.MeasureError(f"headroom: {name} forced {worst * 1e3:.3f} mV off its settled value")
+
+    vout = dict(zip(HEADROOM_STATES, forced["vout"]))
+    difference = dict(zip(HEADROOM_STATES, np.array(finals["detn"]) - np.array(finals["detp"])))
+    rest_change = vout["signal"] - vout["rest"]
+    with_change = vout["both"] - vout["standin"]
+    if not rest_change > 0:
+        raise measure.MeasureError("headroom: VOP - VON does not rise with the signal from rest")
+    figures["dv_rest_mv"] = rest_change * 1e3
+    figures["dv_with_mv"] = with_change * 1e3
+    figures["ddet_rest_mv"] = (difference["signal"] - difference["rest"]) * 1e3
+    figures["ddet_with_mv"] = (difference["both"] - difference["standin"]) * 1e3
+    figures["video_in_high_mv"] = difference["both"] * 1e3
+    # a stand-in that takes the whole response away is a saturated chain, not a missing figure
+    figures["headroom_db"] = abs(10 * np.log10(with_change / rest_change)) if with_change > 0 else float("inf")
+
+    # largest detected power: the detector HBTs' collectors against their emitter return
+    last = HEADROOM_SEGMENT + HEADROOM_WINDOWS[-1][0], HEADROOM_SEGMENT + HEADROOM_WINDOWS[-1][1]
+    emitter = measure.window_mean(time, np.real(measure.column(tran, "vssdet")), *last, TRANSIENT_CARRIER)
+    figures["det_vce_min_v"] = min(finals["detp"][2], finals["detn"][2]) - emitter
+    return figures
+
+
 KICK_EARLY = (0.1e-9, 0.6e-9)
 KICK_LATE = (2.5e-9, 3e-9)
 
@@ -220,7 +306,7 @@ def core_wake(folder):
     return settling(folder / "core_wake_settle.txt")
 
 
-BENCHES = {"core_wake": core_wake, "kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
+BENCHES = {"core_wake": core_wake, "headroom": headroom, "kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
 
 
 def run(benches, argv=None, description=__doc__):
