@@ -64,6 +64,15 @@ figures with the code in ``ustpixel/``.
        power, at least 1 uW)
      - ``noise_pdel_nw``, ``test_pdel_nw``, the detector's responsivity at each level and
        ``compression_db``
+   * - headroom
+     - .ac and .noise of the whole pixel (60 points from 1 to 300 GHz, source at 290 K) for the
+       LNA's output noise power into the balun, then one 18 ns transient under KLU with
+       -60 dBm at 140 GHz and a CW stand-in for that power at 130 GHz, both at the antenna,
+       and a dc sweep of the video amplifier at the detector's final states
+     - ``noise_pdel_nw``, what the stand-in and the signal deliver (``standin_pdel_nw``,
+       ``signal_pdel_nw`` from rest and ``signal_with_pdel_nw`` on the stand-in), the
+       detector and video changes, the video input at the largest power
+       (``video_in_high_mv``), ``headroom_db`` and ``det_vce_min_v``
    * - kick
      - 3 ns with no RF, the supply behind 200 pH and 1 ohm, 100 uA for 2 ps into every
        collector and VCAS at 20 ps
@@ -96,6 +105,42 @@ have tripled its length. The whole-chain bench still checks the video output its
 the model bench take each of their two levels the same way. On the 30 ns transients of the CI
 run before this change, the extrapolated value lies within 0.13% of the 25 to 30 ns mean at
 tt, slow_hot and slow_cold and 0.9% at fast_cold, where the detector overshoots a little.
+
+Headroom
+--------
+
+No transient carries the LNA's own noise, so the headroom bench puts a CW stand-in for it on
+the balun: a tone at 130 GHz (driven at 129.551065 GHz, its own pre-warp), whose amplitude a
+one-point .ac sizes so that it delivers exactly the noise power found by .noise. It stays
+10 GHz off the signal because a stand-in on the signal's own carrier would add coherently with
+it (P_s + 2 sqrt(P_n P_s) cos phi). Both tones enter at the antenna, so the LNA shapes the
+stand-in as it does its own noise and its output sees only the balun. Each delivered power
+is read with a Hann-weighted lock-in at its own carrier, which ignores the other tone.
+
+The transient holds three 6 ns segments: the signal from rest, the signal on the stand-in,
+and the stand-in alone. DETP and DETN take their final value in each from three windows, as
+in resp but earlier and 1.4 ns apart. The video amplifier is quasi-static in the video band,
+so instead of waiting out its 16 ns pole we force the two detector outputs to each state's
+final values in a dc sweep and read VOP - VON on the transistors, clipping included. The
+figure is
+
+   headroom_db = abs(10 log10((V(both) - V(stand-in)) / (V(signal) - V(rest))))
+
+with V the VOP - VON of each state. The deck extrapolates the final values itself, to set the
+forcing sources, and post.py repeats the extrapolation on the waveforms and refuses the run
+if the two differ by more than 50 uV. A dc sweep run straight after the transient lands the
+video amplifier on a wrong state in ngspice-45, so the deck resets the circuit before it.
+
+``det_vce_min_v`` is the lower detector output less VSSDET at the largest detected power (the
+stand-in and the signal together).
+
+The segments are short for the run time (6 min 7 s at tt on the schematic, 4.9 ms a step with
+other work on the machine). At tt the reading is the same with 7 ns segments (0.048 dB). At
+fast_cold it is not: the stand-in moves DETN - DETP by about 30 mV there, fifteen times the
+signal's 2 mV, and that step settles with a second, slower mode that three windows can't
+follow, so the signal's change on the stand-in is the difference of two large extrapolated
+values. 6 ns segments read 0.62 dB and 7 ns segments 0.37 dB on the schematic, so the figure at
+fast_cold is uncertain by about a quarter of a dB.
 
 Run cost
 --------

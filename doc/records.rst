@@ -37,6 +37,9 @@ printed as a figure, not hidden.
    * - ``make crossed``
      - lna, wake, pdown and resp at cross_slow and cross_fast
      - 14 min 52 s
+   * - ``make headroom-standin CORNER=fast_cold HEADROOM_FLAGS=--schematic``
+     - headroom with its stand-in at 130 GHz, at 150 GHz and turned by 90 degrees
+     - about 7 min a run
 
 ``RECORDS_JOBS`` (default 2) sets how many samples or corners run side by side. The times above
 are with ``RECORDS_JOBS=1`` beside up to seven simulations of other work.
@@ -360,6 +363,46 @@ nothing from VDD. At the cross_slow corner's own -20 C the same tail is 7.47 nA 
 0.25 nA at 2.1 us (``signoff sim records/crossed.toml pdown --corner cross_slow --at temp=-20``).
 The limit is 1000 nA, so no change is needed for the row. A wider clamp would also shorten the
 row's 1.1 us figure if the 10% agreement of R4 must hold.
+
+Headroom stand-in moved and turned (L4)
+---------------------------------------
+
+The headroom bench must read the same wherever its stand-in sits, within about 10 GHz of the
+carrier, and whatever its phase. These runs are on the schematic core at fast_cold, 6 ns
+segments, with two runs side by side (``signoff sim signoff/ustpixel.toml headroom --corner
+fast_cold --schematic``, with ``--at standin_ghz=150`` or ``--at standin_phase=90``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stand-in
+     - ``headroom_db``
+     - ``signal_pdel_nw`` from rest, on the stand-in
+     - ``standin_pdel_nw``
+     - ``ddet_rest_mv``, ``ddet_with_mv``
+   * - 130 GHz
+     - 0.616
+     - 146.97, 139.09
+     - 2102
+     - 2.268, 1.968
+   * - 130 GHz, 90 degrees
+     - 0.615
+     - 146.97, 139.08
+     - 2102
+     - 2.268, 1.974
+   * - 150 GHz
+     - 0.407
+     - 146.97, 147.29
+     - 2151
+     - 2.268, 2.076
+
+The phase does not move the reading. The carrier does, through the LNA. Without the drawn
+wiring the schematic's passband peaks near 158 GHz at fast_cold, where 130 GHz has about 35 dB
+less gain, so the 130 GHz stand-in needs 10.9 mV at the antenna (about -35 dBm) against 0.40 mV
+at 150 GHz, and it compresses the LNA: the signal delivers 5.4% less on it. Taken per watt
+delivered, the detector sees the same change in both runs (0.38 and 0.39 dB). On the
+extracted core the gain at 133 and 147 GHz is within 5 dB of the peak at fast_cold, so the
+carrier should matter far less there.
 
 Crossed corners, first-cut LNA (dry run)
 ----------------------------------------

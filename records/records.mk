@@ -5,7 +5,7 @@ RECORDS_OUT := build/records
 RECORDS_JOBS ?= 2
 CROSSED_BENCHES := lna wake pdown resp
 
-.PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed fault-model
+.PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed fault-model headroom-standin
 
 # NEP on the offset row's 20 samples, over resp's nominal responsivity at the same corner.
 # A missed row must not stop a record, so the two runs may fail; the summary fails on
@@ -38,6 +38,18 @@ avalanche: setup
 # every node of the pixel in power-down at 85 C, and the IBDET gate clamp widened
 pdown-nodes: setup
 	signoff sim $(RECORDS) pdnodes --corner $(CORNER) --at temp=85 --out $(RECORDS_OUT)/pdown_nodes_$(CORNER)
+
+# the headroom bench with its stand-in at 130 GHz, at 150 GHz and turned by 90 degrees; the
+# reading must not move (HEADROOM_FLAGS=--schematic until the core is redrawn)
+HEADROOM_FLAGS ?=
+headroom-standin: setup
+	-signoff sim $(CONFIG) headroom --corner $(CORNER) $(HEADROOM_FLAGS) --out $(RECORDS_OUT)/headroom_base_$(CORNER)
+	-signoff sim $(CONFIG) headroom --corner $(CORNER) $(HEADROOM_FLAGS) --at standin_ghz=150 --out $(RECORDS_OUT)/headroom_above_$(CORNER)
+	-signoff sim $(CONFIG) headroom --corner $(CORNER) $(HEADROOM_FLAGS) --at standin_phase=90 --out $(RECORDS_OUT)/headroom_turned_$(CORNER)
+	for case in base above turned; do \
+		value=$$($(PYTHON) records/summary.py figure $(RECORDS_OUT)/headroom_$${case}_$(CORNER) headroom headroom_db) || exit 1; \
+		echo "$$case: headroom_db = $$value"; \
+	done
 
 # each block's shortest bench at the crossed corners
 crossed: setup
