@@ -93,10 +93,6 @@ foreach code 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9
   wrdata calib_noise_{$code}.txt output_noise conductance vload iload vsource
 end
 
-* KLU from here on: ngspice refuses .noise under KLU, but takes the switch once the noise
-* runs are done. A reset would undo it.
-option klu
-
 * responsivity per delivered watt at the table's code
 let table_value = $table_code
 let bit0 = table_value - 2 * floor(table_value / 2)
@@ -110,6 +106,7 @@ alter vbit2 dc = $supply * bit2
 alter vbit3 dc = $supply * bit3
 alter vbit4 dc = $supply * bit4
 
+* no KLU here: its operating point at the table's code fails at slow_cold after the scan
 alter vrf acmag = 0
 alter ivideo acmag = 1u
 ac lin 1 10k 10k

@@ -23,7 +23,7 @@ Xout out gate supply supply sg13_hv_pmos w=40u l=2u as=11.6p ad=11.6p ps=80.58u 
 * (records runs at other temperatures, the crossed corners), and lowest=1 gives the lowest
 * code of the table (the wake benches).
 .param gain_code = -1
-.param code_tt = 31 code_slow_hot = 31 code_slow_cold = 31 code_fast_cold = 11
+.param code_tt = 31 code_slow_hot = 31 code_slow_cold = 31 code_fast_cold = 12
 .param gain_code_lowest = {min(min(code_tt, code_slow_hot), min(code_slow_cold, code_fast_cold))}
 .subckt gain_setting gain0 gain1 gain2 gain3 gain4 code=-1 lowest=0
 Bcode code 0 v = {lowest} > 0 ? {gain_code_lowest} : {code} >= 0 ? {code} :

@@ -7,7 +7,7 @@ CROSSED_BENCHES := lna headroom wake pdown resp
 TEMPSTEP := records/tempstep.toml
 TEMPSTEP_BENCHES := lna resp headroom
 
-.PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed tempstep fault-model
+.PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed tempstep fault-model headroom-standin
 
 # NEP on the offset row's 20 samples, over resp's nominal responsivity at the same corner.
 # A missed row must not stop a record, so the two runs may fail; the summary fails on
@@ -40,6 +40,18 @@ avalanche: setup
 # every node of the pixel in power-down at 85 C, and the IBDET gate clamp widened
 pdown-nodes: setup
 	signoff sim $(RECORDS) pdnodes --corner $(CORNER) --at temp=85 --out $(RECORDS_OUT)/pdown_nodes_$(CORNER)
+
+# the headroom bench with its stand-in at 130 GHz, at 150 GHz and turned by 90 degrees; the
+# reading must not move (HEADROOM_FLAGS=--schematic until the core is redrawn)
+HEADROOM_FLAGS ?=
+headroom-standin: setup
+	-signoff sim $(CONFIG) headroom --corner $(CORNER) $(HEADROOM_FLAGS) --out $(RECORDS_OUT)/headroom_base_$(CORNER)
+	-signoff sim $(CONFIG) headroom --corner $(CORNER) $(HEADROOM_FLAGS) --at standin_ghz=150 --out $(RECORDS_OUT)/headroom_above_$(CORNER)
+	-signoff sim $(CONFIG) headroom --corner $(CORNER) $(HEADROOM_FLAGS) --at standin_phase=90 --out $(RECORDS_OUT)/headroom_turned_$(CORNER)
+	for case in base above turned; do \
+		value=$$($(PYTHON) records/summary.py figure $(RECORDS_OUT)/headroom_$${case}_$(CORNER) headroom headroom_db) || exit 1; \
+		echo "$$case: headroom_db = $$value"; \
+	done
 
 # The crossed corners share their temperature and supply with a sign-off corner, so the code
 # table would give them that corner's code. Each is calibrated first, and its benches run at the
