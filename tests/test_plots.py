@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from tools import plots
-from ustpixel import measure
+from ustpixel import measure, post
 
 FREQUENCY = np.logspace(0, 8, 161)
 CORNER_HZ = 10e6
@@ -125,3 +125,81 @@ def test_cell_sources_take_signoffs_heading_of_each_cell(tmp_path):
     (tmp_path / "cells.spice").write_text("* lna\n.subckt lna a b\n.ends lna\n")
     with pytest.raises(measure.MeasureError):
         plots.cell_sources(tmp_path)
+
+
+def _calib_run(folder, skip=()):
+    # 1 nW at code 0 and 0.3 uW more a code into a 20 mS load over 5 to 300 GHz, gain 40 dB at
+    # code 31 and 0.5 dB less a code down, which from a 1 V source into 50 ohm is 4 vload^2
+    frequency = np.linspace(5e9, 300e9, 60)
+    zero = np.zeros_like(frequency)
+    for code in range(32):
+        if code in skip:
+            continue
+        density = np.full_like(frequency, math.sqrt((1e-9 + 0.3e-6 * code) / (295e9 * 20e-3)))
+        vload = np.full_like(frequency, math.sqrt(10 ** ((40 - 0.5 * (31 - code)) / 10) / 4))
+        _write(folder / f"calib_noise_{code}.txt",
+               ["frequency", "output_noise", "conductance", "vload", "vload", "iload", "iload", "vsource", "vsource"],
+               np.array([frequency, density, np.full_like(frequency, 20e-3), vload, zero, vload / 50, zero,
+                         np.ones_like(frequency), zero]).T)
+
+    # 1 uW delivered, 10 mV at the detector and a video gain of 2: 20 kV/W
+    _write(folder / "calib_video.txt", ["frequency", "vvideo_in", "vvideo_in", "vvideo_out", "vvideo_out"],
+           [[1e4, 1e-3, 0, 2e-3, 0]])
+    time = np.arange(0, 14e-9, 0.25e-12)
+    carrier = np.sin(2 * np.pi * post.TRANSIENT_CARRIER * time)
+    _write(folder / "calib_tran.txt", ["time", "vload", "iload", "vdetector"],
+           np.array([time, 0.1 * carrier, 20e-6 * carrier, 10e-3 * (1 - np.exp(-time / 3e-9))]).T)
+    (folder / "run.log").write_text("table_code = 16\n")
+
+
+def test_calib_curves_known_answer(tmp_path):
+    # 6 mV a code, so code 16 rises 96 mV and code 17 rises 102 mV
+    _calib_run(tmp_path)
+    figures, rise, gain_db = plots.calib_curves(tmp_path)
+    assert figures["code_rule"] == 16
+    assert len(rise) == len(gain_db) == 32
+    assert rise[0] == 0
+    assert np.array(rise) * 1e3 == pytest.approx(6.0 * np.arange(32), rel=5e-3)
+    assert gain_db[16] == pytest.approx(32.5, abs=1e-6)
+    assert gain_db[31] == pytest.approx(40.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("missing", ["calib_noise_3.txt", "calib_tran.txt"])
+def test_calib_curves_refuse_a_missing_file(tmp_path, missing):
+    # code 3 lies below the pick, which post.calib alone would let pass
+    _calib_run(tmp_path)
+    (tmp_path / missing).unlink()
+    with pytest.raises(measure.MeasureError):
+        plots.calib_curves(tmp_path)
+
+
+def test_deck_code_takes_the_decks_own_code_over_the_table(tmp_path):
+    table = ".param gain_code = -1\n.param code_tt = 31 code_slow_hot = 31 code_slow_cold = 31 code_fast_cold = 12\n"
+    (tmp_path / "run.sp").write_text(table)
+    assert plots.deck_code(tmp_path, "fast_cold") == 12
+    assert plots.deck_code(tmp_path, "tt") == 31
+    (tmp_path / "run.sp").write_text(table + ".param gain_code=20\n")
+    assert plots.deck_code(tmp_path, "fast_cold") == 20
+    (tmp_path / "run.sp").write_text(".param gain_code = -1\n")
+    with pytest.raises(measure.MeasureError):
+        plots.deck_code(tmp_path, "tt")
+
+
+def test_wake_settle_is_timed_from_the_pd_edge(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    pd = np.where(time < 1e-6, 2.0, 0.0)
+    current = np.where(time < 1e-6, 0.0, 400e-6 * (1 - np.exp(-(time - 1e-6) / 50e-9)))
+    _write(tmp_path / "wake_settle_0.txt", ["time", "pd", "i_ibl1"], np.array([time, pd, current]).T)
+    after, data = plots.wake_settle(tmp_path / "wake_settle_0.txt")
+    assert after[np.argmin(np.abs(after))] == pytest.approx(0, abs=2e-9)
+    share, final = plots.settled_share(after, data["i_ibl1"])
+    assert final == pytest.approx(400e-6, rel=1e-3)
+    assert share[-1] == pytest.approx(100, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        plots.settled_share(after, np.zeros_like(after))
+
+
+def test_spec_minimum_reads_the_limits():
+    assert plots.spec_minimum("lna_gain") > 0
+    with pytest.raises(measure.MeasureError):
+        plots.spec_minimum("no_such_row")

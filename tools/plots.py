@@ -6,13 +6,14 @@ import math
 import re
 import sys
 import textwrap
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ustpixel import measure, post, records  # noqa: E402
+from ustpixel import calibration, measure, post, records  # noqa: E402
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 COLOURS = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:green", "fast_cold": "tab:purple"}
@@ -20,6 +21,8 @@ SIZE = (6.0, 4.0)
 DPI = 100
 GAIN_MATCH_DB = 0.01
 NOISE_MATCH = 0.01
+CODES = range(calibration.TOP_CODE + 1)
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "ustpixel.limits.toml"
 
 
 # run folders
@@ -93,6 +96,17 @@ def all_corners(runs, what):
     missing = [corner for corner in CORNERS if corner not in runs]
     if missing:
         raise measure.MeasureError(f"{what}: no run at {', '.join(missing)}")
+
+
+def spec_minimum(name):
+    try:
+        rows = tomllib.loads(LIMITS.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise measure.MeasureError(f"{LIMITS}: {error}") from None
+    found = [row["min"] for row in rows if row.get("name") == name and "min" in row]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{LIMITS}: no single minimum for {name}")
+    return found[0]
 
 
 def figure_value(run, name):
@@ -235,6 +249,64 @@ def read_curve(path):
     return np.array(points).T
 
 
+def calib_curves(run):
+    """post.calib's figures, with the rise of VOP - VON over code 0 (V) and the LNA gain at
+    140 GHz (dB) at every code, each a list from code 0 up."""
+    run = Path(run)
+    figures = post.calib(run)
+    powers, gains = {}, {}
+    for path in sorted(run.iterdir()):
+        match = post.CALIB_NOISE.match(path.name)
+        if not match:
+            continue
+        code = int(match.group(1))
+        data = measure.read_columns(path)
+        frequency = np.real(measure.column(data, "frequency"))
+        conductance = np.real(measure.column(data, "conductance"))
+        powers[code] = measure.noise_power(frequency, np.real(measure.column(data, "output_noise")), conductance)
+        gains[code] = 10 * math.log10(measure.interpolate(frequency, post.balun_gain(data), post.CARRIER))
+    missing = [str(code) for code in CODES if code not in powers]
+    if missing:
+        raise measure.MeasureError(f"{run}: no noise run at code {', '.join(missing)}")
+
+    # the pick must repeat post.calib's
+    responsivity = figures["rdv_kvw"] * 1e3
+    rise = calibration.rises(powers, responsivity)
+    code = calibration.pick(powers, responsivity)
+    if code != figures["code_rule"] or abs(gains[code] - figures["gain_db"]) > GAIN_MATCH_DB:
+        raise measure.MeasureError(f"{run}: code {code} at {gains[code]:.3f} dB here, "
+                                   f"{figures['code_rule']:g} at {figures['gain_db']:.3f} dB in post.calib")
+    return figures, [rise[code] for code in CODES], [gains[code] for code in CODES]
+
+
+def table_codes(run):
+    """{corner: code} of the fixture's code table in a run's deck."""
+    text = (Path(run) / "run.sp").read_text()
+    codes = {}
+    for corner in CORNERS:
+        found = set(re.findall(rf"\bcode_{corner}\s*=\s*(\d+)\b", text))
+        if len(found) != 1:
+            raise measure.MeasureError(f"{run}: the deck's code table gives {corner} no single code")
+        codes[corner] = int(found.pop())
+    return codes
+
+
+def deck_code(run, corner):
+    """The gain code that a run's deck applies at its corner: its own gain_code if it sets one,
+    or else the table's."""
+    text = (Path(run) / "run.sp").read_text()
+    try:
+        own = {float(value) for value in re.findall(r"^\.param gain_code\s*=\s*(\S+)\s*$", text, re.M)}
+    except ValueError as error:
+        raise measure.MeasureError(f"{run}: unparsed gain_code ({error})") from None
+    own.discard(-1.0)
+    if len(own) > 1:
+        raise measure.MeasureError(f"{run}: the deck sets gain_code to {sorted(own)}")
+    if own:
+        return int(own.pop())
+    return table_codes(run)[corner]
+
+
 # drawing
 
 def new_figure(rows=1):
@@ -264,20 +336,55 @@ def plot_lna(args):
     all_corners(runs, "lna")
     figure, (axes,) = new_figure()
     for corner in CORNERS:
+        code = deck_code(runs[corner], corner)
         frequency, gain_db = gain_curve(runs[corner])
         band = (frequency >= 100e9) & (frequency <= 180e9)
-        axes.plot(frequency[band] / 1e9, gain_db[band], color=COLOURS[corner], label=corner)
+        axes.plot(frequency[band] / 1e9, gain_db[band], color=COLOURS[corner], label=f"{corner}, code {code}")
         at_carrier = measure.interpolate(frequency, gain_db, post.CARRIER)
-        print(f"{corner}: {at_carrier:.2f} dB at 140 GHz, peak {gain_db[band].max():.2f} dB "
+        print(f"{corner}: code {code}, {at_carrier:.2f} dB at 140 GHz, peak {gain_db[band].max():.2f} dB "
               f"at {frequency[band][np.argmax(gain_db[band])] / 1e9:.0f} GHz")
-    axes.axhline(25, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhline(spec_minimum("lna_gain"), color="grey", linestyle="--", linewidth=0.8)
     axes.axvline(140, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlim(100, 180)
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Transducer gain into the balun (dB)")
-    axes.set_title("LNA transducer gain")
+    axes.set_title("LNA transducer gain at each corner's calibrated code")
     axes.grid(alpha=0.3)
     axes.legend(loc="lower center", ncol=4)
+    caption(figure, args.command, one_source(runs.values()), 0.07)
+    save(figure, args.out)
+
+
+def plot_calib(args):
+    runs = bench_runs(args.folder, "calib")
+    all_corners(runs, "calib")
+    figure, (top, bottom) = new_figure(2)
+    for corner in CORNERS:
+        figures, rise, gain_db = calib_curves(runs[corner])
+        code = int(figures["code_rule"])
+        rise_mv = np.array(rise) * 1e3
+        # code 0 is the baseline, so its rise is zero and off the log axis
+        shown = rise_mv > 0
+        codes = np.array(CODES)
+        top.semilogy(codes[shown], rise_mv[shown], ".-", color=COLOURS[corner])
+        bottom.plot(codes, gain_db, ".-", color=COLOURS[corner], label=f"{corner}, code {code}")
+        top.plot(code, rise_mv[code], "o", color=COLOURS[corner], markersize=7, fillstyle="none")
+        bottom.plot(code, gain_db[code], "o", color=COLOURS[corner], markersize=7, fillstyle="none")
+        above = f", {rise_mv[code + 1]:.1f} mV at code {code + 1}" if code < calibration.TOP_CODE else ""
+        print(f"{corner}: code {code} (table {figures['code_table']:g}), rise {rise_mv[code]:.1f} mV{above}, "
+              f"{gain_db[code]:.2f} dB at 140 GHz, {figures['rdv_kvw']:.4g} kV/W")
+    top.axhline(calibration.V_CAL * 1e3, color="grey", linestyle="--", linewidth=0.8)
+    bottom.axhline(spec_minimum("lna_gain"), color="grey", linestyle="--", linewidth=0.8)
+    top.set_ylabel("VOP - VON over code 0 (mV)")
+    bottom.set_ylabel("LNA gain at 140 GHz (dB)")
+    bottom.set_xlabel("Gain code")
+    bottom.set_xlim(-0.5, calibration.TOP_CODE + 0.5)
+    # the lowest codes fall past -100 dB, which would flatten the codes that matter
+    bottom.set_ylim(bottom=-30)
+    top.set_title(f"Gain calibration against V_cal = {calibration.V_CAL * 1e3:.0f} mV, picked codes circled")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    bottom.legend(loc="lower right", ncol=2)
     caption(figure, args.command, one_source(runs.values()), 0.07)
     save(figure, args.out)
 
@@ -318,40 +425,64 @@ def plot_noise(args):
     save(figure, args.out)
 
 
+def wake_settle(path):
+    """(time from the PD falling edge, the settle data) of one wake_settle file."""
+    data = measure.read_columns(path)
+    time, pd = measure.column(data, "time"), measure.column(data, "pd")
+    edge = measure.falling_edge(time, pd, (np.max(pd) + np.min(pd)) / 2)
+    return time - edge, data
+
+
+def settled_share(after, current):
+    """A current as a share (%) of its settled value."""
+    final = measure.settling_time(after, current, 0.0, post.FINAL_WINDOW, relative=post.CURRENT_BAND)[1]
+    if not final != 0:
+        raise measure.MeasureError("wake: a line settles at zero")
+    return 100 * current / final, final
+
+
 def plot_wake(args):
     runs = bench_runs(args.folder, "wake")
     if set(runs) != {"tt"}:
         raise measure.MeasureError(f"wake: expected one run at tt, found {sorted(runs)}")
     run = runs["tt"]
-    data = measure.read_columns(run / "wake_settle.txt")
-    time, pd = measure.column(data, "time"), measure.column(data, "pd")
-    edge = measure.falling_edge(time, pd, (np.max(pd) + np.min(pd)) / 2)
-    after = time - edge
-    shown = (after >= -0.1e-6) & (after <= 1e-6)
-    wakeup = figure_value(run, "wakeup_ns")
+    code, lowest = deck_code(run, "tt"), min(table_codes(run).values())
+
+    # the deck runs the table's lowest code first (file 1), then the corner's own (file 0)
+    after, data = wake_settle(run / "wake_settle_0.txt")
+    after_lowest, lowest_data = wake_settle(run / "wake_settle_1.txt")
+    wakeup, wakeup_lowest = figure_value(run, "wakeup_code_ns"), figure_value(run, "wakeup_lowest_ns")
 
     figure, (top, bottom) = new_figure(2)
+    shown = (after >= -0.1e-6) & (after <= 1e-6)
+    shown_lowest = (after_lowest >= -0.1e-6) & (after_lowest <= 1e-6)
     output = measure.column(data, "v_out")
-    top.plot(after[shown] * 1e9, output[shown] * 1e3, color="black")
+    output_lowest = measure.column(lowest_data, "v_out")
+    top.plot(after[shown] * 1e9, output[shown] * 1e3, color="black", label=f"code {code}")
+    top.plot(after_lowest[shown_lowest] * 1e9, output_lowest[shown_lowest] * 1e3, color="grey", linestyle=":",
+             label=f"code {lowest}")
     top.set_ylabel("VOP - VON (mV)")
     lines = [("i_ibl1", "IBL1"), ("i_ibl2", "IBL2"), ("i_ibl3", "IBL3"), ("i_ibl4", "IBL4"),
              ("i_det", "detector return"), ("i_core", "core supply")]
     for name, label in lines:
-        current = measure.column(data, name)
-        final = measure.settling_time(time, current, edge, post.FINAL_WINDOW, relative=post.CURRENT_BAND)[1]
-        if not final != 0:
-            raise measure.MeasureError(f"wake: {name} settles at zero")
-        bottom.plot(after[shown] * 1e9, 100 * current[shown] / final, label=f"{label} ({final_label(final)})")
+        share, final = settled_share(after, measure.column(data, name))
+        drawn = bottom.plot(after[shown] * 1e9, share[shown], label=f"{label} ({final_label(final)})")
+        share_lowest = settled_share(after_lowest, measure.column(lowest_data, name))[0]
+        bottom.plot(after_lowest[shown_lowest] * 1e9, share_lowest[shown_lowest], color=drawn[0].get_color(),
+                    linestyle=":", linewidth=0.8)
     bottom.set_ylim(-5, 115)
     bottom.set_ylabel("Share of settled current (%)")
     bottom.set_xlabel("Time from the PD falling edge (ns)")
     for axes in (top, bottom):
         axes.axvline(wakeup, color="grey", linestyle="--", linewidth=0.8)
+        axes.axvline(wakeup_lowest, color="grey", linestyle=":", linewidth=0.8)
         axes.grid(alpha=0.3)
-    bottom.legend(loc="lower right", ncol=2)
-    top.set_title(f"Wake-up at tt, {wakeup:.0f} ns to the last 1% (dashed)")
+    top.legend(loc="lower right")
+    bottom.legend(loc="lower right", ncol=2, title=f"code {code}, dotted at code {lowest}", title_fontsize=7)
+    top.set_title(f"Wake-up at tt to the last 1%, {wakeup:.0f} ns at code {code} and {wakeup_lowest:.0f} ns at code {lowest}")
     caption(figure, args.command, one_source([run]), 0.07)
-    print(f"tt: wake-up {wakeup:.1f} ns, settled VOP - VON {output[-1] * 1e3:.3f} mV")
+    print(f"tt: wake-up {wakeup:.1f} ns at code {code} and {wakeup_lowest:.1f} ns at code {lowest}, "
+          f"settled VOP - VON {output[-1] * 1e3:.3f} and {output_lowest[-1] * 1e3:.3f} mV")
     save(figure, args.out)
 
 
@@ -413,7 +544,8 @@ def main(argv=None):
         return post.run(BENCHES, argv[1:], description="post script of the datasheet benches")
     parser = argparse.ArgumentParser(description=__doc__)
     plots = parser.add_subparsers(dest="plot", required=True)
-    for name, run in (("lna", plot_lna), ("noise", plot_noise), ("wake", plot_wake), ("power", plot_power)):
+    for name, run in (("lna", plot_lna), ("calib", plot_calib), ("noise", plot_noise), ("wake", plot_wake),
+                      ("power", plot_power)):
         command = plots.add_parser(name)
         if name == "power":
             command.add_argument("folders", nargs="+", help="output folders of resp, one a level")
