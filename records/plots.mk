@@ -16,9 +16,9 @@ PLOTS_RESP_INPUTS := benches/resp.sp benches/fixture.sp benches/post.py $(wildca
 	layout/*.py ustpixel/*.py) signoff/ustpixel.toml signoff/ustpixel.limits.toml build/gds/core.gds
 plots_resp = $(foreach level,$(2),$(PLOTS_OUT)/resp/$(1)/$(level)dbm/done)
 
-.PHONY: plots plot-lna plot-noise plot-wake plot-power
+.PHONY: plots plot-lna plot-calib plot-noise plot-wake plot-power
 
-plots: plot-lna plot-noise plot-wake plot-power
+plots: plot-lna plot-calib plot-noise plot-wake plot-power
 
 build/gds/core.gds: layout/core.py layout/pcells.py | setup
 	$(PYTHON) layout/core.py
@@ -30,12 +30,17 @@ $(PLOTS_OUT)/resp/%/done: $(PLOTS_RESP_INPUTS) | setup
 	touch $@
 
 PLOTS_LNA_RUN := signoff sim $(CONFIG) lna --corner $(PLOTS_CORNER_LIST)
+PLOTS_CALIB_RUN := signoff sim $(CONFIG) calib --corner $(PLOTS_CORNER_LIST)
 PLOTS_NOISE_RUN := signoff sim $(PLOTS) noisespec --corner $(PLOTS_CORNER_LIST)
 PLOTS_WAKE_RUN := signoff sim $(CONFIG) wake --corner tt
 
 plot-lna: setup build/gds/core.gds
 	-$(PLOTS_LNA_RUN) -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/lna
 	$(PLOTS_TOOL) lna $(PLOTS_OUT)/lna --out doc/plots/lna_gain.png --command "$(PLOTS_LNA_RUN)"
+
+plot-calib: setup build/gds/core.gds
+	-$(PLOTS_CALIB_RUN) -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/calib
+	$(PLOTS_TOOL) calib $(PLOTS_OUT)/calib --out doc/plots/calib_code.png --command "$(PLOTS_CALIB_RUN)"
 
 plot-noise: setup build/gds/core.gds $(foreach corner,$(PLOTS_CORNERS),$(call plots_resp,$(corner),-60))
 	-$(PLOTS_NOISE_RUN) -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/noise
