@@ -9,7 +9,7 @@
 * fixture.sp does for 140 GHz.
 .param standin_ghz = 130
 .param standin_phase = 0
-.param segment = 6n
+.param segment = 10n
 .param standin_tran = {atan(3.14159265358979 * standin_ghz * 1e9 * 0.25e-12) / (3.14159265358979 * 0.25e-12)}
 
 Vdd vdd 0 {vdd}
@@ -121,10 +121,10 @@ let vssdet = v(xpix.vssdet)
 wrdata headroom_tran.txt vload iload detp detn colp coln vssdet
 
 * final value of each node in each segment
-* Aitken's rule on three window means 1.4 ns apart, each over whole carrier periods, as
+* Aitken's rule on three window means 2 ns apart, each over whole carrier periods, as
 * post.py does it. post.py checks that the two agree.
 let segment = @vsegment[dc]
-let window = floor(0.7n * @vcarrier[dc]) / @vcarrier[dc]
+let window = floor(1n * @vcarrier[dc]) / @vcarrier[dc]
 let finals = vector(8)
 let finals[0] = detp[0]
 let finals[1] = detn[0]
@@ -132,9 +132,9 @@ let index = 1
 while index < 4
   let column = 0
   foreach node detp detn
-    let first = (index - 1) * segment + 2n
-    let second = first + 1.4n
-    let third = first + 2.8n
+    let first = (index - 1) * segment + 4.5n
+    let second = first + 2n
+    let third = first + 4n
     let first_end = first + window
     let second_end = second + window
     let third_end = third + window

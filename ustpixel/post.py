@@ -264,11 +264,11 @@ def calib(folder):
 
 
 # Segments of the headroom transient: signal from rest, signal on the stand-in, stand-in alone.
-# Each is 6 ns to keep the run near 6 minutes, so the three windows come earlier and closer
-# than resp's. On a run at tt with 14 ns segments, windows from 2.5 ns in put the detector's
-# share of the headroom 0.02 dB off the one from windows 8.5 ns in.
-HEADROOM_SEGMENT = 6e-9
-HEADROOM_WINDOWS = [(2.0e-9, 2.7e-9), (3.4e-9, 4.1e-9), (4.8e-9, 5.5e-9)]
+# Each is 10 ns, with sqlaw's windows. At 6 ns, windows from 2 ns in read slow_hot's 1.5 mV
+# step 20% high on the stand-in, more than the row allows, because a slower mode of the
+# detector was still settling from the segment before.
+HEADROOM_SEGMENT = 10e-9
+HEADROOM_WINDOWS = [(4.5e-9, 5.5e-9), (6.5e-9, 7.5e-9), (8.5e-9, 9.5e-9)]
 HEADROOM_STATES = ("rest", "signal", "both", "standin")
 # the deck's own extrapolation must land on ours, to well under a millivolt at the video output
 HEADROOM_FORCE_TOLERANCE = 50e-6
@@ -416,9 +416,8 @@ def core_wake(folder):
     return both_codes(folder, "core_wake_settle")
 
 
-BENCHES = {"calib": calib, "core_wake": core_wake, "kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
 
-BENCHES = {"core_wake": core_wake, "headroom": headroom, "kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
+BENCHES = {"calib": calib, "core_wake": core_wake, "headroom": headroom, "kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
 
 
 def run(benches, argv=None, description=__doc__):
