@@ -106,7 +106,10 @@ alter vbit2 dc = $supply * bit2
 alter vbit3 dc = $supply * bit3
 alter vbit4 dc = $supply * bit4
 
-* no KLU here: its operating point at the table's code fails at slow_cold after the scan
+* KLU from here on: ngspice refuses .noise under KLU, but takes the switch once the noise
+* runs are done. 1e15 ohm from every node to ground lets KLU's operating point converge on
+* the extracted core at slow_cold.
+option klu rshunt=1e15
 alter vrf acmag = 0
 alter ivideo acmag = 1u
 ac lin 1 10k 10k

@@ -20,7 +20,9 @@ Rsource src rfin 50
 * trapezoidal at 0.25 ps: gear damps the tanks and reads low at 140 GHz
 .options method=trap
 * KLU is about 30% faster a step on the extracted core, and this deck runs no .noise
-.options klu
+* 1e15 ohm from every node to ground lets KLU's operating point converge on the extracted
+* core at slow_cold, and adds nothing that this deck reads.
+.options klu rshunt=1e15
 .save v(vop) v(von)
 .control
 set num_threads=1

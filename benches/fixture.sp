@@ -33,11 +33,13 @@ Bcode code 0 v = {lowest} > 0 ? {gain_code_lowest} : {code} >= 0 ? {code} :
 + (abs(temper + 20) < 0.5 && abs({vdd} - 2.1) < 0.01) ? {code_fast_cold} : 0
 
 * each bit at VDD level through 200 ohm, like PD
-Bbit0 drive0 0 v = {vdd} * (floor(v(code)) - 2 * floor(v(code) / 2))
-Bbit1 drive1 0 v = {vdd} * (floor(v(code) / 2) - 2 * floor(v(code) / 4))
-Bbit2 drive2 0 v = {vdd} * (floor(v(code) / 4) - 2 * floor(v(code) / 8))
-Bbit3 drive3 0 v = {vdd} * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
-Bbit4 drive4 0 v = {vdd} * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
+* The code node is a solved voltage, a hair either side of its integer, so each bit is taken
+* half a code up. floor(31 - 1e-9) is 30 and would drop bit 0.
+Bbit0 drive0 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+Bbit1 drive1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+Bbit2 drive2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+Bbit3 drive3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+Bbit4 drive4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
 Rbit0 drive0 gain0 200
 Rbit1 drive1 gain1 200
 Rbit2 drive2 gain2 200

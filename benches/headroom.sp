@@ -92,7 +92,9 @@ echo noise_power_deck_nw = $&noise_pdel_nw
 
 * KLU from here on: ngspice refuses .noise under KLU, but takes the switch once the noise
 * run is done. A reset would undo it.
-option klu
+* 1e15 ohm from every node to ground lets KLU's operating point converge on the extracted
+* core at slow_cold, and adds nothing that this deck reads.
+option klu rshunt=1e15
 
 * stand-in amplitude at the antenna for the noise power into the balun
 let standin_hz = @vstandin_ghz[dc] * 1e9

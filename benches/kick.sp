@@ -26,7 +26,9 @@ Ikick4 0 xpix.xlna.c4 pwl(0 0 20p 0 21p 100u 23p 100u 24p 0)
 Ikickc 0 xpix.vcas pwl(0 0 20p 0 21p 100u 23p 100u 24p 0)
 
 * KLU is about 30% faster a step on the extracted core, and this deck runs no .noise
-.options method=trap klu
+* 1e15 ohm from every node to ground lets KLU's operating point converge on the extracted
+* core at slow_cold, and adds nothing that this deck reads.
+.options method=trap klu rshunt=1e15
 
 .control
 set num_threads=1

@@ -24,7 +24,9 @@ Rsource src_ac rfin 50
 * the chain's integration method and step
 .options method=trap
 * KLU is about 30% faster a step on the extracted core, and this deck runs no .noise
-.options klu
+* 1e15 ohm from every node to ground lets KLU's operating point converge on the extracted
+* core at slow_cold, and adds nothing that this deck reads.
+.options klu rshunt=1e15
 
 .control
 set num_threads=1

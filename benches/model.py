@@ -129,8 +129,9 @@ Binject drive 0 v = ({low} + ({high} - {low}) * min(max((time - {step}) / 1n, 0)
 Rinject drive xpix.rfout 50
 
 * trapezoidal at 0.25 ps, KLU, and tight tolerances: the low level moves the detector by
-* a fraction of a millivolt on a node near 1.4 V
-.options method=trap klu reltol=1e-4 vntol=1e-7
+* a fraction of a millivolt on a node near 1.4 V. KLU's operating point on the extracted core
+* needs 1e15 ohm shunts at slow_cold.
+.options method=trap klu rshunt=1e15 reltol=1e-4 vntol=1e-7
 
 .control
 set wr_singlescale

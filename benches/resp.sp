@@ -57,7 +57,9 @@ print all
 
 * KLU from here on: ngspice refuses .noise under KLU, but takes the switch once the noise
 * run is done. A reset would undo it.
-option klu
+* 1e15 ohm from every node to ground lets KLU's operating point converge on the extracted
+* core at slow_cold, and adds nothing that this deck reads.
+option klu rshunt=1e15
 
 * video gain, from its inputs as wired (DETN - DETP) to VOP - VON, and the bandwidth
 * from a current into the detector outputs, which includes the detector node's pole

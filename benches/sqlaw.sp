@@ -45,7 +45,9 @@ echo noise_pdel_nw = $&noise_pdel_nw
 
 * KLU from here on: ngspice refuses .noise under KLU, but takes the switch once the noise
 * run is done. A reset would undo it.
-option klu
+* 1e15 ohm from every node to ground lets KLU's operating point converge on the extracted
+* core at slow_cold, and adds nothing that this deck reads.
+option klu rshunt=1e15
 
 * Test power: the noise power, but at least 1 uW so that the low level still moves
 * the detector by millivolts, far above the transient's numerical noise.

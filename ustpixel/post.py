@@ -217,8 +217,10 @@ def calib(folder):
         table = float(found[0])
     except ValueError:
         raise measure.MeasureError(f"calib: table code {found[0]!r} is not a number") from None
-    if table != round(table):
+    # the code node is a solved voltage, so it may sit a hair off its integer
+    if abs(table - round(table)) > 1e-3:
         raise measure.MeasureError(f"calib: table code {table} is not a whole number")
+    table = float(round(table))
 
     powers, gains = {}, {}
     for path in sorted(folder.iterdir()):
