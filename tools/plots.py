@@ -375,13 +375,14 @@ def plot_calib(args):
               f"{gain_db[code]:.2f} dB at 140 GHz, {figures['rdv_kvw']:.4g} kV/W")
     top.axhline(calibration.V_CAL * 1e3, color="grey", linestyle="--", linewidth=0.8)
     bottom.axhline(spec_minimum("lna_gain"), color="grey", linestyle="--", linewidth=0.8)
-    top.set_ylabel("VOP - VON over code 0 (mV)")
-    bottom.set_ylabel("LNA gain at 140 GHz (dB)")
+    top.set_ylabel("Rise of VOP - VON (mV)")
+    top.text(0, calibration.V_CAL * 1e3 * 1.4, f"V_cal = {calibration.V_CAL * 1e3:.0f} mV", fontsize=7, color="grey")
+    bottom.set_ylabel("LNA gain (dB)")
     bottom.set_xlabel("Gain code")
     bottom.set_xlim(-0.5, calibration.TOP_CODE + 0.5)
     # the lowest codes fall past -100 dB, which would flatten the codes that matter
     bottom.set_ylim(bottom=-30)
-    top.set_title(f"Gain calibration against V_cal = {calibration.V_CAL * 1e3:.0f} mV, picked codes circled")
+    top.set_title("Rise over code 0 and LNA gain at 140 GHz, picked codes circled")
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
     bottom.legend(loc="lower right", ncol=2)
