@@ -290,3 +290,182 @@ Its findings F1 to F7 follow. Each figure names its run, and says where the core
        outside -40 to 125 C.
      - CI: lna prints ``source_temp_c`` (27, 85, -20 and -20 C in the run of F1), and a unit
        test feeds it -273.15.
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was read as netlists, layout picture, plots and logs. Its findings H1 to H7
+follow, with the fix that the gain control, the detector cascode and their benches brought.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - H1
+     - R5 was still open. The detector's VCE was 1.547 V at fast_cold, over the kit's guaranteed
+       BVCEO of 1.4 V.
+     - An sg13_hv nMOS cascode (800 um by 0.5 um) on each detector half, its gate on VCDET
+       from a replica in the bias block. The replica is a 20 um device at the cascodes'
+       density on 24 kohm, fed 25 uA from the VCAS mirror, so it holds the pairs' collectors
+       at about 0.6 V whatever VDD and RD do. VCDET is bypassed by 1 pF and pulled to VSS in
+       power-down.
+     - CI: own row ``det_vce`` (wake prints the larger collector over the emitter return, at
+       most 1.4 V at every corner): ⟦DETVCE⟧. The headroom bench prints the same VCE and the
+       cascodes' VDS at the largest detected power, own rows ``det_vce_loaded`` and
+       ``cascode_vds`` (at least 0.4 V): ⟦LOADED⟧. Met.
+   * - H2
+     - lna_gain was 0.72 dB over its row at slow_hot, and more devices on stage 1's cascode node
+       would take it.
+     - slow_hot keeps the networks and the full stage current: its code is 31, the top
+       setting, which gives today's stages. Nothing was added to the LNA's RF path. The
+       reference cell of the calibration mode is later work.
+     - CI: lna at every corner, at each corner's code: ⟦H2⟧.
+   * - H3
+     - The offset stretch row missed and was not on the open list.
+     - It is listed in ``signoff/pending`` under ``offset-stretch-row``, with its figure.
+     - CI prints the open list first. ⟦H3⟧
+   * - H4
+     - On the worst of the 20 mismatch samples NEP at slow_hot was 49.8 fW/rtHz, 0.4% under its
+       row, mostly the testbench's IREF mirror noise.
+     - Recorded again after the cascode. The datasheet holds the readout's IREF noise to
+       0.2 ppm/rtHz at 100 Hz, and says that Dicke switching faster than that noise's
+       corner removes it.
+     - Recorded (``make nep-mismatch CORNER=slow_hot``): ⟦H4⟧
+   * - H5
+     - At slow_hot the main and dummy pairs give most of the output noise, and the detector's
+       size is set by fast_cold's linearity.
+     - None beyond the gain control, which now takes fast dies down instead of the detector
+       being sized for them. The cascodes must add little.
+     - CI: resp prints each resistor's share and the two cascodes' together
+       (``vn100_cascode_nv``): ⟦H5⟧.
+   * - H6
+     - The core is 990 x 728 um with a third of its box empty, and the pixel pitch leaves
+       about 1.14 mm2 for core, LNA, balun and antenna.
+     - The gain fingers and the VCDET replica went into the short misc row, the cascodes
+       into the video rows, and the pMOS row was cut from 200 to 175 um fingers and resistor
+       pieces. The core is now 990 x 706.6 um (0.700 mm2), 3% smaller.
+     - CI: ``core.area_um2`` in both configurations (699,460 um2).
+   * - H7
+     - At fast_cold the LNA's own noise put 70.8 uW on the balun and moved DETN - DETP by 1.04 V,
+       2.3 times the video amplifier's linear input, so the pixel would sit saturated in
+       silicon although every transient row passed.
+     - Stages 2 to 4 take a five-bit gain code that the readout sets by its calibration rule
+       (doc/datasheet.rst, Gain calibration), and the model's video stage carries the
+       amplifier's measured clipping.
+     - CI: own row ``chain_headroom``, the whole chain's response at VOP - VON to -60 dBm on a
+       130 GHz stand-in for the LNA's noise power, against the same from rest, within 1 dB at
+       every corner: ⟦H7⟧.
+
+Review of the calibration mode
+------------------------------
+
+One reviewer worked the calibration mode and the detector cascode by hand. K1, K2 and m1 belong
+to the calibration mode, which is not built yet. K3 and K4 are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - K1
+     - Isolation through one idle CE device is only 9 to 13 dB.
+     - Two whole cascode cells joined at Lc1.
+     - Open: the calibration mode is not built (``reference-load-switch`` in the open list).
+   * - K2
+     - A second CE collector on stage 1's cascode node costs 0.5 dB of gain and about 0.6 dB
+       of NF at slow_hot.
+     - Each CE keeps its own CB.
+     - Open, as K1.
+   * - K3
+     - An HBT cascode's base current noise reaches DETP whole, taking NEP at slow_hot from 21
+       to about 33 fW/rtHz.
+     - The cascode is an sg13_hv nMOS, whose gate takes no current.
+     - CI: resp prints the cascodes' share of the 100 Hz output noise (``vn100_cascode_nv``):
+       ⟦K3⟧.
+   * - K4
+     - No fixed cascode bias holds the 1 V swing that the LNA's noise puts on the detector at
+       fast_cold.
+     - The gain control brings the largest detected power down first, and the window is
+       judged from rest to that power.
+     - CI: rows ``det_vce_loaded`` and ``cascode_vds`` (see H1).
+   * - m1
+     - The CPU basis was the idle run.
+     - New benches are timed, and the whole run is timed in CI.
+     - CI: ⟦M1⟧
+
+Review of gain over temperature
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - L1
+     - No law of temperature tells a fast die from a slow one, and cutting stages 2 to 4 to take
+       fast_cold down 9 dB takes slow_cold to 20 to 23 dB.
+     - No temperature law: the readout sets the code from what it measures.
+     - CI: calib at every corner prints the code that the rule picks, and the row
+       ``gain_table`` holds the committed table to it. Every bench runs at the table's code.
+       ⟦L1⟧
+   * - L2
+     - A VBE/R law gives the resistor corner 7 to 14 times leverage.
+     - No temperature law.
+     - Recorded (``make crossed``): ⟦L2⟧
+   * - L3
+     - A fast die at 85 C keeps its gain under any law that holds 85 C.
+     - The calibration brings every die to the same rise, whatever its temperature.
+     - Recorded (``make crossed``, the headroom bench at both crossed corners at the code that
+       calib picks there): ⟦L3⟧
+   * - L4
+     - A CW stand-in at the signal's own carrier adds coherently, so a 1 dB row would judge
+       phase.
+     - The stand-in runs at 130 GHz, pre-warped to 129.551065 GHz, with its own amplitude,
+       and each tone's delivered power is read by a lock-in at its own carrier.
+     - Recorded (``make headroom-standin CORNER=fast_cold``): ⟦L4⟧
+
+Review of the gain control
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - N1
+     - A code holds only near the temperature where it was found.
+     - The datasheet states the step after which the readout calibrates again.
+     - Recorded (``make tempstep``): ⟦N1⟧
+   * - N2
+     - A mirror tree whose gate nets charge from the setting's own current wakes as its
+       inverse, and a rule run in a powered-down bench sees no noise.
+     - The code only connects fingers to gate_pline, which xp_line's 25 uA charges at every
+       code. The wake benches run at the corner's code and at the table's lowest code.
+     - CI: wake and core_wake print ``wakeup_code_ns`` and ``wakeup_lowest_ns``, and the rows
+       take the larger: ⟦N2⟧
+   * - N3
+     - The readout sees only VOP - VON, and a threshold from tt stops a fast_cold die 2.7 dB
+       early.
+     - The rule is stated in video volts: the highest code at which VOP - VON rises by at
+       most 100 mV over code 0.
+     - CI: calib computes the rise as the noise power into the balun (.noise at every code)
+       times the detector-and-video responsivity per delivered watt (a 14 ns transient), and
+       prints the code, the rise there and one code up: ⟦N3⟧
+   * - N4
+     - A search inside every bench costs about 13 minutes of wall time, and KLU breaks .noise.
+     - A committed code table in ``benches/fixture.sp``, which calib checks at every corner.
+       KLU is switched on only after the noise runs.
+     - CI: row ``gain_table`` (see L1), whole run timed (see m1).

@@ -286,3 +286,97 @@ called the core schematic. Both read every ``* core`` heading in ``cells.spice``
 reduced netlist's own first line, ``* core, reduced by layout/extraction.py``, follows
 sign-off's ``* core, extracted by the project``. Both now take sign-off's heading, the first
 for each cell, with a unit test each way in ``tests/test_plots.py``.
+
+Calibration load conductance negative at the lowest codes
+---------------------------------------------------------
+
+The first calib runs on the extracted core stopped with "noise power: negative noise density or
+load conductance" (``signoff sim signoff/ustpixel.toml calib --corner fast_cold,tt``). At codes 0
+and 1 the balun primary's V and I under the antenna's drive gave Re(I/V) down to -0.03 S below
+20 GHz. With stages 2 to 4 off, stage 1 still reaches the detector through the IBL1 line and the
+core's coupling, so the primary is no longer driven from its input alone. The load conductance
+now comes from one .ac run driven at the balun's input, and every code's noise uses it.
+
+Gain code bit 0 dropped by the fixture
+--------------------------------------
+
+The first fixture took each bit as floor(code / 2^k) - 2 floor(code / 2^(k+1)) of its solved code
+node. At slow_cold the node solved to a hair under 31, floor gave 30, and GAIN0 sat at 7 uV
+while the other pins were at VDD (a scratch op of the pixel, ``build/scratch/kluop.sp``). The
+bit also flipped between Newton iterations, which made KLU's operating point fail there. Each
+bit is now taken half a code up, and the calib post-processing rounds the table code it reads
+within 0.001.
+
+KLU operating point at slow_cold
+--------------------------------
+
+calib and headroom on the extracted core stopped at slow_cold with "Transient op failed,
+timestep too small" on the first analysis after ``option klu``, with singular-matrix warnings at
+``xbias_src_ibdet`` and a reference diode's emitter. The sparse solver converged on the same
+circuit, and KLU converged at the other corners and on the schematic core. More gmin and
+source steps did not help. A 1e15 ohm shunt from every node to ground (``rshunt``, as pdown
+already had) converges, so every bench that switches to KLU sets it with the switch.
+
+Cascodes in the detector rows pushed the input routes over 40 um
+----------------------------------------------------------------
+
+Drawn at the end of each detector row, the cascodes added their drain, gate and source tracks
+to every row's channels, the rows moved apart, and ``python3 layout/core.py`` reported the INP
+and INN routes at 44.0 um, over the 40 um that the balun's tuning allows, with the core at
+988.4 x 746.2 um. They now sit at the end of the two video rows, crossed so that both share a
+centroid, where DETP and DETN already run. The routes are 35.2 um.
+
+Core taller than before
+-----------------------
+
+With the gain fingers, the cascodes and the VCDET replica, the core first came out at
+990.0 x 733.9 um (0.7266 mm2), over the 0.7207 mm2 that it had. The gain-code nets first also
+landed on both sides of the misc row, so each took a spine column, and the core was 1014 x
+751 um. Every net but the code pins now lands on one side, and the pMOS row's fingers and
+resistor pieces were cut from 200 to at most 175 um, which gives 990.0 x 706.6 um (0.6995 mm2).
+Cutting the nMOS row as well made it 1131 um wide, because its 44 um wide video resistors
+then needed more pieces.
+
+Three-finger pMOS units off the grid
+------------------------------------
+
+With the IBDET mirror's 400 um units drawn as three fingers, each finger was 133.333 um, the
+PCell and its well tie snapped differently, and LVS found the pMOS wells shorted to IBDET
+(``make layout``). Four fingers of 100 um each pass DRC and LVS.
+
+Detector HBTs folded after the collector net was renamed
+--------------------------------------------------------
+
+With the cascodes in, the pairs' collectors are the detector's own nets ``colp`` and ``coln``,
+which the extraction names ``xdet_colp`` and ``xdet_coln``. The reduction still looked the main
+pair up by ``detp`` and left Q1 and Q2 folded as one Nx = 8 device each (44 HBTs in the reduced
+netlist against 58). It now maps the two names, and its unit test looks them up.
+
+Headroom reading off at slow_hot
+--------------------------------
+
+The first headroom bench used three 6 ns segments with windows 2 to 5.5 ns into each. On the
+extracted core it read 0.78 dB at slow_hot, where the -60 dBm step moves the detector by only
+1.5 mV and the stand-in by about as much: the step on the stand-in read 19% larger than from
+rest, while a square law adds the two powers. A slower mode of the detector from the segment
+before was still settling. With 10 ns segments and sqlaw's windows the same run reads 0.21 dB
+at slow_hot and 0.28 dB at fast_cold (``signoff sim signoff/ustpixel.toml headroom --corner
+slow_hot,fast_cold``, before the fixture's bit 0 was mended).
+
+Video reading after the headroom transient
+------------------------------------------
+
+The headroom bench reads VOP - VON by forcing DETP and DETN to each state's settled values in a
+DC sweep. Run straight after the transient, the sweep landed the video amplifier on a wrong
+state, with VOP - VON following DETP at a gain near -1 (schematic runs at tt). A ``reset``
+before the sweep mends it, and the forcing values are set after it, because the reset also
+drops every ``alter``.
+
+Model noise taken at two operating points
+-----------------------------------------
+
+Once the model's video stage clipped, the first model bench run at fast_cold stopped with
+"NETD: the noise without self-mixing exceeds the whole noise". The clean instance's noise was
+taken at rest, the whole noise with the LNA's noise power in the clip. Both are now taken at
+the same operating point, an ``altermod`` to a huge ``b_noise`` removing only the self-mixing
+term.

@@ -5,7 +5,6 @@ RECORDS_OUT := build/records
 RECORDS_JOBS ?= 2
 CROSSED_BENCHES := lna headroom wake pdown resp
 TEMPSTEP := records/tempstep.toml
-TEMPSTEP_BENCHES := lna resp headroom
 
 .PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed tempstep fault-model headroom-standin
 
@@ -64,14 +63,19 @@ crossed: setup
 			--out $(RECORDS_OUT)/crossed_$$corner; \
 	done
 
-# temperature step: each process end calibrated at 27 C, then run 10 and 20 C either side at
-# that code, for the step after which the readout must calibrate again
+# Temperature step: each process end is calibrated at 27 C and run 10 and 20 C either side at
+# that code, for the step after which the readout must calibrate again. Warming takes gain
+# away (lna, resp) and cooling adds it (headroom), so each bench runs on its own side.
 tempstep: setup
 	for end in fast slow; do \
 		signoff sim $(TEMPSTEP) calib --corner $${end}_t27 --out $(RECORDS_OUT)/tempstep_calib_$$end; \
 		code=$$($(PYTHON) records/summary.py figure $(RECORDS_OUT)/tempstep_calib_$$end calib code_rule) || exit 1; \
-		signoff sim $(TEMPSTEP) $(TEMPSTEP_BENCHES) --corner $${end}_t7,$${end}_t17,$${end}_t27,$${end}_t37,$${end}_t47 \
-			--at gain_code=$$code -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/tempstep_$$end; \
+		signoff sim $(TEMPSTEP) lna --corner $${end}_t7,$${end}_t17,$${end}_t27,$${end}_t37,$${end}_t47 \
+			--at gain_code=$$code -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/tempstep_lna_$$end; \
+		signoff sim $(TEMPSTEP) resp --corner $${end}_t37,$${end}_t47 \
+			--at gain_code=$$code -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/tempstep_resp_$$end; \
+		signoff sim $(TEMPSTEP) headroom --corner $${end}_t7,$${end}_t17 \
+			--at gain_code=$$code -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/tempstep_headroom_$$end; \
 	done
 
 # the model bench on a copy of the tree with the planted LNA coil slip, to show which model
