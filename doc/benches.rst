@@ -43,20 +43,33 @@ figures with the code in ``ustpixel/``.
    * - chain
      - the whole pixel, -60 dBm CW switched on at 4 ns with a 2 ns envelope, 45 ns
      - ``dv_mv``, the change of VOP - VON
+   * - calib
+     - .ac of the balun's load from its own input, then .ac and .noise of the whole pixel
+       (60 points from 5 to 300 GHz, source at the die's temperature) at every gain code from
+       31 down to 0, then, at the table's code and under KLU, the video gain at 10 kHz and a
+       14 ns transient with 1 uW at 140 GHz into the balun primary
+     - ``code_rule``, the code that the calibration rule picks, ``code_table`` and
+       ``table_error``, ``rdv_kvw``, ``rise_mv`` and ``rise_above_mv``, the LNA's gain at the
+       code and at code 31, and its largest gain step from code 10 up
+       (``gain_step_max_db``)
    * - wake
      - PD high for 2 us, falling edge at 2 us, no RF, to 5 us, with the pixel built from its
        blocks and a 0 V ammeter in each of IBL1 to IBL4, the detector's emitter return and the
-       core's supply
-     - ``wakeup_ns`` and each branch's 1% time, ``power_mw``, ``det_vce_v``, ``detp_v``,
-       the video tails' headroom, the settled line currents and VCAS
+       core's supply; run at the table's lowest code and then at the corner's own
+     - ``wakeup_ns``, the slower of ``wakeup_code_ns`` and ``wakeup_lowest_ns``, each branch's
+       1% time, ``power_mw``, ``det_vce_v`` (the pairs' collectors over their emitter return),
+       ``casc_vds_v``, ``vcdet_v``, ``detp_v``, the video tails' headroom, the settled line
+       currents and VCAS
    * - core_wake (``signoff/core.toml``)
      - the same wake-up of the core alone, with the LNA as the load of its lines and the
-       balun's secondary as the DC path of the detector bases
+       balun's secondary as the DC path of the detector bases, at both codes as in wake
      - ``wakeup_ns`` and each branch's 1% time
    * - pdown
-     - active, PD rising at 0.1 us, to 2.1 us
-     - ``ipd_na`` (2.1 us) and ``ipd_1us_na`` (1.1 us), VDD plus IREF pin current, and
-       the clamped mirror gate voltages
+     - active, PD rising at 0.1 us, to 2.1 us, once at code 31 and once at code 0, so that
+       every bit's switches are seen in both states
+     - ``ipd_na`` (2.1 us, the larger of the two codes) and ``ipd_1us_na`` (1.1 us, code 0),
+       VDD plus IREF pin current, ``ipd_all_na`` and ``ipd_none_na``, and the clamped mirror
+       gate voltages
    * - sqlaw
      - .ac and .noise of the whole pixel (1 to 300 GHz, source at 290 K) for the LNA's output
        noise power into the balun, then one 20 ns transient with a 140 GHz drive at the balun
@@ -66,13 +79,13 @@ figures with the code in ``ustpixel/``.
        ``compression_db``
    * - headroom
      - .ac and .noise of the whole pixel (60 points from 1 to 300 GHz, source at 290 K) for the
-       LNA's output noise power into the balun, then one 18 ns transient under KLU with
+       LNA's output noise power into the balun, then one 30 ns transient under KLU with
        -60 dBm at 140 GHz and a CW stand-in for that power at 130 GHz, both at the antenna,
        and a dc sweep of the video amplifier at the detector's final states
      - ``noise_pdel_nw``, what the stand-in and the signal deliver (``standin_pdel_nw``,
        ``signal_pdel_nw`` from rest and ``signal_with_pdel_nw`` on the stand-in), the
        detector and video changes, the video input at the largest power
-       (``video_in_high_mv``), ``headroom_db`` and ``det_vce_min_v``
+       (``video_in_high_mv``), ``headroom_db``, ``det_vce_min_v`` and ``casc_vds_min_v``
    * - kick
      - 3 ns with no RF, the supply behind 200 pH and 1 ohm, 100 uA for 2 ps into every
        collector and VCAS at 20 ps
@@ -117,9 +130,9 @@ it (P_s + 2 sqrt(P_n P_s) cos phi). Both tones enter at the antenna, so the LNA 
 stand-in as it does its own noise and its output sees only the balun. Each delivered power
 is read with a Hann-weighted lock-in at its own carrier, which ignores the other tone.
 
-The transient holds three 6 ns segments: the signal from rest, the signal on the stand-in,
-and the stand-in alone. DETP and DETN take their final value in each from three windows, as
-in resp but earlier and 1.4 ns apart. The video amplifier is quasi-static in the video band,
+The transient holds three 10 ns segments: the signal from rest, the signal on the stand-in,
+and the stand-in alone. DETP and DETN take their final value in each from three 1 ns windows
+2 ns apart, as in sqlaw. The video amplifier is quasi-static in the video band,
 so instead of waiting out its 16 ns pole we force the two detector outputs to each state's
 final values in a dc sweep and read VOP - VON on the transistors, clipping included. The
 figure is
@@ -131,16 +144,14 @@ forcing sources, and post.py repeats the extrapolation on the waveforms and refu
 if the two differ by more than 50 uV. A dc sweep run straight after the transient lands the
 video amplifier on a wrong state in ngspice-45, so the deck resets the circuit before it.
 
-``det_vce_min_v`` is the lower detector output less VSSDET at the largest detected power (the
-stand-in and the signal together).
+``det_vce_min_v`` is the lower of the pairs' collectors less VSSDET, and ``casc_vds_min_v`` the
+lower VDS of the two cascodes, both at the largest detected power (the stand-in and the signal
+together).
 
-The segments are short for the run time (6 min 7 s at tt on the schematic, 4.9 ms a step with
-other work on the machine). At tt the reading is the same with 7 ns segments (0.048 dB). At
-fast_cold it is not: the stand-in moves DETN - DETP by about 30 mV there, fifteen times the
-signal's 2 mV, and that step settles with a second, slower mode that three windows can't
-follow, so the signal's change on the stand-in is the difference of two large extrapolated
-values. 6 ns segments read 0.62 dB and 7 ns segments 0.37 dB on the schematic, so the figure at
-fast_cold is uncertain by about a quarter of a dB.
+The segments first were 6 ns, with windows from 2 ns in, for the run time. A slower mode of the
+detector then carried over from one segment into the next, and on the extracted core slow_hot
+read 0.78 dB, where the signal moves the detector by only 1.5 mV (failure log). With 10 ns
+segments the run takes about 10 minutes a corner with other work on the machine.
 
 Run cost
 --------

@@ -7,7 +7,10 @@ received power, and it is meant to be tiled and read out by an integrating reado
 npn13G2 cascode LNA feeds a lumped balun, a differential npn13G2 square-law detector with an
 identical dummy pair as its reference, and a resistively loaded video amplifier of about 10 MHz.
 A bias block takes its reference current from the readout and shuts the whole pixel off,
-reference included, while PD is high. The pixel has no logic and no clock.
+reference included, while PD is high. Stages 2 to 4 of the LNA run at a current that the
+readout sets with a five-bit code, which its calibration picks for each die so that the LNA's
+own noise cannot saturate the detector and the video amplifier. The pixel has no logic and no
+clock.
 
 The LNA, the balun and the coils are lumped models with a Q of 15 and are simulated from their
 schematics. The core (detector, video amplifier and bias) is drawn and simulated as extracted
@@ -36,6 +39,10 @@ Pins
    * - IREF
      - input
      - 100 uA reference current sourced into the pin by the readout, opened in power-down
+   * - GAIN[4:0]
+     - input
+     - gain code of LNA stages 2 to 4, static VDD-level CMOS; code 31 is full gain, code 0
+       turns stages 2 to 4 off; ignored in power-down
    * - VDD
      - supply
      - 1.9 to 2.1 V
@@ -78,10 +85,69 @@ Operating conditions
      - 50
      - 50
      - ohm
+   * - Gain code, as the calibration picks it
+     - 10
+     - 31
+     -
+   * - Die temperature change since the last calibration
+     -
+     - ⟦TSTEP⟧
+     - C
 
 IREF's noise passes to the output in proportion to the detector's mismatch, so a noisy
 reference raises NEP on a mismatched die. The 0.2 ppm/rtHz keeps a 3 sigma die within about 10%
 of the nominal NEP (doc/records.rst, NEP over mismatch).
+
+Gain calibration
+----------------
+
+Each line of stages 2 to 4 carries the code times 12.9 uA from the bias block, 400 uA at code
+31, and each stage runs at about 15 times its line's current (6.1 mA at code 31). The LNA's gain falls with the code,
+and so does the noise power that the LNA puts on the balun, which moves VOP - VON although no
+RF is applied. The readout picks the code for each die by this rule:
+
+1. With the antenna at the die's temperature and PD low, set code 0 and read VOP - VON.
+2. From code 31 downward, set each code and read VOP - VON again.
+3. Keep the highest code at which VOP - VON has risen by at most V_cal = 100 mV over the
+   reading at code 0.
+
+The rule needs no knowledge of the corner. A slow die stays at code 31, where the LNA gives its
+most gain, and a fast cold die comes down until its noise power on the balun is a few uW.
+Every figure of this datasheet is given at the code that the rule picks at its corner (calib
+bench, ⟦CALRUN⟧):
+
+.. list-table:: Calibrated code at each corner
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Rise at that code (mV)
+     - Rise one code up (mV)
+     - LNA noise on the balun (uW)
+     - LNA gain at 140 GHz (dB)
+     - Gain at code 31 (dB)
+⟦CALTABLE⟧
+
+The code steps the gain by at most ⟦STEP⟧ dB from code 10 up, where the LNA gives its gain.
+A code found at one temperature holds only near it, because the LNA's gain rises as the die
+cools. ⟦TEMPSTEP⟧
+
+The calibration also sets how much room the pixel keeps for the signal. The headroom bench
+applies a 130 GHz tone that delivers the LNA's noise power to the balun, as a stand-in for the
+noise, and compares the output step of a -60 dBm signal on top of it with the same step from
+rest:
+
+.. list-table:: Headroom under the LNA's own noise
+   :header-rows: 1
+
+   * - Corner
+     - Noise power on the balun (uW)
+     - -60 dBm step from rest (mV)
+     - Same step on the noise (mV)
+     - Difference (dB, at most 1)
+     - Detector VCE, least (V)
+     - Cascode VDS, least (V)
+⟦HEADTABLE⟧
 
 Every figure below was simulated at four corners of process, supply and temperature: tt (2.0 V,
 27 C), slow_hot (ss, wcs passives and HBTs, 1.9 V, 85 C), slow_cold (the same at -20 C) and
@@ -93,8 +159,8 @@ and fast_cold gives the most gain.
 Power-down and wake-up
 ----------------------
 
-While PD is high, every mirror gate of the bias block is clamped, every branch line and VCAS is
-pulled low, and the IREF input is opened, so the pixel draws 5 to 33 nA at 85 C, IREF included.
+While PD is high, every mirror gate of the bias block is clamped, every branch line, VCAS and
+VCDET is pulled low, the gain code is ignored, and the IREF input is opened, so the pixel draws 5 to 33 nA at 85 C, IREF included.
 When PD falls, the mirror tree, VCAS, the LNA's bases, the detector and the video amplifier come
 up in turn. Every bias current is within 1% of its settled value and the video output within
 1 mV 413 to 460 ns after the edge, and the detector's emitter return is the last to settle.
@@ -196,5 +262,7 @@ foot.
 
 .. figure:: core_layout.png
 
-   The drawn core, 990 x 728 um: the detector array, its IBDET mirror and reference and the
-   loads are common-centroid (doc/layout.rst).
+   The drawn core, 990 x 706.6 um (0.700 mm2): the detector array, its IBDET mirror and reference,
+   the loads and the detector cascodes are common-centroid (doc/layout.rst). A pixel that tiles
+   at half a wavelength (1.07 mm at 140 GHz) has about 1.14 mm2 for the core, the LNA, the balun
+   and the antenna, so the core takes about 61% of it.

@@ -32,20 +32,25 @@ described below.
        each beside its source resistor
    * - pMOS
      - detector loads ``xrdp``/``xrdn`` (two segments each, 150 um wide), then ``xp_det`` among
-       ``xp_ibdet``, the four 800 um ``xp_ibl`` sources, ``xp_line`` and ``xp_ibvid``, each
-       beside its source resistor
+       ``xp_ibdet``, the 800 um ``xp_ibl1`` source, ``xp_line`` and ``xp_ibvid``, each beside
+       its source resistor
    * - misc
      - the VCAS generator, the IREF switch, the power-down inverter and clamps, the video tail
-       switch and its inverters, ``xrdeg``, and the four 36 um MIM capacitors
+       switch and its inverters, ``xrdeg``, the four 36 um MIM capacitors, the VCDET replica
+       with its 1 pF bypass and pull-down, and for each gain bit its inverter, pass gate and
+       off clamp followed by its three fingers of IBL2 to IBL4, each beside its source resistor
    * - video pair
-     - two rows of eight Nx = 8 devices, with a dummy at each end
+     - two rows of eight Nx = 8 devices, with a dummy at each end, each row ending in a
+       400 um half of each detector cascode
    * - detector
-     - four rows of ten Nx = 1 devices with a dummy at each end, ``xrbias`` and ``xcbias``
-       beside them
+     - four rows of ten Nx = 1 devices with a dummy at each end, ``xrbias``, ``xcbias`` and the
+       two collector capacitors ``xccolp``/``xccoln`` beside them
 
-Fingers are up to 200 um tall, as tall as the resistors that share their row. Each finger
-comes out of extraction as a device of its own, and each device costs every step of the
-140 GHz transients (see the failure log). Resistors longer than a row are cut into series
+Fingers are up to 200 um tall in the nMOS row, as tall as the video resistors that share it,
+and up to 175 um in the pMOS row, which keeps the core within its old area now that it holds
+the gain fingers, the cascodes and the VCDET replica. The misc row is about 99 um tall, so its
+gain fingers are cut into up to five fingers and its longer resistors into two pieces. The
+reduced extraction merges each device's fingers again (Reduced extraction below). Resistors longer than a row are cut into series
 segments of the schematic's width, and large MOS devices into parallel units. Sign-off's LVS merges both
 back, so the schematic keeps its values. Every pMOS has its own well with a tie as tall as its
 fingers, and every nMOS a substrate tie beside it.
@@ -58,7 +63,11 @@ The detector's 40 devices form one array of four rows, ``P Q Q P`` with
 onto itself when mirrored with Q1 and Q2 (and Q3 and Q4) exchanged, and the four rows together
 put the centroid of every device group (Q1, Q2, the dummy pair Q3/Q4 and Q5) at the middle of
 the array. The video pair uses the same idea in two rows, ``P N N P P N N P`` over
-``N P P N N P P N``.
+``N P P N N P P N``. Each detector cascode is drawn as two 400 um halves of 80 fingers of 5 um,
+``P N`` at the end of the lower video row and ``N P`` at the end of the upper one, so the two
+share a centroid. Their mismatch moves only the collectors' voltage, not the pairs' current.
+They sit in the video rows because DETP and DETN run there already. In the detector rows
+their tracks moved the rows apart and took the input routes over 40 um (failure log).
 
 ``xp_det`` is drawn as two 400 um halves among the ten 400 um units of ``xp_ibdet`` in the order
 ``I I I D I I I I D I I I``, so both sit on one centroid. The nMOS reference ``xn_ref`` and
@@ -101,23 +110,24 @@ the array. It exits non-zero when a route from its pin to the farthest row is ov
      - Estimate
      - Extracted capacitance
    * - INP
-     - 37.0 um
+     - 35.2 um
      - 76.6 um
-     - 8.7 pH, 1.15 ohm
-     - 43.3 fF
+     - 8.5 pH, 1.13 ohm
+     - 42.4 fF
    * - INN
-     - 37.0 um
+     - 35.2 um
      - 75.5 um
-     - 8.6 pH, 1.13 ohm
-     - 40.3 fF
+     - 8.3 pH, 1.11 ohm
+     - 40.0 fF
    * - VSSDET
-     - 34.3 um
-     - 110.7 um
-     - 3.8 pH, 0.33 ohm
-     - 131 fF
+     - 32.5 um
+     - 152.1 um
+     - 4.3 pH, 0.38 ohm
+     - 146 fF
 
 Extraction gives capacitance only, so ``core_routes`` in ``circuits/pixel.sp`` carries the
-estimated L and R at the core's pins in every bench. The inputs' capacitance differs by 3 fF,
+estimated L and R at the core's pins in every bench. The capacitances are summed from Magic's
+netlist of the current layout (``make layout``). The inputs' capacitance differs by 2 fF,
 mostly because VBDET comes in from the spine column on the left and runs beside INP for longer
 than beside INN (6.6 fF against 3.6 fF).
 
@@ -170,9 +180,10 @@ lands on VDD. LVS catches it.
 Figures
 -------
 
-The core is 990.0 x 728.3 um (0.721 mm2). It holds 79 MOS devices, 69 npn13G2 (12 of them
-dummies), 46 rppd segments and 6 MIM capacitors as drawn, and extraction adds 31.9 pF of
-wiring capacitance in 933 capacitors. In CI's whole run on a clean clone,
+The core is 990.0 x 706.6 um (0.700 mm2), 3% less than the 990.0 x 728.3 um it had before the
+gain fingers, the cascodes and the VCDET replica went in. It holds 92 MOS devices, 69 npn13G2
+(12 of them dummies), 64 rppd segments and 9 MIM capacitors as drawn, and extraction adds
+33.8 pF of wiring capacitance in 1341 capacitors (``make layout``). In CI's whole run on a clean clone,
 ``signoff run signoff/core.toml`` ended in SIGNOFF PASS in about 2 minutes on 8 cores: zero DRC
 errors, an LVS match, the fault caught by LVS, and the wake-up row on the extracted netlist at
 every corner. The table is from ``signoff run signoff/core.toml -j 1`` on the reduced netlist,
