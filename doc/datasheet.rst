@@ -233,14 +233,23 @@ leaves out, so it is above the row's figures at tt, slow_cold and fast_cold.
 Curves
 ------
 
-The curves were made by the make targets in ``records/plots.mk`` on the design as signed off,
-with the core's reduced extraction and the pre-warped carrier. Each names its command at its
+The curves were made by the make targets in ``records/plots.mk``, with the core's reduced
+extraction and the pre-warped carrier. The LNA, wake-up and calibration curves are from the
+design with the gain code and the detector cascodes. The noise and power curves are from the
+design as signed off before them, whose chain at tt is the same circuit but for the cascodes. Each names its command at its
 foot.
 
 .. figure:: plots/lna_gain.png
 
-   LNA transducer gain into the balun and detector at the four corners (``make plot-lna``).
-   Every match is tuned at slow_hot, and fast_cold peaks at 156 GHz.
+   LNA transducer gain into the balun and detector at the four corners, each at its calibrated
+   code (``make plot-lna``). Every match is tuned at slow_hot, and fast_cold, at code 12, peaks
+   at 159 GHz.
+
+.. figure:: plots/calib_code.png
+
+   The calibration at the four corners (``make plot-calib``): the rise of VOP - VON over code 0
+   from the LNA's own noise, with the 100 mV limit, and the LNA gain at 140 GHz against the
+   code. The circles mark the code that the rule picks.
 
 .. figure:: plots/power_tt.png
 
