@@ -26,14 +26,14 @@ Rsource src rfin 50
 .save v(vop) v(von)
 .control
 set num_threads=1
-tran 0.25p 45n 0 0.25p
-rusage tranpoints traniter trantime
+set wr_singlescale
+set wr_vecnames
 
-* output change, each level averaged over whole 140 GHz periods
+* The video pole (16 ns) would take the output past 45 ns to settle, so the run stops at
+* 26 ns and post.py extrapolates the final value from three windows 5 ns apart.
+tran 0.25p 26n 0 0.25p
+rusage tranpoints traniter trantime
 let vout = v(vop) - v(von)
-meas tran before avg vout from=1n to=4n
-meas tran after avg vout from=40n to=45n
-let dv = (after - before) * 1000
-echo dv_mv = $&dv
+wrdata chain_tran.txt vout
 .endc
 .end

@@ -456,3 +456,20 @@ def test_headroom_deck_segments_and_standin_carrier_match_post():
     # the deck pre-warps the stand-in as fixture.sp does the carrier
     for nominal, drive in ((130e9, STANDIN_CARRIER), (150e9, 149.311766e9)):
         assert math.atan(math.pi * nominal * h) / (math.pi * h) == pytest.approx(drive, rel=1e-8)
+
+
+@pytest.mark.parametrize("step", [2e-3, 0.7])
+def test_chain_extrapolates_the_video_pole(tmp_path, step):
+    # the drive at 4 to 6 ns and a 16 ns pole: at 26 ns the output has 72% of its step
+    time = np.arange(0, 26e-9, 0.25e-12)
+    ripple = 1e-4 * np.sin(2 * np.pi * post.TRANSIENT_CARRIER * time)
+    rise = np.where(time < 5e-9, 0.0, step * (1 - np.exp(-(time - 5e-9) / 16e-9)))
+    _write(tmp_path / "chain_tran.txt", ["time", "vout"], np.array([time, 0.01 + rise + ripple]).T)
+    figures = post.chain(tmp_path)
+    assert figures["dv_mv"] == pytest.approx(step * 1e3, rel=0.01)
+    assert figures["dv_last_window_mv"] < 0.8 * step * 1e3
+
+
+def test_chain_without_data_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.chain(tmp_path)

@@ -347,6 +347,23 @@ def headroom(folder):
     return figures
 
 
+# before the drive, and three windows on the video output's approach, 5 ns apart so that the
+# 16 ns pole's ratio stays under model.settled's 0.8
+CHAIN_BEFORE = (1e-9, 4e-9)
+CHAIN_WINDOWS = [(15e-9, 16e-9), (20e-9, 21e-9), (25e-9, 26e-9)]
+
+
+def chain(folder):
+    """Change of VOP - VON for the -60 dBm step, its final value extrapolated from three windows."""
+    tran = measure.read_columns(folder / "chain_tran.txt")
+    time, vout = measure.column(tran, "time"), np.real(measure.column(tran, "vout"))
+    before = measure.window_mean(time, vout, *CHAIN_BEFORE, TRANSIENT_CARRIER)
+    samples = [measure.window_mean(time, vout, start, stop, TRANSIENT_CARRIER) - before for start, stop in CHAIN_WINDOWS]
+    change, correction = model.settled(samples)
+    return {"dv_mv": change * 1e3, "dv_last_window_mv": samples[-1] * 1e3,
+            "settle_correction_pct": 100 * correction / change if change else float("inf")}
+
+
 KICK_EARLY = (0.1e-9, 0.6e-9)
 KICK_LATE = (2.5e-9, 3e-9)
 
@@ -419,7 +436,7 @@ def core_wake(folder):
 
 
 
-BENCHES = {"calib": calib, "core_wake": core_wake, "headroom": headroom, "kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
+BENCHES = {"calib": calib, "chain": chain, "core_wake": core_wake, "headroom": headroom, "kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
 
 
 def run(benches, argv=None, description=__doc__):
