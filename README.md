@@ -7,14 +7,17 @@ lumped balun makes it differential, and an npn13G2 square-law detector turns its
 rise in collector current. An identical dummy pair with no RF gives the reference, and a
 resistively loaded differential pair buffers the difference onto the video outputs. A
 current-mirror bias block feeds every block from the IREF pin and shuts the whole pixel off,
-IREF included, while PD is high.
+IREF included, while PD is high. Stages 2 to 4 of the LNA run at a current that the readout
+sets with a five-bit code on GAIN[4:0], which its calibration picks for each die, so that the
+LNA's own noise never saturates the detector and the video amplifier. An nMOS cascode on each
+detector half keeps the detector's HBTs under the kit's guaranteed BVCEO.
 
 ```
           +------------------------LNA (4 x cascode)----------------------+     +-------------core--------------+
  RFIN --->| Lb,Le  CE/CB --L,C-- CE/CB --L,C-- CE/CB --L,C-- CE/CB --+----|---->| balun -> detector --DETP--> video |---> VOP
  50 ohm   |   ^IBL1         ^IBL2         ^IBL3         ^IBL4  VCAS  |    |     | (Q=15)   dummy    --DETN--> amp   |---> VON
-          +---|-------------|-------------|-------------|-------|----+    |     |            ^IBDET          ^IBVID |
-              +-------------+-------------+-------------+-------+---------+-----+------ bias <- IREF, PD -----------+
+          +---|-------------|-------------|-------------|-------|----+    |     |  cascodes ^VCDET ^IBDET  ^IBVID |
+              +-------------+-------------+-------------+-------+---------+-----+--- bias <- IREF, PD, GAIN[4:0] ---+
 ```
 
 ## Pins
@@ -25,69 +28,64 @@ IREF included, while PD is high.
 | VOP, VON | output | differential video voltage, rising with RF power; the readout loads each with 1 pF |
 | PD | input | power-down, active high, VDD-level CMOS |
 | IREF | input | 100 uA reference current sourced into the pin by the readout; opened in power-down |
+| GAIN[4:0] | input | gain code of LNA stages 2 to 4, static VDD-level CMOS: code 31 is full gain, code 0 turns stages 2 to 4 off; ignored in power-down |
 | VDD | supply | 1.9 to 2.1 V |
 | VSS | ground | substrate and ground |
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the pixel's characteristics over the corners, its
-power-down and wake-up, its offset, NETD and its main curves. The table below comes from the
-whole sign-off run of CI on a clean clone (`make test`, commit d058721), with the core extracted
-from its layout (capacitance only, our reduction of Magic's netlist) and the LNA, the balun and
-the coils from their schematics and lumped models. Rows marked (model) come from the Verilog-A
-model. The limits are the specification's, and rows marked open stand in `signoff/pending` with
-their reason. Every row is met except the offset stretch row, which gates nothing, and
-`signoff/pending` is empty: `signoff run signoff/ustpixel.toml` and `signoff run
-signoff/core.toml` both end SIGNOFF PASS.
+The datasheet (doc/datasheet.rst) gives the pixel's characteristics over the corners, its gain
+calibration, power-down and wake-up, its offset, NETD and its main curves. The table below comes
+from ⟦RUN⟧, with the core extracted from its layout (capacitance only, our reduction of Magic's
+netlist) and the LNA, the balun and the coils from their schematics and lumped models. Every
+figure is taken at the gain code that the calibration rule picks at its corner: 31 at tt,
+slow_hot and slow_cold, and 12 at fast_cold. Rows marked (model) come from the Verilog-A model.
+The limits are the specification's, and rows marked own are the project's own rows. Every row is
+met except the offset stretch row, which gates nothing and stands in `signoff/pending` with the
+later work that is not built yet. ⟦VERDICT⟧
 
-| Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| LNA transducer gain at 140 GHz (dB) | >= 25 | 39.1 | 25.7 | 35.5 | 45.0 | met |
-| LNA noise figure at 140 GHz (dB) | <= 11 | 6.72 | 9.95 | 6.99 | 4.57 | met |
-| Responsivity at -60 dBm (MV/W) | >= 1 | 115 | 2.74 | 50.6 | 835 | met |
-| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.39 | 21.1 | 0.98 | 0.047 | met |
-| Whole-chain output change at -60 dBm (mV) | >= 1 | 104 | 2.35 | 43.9 | 711 | met |
-| Wake-up (ns) | <= 1000 | 437 | 460 | 452 | 413 | met |
-| Power-down current at 85 C (nA) | <= 1000 | 11.9 | 5.3 | 5.3 | 32.5 | met |
-| Active power at 2.0 V (mW) | <= 60 | 52.6 | | | | met |
-| Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0008 | 1.0009 | 1.0009 | 1.0006 | met |
-| Least mu from 10 GHz | | 1.057 | 1.065 | 1.065 | 1.049 | |
-| Core wake-up, core alone (ns) | <= 1000 | 437 | 460 | 452 | 413 | met |
-| Model against transistors on responsivity (%, model) | <= 15 | 0.04 | 0.37 | 0.03 | 0.92 | met |
-| NETD, 3.125 ms (K, model, stretch) | <= 1 | 0.149 | 0.919 | 0.166 | 0.094 | met |
-| S11 at 140 GHz (dB, stretch) | <= -10 | -11.3 | -12.4 | -11.5 | -11.0 | met |
-| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 116 (88 schematic) | | | | missed |
-| LNA noise into the balun, 1 to 300 GHz (uW) | | 5.33 | 0.32 | 1.51 | 70.8 | |
-| Detector compression at that power (dB, own row) | <= 1 | -0.01 | | | 0.41 | met |
-| LNA transient against .ac (dB, own row) | <= 0.2 | 0.022 | 0.043 | 0.029 | 0.001 | met |
+⟦TABLE⟧
+
+### Gain calibration
 
 Every match of the LNA is tuned at slow_hot, where the cascode cell's available gain is lowest
-(`tables/npn13g2_cascode.csv`), and stages 2 to 4 run at 6.1 mA. The same networks give about
-19 dB more at fast_cold, where the gain peaks at 56.0 dB at 156 GHz, and the LNA's own output
-noise puts 71 uW on the balun there, although no transient carries that noise. The interstage
-and output matches and the balun give up 1.9 dB at slow_hot to halve that noise power, so that
-the detector stays within 0.41 dB of square law under it (sqlaw, records/attempts). That leaves
-slow_hot 0.7 dB above its 25 dB row. Every 140 GHz transient drives at a carrier pre-warped for
-the trapezoidal rule, 139.44 GHz, which the rule at 0.25 ps answers as the circuit does at
-140 GHz, so the 2 ns LNA transient reads within 0.05 dB of .ac at every corner (0.87 dB high at
-fast_cold before).
+(`tables/npn13g2_cascode.csv`). The same networks give about 19 dB more at fast_cold, where the
+LNA's own output noise would put 71 uW on the balun at full current and move DETN - DETP by about
+1 V, 2.3 times the video amplifier's linear input. No transient carries that noise, so every
+transient row passed on a detector at rest, but in silicon such a die would sit saturated.
 
-The detector and video amplifier give 7.33 kV/W per watt delivered to the balun at slow_hot and
-14.3 kV/W at tt, with a video gain of 1.78 to 1.89 and a video bandwidth of 8.6 to 11.8 MHz. The
-drawn detector inputs carry about 42 fF of wiring each, and the balun is tuned for it. As
-signed off, the detector's VCE reaches 1.54 V at fast_cold, over the kit's guaranteed BVCEO of
-1.4 V (Recorded runs, R5).
+Stages 2 to 4 therefore take a current that the readout sets. Each of their bias lines is a
+mirror of five binary-weighted pMOS fingers, switched onto the common mirror gate by the code
+pins, so a line carries the code times 12.9 uA (400 uA at code 31, which gives the stages as
+signed off) and every gate net still charges from the 25 uA of the mirror's own diode at every
+code. Stage 1 stays on IREF at its NF-optimum density. The readout calibrates each die with the
+antenna at the die's temperature: it reads VOP - VON at code 0, then picks the highest code at
+which VOP - VON has risen by at most 100 mV over that reading. Slow dies keep code 31, and a fast
+cold die comes down to code 12, where its noise puts 3.6 uW on the balun and the LNA still gives
+29.8 dB at 140 GHz. The benches apply a committed code table (`benches/fixture.sp`), and the
+calib bench checks it against the rule at every corner, with the rise computed as the noise power
+into the balun (.noise at every code) times the detector-and-video responsivity per delivered
+watt (a 14 ns transient). The gain steps by at most 2.6 dB a code from code 10 up.
 
-Each detector half now has an sg13_hv nMOS cascode (800/0.5 um) between its pair's joined
-collectors and DETP or DETN. Its gate line, VCDET, comes from a one-finger replica on 24 kohm in
-the bias block, fed 25 uA from the VCAS mirror and pulled to VSS in power-down. On the schematic
-the pairs' VCE at rest is 0.54 V at fast_cold and at most 0.65 V elsewhere, and at 20 uW
-delivered to the balun the least VCE is 0.48 V (fast_cold) and the least cascode VDS 0.49 V
-(slow_cold). The drawn core and its extraction predate the cascodes, so sign-off refuses the
-core's benches until the layout is redrawn, and the table above is still the design as signed off.
+The headroom bench puts a 130 GHz tone on the balun at the LNA's noise power, as a stand-in
+for the noise that no transient carries, and compares the -60 dBm step at VOP - VON on top of it
+with the same step from rest. The two agree within ⟦HEADMAX⟧ dB at every corner (own row
+`chain_headroom`, at most 1 dB).
 
-The pixel has no logic: PD is a static level and no clock runs, so there is no RTL, flow or
-slack row.
+### Detector cascode
+
+Each detector half has an sg13_hv nMOS cascode (800 um by 0.5 um) between its pair's joined
+collectors and DETP or DETN. Its gate line, VCDET, comes from a replica in the bias block, a
+20 um device at the cascodes' density on 24 kohm, fed 25 uA from the VCAS mirror, bypassed by
+1 pF and pulled to VSS in power-down. The pairs' VCE at rest is ⟦VCE⟧ V over the corners, under
+the 1.4 V that the kit guarantees for BVCEO (SG13G2 Process Specification, section 3.1), and at
+the largest detected power (the noise stand-in and -60 dBm) the least detector VCE is ⟦VCELOAD⟧ V
+and the least cascode VDS ⟦VDS⟧ V. The cascodes put ⟦CASCN⟧ nV/rtHz of the ⟦VN⟧ nV/rtHz at the
+output at 100 Hz at slow_hot, and responsivity there is ⟦RESPSH⟧ MV/W against 2.74 MV/W without
+them, because the pairs now run at 0.6 V of VCE.
+
+The pixel has no logic: PD and GAIN[4:0] are static levels and no clock runs, so there is no
+RTL, flow or slack row.
 
 ### Model and NETD
 
