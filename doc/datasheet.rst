@@ -96,7 +96,9 @@ Operating conditions
 
 IREF's noise passes to the output in proportion to the detector's mismatch, so a noisy
 reference raises NEP on a mismatched die. The 0.2 ppm/rtHz keeps a 3 sigma die within about 10%
-of the nominal NEP (doc/records.rst, NEP over mismatch).
+of the nominal NEP (doc/records.rst, NEP over mismatch). Dicke switching against a reference
+load, faster than the corner of that noise, would remove it as it removes the detector's own
+1/f noise. The reference load is later work and is not built yet.
 
 Gain calibration
 ----------------
