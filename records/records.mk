@@ -3,7 +3,7 @@ RECORDS := records/records.toml
 CROSSED := records/crossed.toml
 RECORDS_OUT := build/records
 RECORDS_JOBS ?= 2
-CROSSED_BENCHES := lna headroom wake pdown resp
+CROSSED_BENCHES := lna headroom wake resp
 TEMPSTEP := records/tempstep.toml
 
 .PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed tempstep fault-model headroom-standin
@@ -54,13 +54,15 @@ headroom-standin: setup
 
 # The crossed corners share their temperature and supply with a sign-off corner, so the code
 # table would give them that corner's code. Each is calibrated first, and its benches run at the
-# code that the rule picks there. A missed row must not stop the record.
+# code that the rule picks there. pdown sets its own codes. A missed row must not stop the
+# record.
 crossed: setup
 	for corner in cross_slow cross_fast; do \
 		signoff sim $(CROSSED) calib --corner $$corner --out $(RECORDS_OUT)/crossed_calib_$$corner; \
 		code=$$($(PYTHON) records/summary.py figure $(RECORDS_OUT)/crossed_calib_$$corner calib code_rule) || exit 1; \
 		signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $$corner --at gain_code=$$code -j $(RECORDS_JOBS) \
 			--out $(RECORDS_OUT)/crossed_$$corner; \
+		signoff sim $(CROSSED) pdown --corner $$corner --out $(RECORDS_OUT)/crossed_pdown_$$corner; \
 	done
 
 # Temperature step: each process end is calibrated at 27 C and run 10 and 20 C either side at
