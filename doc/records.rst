@@ -35,11 +35,16 @@ printed as a figure, not hidden.
      - ``records/pdown_nodes.sp`` at 85 C
      - 25 s
    * - ``make crossed``
-     - lna, wake, pdown and resp at cross_slow and cross_fast
-     - 14 min 52 s
-   * - ``make headroom-standin CORNER=fast_cold HEADROOM_FLAGS=--schematic``
+     - calib at cross_slow and cross_fast, then lna, headroom, wake and resp at the code that
+       it picks, and pdown
+     - about 25 min a corner
+   * - ``make tempstep``
+     - calib at 27 C at the fast and slow ends, then lna at 7 to 47 C, resp at 37 and 47 C
+       and headroom at 7 and 17 C, all at the code found at 27 C
+     - about 45 min an end
+   * - ``make headroom-standin CORNER=fast_cold``
      - headroom with its stand-in at 130 GHz, at 150 GHz and turned by 90 degrees
-     - about 7 min a run
+     - about 10 min a run
 
 ``RECORDS_JOBS`` (default 2) sets how many samples or corners run side by side. The times above
 are with ``RECORDS_JOBS=1`` beside up to seven simulations of other work.
@@ -137,8 +142,25 @@ mostly the detector's and video amplifier's own and will change little with the 
 58 nV/rtHz at slow_hot and the 117 mV expected 3 sigma offset (see Offset), 0.23 ppm/rtHz keeps
 the 3 sigma die within 10% of nominal NEP, and 0.86 ppm/rtHz within twice nominal.
 
-NEP over mismatch on the final design
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+NEP over mismatch with the gain code and the cascodes (H4)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make nep-mismatch CORNER=slow_hot`` on the design with the gain code and the detector
+cascodes, extracted core: resp gives 2.653 MV/W and 57.52 nV/rtHz, so 21.68 fW/rtHz nominal.
+Over the 20 samples the NEP runs from 21.7 to 73.6 fW/rtHz, and two samples are over the
+50 fW/rtHz of the NEP row: sample 18 (offset -120.9 mV, 73.6 fW/rtHz, 3.39 times nominal) and
+sample 7 (107.7 mV, 66.1 fW/rtHz). In sample 18 the testbench's IREF mirror (``xiref.xout``
+and ``xiref.xdiode``, 125 nV/rtHz each) carries 82% of the output noise power. The NEP of each
+sample rises with its offset, because the reference current's noise moves both detector
+halves and only their mismatch turns it into output noise. On the design as signed off before
+the gain code and the cascodes, the same target gave 21.2 to 49.8 fW/rtHz at 2.74 MV/W, the
+worst being sample 18 again. Its offset has grown with the cascodes, and with it the share of
+the reference's noise. The miss stands in
+the open list. A quiet reference as the datasheet asks (0.2 ppm/rtHz at 100 Hz) removes most
+of it.
+
+NEP over mismatch on the LNA matched at slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make nep-mismatch CORNER=slow_hot`` again, on the LNA matched at slow_hot, the retuned balun
 and the extracted core: resp gives 4.251 MV/W and 57.35 nV/rtHz, so 13.49 fW/rtHz nominal (the
