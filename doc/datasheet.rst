@@ -91,7 +91,7 @@ Operating conditions
      -
    * - Die temperature change since the last calibration
      -
-     - ⟦TSTEP⟧
+     - 20
      - C
 
 IREF's noise passes to the output in proportion to the detector's mismatch, so a noisy
@@ -128,11 +128,42 @@ bench, ⟦CALRUN⟧):
      - LNA noise on the balun (uW)
      - LNA gain at 140 GHz (dB)
      - Gain at code 31 (dB)
-⟦CALTABLE⟧
+   * - tt
+     - 31
+     - 74.0
+     -
+     - 5.46
+     - 39.2
+     - 39.2
+   * - slow_hot
+     - 31
+     - 2.3
+     -
+     - 0.33
+     - 25.8
+     - 25.8
+   * - slow_cold
+     - 31
+     - 20.8
+     -
+     - 1.49
+     - 35.6
+     - 35.6
+   * - fast_cold
+     - 12
+     - 91.8
+     - 134.0
+     - 3.59
+     - 29.8
+     - 45.1
 
-The code steps the gain by at most ⟦STEP⟧ dB from code 10 up, where the LNA gives its gain.
+The code steps the gain by at most 2.6 dB from code 10 up, where the LNA gives its gain.
 A code found at one temperature holds only near it, because the LNA's gain rises as the die
-cools. ⟦TEMPSTEP⟧
+cools. The readout must calibrate again whenever the die has moved 20 C from the temperature
+of its last calibration, the step that the recorded runs cover. A fast die calibrated at 27 C (code 15) and cooled to 7 C
+keeps its headroom within 0.24 dB, with its noise power on the balun up by a third, and warmed
+to 47 C it still gives 30.7 dB of LNA gain and 18.7 MV/W (doc/records.rst, Temperature step).
+A slow die stays at code 31 at every temperature.
 
 The calibration also sets how much room the pixel keeps for the signal. The headroom bench
 applies a 130 GHz tone that delivers the LNA's noise power to the balun, as a stand-in for the
@@ -149,7 +180,34 @@ rest:
      - Difference (dB, at most 1)
      - Detector VCE, least (V)
      - Cascode VDS, least (V)
-⟦HEADTABLE⟧
+   * - tt
+     - 5.42
+     - 111.8
+     - 109.5
+     - 0.09
+     - 0.58
+     - 0.72
+   * - slow_hot
+     - 0.33
+     - 2.60
+     - 2.48
+     - 0.21
+     - 0.66
+     - 0.60
+   * - slow_cold
+     - 1.53
+     - 49.3
+     - 53.6
+     - 0.36
+     - 0.64
+     - 0.59
+   * - fast_cold
+     - 3.75
+     - 24.7
+     - 23.1
+     - 0.28
+     - 0.54
+     - 0.96
 
 Every figure below was simulated at four corners of process, supply and temperature: tt (2.0 V,
 27 C), slow_hot (ss, wcs passives and HBTs, 1.9 V, 85 C), slow_cold (the same at -20 C) and
