@@ -421,18 +421,18 @@ Review of gain over temperature
    * - L2
      - A VBE/R law gives the resistor corner 7 to 14 times leverage.
      - No temperature law.
-     - Recorded (``make crossed``): ⟦L2⟧
+     - Recorded (``make crossed``): cross_slow (slow HBTs cold, low-resistance passives) calibrates to code 31 and gives 29.1 dB of LNA gain, 9.33 MV/W and 4.6 fW/rtHz. Every row holds (Recorded runs, Crossed corners at their calibrated codes)
    * - L3
      - A fast die at 85 C keeps its gain under any law that holds 85 C.
      - The calibration brings every die to the same rise, whatever its temperature.
      - Recorded (``make crossed``, the headroom bench at both crossed corners at the code that
-       calib picks there): ⟦L3⟧
+       calib picks there): cross_fast calibrates to code 14, where its noise puts 5.0 uW on the balun instead of 35 uW, with 37.8 dB of LNA gain. Headroom 0.07 dB, least detector VCE 0.65 V and cascode VDS 0.49 V under load. Every row holds
    * - L4
      - A CW stand-in at the signal's own carrier adds coherently, so a 1 dB row would judge
        phase.
      - The stand-in runs at 130 GHz, pre-warped to 129.551065 GHz, with its own amplitude,
        and each tone's delivered power is read by a lock-in at its own carrier.
-     - Recorded (``make headroom-standin CORNER=fast_cold``): ⟦L4⟧
+     - Recorded (``make headroom-standin CORNER=fast_cold``): on the extracted core 0.282 dB at 130 GHz, 0.276 dB at 150 GHz and 0.284 dB turned by 90 degrees (Recorded runs, Headroom stand-in moved and turned)
 
 Review of the gain control
 --------------------------
@@ -448,7 +448,7 @@ Review of the gain control
    * - N1
      - A code holds only near the temperature where it was found.
      - The datasheet states the step after which the readout calibrates again.
-     - Recorded (``make tempstep``): ⟦N1⟧
+     - Recorded (``make tempstep``): a fast die calibrated at 27 C (code 15) keeps its headroom within 0.24 dB cooled to 7 C and 30.7 dB of LNA gain warmed to 47 C. A slow die stays at code 31. The datasheet asks for a new calibration after 20 C, the step run (Recorded runs, Temperature step after calibration)
    * - N2
      - A mirror tree whose gate nets charge from the setting's own current wakes as its
        inverse, and a rule run in a powered-down bench sees no noise.

@@ -389,8 +389,15 @@ row's 1.1 us figure if the 10% agreement of R4 must hold.
 Headroom stand-in moved and turned (L4)
 ---------------------------------------
 
+On the extracted core, with the bench's 10 ns segments and the gain fixture as committed,
+``make headroom-standin CORNER=fast_cold`` reads 0.282 dB with the stand-in at 130 GHz, 0.276 dB
+at 150 GHz and 0.284 dB with the 130 GHz stand-in turned by 90 degrees. The reading moves by
+0.008 dB at most, so it judges the detector and video headroom, not the stand-in. The
+schematic runs below came first, on 6 ns segments, before the core was redrawn.
+
+
 The headroom bench must read the same wherever its stand-in sits, within about 10 GHz of the
-carrier, and whatever its phase. These runs are on the schematic core at fast_cold, 6 ns
+carrier, and whatever its phase. The runs below are on the schematic core at fast_cold, 6 ns
 segments, with two runs side by side (``signoff sim signoff/ustpixel.toml headroom --corner
 fast_cold --schematic``, with ``--at standin_ghz=150`` or ``--at standin_phase=90``).
 
@@ -641,3 +648,133 @@ moves the model's figures so:
 The model follows the fault, since it is fitted to the faulted LNA, and still agrees with the
 transistors. NETD at slow_hot goes over its 1 K stretch row, and the noise bandwidth widens from
 29.7 to 35.6 GHz.
+
+Crossed corners at their calibrated codes (L2, L3)
+--------------------------------------------------
+
+``make crossed`` on the design with the gain code and the detector cascodes, extracted core.
+The crossed corners share their temperature and supply with slow_cold and slow_hot, so the
+code table would give them code 31. Each is calibrated first, and its benches run at the code
+that the rule picks there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cross_slow
+     - cross_fast
+   * - Code picked by calib, rise there (mV), rise one code up (mV)
+     - 31, 8.1, none
+     - 14, 80.1, 105.7
+   * - LNA gain at 140 GHz (dB), NF (dB)
+     - 29.1, 7.69
+     - 37.8, 6.29
+   * - LNA noise on the balun (uW)
+     - 0.73
+     - 5.00
+   * - Responsivity (MV/W), NEP (fW/rtHz)
+     - 9.33, 4.62
+     - 92.6, 0.49
+   * - Headroom (dB), least detector VCE and cascode VDS under load (V)
+     - 0.51, 0.54, 0.83
+     - 0.07, 0.65, 0.49
+   * - Wake-up (ns), active power (mW), detector VCE at rest (V)
+     - 437.0, 40.3, 0.54
+     - 441.1, 32.4, 0.67
+   * - Power-down current at 85 C (nA)
+     - 11.97
+     - 41.45
+
+Every row holds at both. The fast die at 85 C, which any law of temperature would have left at
+49 dB with 35 uW of noise on the balun (L3), comes down to 37.8 dB and 5.0 uW. Its cascode VDS
+under load, 0.49 V, is the thinnest margin of the window: a hot fast die drops the most over
+RD. At cross_slow the headroom reads 0.51 dB, the response on the stand-in being the larger
+one, with the detector 9.3 mV from rest.
+
+Temperature step after calibration (N1)
+---------------------------------------
+
+``make tempstep`` calibrates each process end at 27 C and runs the benches 10 and 20 C either
+side at the code found there: lna at every temperature, resp warming, headroom cooling.
+Extracted core, ``records/tempstep.toml``.
+
+The fast end (ff, bcs passives and HBTs, 2.1 V) calibrates to code 15, where the rise is
+93.3 mV (114.6 mV at code 16) with 5.11 uW of noise on the balun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fast end at code 15
+     - 7 C
+     - 17 C
+     - 27 C
+     - 37 C
+     - 47 C
+   * - LNA gain at 140 GHz (dB)
+     - 33.1
+     - 32.5
+     - 31.9
+     - 31.3
+     - 30.7
+   * - LNA noise on the balun (uW)
+     - 6.75
+     - 5.84
+     - 5.06
+     - 4.39
+     - 3.81
+   * - Headroom (dB)
+     - 0.235
+     - 0.209
+     -
+     -
+     -
+   * - Responsivity (MV/W), NEP (fW/rtHz)
+     -
+     -
+     -
+     - 22.9, 1.75
+     - 18.7, 2.16
+
+The slow end (ss, wcs, 1.9 V) calibrates to code 31, the top, where the rise is 8.0 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slow end at code 31
+     - 7 C
+     - 17 C
+     - 27 C
+     - 37 C
+     - 47 C
+   * - LNA gain at 140 GHz (dB)
+     - 33.3
+     - 32.4
+     - 31.5
+     - 30.6
+     - 29.6
+   * - LNA noise on the balun (uW)
+     - 1.05
+     - 0.91
+     - 0.79
+     - 0.68
+     - 0.59
+   * - Headroom (dB)
+     - ⟦HS7⟧
+     - ⟦HS17⟧
+     -
+     -
+     -
+   * - Responsivity (MV/W), NEP (fW/rtHz)
+     -
+     -
+     -
+     - 10.8, 4.94
+     - 8.1, 6.65
+
+Over 20 C either side the gain moves by about 0.06 dB a degree, and the noise power on the balun
+by a third. Cooled 20 C, the fast die's rise would be about 140 mV, over the 100 mV that the rule
+allows, but its headroom is still 0.24 dB, and warmed 20 C it keeps 30.7 dB of LNA gain. The
+datasheet therefore asks the readout to calibrate again after 20 C, the step that these runs
+cover. A larger step was not run. The reviewers' case of a fast die calibrated at 85 C and cooled
+to -20 C (about 10 dB more gain) lies outside it.
+
