@@ -759,8 +759,8 @@ The slow end (ss, wcs, 1.9 V) calibrates to code 31, the top, where the rise is 
      - 0.68
      - 0.59
    * - Headroom (dB)
-     - ⟦HS7⟧
-     - ⟦HS17⟧
+     - 0.588
+     - 0.680
      -
      -
      -
@@ -772,7 +772,10 @@ The slow end (ss, wcs, 1.9 V) calibrates to code 31, the top, where the rise is 
      - 8.1, 6.65
 
 Over 20 C either side the gain moves by about 0.06 dB a degree, and the noise power on the balun
-by a third. Cooled 20 C, the fast die's rise would be about 140 mV, over the 100 mV that the rule
+by a third. The slow end's headroom (0.59 and 0.68 dB) is the larger of the two, and its sign
+is expansion: the -60 dBm step reads 15 to 17% larger on the noise than from rest, as an
+exponential junction's rectified current grows faster than the power once the drive is a few
+millivolts. It stays under the 1 dB row. Cooled 20 C, the fast die's rise would be about 140 mV, over the 100 mV that the rule
 allows, but its headroom is still 0.24 dB, and warmed 20 C it keeps 30.7 dB of LNA gain. The
 datasheet therefore asks the readout to calibrate again after 20 C, the step that these runs
 cover. A larger step was not run. The reviewers' case of a fast die calibrated at 85 C and cooled
