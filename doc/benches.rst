@@ -41,8 +41,9 @@ figures with the code in ``ustpixel/``.
        (``settle_correction_pct``) and each resistor's share of the 100 Hz output noise
        (``vn100_*_nv``)
    * - chain
-     - the whole pixel, -60 dBm CW switched on at 4 ns with a 2 ns envelope, 45 ns
-     - ``dv_mv``, the change of VOP - VON
+     - the whole pixel, -60 dBm CW switched on at 4 ns with a 2 ns envelope, 26 ns
+     - ``dv_mv``, the change of VOP - VON, its final value extrapolated from three 1 ns
+       windows 5 ns apart, with the last window's change and what the extrapolation added
    * - calib
      - .ac of the balun's load from its own input, then .ac and .noise of the whole pixel
        (60 points from 5 to 300 GHz, source at the die's temperature) at every gain code from
@@ -114,7 +115,12 @@ exponentially with a time constant near 3 ns, so the transient stops at 14 ns an
 value is extrapolated from the means over three 1 ns windows 2 ns apart (Aitken's rule on the
 geometric series). The video amplifier, which is linear over this swing, adds its gain from the
 10 kHz point of the sweep. Waiting for the video amplifier's 16 ns pole in the transient would
-have tripled its length. The whole-chain bench still checks the video output itself. sqlaw and
+have tripled its length. The whole-chain bench still checks the video output itself. It used to
+run to 45 ns, where the video output had reached only about 90% of its step. It now stops at
+26 ns and extrapolates VOP - VON from windows at 15, 20 and 25 ns. At slow_hot that reads
+2.667 mV, 38% above the last window, against 2.653 mV from resp's responsivity at -60 dBm in
+the whole run of the same design, while the 45 ns run had read 2.244 mV
+(``signoff sim signoff/ustpixel.toml chain --corner slow_hot``). sqlaw and
 the model bench take each of their two levels the same way. On the 30 ns transients of the CI
 run before this change, the extrapolated value lies within 0.13% of the 25 to 30 ns mean at
 tt, slow_hot and slow_cold and 0.9% at fast_cold, where the detector overshoots a little.

@@ -98,13 +98,13 @@ Serious findings
      - At 0.5 to 1.3 ms a step, long carrier transients break the 8 minute and 30 minute
        budgets.
      - serious
-     - chain 45 ns, eight instances a detector half, KLU in every 140 GHz transient (after
-       the .noise run where a deck has one), MOS fingers up to 200 um. resp, sqlaw and the
-       model bench take the detector's final value from three windows of its exponential
-       approach, so they run 14, 20 and 20 ns. Sign-off simulates the project's reduced
-       extraction of the core, with merged fingers and small coupling capacitors grounded.
-     - CI: the whole clean-clone run at commit be0d846 took 24 min 10 s on 8 cores
-       (Testbenches, Run cost).
+     - Eight instances a detector half, KLU in every 140 GHz transient (after the .noise run
+       where a deck has one). resp, sqlaw, calib and the model bench take the detector's final
+       value from three windows of its exponential approach, so they run 14 to 20 ns, and
+       chain now extrapolates the video output from three windows and stops at 26 ns instead
+       of 45 ns. Sign-off simulates the project's reduced extraction of the core, with merged
+       fingers and small coupling capacitors grounded.
+     - CI: ⟦RUNTIME⟧ (Testbenches, Run cost).
 
 Minor findings
 --------------
