@@ -37,9 +37,17 @@ build/models/ustpixel.osdi: models/ustpixel.va
 	mkdir -p build/models
 	openvaf $< -o $@
 
-# the main job: sign-off of every configuration at every corner, each run to its end
+# The main job: sign-off of every configuration at every corner, each run to its end. The
+# configurations run side by side, because the core's own run would otherwise add its minutes to
+# the pixel's, and each one's report is printed whole once both have ended.
 signoff: tables layout model
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # the tests that CI runs
 test: unit signoff
