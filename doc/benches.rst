@@ -358,6 +358,52 @@ the longest now come first. The run at commit be0d846, with that order and the p
 carrier, took 24 min 10 s. The run at commit d058721, the design as signed off, took
 28 min 10 s with two to four of our recorded runs sharing the machine.
 
+Whole run with the gain code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain code added calib and headroom, two transients to wake and pdown, and the detector
+cascodes. CI's clean-clone run at commit bbd2d54 took 30 min 19 s on 8 cores, with two of our
+recorded simulations sharing the machine for its first 10 minutes. The core's configuration ran
+first (about 3 minutes), then the pixel's spec check (1522 s) and its three faults (126 s).
+Each bench's runs, from the times of their files, started and ended as follows (minutes into
+the pixel's spec check):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Started
+     - Ended
+     - One run
+   * - lna, resp, wake, pdown
+     - 0 to 1.0
+     - 0.2 to 6.3
+     - up to 6.3 (resp)
+   * - chain (26 ns, KLU)
+     - 1.6
+     - 9.7 to 11.6
+     - 8.1 to 9.9
+   * - model
+     - 5.1 to 6.3
+     - 13.3 to 14.6
+     - 7.4 to 8.7
+   * - headroom (30 ns, KLU after .noise)
+     - 11.7
+     - 19.2 to 21.6
+     - 7.5 to 9.8
+   * - calib
+     - 13.3 to 14.6
+     - 17.8 to 19.5
+     - 4.5 to 4.9
+   * - sqlaw (tt and fast_cold)
+     - 17.8 and 18.7
+     - 23.9 and 25.0
+     - 6.1 and 6.3
+
+The specification's rows start first and the project's own rows after them, so sqlaw ran alone
+at the end. It now starts ahead of calib, and ``make signoff`` runs the two configurations side
+by side, so that the core's three minutes overlap the pixel's. ⟦CI2⟧
+
 Recorded runs
 -------------
 

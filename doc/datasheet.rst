@@ -116,7 +116,7 @@ RF is applied. The readout picks the code for each die by this rule:
 The rule needs no knowledge of the corner. A slow die stays at code 31, where the LNA gives its
 most gain, and a fast cold die comes down until its noise power on the balun is a few uW.
 Every figure of this datasheet is given at the code that the rule picks at its corner (calib
-bench, ⟦CALRUN⟧):
+bench, CI's clean-clone run at commit bbd2d54):
 
 .. list-table:: Calibrated code at each corner
    :header-rows: 1
@@ -231,9 +231,9 @@ matched at slow_hot).
 Offset
 ------
 
-The output offset is untrimmed. Its 3 sigma spread over 20 fixed-seed mismatch samples is about
-106 mV about a 10 mV mean on the extracted core (116 mV at the far end), and 109 mV on the
-schematic, so it misses the 50 mV stretch row. Nearly all of it is the mismatch of the main
+The output offset is untrimmed. Its 3 sigma spread over 20 fixed-seed mismatch samples is
+124.6 mV about a 2.9 mV mean on the extracted core (127.5 mV at the far end), and 110 mV on the
+schematic at tt, so it misses the 50 mV stretch row. Nearly all of it is the mismatch of the main
 detector pair against its dummy, whose npn13G2 instances the kit draws with a 10% area sigma.
 The readout must take the offset out, for example by storing the dark output of each pixel.
 
@@ -244,7 +244,7 @@ NETD comes from the Verilog-A model, whose parameters the model bench fits to th
 at each corner, with an integration time of 3.125 ms (doc/model.rst gives the formula and its
 reference). Its two parts add in quadrature: the LNA noise mixing with itself in the detector,
 and the video-band noise of the detector, its loads and the video amplifier, divided by the LNA
-gain ahead of them. The run is the clean-clone CI run named in the tables.
+gain ahead of them. The run is CI's clean-clone run at commit bbd2d54, with each corner at its calibrated code.
 
 .. list-table:: NETD from the model, 3.125 ms
    :header-rows: 1
@@ -257,36 +257,37 @@ gain ahead of them. The run is the clean-clone CI run named in the tables.
      - Noise bandwidth (GHz)
      - Model NEP at 160 Hz (fW/rtHz)
    * - tt
-     - 0.149
-     - 0.149
+     - 0.150
+     - 0.150
      - 0.010
      - 1369
-     - 27.1
-     - 5.70
+     - 27.0
+     - 5.67
    * - slow_hot
-     - 0.919
-     - 0.322
-     - 0.861
+     - 0.952
+     - 0.324
+     - 0.895
      - 3122
-     - 29.7
-     - 20.2
+     - 29.6
+     - 20.8
    * - slow_cold
      - 0.166
-     - 0.160
+     - 0.161
      - 0.042
-     - 1497
-     - 27.9
-     - 3.74
+     - 1496
+     - 27.7
+     - 3.72
    * - fast_cold
-     - 0.094
-     - 0.094
-     - 0.0002
-     - 812
-     - 24.5
-     - 20.6
+     - 0.091
+     - 0.091
+     - 0.004
+     - 839
+     - 26.6
+     - 33.6
 
-At slow_hot the LNA's 25.7 dB leaves the video-band noise as the larger part, and NETD is
-0.92 K against the 1 K stretch row. At the other corners the LNA's gain makes the pixel
+At slow_hot the LNA's 25.8 dB leaves the video-band noise as the larger part, and NETD is
+0.95 K against the 1 K stretch row, up from 0.92 K before the detector cascodes took 3% of the
+responsivity there. At the other corners the LNA's gain makes the pixel
 radiometer-limited. The model NEP includes the self-mixing noise, which the transistor NEP row
 leaves out, so it is above the row's figures at tt, slow_cold and fast_cold.
 

@@ -314,7 +314,7 @@ follow, with the fix that the gain control, the detector cascode and their bench
        at about 0.6 V whatever VDD and RD do. VCDET is bypassed by 1 pF and pulled to VSS in
        power-down.
      - CI: own row ``det_vce`` (wake prints the larger collector over the emitter return, at
-       most 1.4 V at every corner): 0.61, 0.66, 0.65 and 0.55 V at tt, slow_hot, slow_cold and fast_cold, the whole sign-off run ⟦RUNREF⟧. The headroom bench prints the same VCE and the
+       most 1.4 V at every corner): 0.61, 0.66, 0.65 and 0.55 V at tt, slow_hot, slow_cold and fast_cold, CI's clean-clone run at commit bbd2d54. The headroom bench prints the same VCE and the
        cascodes' VDS at the largest detected power, own rows ``det_vce_loaded`` and
        ``cascode_vds`` (at least 0.4 V): VCE 0.54 V at least (fast_cold) and VDS 0.59 V at least (slow_cold), same run. Met.
    * - H2
@@ -323,11 +323,11 @@ follow, with the fix that the gain control, the detector cascode and their bench
      - slow_hot keeps the networks and the full stage current: its code is 31, the top
        setting, which gives today's stages. Nothing was added to the LNA's RF path. The
        reference cell of the calibration mode is later work.
-     - CI: lna at every corner, at each corner's code: 25.76 dB at slow_hot at code 31, 0.76 dB over the row, and 29.83 dB at fast_cold at code 12 (the whole sign-off run ⟦RUNREF⟧). Met.
+     - CI: lna at every corner, at each corner's code: 25.76 dB at slow_hot at code 31, 0.76 dB over the row, and 29.83 dB at fast_cold at code 12 (CI's clean-clone run at commit bbd2d54). Met.
    * - H3
      - The offset stretch row missed and was not on the open list.
      - It is listed in ``signoff/pending`` under ``offset-stretch-row``, with its figure.
-     - CI prints the open list first. The row reads ⟦OFFSET⟧ mV at 3 sigma on the extracted core (the whole sign-off run ⟦RUNREF⟧), against 50 mV.
+     - CI prints the open list first. The row reads 127.5 mV at 3 sigma on the extracted core (CI's clean-clone run at commit bbd2d54), against 50 mV.
    * - H4
      - On the worst of the 20 mismatch samples NEP at slow_hot was 49.8 fW/rtHz, 0.4% under its
        row, mostly the testbench's IREF mirror noise.
@@ -341,7 +341,7 @@ follow, with the fix that the gain control, the detector cascode and their bench
      - None beyond the gain control, which now takes fast dies down instead of the detector
        being sized for them. The cascodes must add little.
      - CI: resp prints each resistor's share and the two cascodes' together
-       (``vn100_cascode_nv``): 2.3 to 2.8 nV/rtHz of 39 to 58 nV/rtHz at the output (the whole sign-off run ⟦RUNREF⟧).
+       (``vn100_cascode_nv``): 2.3 to 2.8 nV/rtHz of 39 to 58 nV/rtHz at the output (CI's clean-clone run at commit bbd2d54).
    * - H6
      - The core is 990 x 728 um with a third of its box empty, and the pixel pitch leaves
        about 1.14 mm2 for core, LNA, balun and antenna.
@@ -358,7 +358,7 @@ follow, with the fix that the gain control, the detector cascode and their bench
        amplifier's measured clipping.
      - CI: own row ``chain_headroom``, the whole chain's response at VOP - VON to -60 dBm on a
        130 GHz stand-in for the LNA's noise power, against the same from rest, within 1 dB at
-       every corner: 0.09, 0.21, 0.36 and 0.28 dB at tt, slow_hot, slow_cold and fast_cold (the whole sign-off run ⟦RUNREF⟧). Met.
+       every corner: 0.09, 0.21, 0.36 and 0.28 dB at tt, slow_hot, slow_cold and fast_cold (CI's clean-clone run at commit bbd2d54). Met.
 
 Review of the calibration mode
 ------------------------------
@@ -388,7 +388,7 @@ to the calibration mode, which is not built yet. K3 and K4 are built.
        to about 33 fW/rtHz.
      - The cascode is an sg13_hv nMOS, whose gate takes no current.
      - CI: resp prints the cascodes' share of the 100 Hz output noise (``vn100_cascode_nv``):
-       2.3 nV/rtHz of 57.5 nV/rtHz at slow_hot, 0.16% of the noise power (the whole sign-off run ⟦RUNREF⟧). Met.
+       2.3 nV/rtHz of 57.5 nV/rtHz at slow_hot, 0.16% of the noise power (CI's clean-clone run at commit bbd2d54). Met.
    * - K4
      - No fixed cascode bias holds the 1 V swing that the LNA's noise puts on the detector at
        fast_cold.
@@ -417,7 +417,7 @@ Review of gain over temperature
      - No temperature law: the readout sets the code from what it measures.
      - CI: calib at every corner prints the code that the rule picks, and the row
        ``gain_table`` holds the committed table to it. Every bench runs at the table's code.
-       The rule picks 31 at tt, slow_hot and slow_cold and 12 at fast_cold, which is the table (the whole sign-off run ⟦RUNREF⟧). Met
+       The rule picks 31 at tt, slow_hot and slow_cold and 12 at fast_cold, which is the table (CI's clean-clone run at commit bbd2d54). Met
    * - L2
      - A VBE/R law gives the resistor corner 7 to 14 times leverage.
      - No temperature law.
@@ -455,7 +455,7 @@ Review of the gain control
      - The code only connects fingers to gate_pline, which xp_line's 25 uA charges at every
        code. The wake benches run at the corner's code and at the table's lowest code.
      - CI: wake and core_wake print ``wakeup_code_ns`` and ``wakeup_lowest_ns``, and the rows
-       take the larger: 437.6, 461.4, 453.8 and 413.5 ns at the corners' codes and 437.4, 461.3, 453.7 and 413.5 ns at code 12 (the whole sign-off run ⟦RUNREF⟧). Met
+       take the larger: 437.6, 461.4, 453.8 and 413.5 ns at the corners' codes and 437.4, 461.3, 453.7 and 413.5 ns at code 12 (CI's clean-clone run at commit bbd2d54). Met
    * - N3
      - The readout sees only VOP - VON, and a threshold from tt stops a fast_cold die 2.7 dB
        early.
@@ -463,7 +463,7 @@ Review of the gain control
        most 100 mV over code 0.
      - CI: calib computes the rise as the noise power into the balun (.noise at every code)
        times the detector-and-video responsivity per delivered watt (a 14 ns transient), and
-       prints the code, the rise there and one code up: rises of 74.0, 2.3, 20.8 and 91.8 mV at the picked codes, and 134.0 mV at fast_cold's code 13 (the whole sign-off run ⟦RUNREF⟧)
+       prints the code, the rise there and one code up: rises of 74.0, 2.3, 20.8 and 91.8 mV at the picked codes, and 134.0 mV at fast_cold's code 13 (CI's clean-clone run at commit bbd2d54)
    * - N4
      - A search inside every bench costs about 13 minutes of wall time, and KLU breaks .noise.
      - A committed code table in ``benches/fixture.sp``, which calib checks at every corner.

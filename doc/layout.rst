@@ -184,10 +184,10 @@ The core is 990.0 x 706.6 um (0.700 mm2), 3% less than the 990.0 x 728.3 um it h
 gain fingers, the cascodes and the VCDET replica went in. It holds 92 MOS devices, 69 npn13G2
 (12 of them dummies), 64 rppd segments and 9 MIM capacitors as drawn, and extraction adds
 33.8 pF of wiring capacitance in 1341 capacitors (``make layout``). In CI's whole run on a clean clone,
-``signoff run signoff/core.toml`` ended in SIGNOFF PASS in about 2 minutes on 8 cores: zero DRC
+``signoff run signoff/core.toml`` ended in SIGNOFF PASS in about 3 minutes on 8 cores: zero DRC
 errors, an LVS match, the fault caught by LVS, and the wake-up row on the extracted netlist at
-every corner. The table is from ``signoff run signoff/core.toml -j 1`` on the reduced netlist,
-which also ended in SIGNOFF PASS.
+every corner. The table is from that run (commit bbd2d54), the slower of the corner's gain code
+and the table's lowest at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -198,10 +198,10 @@ which also ended in SIGNOFF PASS.
      - slow_cold
      - fast_cold
    * - ``core_wake.wakeup_ns`` (limit 1000)
-     - 436.6
-     - 460.3
-     - 452.1
-     - 413.2
+     - 437.6
+     - 461.4
+     - 453.8
+     - 413.5
 
 The schematic core in the same bench gives 617.5 ns at tt
 (``signoff sim signoff/core.toml core_wake --corner tt --schematic``). Most of the difference is

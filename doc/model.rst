@@ -109,7 +109,7 @@ it.
 Agreement
 ---------
 
-In the clean-clone CI run at commit d058721 (core extracted) the model's responsivity at
+Before the gain code, in the clean-clone CI run at commit d058721 (core extracted), the model's responsivity at
 -60 dBm lies 0.04, 0.37, 0.03 and 0.92% from the transistors' at tt, slow_hot, slow_cold and
 fast_cold. The LNA fit's worst residue in the top 20 dB is 0.052 dB, and the detector law
 passes through both of its points, so what is left is mostly the settling of the two
@@ -119,22 +119,23 @@ fast_cold here, and 27% with the LNA before it gave up gain at fast_cold, when t
 4.4% high. The transistors' responsivity is taken at that larger power, while the model's
 input is linear and delivers the small-signal power.
 
-With the video compression in the model (the runs in the next section), the figures are 0.24,
-0.37, 0.06 and 6.3%. At fast_cold the -60 dBm signal alone puts 0.40 V on the video input, where
-the measured transfer is already 5% under its small-signal gain. The transistors' responsivity,
-as the specification defines it, takes the small-signal video gain, so the model now reads 6.3%
-under it there.
+The model bench now fits each corner at its calibrated gain code (31 at tt, slow_hot and
+slow_cold, 12 at fast_cold), with the video compression in the model. In CI's clean-clone run at
+commit bbd2d54 the model agrees within 0.22, 0.36, 0.05 and 0.38% at tt, slow_hot, slow_cold and
+fast_cold. On the model branch's runs at code 31 (next section), fast_cold read 6.3% under the
+transistors, because there the -60 dBm signal alone put 0.40 V on the video input, where the
+measured transfer is already 5% under its small-signal gain, and the transistors' responsivity,
+as the specification defines it, takes the small-signal video gain.
 
 Video compression
 -----------------
 
-The table gives the fit and what it does under self-mixing at each corner. Every figure comes
-from the model bench run alone (``signoff sim signoff/ustpixel.toml model --corner CORNER``) at
-commit 40ffe9e, with the core extracted and the LNA and balun from their schematics. The fit
-columns describe the transistors' DC sweep. The last three columns are the model's, with
-``self_mix`` set: the rise of VOP - VON at rest (``self_mix_rise_mv``), what a linear stage
-would give (``self_mix_linear_mv``), and the -60 dBm response on top of the noise against the
-same from rest (``self_mix_resp_db``).
+The table gives the fit and what it does under self-mixing at each corner, from CI's clean-clone
+run at commit bbd2d54, each corner at its calibrated code, with the core extracted and the LNA
+and balun from their schematics. The fit columns describe the transistors' DC sweep. The last
+three columns are the model's, with ``self_mix`` set: the rise of VOP - VON at rest
+(``self_mix_rise_mv``), what a linear stage would give (``self_mix_linear_mv``), and the -60 dBm
+response on top of the noise against the same from rest (``self_mix_resp_db``).
 
 .. list-table::
    :header-rows: 1
@@ -148,30 +149,54 @@ same from rest (``self_mix_resp_db``).
      - Linear (mV)
      - Response (dB)
    * - tt
-     - 0.751
-     - 0.801
-     - 17.6
+     - 0.766
+     - 0.822
+     - 17.7
      - 1.9
-     - 75.9
-     - 76.0
-     - -0.08
+     - 73.5
+     - 73.5
+     - -0.06
    * - slow_hot
+     - 0.682
      - 0.672
-     - 0.661
-     - 16.2
-     - 1.5
-     - 2.4
-     - 2.4
-     - 0.17
+     - 16.3
+     - 1.6
+     - 2.3
+     - 2.3
+     - 0.10
    * - slow_cold
-     - 0.540
-     - 0.551
-     - 16.9
-     - 1.3
-     - 21.6
-     - 21.6
-     - -0.02
+     - 0.552
+     - 0.567
+     - 17.0
+     - 1.4
+     - 21.3
+     - 21.3
+     - -0.01
    * - fast_cold
+     - 0.873
+     - 1.032
+     - 19.9
+     - 2.4
+     - 97.1
+     - 97.1
+     - 0.28
+
+At its calibrated code every corner stays on the gradual part of the law. The same bench at
+code 31, run on the model branch at commit 40ffe9e before the gain code existed, gave this at
+fast_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - ``v_limit`` (V)
+     - ``v_soft`` (V)
+     - ``n_clip``
+     - Worst residue (mV)
+     - Rise (mV)
+     - Linear (mV)
+     - Response (dB)
+   * - fast_cold, 31
      - 0.851
      - 0.999
      - 19.7
@@ -180,17 +205,17 @@ same from rest (``self_mix_resp_db``).
      - 1815
      - -112.5
 
-At fast_cold the LNA's noise would move a linear stage by 1.8 V. The model's output sits at
-its clip instead and answers -60 dBm 112 dB below its response from rest, which is the
-saturated pixel that the transistors show. The other corners stay on the gradual part of the
-law, and slow_hot's small gain comes from the detector's expansion. The other side of the
+There the LNA's noise would move a linear stage by 1.8 V. The model's output sat at its clip
+instead and answered -60 dBm 112 dB below its response from rest, which is the saturated pixel
+that the transistors showed before the gain code. slow_hot's and fast_cold's small gains at
+their codes come from the detector's expansion. The other side of the
 sweep, which the detector never drives, clips lower and folds back (``video_floor_v``, -0.61 to
 -0.83 V). The law is odd and does not carry that.
 
 The model puts every video-band noise source ahead of the compression, so in the clip it
-scales the amplifier's own noise down with the signal. NETD at fast_cold (0.53 K in this run)
-is therefore optimistic, because the transistors' loads and degeneration add their noise after
-the clip.
+scales the amplifier's own noise down with the signal. In the clip, as at fast_cold's code 31
+(NETD 0.53 K in that run), NETD is therefore optimistic, because the transistors' loads and
+degeneration add their noise after the clip. At the calibrated codes the stage is near linear.
 
 NETD
 ----
