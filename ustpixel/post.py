@@ -103,21 +103,34 @@ CASCODE_SOURCES = {"colp", "coln", "xdet_colp", "xdet_coln"}
 CASCODE_PARENTS = {"xdet", "xcore"}
 
 
+def first_video_gain(path, bench):
+    """The video gain at the first point of a sweep from a current into the detector outputs,
+    and the sweep itself."""
+    video = measure.read_columns(path)
+    video_in, video_out = measure.column(video, "vvideo_in"), measure.column(video, "vvideo_out")
+    if abs(video_in[0]) == 0:
+        raise measure.MeasureError(f"{bench}: the video gain run starts at zero")
+    return float(np.real(video_out[0] / video_in[0])), video
+
+
+def detector_step(path):
+    """Power delivered to the balun in the last window, and the detector's settled change from
+    its first sample with what the extrapolation added, from a transient that drives from rest."""
+    tran = measure.read_columns(path)
+    time = measure.column(tran, "time")
+    delivered = measure.delivered_power(time, measure.column(tran, "vload"), measure.column(tran, "iload"),
+                                        TRANSIENT_CARRIER, *RESP_WINDOWS[-1])
+    change, correction = settled_change(time, measure.column(tran, "vdetector"), RESP_WINDOWS)
+    return delivered, change, correction
+
+
 def resp(folder):
     gain = carrier_gain(folder / "resp_ac.txt")
 
-    video = measure.read_columns(folder / "resp_video.txt")
-    video_in, video_out = measure.column(video, "vvideo_in"), measure.column(video, "vvideo_out")
-    if abs(video_in[0]) == 0:
-        raise measure.MeasureError("resp: the video gain run starts at zero")
-    video_gain = float(np.real(video_out[0] / video_in[0]))
-    video_bandwidth = measure.bandwidth_3db(np.real(measure.column(video, "frequency")), video_out)
+    video_gain, video = first_video_gain(folder / "resp_video.txt", "resp")
+    video_bandwidth = measure.bandwidth_3db(np.real(measure.column(video, "frequency")), measure.column(video, "vvideo_out"))
 
-    tran = measure.read_columns(folder / "resp_tran.txt")
-    time = measure.column(tran, "time")
-    delivered = measure.delivered_power(time, measure.column(tran, "vload"), measure.column(tran, "iload"), TRANSIENT_CARRIER, *RESP_WINDOWS[-1])
-    # the drive starts at 0 from the operating point, whose output is the first sample
-    change, correction = settled_change(time, measure.column(tran, "vdetector"), RESP_WINDOWS)
+    delivered, change, correction = detector_step(folder / "resp_tran.txt")
     if not delivered > 0:
         raise measure.MeasureError("resp: no power delivered to the balun")
     detector = video_gain * change / delivered
@@ -236,16 +249,8 @@ def calib(folder):
         gain = measure.transducer_gain(vload, iload, measure.column(data, "vsource"), SOURCE_OHMS)
         gains[code] = 10 * np.log10(measure.interpolate(frequency, gain, CARRIER))
 
-    video = measure.read_columns(folder / "calib_video.txt")
-    video_in, video_out = measure.column(video, "vvideo_in"), measure.column(video, "vvideo_out")
-    if abs(video_in[0]) == 0:
-        raise measure.MeasureError("calib: the video gain run gives no input")
-    video_gain = float(np.real(video_out[0] / video_in[0]))
-
-    tran = measure.read_columns(folder / "calib_tran.txt")
-    time = measure.column(tran, "time")
-    delivered = measure.delivered_power(time, measure.column(tran, "vload"), measure.column(tran, "iload"), TRANSIENT_CARRIER, *RESP_WINDOWS[-1])
-    change = settled_change(time, measure.column(tran, "vdetector"), RESP_WINDOWS)[0]
+    video_gain = first_video_gain(folder / "calib_video.txt", "calib")[0]
+    delivered, change = detector_step(folder / "calib_tran.txt")[:2]
     if not (delivered > 0 and change > 0):
         raise measure.MeasureError("calib: no detector response to the test power")
     responsivity = video_gain * change / delivered

@@ -95,11 +95,7 @@ def resplong(folder):
     gain at the sweep's first point) from the same run."""
     folder = Path(folder)
     gain = post.carrier_gain(folder / "resp_long_ac.txt")
-    video = measure.read_columns(folder / "resp_long_video.txt")
-    video_in, video_out = measure.column(video, "vvideo_in"), measure.column(video, "vvideo_out")
-    if abs(video_in[0]) == 0:
-        raise measure.MeasureError("resplong: the video gain run starts at zero")
-    video_gain = float(np.real(video_out[0] / video_in[0]))
+    video_gain = post.first_video_gain(folder / "resp_long_video.txt", "resplong")[0]
 
     tran = measure.read_columns(folder / "resp_long_tran.txt")
     time = measure.column(tran, "time")
