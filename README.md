@@ -36,13 +36,13 @@ detector half keeps the detector's HBTs under the kit's guaranteed BVCEO.
 
 The datasheet (doc/datasheet.rst) gives the pixel's characteristics over the corners, its gain
 calibration, power-down and wake-up, its offset, NETD and its main curves. The table below comes
-from the whole sign-off run of CI on a clean clone (`make test`, commit bbd2d54), with the core extracted from its layout (capacitance only, our reduction of Magic's
-netlist) and the LNA, the balun and the coils from their schematics and lumped models. Every
+from the whole sign-off run of CI on a clean clone (`make test`, commit bbd2d54), with the
+core extracted from its layout (capacitance only, our reduction of Magic's netlist) and the LNA, the balun and the coils from their schematics and lumped models. Every
 figure is taken at the gain code that the calibration rule picks at its corner: 31 at tt,
 slow_hot and slow_cold, and 12 at fast_cold. Rows marked (model) come from the Verilog-A model.
 The limits are the specification's, and rows marked own are the project's own rows. Every row is
-met except the offset stretch row, which gates nothing and stands in `signoff/pending` with the
-later work that is not built yet, and so does NEP over the mismatch samples (Mismatch, below).
+met except the offset stretch row, which gates nothing. It stands in `signoff/pending` with NEP
+over the mismatch samples (Mismatch, below) and the later work that is not built yet.
 `signoff run signoff/ustpixel.toml` and `signoff run signoff/core.toml` both end SIGNOFF PASS.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
