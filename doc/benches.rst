@@ -402,7 +402,10 @@ the pixel's spec check):
 
 The specification's rows start first and the project's own rows after them, so sqlaw ran alone
 at the end. It now starts ahead of calib, and ``make signoff`` runs the two configurations side
-by side, so that the core's three minutes overlap the pixel's. ⟦CI2⟧
+by side, so that the core's three minutes overlap the pixel's. CI's clean-clone run at commit
+ba5a284, with the same figures, then took 29 min 14 s with nothing else on the machine: the
+pixel's spec check 1562 s, its faults 132 s. The last run to end was the fourth calib, which
+started at 19.2 minutes, when sqlaw's two had ended, and ended at 25.7.
 
 Recorded runs
 -------------

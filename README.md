@@ -177,7 +177,14 @@ calibration). A larger step was not run.
 
 ### Sign-off run time
 
-⟦RUNTIMEREADME⟧
+CI's whole run on a clean clone (commit ba5a284, the same design and figures as bbd2d54) took
+29 min 14 s on 8 cores with nothing else on the machine, within the 30 minutes aimed at, and
+ended SIGNOFF PASS for both configurations. The two configurations sign off side by side.
+Sign-off simulates our reduced extraction of the core (doc/layout.rst), every 140 GHz transient
+runs under KLU after its .noise runs, and resp, sqlaw, calib, headroom, chain and the model bench
+stop their transients at 14 to 30 ns and extrapolate the final value (doc/benches.rst, Run
+cost). The longest single runs are headroom (9 to 12 minutes) and chain and the model bench
+(7 to 9 minutes each), and the margin to 30 minutes is under a minute.
 
 ## Using it
 
