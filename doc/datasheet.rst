@@ -220,10 +220,12 @@ Power-down and wake-up
 ----------------------
 
 While PD is high, every mirror gate of the bias block is clamped, every branch line, VCAS and
-VCDET is pulled low, the gain code is ignored, and the IREF input is opened, so the pixel draws 5 to 33 nA at 85 C, IREF included.
-When PD falls, the mirror tree, VCAS, the LNA's bases, the detector and the video amplifier come
-up in turn. Every bias current is within 1% of its settled value and the video output within
-1 mV 413 to 460 ns after the edge, and the detector's emitter return is the last to settle.
+VCDET is pulled low, the gain code is ignored, and the IREF input is opened, so the pixel draws
+8.7 to 53.6 nA at 85 C, IREF included, with every code bit high or low (CI's clean-clone run at
+commit bbd2d54). When PD falls, the mirror tree, VCAS, VCDET, the LNA's bases, the detector and
+the video amplifier come up in turn. Every bias current is within 1% of its settled value and
+the video output within 1 mV 414 to 461 ns after the edge at the corner's code, and within
+0.2 ns of that at code 12, and the detector's emitter return is the last to settle.
 The readout may start integrating 0.5 us after PD falls. On the offset row's worst sample the
 output band sets the wake-up, at 629 ns (doc/records.rst, on the schematic before the LNA was
 matched at slow_hot).
