@@ -405,7 +405,10 @@ at the end. It now starts ahead of calib, and ``make signoff`` runs the two conf
 by side, so that the core's three minutes overlap the pixel's. CI's clean-clone run at commit
 ba5a284, with the same figures, then took 29 min 14 s with nothing else on the machine: the
 pixel's spec check 1562 s, its faults 132 s. The last run to end was the fourth calib, which
-started at 19.2 minutes, when sqlaw's two had ended, and ended at 25.7.
+started at 19.2 minutes, when sqlaw's two had ended, and ended at 25.7. A second clean-clone run,
+of commit a3d4633, took 30 min 57 s with the same figures, so the whole run sits at the
+30 minutes aimed at. The lever left is the order: the own rows' long benches (headroom, calib,
+sqlaw) start only after the specification's rows, and end the run with cores idle.
 
 Recorded runs
 -------------

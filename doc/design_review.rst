@@ -104,8 +104,8 @@ Serious findings
        chain now extrapolates the video output from three windows and stops at 26 ns instead
        of 45 ns. Sign-off simulates the project's reduced extraction of the core, with merged
        fingers and small coupling capacitors grounded.
-     - CI: the whole clean-clone run at commit ba5a284 took 29 min 14 s on 8 cores, with the
-       two configurations side by side (Testbenches, Run cost).
+     - CI: the whole clean-clone runs at commits ba5a284 and a3d4633 took 29 min 14 s and
+       30 min 57 s on 8 cores, with the two configurations side by side (Testbenches, Run cost).
 
 Minor findings
 --------------
@@ -399,8 +399,9 @@ to the calibration mode, which is not built yet. K3 and K4 are built.
    * - m1
      - The CPU basis was the idle run.
      - New benches are timed, and the whole run is timed in CI.
-     - CI: the whole clean-clone run at commit ba5a284 took 29 min 14 s on 8 cores, 46 s under
-       the 30 minutes aimed at. The new benches were timed in it (Testbenches, Run cost).
+     - CI: the whole clean-clone runs at commits ba5a284 and a3d4633 took 29 min 14 s and
+       30 min 57 s on 8 cores, at the 30 minutes aimed at. The new benches were timed in them
+       (Testbenches, Run cost). Open: ``ci-time`` in the open list.
 
 Review of gain over temperature
 -------------------------------

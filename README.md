@@ -178,13 +178,15 @@ calibration). A larger step was not run.
 ### Sign-off run time
 
 CI's whole run on a clean clone (commit ba5a284, the same design and figures as bbd2d54) took
-29 min 14 s on 8 cores with nothing else on the machine, within the 30 minutes aimed at, and
-ended SIGNOFF PASS for both configurations. The two configurations sign off side by side.
-Sign-off simulates our reduced extraction of the core (doc/layout.rst), every 140 GHz transient
-runs under KLU after its .noise runs, and resp, sqlaw, calib, headroom, chain and the model bench
-stop their transients at 14 to 30 ns and extrapolate the final value (doc/benches.rst, Run
-cost). The longest single runs are headroom (9 to 12 minutes) and chain and the model bench
-(7 to 9 minutes each), and the margin to 30 minutes is under a minute.
+29 min 14 s on 8 cores with nothing else on the machine and ended SIGNOFF PASS for both
+configurations, which sign off side by side. A second run, of commit a3d4633, also ended
+SIGNOFF PASS for both and took 30 min 57 s, so the run sits right at the 30 minutes aimed at
+and the aim stands in `signoff/pending` (ci-time). Sign-off simulates our reduced extraction of
+the core (doc/layout.rst), every 140 GHz transient runs under KLU after its .noise runs, and
+resp, sqlaw, calib, headroom, chain and the model bench stop their transients at 14 to 30 ns
+and extrapolate the final value (doc/benches.rst, Run cost). The longest single runs are
+headroom (9 to 12 minutes) and chain and the model bench (7 to 9 minutes each). The project's
+own rows start after the specification's, so calib and sqlaw end the run alone.
 
 ## Using it
 
