@@ -380,3 +380,21 @@ Once the model's video stage clipped, the first model bench run at fast_cold sto
 taken at rest, the whole noise with the LNA's noise power in the clip. Both are now taken at
 the same operating point, an ``altermod`` to a huge ``b_noise`` removing only the self-mixing
 term.
+
+First gain-code fault failed lna instead of its row
+---------------------------------------------------
+
+The first planted fault for the gain code drove every finger's off clamp from the inverted bit.
+At code 31 each clamp then fought its pass gate and pulled the whole pMOS line mirror towards
+VDD, and the LNA's gain collapsed so far that lna's post-processing stopped with "noise
+bandwidth needs a rising sweep", which sign-off rightly counts as no catch (first whole run in
+the work tree). The fault is now the widest gain finger keyed in at a tenth of its width, in
+the schematic and the drawn core alike, which lna_gain catches at slow_hot with a value
+(23.5 dB).
+
+Whole-chain figure read before the video output had settled
+-----------------------------------------------------------
+
+chain read the output 40 to 45 ns into its run, about two and a half video poles after the step,
+and gave 2.244 mV at slow_hot where resp's responsivity gives 2.653 mV. It now stops at 26 ns and
+extrapolates the final value from three windows, which reads 2.667 mV there (Testbenches).
