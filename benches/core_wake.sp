@@ -47,6 +47,7 @@ foreach lowest 1 0
   alterparam wake_lowest = $lowest
   reset
   save v(pd) v(vcas) v(vop) v(von) i(vibl1) i(vibl2) i(vibl3) i(vibl4) i(vdet) i(vcore)
+  + i(l.xlna.xl_c1.l1) i(l.xlna.xl_c2.l1) i(l.xlna.xl_c3.l1) i(l.xlna.xl_c4.l1)
   tran 2n 5u
 
   * The detector's current (IBDET and both pairs) returns through VDET, and the core's
@@ -58,11 +59,16 @@ foreach lowest 1 0
   let i_ibl4 = i(vibl4)
   let i_det = i(vdet)
   let i_core = i(vcore)
+  * each LNA stage's own current, which its loop settles after the line
+  let i_stage1 = i(l.xlna.xl_c1.l1)
+  let i_stage2 = i(l.xlna.xl_c2.l1)
+  let i_stage3 = i(l.xlna.xl_c3.l1)
+  let i_stage4 = i(l.xlna.xl_c4.l1)
   let v_vcas = v(vcas)
   let v_out = v(vop) - v(von)
   set wr_singlescale
   set wr_vecnames
-  wrdata core_wake_settle_{$lowest}.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core v_vcas v_out
+  wrdata core_wake_settle_{$lowest}.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core i_stage1 i_stage2 i_stage3 i_stage4 v_vcas v_out
 end
 .endc
 .end

@@ -17,13 +17,14 @@ Xout out gate supply supply sg13_hv_pmos w=40u l=2u as=11.6p ad=11.6p ps=80.58u 
 * gain code of stages 2 to 4, as the readout's calibration sets it
 * The sign-off corners' codes are a committed table, which the calib bench checks against
 * the calibration rule at every corner. A deck knows its temperature and supply but not its
-* corner's name, and the four corners differ in those two, so the table is keyed by them. Any
+* corner's name, so the table is keyed by them. slow_hot and slow_hot_low_rc share both, and
+* the rule gives both the same code, which calib checks at each of them. Any
 * other condition gets code 0, stages 2 to 4 off, so that a run outside the table fails its
 * gain instead of passing at a guessed code. A run sets its own code with gain_code >= 0
 * (records runs at other temperatures, the crossed corners), and lowest=1 gives the lowest
 * code of the table (the wake benches).
 .param gain_code = -1
-.param code_tt = 31 code_slow_hot = 31 code_slow_cold = 31 code_fast_cold = 12
+.param code_tt = 25 code_slow_hot = 31 code_slow_cold = 31 code_fast_cold = 7
 .param gain_code_lowest = {min(min(code_tt, code_slow_hot), min(code_slow_cold, code_fast_cold))}
 .subckt gain_setting gain0 gain1 gain2 gain3 gain4 code=-1 lowest=0
 Bcode code 0 v = {lowest} > 0 ? {gain_code_lowest} : {code} >= 0 ? {code} :

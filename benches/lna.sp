@@ -51,6 +51,16 @@ foreach stage 1 2 3 4
   echo vce_cb_v$stage = $&vce_cb
 end
 
+* stage currents, from VDD through each collector coil
+let istage_1 = -i(l.xpix.xlna.xl_c1.l1) * 1e3
+let istage_2 = -i(l.xpix.xlna.xl_c2.l1) * 1e3
+let istage_3 = -i(l.xpix.xlna.xl_c3.l1) * 1e3
+let istage_4 = -i(l.xpix.xlna.xl_c4.l1) * 1e3
+echo istage_ma1 = $&istage_1
+echo istage_ma2 = $&istage_2
+echo istage_ma3 = $&istage_3
+echo istage_ma4 = $&istage_4
+
 * NF is referred to a 290 K source whatever the corner's temperature
 * The source's temperature reads -273.15 until an analysis has run, so the op above
 * must come first; post.py refuses a value outside -40 to 125 C.

@@ -51,6 +51,7 @@ foreach lowest 1 0
   save v(pd) v(vdd) v(iref) v(vcas) v(vop) v(von) v(vssdet) v(xcore.detp) v(xcore.xdet_colp) v(xcore.xdet_coln)
   + v(xcore.xvid_emitp) v(xcore.xvid_emitn) v(xcore.vcdet)
   + i(vdd) i(viref) i(vibl1) i(vibl2) i(vibl3) i(vibl4) i(vdet) i(vcore)
+  + i(l.xlna.xl_c1.l1) i(l.xlna.xl_c2.l1) i(l.xlna.xl_c3.l1) i(l.xlna.xl_c4.l1)
   tran 2n 5u
 
   * settling vectors
@@ -63,12 +64,17 @@ foreach lowest 1 0
   let i_ibl4 = i(vibl4)
   let i_det = i(vdet)
   let i_core = i(vcore)
+  * each LNA stage's own current, which its loop settles after the line
+  let i_stage1 = i(l.xlna.xl_c1.l1)
+  let i_stage2 = i(l.xlna.xl_c2.l1)
+  let i_stage3 = i(l.xlna.xl_c3.l1)
+  let i_stage4 = i(l.xlna.xl_c4.l1)
   let i_vdd = -i(vdd)
   let v_vcas = v(vcas)
   let v_out = v(vop) - v(von)
   set wr_singlescale
   set wr_vecnames
-  wrdata wake_settle_{$lowest}.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core i_vdd v_vcas v_out
+  wrdata wake_settle_{$lowest}.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core i_vdd i_stage1 i_stage2 i_stage3 i_stage4 v_vcas v_out
 end
 
 * settled power from VDD and the reference pin

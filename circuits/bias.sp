@@ -26,8 +26,6 @@ xn_line gate_pline gate_n src_nline vss sg13_hv_nmos w=200u l=2.5u as=58p ad=58p
 xr_nline src_nline vss vss rppd w=10u l=507.7u  $ 13.2 kohm
 xn_cas gate_pcas gate_n src_ncas vss sg13_hv_nmos w=200u l=2.5u as=58p ad=58p ps=400.6u pd=400.6u  $ 25 uA, a quarter of xn_ref
 xr_ncas src_ncas vss vss rppd w=10u l=507.7u  $ 13.2 kohm
-xn_shunt vcas_b gate_n src_nshunt vss sg13_hv_nmos w=160u l=2.5u as=46.4p ad=46.4p ps=320.6u pd=320.6u  $ 20 uA, a fifth of xn_ref
-xr_nshunt src_nshunt vss vss rppd w=10u l=634.6u  $ 16.5 kohm
 
 * IBDET chain
 * IBDET has its own pMOS diode so that its mirror can take 0.45 V of
@@ -122,24 +120,19 @@ xp_ibl3_4 ibl3 gate_g4 src_ibl3_4 src_ibl3_4 sg13_hv_pmos w=412.8u l=0.5u as=119
 xr_ibl4_4 vdd src_ibl4_4 vss rppd w=2u l=11.18u
 xp_ibl4_4 ibl4 gate_g4 src_ibl4_4 src_ibl4_4 sg13_hv_pmos w=412.8u l=0.5u as=119.7p ad=119.7p ps=826.18u pd=826.18u
 * VCAS
-* A shunt npn holds VCAS at its own VBE plus the drop on xr_vcas, and a pMOS
-* source feeds it 150 uA. The shunt runs at a lower density than the LNA's
-* devices, so its VBE is about 0.1 V lower (0.77 V at tt). We drop 0.95 V on the
-* resistor to put VCAS at 1.70 V, the LNA's VBE plus 0.85 V. The source has no
-* degeneration because VCAS comes within 0.1 V of VDD at slow_cold.
-* xc_vcas bypasses the resistor so that the shunt loop has one pole, at VCAS.
-xp_cas gate_pcas gate_pcas vdd vdd sg13_hv_pmos w=60u l=1u as=17.4p ad=17.4p ps=120.6u pd=120.6u  $ 25 uA, wide for a low saturation voltage
-xp_vcas vcas gate_pcas vdd vdd sg13_hv_pmos w=360u l=1u as=104.4p ad=104.4p ps=720.6u pd=720.6u  $ 150 uA, 80 uA load plus shunt and resistor
-xr_vcas vcas vcas_b vss rppd w=1u l=182.7u  $ 47.5 kohm, 0.95 V at 20 uA
-xc_vcas vcas vcas_b cap_cmim w=25.8u l=25.8u  $ 1 pF, ten times the base node
-xq_vcas vcas vcas_b vss vss npn13G2 Nx=1  $ shunt, takes what the load leaves of 130 uA
+* The cascode bases sit at VDD through one switch. Any drop that a resistor set would follow
+* the kit's resistor corner, and the CE devices would lose about 0.1 V of VCE at the low end,
+* about 0.4 dB a stage at slow_hot. VCAS also feeds the LNA's stage-current loops, so that
+* power-down takes them off with it.
+xp_vcas vcas pd vdd vdd sg13_hv_pmos w=200u l=0.5u as=58p ad=58p ps=400.6u pd=400.6u  $ about 20 ohm on, 10 mV at the 0.5 mA of the CB bases and the current loops
+xp_cas gate_pcas gate_pcas vdd vdd sg13_hv_pmos w=60u l=1u as=17.4p ad=17.4p ps=120.6u pd=120.6u  $ 25 uA diode of the VCDET feed
 
 * VCDET
 * A one-finger replica of the detector cascodes, at their current density, sits on
 * 24 kohm. The cascodes then hold their sources at 25 uA x 24 kohm, about 0.6 V, with
 * body effect and VGS matched. VCDET reaches 1.58 V at slow_cold, which leaves too
 * little for a degenerated source, and the feed is a finger of the undegenerated
-* VCAS mirror instead.
+* xp_cas mirror instead.
 xp_cdet vcdet gate_pcas vdd vdd sg13_hv_pmos w=60u l=1u as=17.4p ad=17.4p ps=120.6u pd=120.6u  $ 25 uA, same as xp_cas
 xn_cdet vcdet vcdet src_cdet vss sg13_hv_nmos w=20u l=0.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u  $ a fortieth of each 800 um cascode
 xr_cdet src_cdet vss vss rppd w=2u l=184.6u  $ 24 kohm

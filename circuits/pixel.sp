@@ -1,7 +1,7 @@
 * pixel: LNA, balun and core
 
 * balun windings, also used by the wake benches that build the pixel from its blocks
-.param balun_lp=174p balun_ls=17.3p
+.param balun_lp=174p balun_ls=13.3p
 
 .subckt pixel rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd vss
 

@@ -398,3 +398,37 @@ Whole-chain figure read before the video output had settled
 chain read the output 40 to 45 ns into its run, about two and a half video poles after the step,
 and gave 2.244 mV at slow_hot where resp's responsivity gives 2.653 mV. It now stops at 26 ns and
 extrapolates the final value from three windows, which reads 2.667 mV there (Testbenches).
+
+Cascode bases that followed the resistor corner
+-----------------------------------------------
+
+At slow_hot's transistors with the kit's low-resistance corner, the LNA lost 2.6 dB of gain at
+140 GHz (lna bench, 25.76 dB at slow_hot against 23.14 dB with res bcs alone, core extracted).
+Restoring the stage currents by hand gave back only 0.3 dB. The rest came from VCAS, which sat
+at a VBE plus 20 uA on 47.5 kohm of rppd, so that 10% less sheet resistance took 95 mV from every
+CE device's VCE (0.74 V down to 0.62 V). The CB bases now sit at VDD through one pMOS switch. A
+one-cell study at slow_hot gave the cell's best available gain with VCAS 0.05 to 0.1 V under
+VDD and only 0.04 dB less at VDD, so no drop was kept. That change alone took the gain at
+slow_hot to 26.45 dB and at slow_hot_low_rc from 19.9 to 22.0 dB, before the matches were
+touched.
+
+Stage-current loop oscillating at fast_cold
+-------------------------------------------
+
+The first loop that holds each LNA stage's current had a 1 pF Miller capacitor across its pMOS
+output device. In a one-stage transient at fast_cold (ideal line current ramped over 300 ns,
+then stepped by 1%) the stage current went into a relaxation oscillation between 0 and 23 mA,
+because the comparator's 10 uA could not slew the capacitor against an output device that VCAS
+had turned fully on. Larger Miller capacitors made it worse. The dominant pole moved to a
+capacitor from the comparator's output to VCAS, which also holds the output device off as VCAS
+rises, and a 3 kohm resistor in series with it adds a zero. The same step then overshoots by at
+most 27% at fast_cold and the current settles within 40 ns of the line.
+
+Input match traded for gain
+---------------------------
+
+The first search of the matches for the two slow_hot corners (gain at 140 GHz at both, NF and
+S11 at those two corners only) took Le from 11.3 to 3.8 pH. The LNA gained 1.2 dB there, but the
+pixel's S11 read -9.2 dB at tt and -7.5 dB at fast_cold, so the stretch row, met until then, would
+have missed. The second search held S11 at tt and fast_cold and mu at every corner it ran,
+which brought Le back to 8.3 pH and S11 to -10.4 dB at fast_cold.

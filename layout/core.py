@@ -344,8 +344,6 @@ def floorplan(pcells):
     mos(row, pcells, "n", 200.0, 2.5, 1, "gate_pline", "gate_n", "src_nline", "vss")
     rppd(row, pcells, 10.0, 507.7, "src_ncas", "vss", "xr_ncas", 3)
     mos(row, pcells, "n", 200.0, 2.5, 1, "gate_pcas", "gate_n", "src_ncas", "vss")
-    rppd(row, pcells, 10.0, 634.6, "src_nshunt", "vss", "xr_nshunt", 4)
-    mos(row, pcells, "n", 160.0, 2.5, 1, "vcas_b", "gate_n", "src_nshunt", "vss")
     rows.append(row)
 
     # detector loads, then the pMOS mirrors, xp_det's two halves among xp_ibdet's ten
@@ -371,11 +369,7 @@ def floorplan(pcells):
     # VCAS, the IREF switch, power-down, the video tail switch, and the MIM capacitors
     row = Row("row_misc")
     mos(row, pcells, "p", 60.0, 1.0, 1, "gate_pcas", "gate_pcas", "vdd", "vdd")
-    mos(row, pcells, "p", 360.0, 1.0, 4, "vcas", "gate_pcas", "vdd", "vdd")
-    rppd(row, pcells, 1.0, 182.7, "vcas", "vcas_b", "xr_vcas", 2)
-    npn(row, pcells, 1, "vcas", "vcas_b", "vss")
-    row.skip(2)
-    mim(row, pcells, 25.8, "vcas", "vcas_b")
+    mos(row, pcells, "p", 200.0, 0.5, 4, "vcas", "pd", "vdd", "vdd")
     mos(row, pcells, "n", 4.0, 0.5, 1, "vcas", "pd", "vss", "vss")
     mos(row, pcells, "p", 80.0, 0.5, 1, "gate_n", "pd", "iref", "iref")
     mos(row, pcells, "n", 40.0, 0.5, 1, "iref", "pd_b", "gate_n", "vss")

@@ -6,7 +6,8 @@ RECORDS_JOBS ?= 2
 CROSSED_BENCHES := lna headroom wake resp
 TEMPSTEP := records/tempstep.toml
 
-.PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed tempstep fault-model headroom-standin
+.PHONY: nep-mismatch offset-parts wake-mismatch resp-long avalanche pdown-nodes crossed tempstep fault-model headroom-standin \
+	codestep noise-centre stage-bias passive-corners
 
 # NEP on the offset row's 20 samples, over resp's nominal responsivity at the same corner.
 # A missed row must not stop a record, so the two runs may fail; the summary fails on
@@ -89,3 +90,37 @@ fault-model: setup
 	cd $(FAULT_COPY) && patch -p1 < $(CURDIR)/tests/faults/lna_coil_copied.patch
 	$(MAKE) -C $(FAULT_COPY) layout model
 	cd $(FAULT_COPY) && signoff sim signoff/ustpixel.toml model --corner $(CORNER) --out $(CURDIR)/$(RECORDS_OUT)/fault_model_$(CORNER)
+
+SIGNOFF_CORNERS := tt,slow_hot,slow_hot_low_rc,slow_cold,fast_cold
+PASSIVES := records/passives.toml
+
+# VOP - VON and the supply after the largest gain-code step, code 31 to 0 and 0 to 31, at every
+# sign-off corner
+codestep: setup
+	-signoff sim $(RECORDS) codestep --corner $(SIGNOFF_CORNERS) -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/codestep_down
+	-signoff sim $(RECORDS) codestep --corner $(SIGNOFF_CORNERS) --at step_up=1 -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/codestep_up
+
+# The calibration at the fast corner with its responsivity taken at the LNA noise's centre
+# frequency instead of 140 GHz: the code that each gives.
+CENTRE_CORNER ?= fast_cold
+noise-centre: setup
+	signoff sim $(CONFIG) calib --corner $(CENTRE_CORNER) --out $(RECORDS_OUT)/centre_carrier
+	code=$$($(PYTHON) records/summary.py figure $(RECORDS_OUT)/centre_carrier calib code_rule) || exit 1; \
+	drive=$$($(PYTHON) records/summary.py centre $(RECORDS_OUT)/centre_carrier/spec/calib/$(CENTRE_CORNER) $$code) || exit 1; \
+	signoff sim $(CONFIG) calib --corner $(CENTRE_CORNER) --at carrier_tran=$$drive --out $(RECORDS_OUT)/centre_shifted; \
+	for run in carrier shifted; do \
+		for name in rdv_kvw code_rule rise_mv; do \
+			echo "$$run: $$name = $$($(PYTHON) records/summary.py figure $(RECORDS_OUT)/centre_$$run calib $$name)"; \
+		done; \
+	done
+
+# one LNA stage's current from its line, four ways, over the resistor corner and temperature
+stage-bias: setup
+	signoff sim $(PASSIVES) stagebias --corner slow_hot,slow_hot_low_rc,slow_cold,slow_cold_low_rc,tt,fast_cold \
+		-j $(RECORDS_JOBS) --out $(RECORDS_OUT)/stage_bias
+
+# lna and resp with each passive corner taken apart from slow_hot's transistors, and at
+# slow_cold's transistors with low-resistance, low-capacitance passives
+passive-corners: setup
+	-signoff sim $(PASSIVES) lna resp --corner slow_hot_typ_rc,slow_hot_low_r,slow_hot_low_c,slow_cold_low_rc \
+		-j $(RECORDS_JOBS) --out $(RECORDS_OUT)/passive_corners

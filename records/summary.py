@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ustpixel import measure, post, records  # noqa: E402
+from ustpixel import calibration, measure, post, records  # noqa: E402
 
 
 def run_figures(run):
@@ -123,6 +123,16 @@ def wake(args):
               f"| {settled * 1e3:.2f} | {at_edge * 1e3:.2f} |")
 
 
+def centre(args):
+    """The prewarped drive frequency at the noise centre of one calib run's code."""
+    data = measure.read_columns(Path(args.folder) / f"calib_noise_{args.code}.txt")
+    frequency = np.real(measure.column(data, "frequency"))
+    centre_hz = calibration.noise_centre(frequency, np.real(measure.column(data, "output_noise")),
+                                         np.real(measure.column(data, "conductance")))
+    print(f"{calibration.prewarped(centre_hz):.6e}")
+    print(f"noise centre {centre_hz / 1e9:.2f} GHz at code {args.code}", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -142,6 +152,10 @@ def main(argv=None):
     settling = commands.add_parser("wake", help="wake-up and the settled output over the mismatch samples")
     settling.add_argument("folder")
     settling.set_defaults(run=wake)
+    middle = commands.add_parser("centre", help="prewarped drive frequency at a calib run's noise centre")
+    middle.add_argument("folder", help="one calib run's folder")
+    middle.add_argument("code", type=int)
+    middle.set_defaults(run=centre)
     args = parser.parse_args(argv)
     try:
         args.run(args)

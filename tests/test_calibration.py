@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from ustpixel import calibration
@@ -68,3 +69,33 @@ def test_code_out_of_range_fails():
     powers[32] = 1e-3
     with pytest.raises(MeasureError):
         calibration.pick(powers, 10e3)
+
+
+def test_noise_centre_of_a_symmetric_band():
+    frequency = np.linspace(100e9, 200e9, 101)
+    density = np.exp(-(((frequency - 150e9) / 10e9) ** 2))
+    assert calibration.noise_centre(frequency, np.sqrt(density), np.ones_like(frequency)) == pytest.approx(150e9, rel=1e-6)
+
+
+def test_noise_centre_follows_the_load_conductance():
+    frequency = np.linspace(100e9, 200e9, 101)
+    flat = np.ones_like(frequency)
+    rising = (frequency - 100e9) / 100e9
+    assert calibration.noise_centre(frequency, flat, rising) == pytest.approx(100e9 + 100e9 * 2 / 3, rel=1e-3)
+
+
+def test_noise_centre_with_garbled_input_fails():
+    frequency = np.linspace(100e9, 200e9, 11)
+    with pytest.raises(MeasureError):
+        calibration.noise_centre(frequency, np.ones(10), np.ones(11))
+    with pytest.raises(MeasureError):
+        calibration.noise_centre(frequency[::-1], np.ones(11), np.ones(11))
+    with pytest.raises(MeasureError):
+        calibration.noise_centre(frequency, np.zeros(11), np.ones(11))
+
+
+def test_prewarp_gives_the_fixture_carrier():
+    # benches/fixture.sp drives at 139.43985 GHz for 140 GHz at 0.25 ps
+    assert calibration.prewarped(140e9) == pytest.approx(139.43985e9, rel=1e-7)
+    with pytest.raises(MeasureError):
+        calibration.prewarped(3e12)

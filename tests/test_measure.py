@@ -317,3 +317,33 @@ def test_tone_power_outside_the_data_fails():
     time = np.arange(0, 1e-9, 0.25e-12)
     with pytest.raises(measure.MeasureError):
         measure.tone_power(time, np.sin(time), np.sin(time), 140e9, 0.5e-9, 1.5e-9)
+
+
+def second_order_step(zeta, omega=2 * math.pi * 20e6, edge=2e-6, start=6e-3, step=40e-6):
+    time = np.linspace(1.5e-6, 3e-6, 15001)
+    after = np.clip(time - edge, 0, None)
+    root = math.sqrt(1 - zeta ** 2)
+    shape = 1 - np.exp(-zeta * omega * after) * (np.cos(omega * root * after) + zeta / root * np.sin(omega * root * after))
+    return time, start + step * np.where(time < edge, 0.0, shape)
+
+
+def test_step_response_overshoot_has_a_known_answer():
+    for zeta in (0.3, 0.6):
+        time, signal = second_order_step(zeta)
+        overshoot, settle = measure.step_response(time, signal, 2e-6, 0.3e-6)
+        assert overshoot == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=0.01)
+        assert settle > 0
+
+
+def test_step_response_reads_a_falling_step():
+    time, signal = second_order_step(0.3, step=-40e-6)
+    overshoot = measure.step_response(time, signal, 2e-6, 0.3e-6)[0]
+    assert overshoot == pytest.approx(math.exp(-math.pi * 0.3 / math.sqrt(1 - 0.09)), rel=0.01)
+
+
+def test_step_response_without_a_step_fails():
+    time = np.linspace(1.5e-6, 3e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(time, np.full_like(time, 6e-3), 2e-6, 0.3e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(time, np.full_like(time, 6e-3), 4e-6, 0.3e-6)

@@ -473,3 +473,42 @@ def test_chain_extrapolates_the_video_pole(tmp_path, step):
 def test_chain_without_data_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         post.chain(tmp_path)
+
+
+def test_loopstep_takes_the_worst_stage(tmp_path):
+    time = np.linspace(1.5e-6, 3e-6, 3001)
+    after = np.clip(time - 2e-6, 0, None)
+    columns = [time]
+    for zeta in (0.7, 0.3, 0.5, 0.6):
+        omega = 2 * np.pi * 20e6
+        root = np.sqrt(1 - zeta ** 2)
+        shape = 1 - np.exp(-zeta * omega * after) * (np.cos(omega * root * after) + zeta / root * np.sin(omega * root * after))
+        columns.append(6e-3 + 40e-6 * np.where(time < 2e-6, 0.0, shape))
+    with open(tmp_path / "loopstep.txt", "w") as handle:
+        handle.write("time i_stage1 i_stage2 i_stage3 i_stage4\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    figures = post.loopstep(tmp_path)
+    assert figures["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.3 / np.sqrt(1 - 0.09)), rel=0.02)
+    assert figures["overshoot_pct"] == figures["overshoot_pct2"]
+
+
+def test_loopstep_without_its_data_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.loopstep(tmp_path)
+
+
+def test_calib_gain_step_reaches_down_to_the_code_picked(tmp_path):
+    # 20 kV/W x 1 uW a code puts the rule on code 4, under STEP_FROM, so the steps from 4 count
+    _calib_data(tmp_path, table_code=4)
+    for code in range(32):
+        path = tmp_path / f"calib_noise_{code}.txt"
+        lines = path.read_text().splitlines()
+        power = 1e-9 + 1e-6 * code
+        density = math.sqrt(power / (295e9 * 20e-3))
+        rows = [lines[0]] + [" ".join([line.split()[0], f"{density:.9e}"] + line.split()[2:]) for line in lines[1:]]
+        path.write_text("\n".join(rows) + "\n")
+    figures = post.calib(tmp_path)
+    assert figures["code_rule"] == 4
+    assert figures["gain_step_from_code"] == 4
+    assert figures["gain_step_from_db"] == pytest.approx(40 - 0.5 * 27, abs=1e-6)

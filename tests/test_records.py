@@ -89,3 +89,46 @@ def test_raw_with_missing_values_fails(tmp_path):
     (tmp_path / "pdown_nodes.raw").write_text(text)
     with pytest.raises(measure.MeasureError):
         records.read_ascii_raw(tmp_path / "pdown_nodes.raw")
+
+
+def write_codestep(path, rising, tau=50e-9, step_mv=20.0):
+    """A code edge at 3 us and an output that settles exponentially by step_mv."""
+    time = np.linspace(0, 6e-6, 6001)
+    level = 1.9 if not rising else 0.0
+    pin = np.where(time < 3e-6, level, 1.9 - level)
+    after = np.clip(time - 3e-6, 0, None)
+    out = np.where(time < 3e-6, 0.0, step_mv * 1e-3 * np.exp(-after / tau))
+    supply = np.where(time < 3e-6, 0.026, 0.020 + 0.006 * np.exp(-after / tau))
+    with open(path / "codestep.txt", "w") as handle:
+        handle.write("time code_pin v_out i_vdd\n")
+        for row in zip(time, pin, out, supply):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_codestep_settling_has_a_known_answer(tmp_path):
+    write_codestep(tmp_path, rising=False)
+    figures = records.codestep(tmp_path)
+    # 20 mV to 1 mV takes tau ln 20; 6 mA to 1% of 20 mA takes tau ln 30
+    assert figures["t_out_ns"] == pytest.approx(50 * math.log(20), rel=0.02)
+    assert figures["t_supply_1pc_ns"] == pytest.approx(50 * math.log(30), rel=0.02)
+    assert figures["t_supply_0.1pc_ns"] == pytest.approx(50 * math.log(300), rel=0.02)
+
+
+def test_codestep_reads_either_edge(tmp_path):
+    write_codestep(tmp_path, rising=True, tau=100e-9)
+    figures = records.codestep(tmp_path)
+    assert figures["t_out_ns"] == pytest.approx(100 * math.log(20), rel=0.02)
+
+
+def test_codestep_without_an_edge_fails(tmp_path):
+    write_codestep(tmp_path, rising=False)
+    text = (tmp_path / "codestep.txt").read_text().splitlines()
+    rows = [text[0]] + [" ".join([line.split()[0], "1.9"] + line.split()[2:]) for line in text[1:]]
+    (tmp_path / "codestep.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        records.codestep(tmp_path)
+
+
+def test_codestep_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        records.codestep(tmp_path)

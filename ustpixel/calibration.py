@@ -1,6 +1,8 @@
 """The readout's gain calibration: the highest code whose noise rise at the video output stays within V_cal."""
 import math
 
+import numpy as np
+
 from ustpixel.measure import MeasureError
 
 # the rise that the readout allows over its stages-off baseline, V
@@ -36,3 +38,28 @@ def pick(powers, responsivity, v_cal=V_CAL):
         if rise[code] <= v_cal:
             return code
     raise MeasureError("calibration: no code, not even 0, stays within V_cal")
+
+
+TRANSIENT_STEP = 0.25e-12
+
+
+def noise_centre(frequency, noise_voltage, conductance):
+    """Power-weighted mean frequency of the noise delivered into a load, vn^2 Re{Y} over the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    noise_voltage, conductance = np.asarray(noise_voltage, dtype=float), np.asarray(conductance, dtype=float)
+    if frequency.size < 3 or not frequency.shape == noise_voltage.shape == conductance.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise centre: needs a rising sweep with one value a point")
+    density = noise_voltage ** 2 * conductance
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("noise centre: negative or non-finite noise density")
+    total = np.trapezoid(density, frequency)
+    if not total > 0:
+        raise MeasureError("noise centre: no noise power in the sweep")
+    return float(np.trapezoid(frequency * density, frequency) / total)
+
+
+def prewarped(frequency, step=TRANSIENT_STEP):
+    """The drive frequency that the trapezoidal rule at a fixed step answers as `frequency`."""
+    if not (frequency > 0 and step > 0 and math.pi * frequency * step < math.pi / 2):
+        raise MeasureError(f"prewarp: {frequency!r} Hz is outside what a {step!r} s step can carry")
+    return math.atan(math.pi * frequency * step) / (math.pi * step)

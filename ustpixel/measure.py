@@ -251,3 +251,27 @@ def settling_time(time, signal, start, final_window, band=None, relative=None):
     excess1 = abs(signal[following] - final) - width
     fraction = excess0 / (excess0 - excess1) if excess0 != excess1 else 0.0
     return float(time[last] + fraction * (time[following] - time[last]) - start), final
+
+
+def step_response(time, signal, edge, final_window, band=0.05):
+    """(overshoot, settling time) of a step that starts at edge: the largest excursion past the
+    final value as a share of the step, and the time after edge at which the signal last lies
+    outside band times the step about its final value."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.size < 4 or time.shape != signal.shape or np.any(np.diff(time) < 0) or not time[0] < edge < time[-1]:
+        raise MeasureError("step response: the edge lies outside a rising time axis")
+    before = time < edge
+    if np.count_nonzero(before) < 2:
+        raise MeasureError("step response: nothing before the edge")
+    start = float(signal[before][-1])
+    tail = time >= time[-1] - final_window
+    if np.count_nonzero(tail) < 2 or time[-1] - final_window <= edge:
+        raise MeasureError("step response: no settled window after the edge")
+    final = float(np.mean(signal[tail]))
+    step = final - start
+    if not abs(step) > 0:
+        raise MeasureError("step response: the signal does not step")
+    after = signal[time >= edge]
+    overshoot = max(float(np.max((after - final) / step)), 0.0)
+    settle = settling_time(time, signal, edge, final_window, band=band * abs(step))[0]
+    return overshoot, settle

@@ -222,7 +222,8 @@ STEP_FROM = 10
 
 def calib(folder):
     """The calibration rule at this corner: the code it picks, the rise there and one code up,
-    the table's code, and the LNA's largest gain step from STEP_FROM up."""
+    the table's code, and the LNA's largest gain step between neighbouring codes from STEP_FROM
+    up, or from the code picked where that is lower."""
     found = TABLE_CODE.findall((folder / "run.log").read_text()) if (folder / "run.log").exists() else []
     if len(found) != 1:
         raise measure.MeasureError("calib: the log gives no single table code")
@@ -263,10 +264,12 @@ def calib(folder):
         figures["rise_above_mv"] = rise[code + 1] * 1e3
     figures["noise_pdel_nw"] = powers[code] * 1e9
     figures["gain_db"] = gains[code]
-    steps = [abs(gains[step] - gains[step - 1]) for step in range(STEP_FROM + 1, calibration.TOP_CODE + 1)]
+    start = min(STEP_FROM, code)
+    steps = [abs(gains[step] - gains[step - 1]) for step in range(start + 1, calibration.TOP_CODE + 1)]
     figures["gain_step_max_db"] = max(steps)
+    figures["gain_step_from_code"] = start
     figures["gain_top_db"] = gains[calibration.TOP_CODE]
-    figures["gain_step_from_db"] = gains[STEP_FROM]
+    figures["gain_step_from_db"] = gains[start]
     return figures
 
 
@@ -381,6 +384,24 @@ def kick(folder):
             for name in ("rfout", "c1", "vcas", "vdd")}
 
 
+LOOPSTEP_EDGE = 2e-6
+LOOPSTEP_FINAL_WINDOW = 0.3e-6
+
+
+def loopstep(folder):
+    """Each stage-current loop's overshoot and 5% settling after the step on its line."""
+    data = measure.read_columns(folder / "loopstep.txt")
+    time = measure.column(data, "time")
+    figures = {}
+    for stage in (1, 2, 3, 4):
+        current = measure.column(data, f"i_stage{stage}")
+        overshoot, settle = measure.step_response(time, current, LOOPSTEP_EDGE, LOOPSTEP_FINAL_WINDOW)
+        figures[f"overshoot_pct{stage}"] = overshoot * 100
+        figures[f"settle_ns{stage}"] = settle * 1e9
+    figures["overshoot_pct"] = max(figures[f"overshoot_pct{stage}"] for stage in (1, 2, 3, 4))
+    return figures
+
+
 LNATRAN_AMPLITUDE = 63.2456e-6
 LNATRAN_WINDOW = (1.2e-9, 2e-9)
 
@@ -441,7 +462,7 @@ def core_wake(folder):
 
 
 
-BENCHES = {"calib": calib, "chain": chain, "core_wake": core_wake, "headroom": headroom, "kick": kick, "lna": lna, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
+BENCHES = {"calib": calib, "chain": chain, "core_wake": core_wake, "headroom": headroom, "kick": kick, "lna": lna, "loopstep": loopstep, "lnatran": lnatran, "resp": resp, "sqlaw": sqlaw, "wake": wake}
 
 
 def run(benches, argv=None, description=__doc__):

@@ -172,7 +172,37 @@ def pdnodes(folder):
     return figures
 
 
-BENCHES = {"nepmc": nepmc, "pdnodes": pdnodes, "resplong": resplong}
+CODESTEP_OUTPUT_BAND = 1e-3
+CODESTEP_SUPPLY_BANDS = (0.01, 0.001)
+CODESTEP_FINAL_WINDOW = 0.5e-6
+
+
+def codestep(folder):
+    """Settling of VOP - VON to 1 mV and of the supply current to 1% and 0.1% after the code
+    pins' edge, either way."""
+    data = measure.read_columns(Path(folder) / "codestep.txt")
+    time, pin = measure.column(data, "time"), measure.column(data, "code_pin")
+    middle = (np.max(pin) + np.min(pin)) / 2
+    if not np.max(pin) - np.min(pin) > 0.5:
+        raise measure.MeasureError("codestep: the code pins do not switch")
+    try:
+        edge = measure.falling_edge(time, pin, middle)
+    except measure.MeasureError:
+        edge = measure.falling_edge(time, -pin, -middle)
+    figures = {}
+    figures["t_out_ns"], final = measure.settling_time(time, measure.column(data, "v_out"), edge,
+                                                      CODESTEP_FINAL_WINDOW, band=CODESTEP_OUTPUT_BAND)
+    figures["t_out_ns"] *= 1e9
+    figures["v_out_final_mv"] = final * 1e3
+    supply = measure.column(data, "i_vdd")
+    for share in CODESTEP_SUPPLY_BANDS:
+        settle, final = measure.settling_time(time, supply, edge, CODESTEP_FINAL_WINDOW, relative=share)
+        figures[f"t_supply_{share * 100:g}pc_ns"] = settle * 1e9
+    figures["i_supply_final_ma"] = final * 1e3
+    return figures
+
+
+BENCHES = {"codestep": codestep, "nepmc": nepmc, "pdnodes": pdnodes, "resplong": resplong}
 
 
 def printed_figures(*paths):
