@@ -38,7 +38,10 @@ xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 ga
 Cvop vop vss 1p
 Cvon von vss 1p
 
-.options method=gear reltol=1e-4
+* The same 1e15 ohm from every node to ground as wake, whose power-down operating point at
+* slow_cold stalled in the HBTs' self-heating once the LNA's stages had their current loops.
+* It adds at most a few fA a node to the currents read here.
+.options method=gear reltol=1e-4 rshunt=1e15
 
 .control
 set num_threads=1

@@ -40,7 +40,10 @@ xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 ga
 Cvop vop vss 1p
 Cvon von vss 1p
 
-.options method=gear reltol=1e-4
+* The power-down operating point at slow_cold stalled in the HBTs' self-heating ("timestep
+* too small") once the LNA's stages had their current loops. 1e15 ohm from every node to
+* ground lets it converge and adds at most a few fA a node to the currents read here.
+.options method=gear reltol=1e-4 rshunt=1e15
 
 .control
 set num_threads=1

@@ -25,8 +25,14 @@ figures with the code in ``ustpixel/``.
      - ``gain_db`` (power into the balun primary over the available power), gain at 133
        and 147 GHz, ``gain_peak_ghz``, ``noise_bw_ghz``, ``nf_db``, ``s11_db``, ``mu_min``
        and ``mu_min_freq_ghz``, the least mu from 10 GHz (``mu_band_min``), each stage's CE
-       and CB VCE, the source temperature read before .noise, and the output noise power into
-       the balun (``noise_pdel_nw``)
+       and CB VCE and its current from VDD (``istage_ma1`` to ``istage_ma4``), the source
+       temperature read before .noise, and the output noise power into the balun
+       (``noise_pdel_nw``)
+   * - loopstep
+     - 3 us with no RF, the pixel built from its blocks as in wake, 4 uA more into each of
+       IBL1 to IBL4 at 2 us with a 1 ns edge
+     - each stage current's overshoot past the step's own size and its 5% settling time,
+       ``overshoot_pct`` the largest (row ``bias_loop_overshoot``, at most 40%)
    * - lnatran
      - 2 ns CW transient of the whole pixel at -80 dBm, trapezoidal at 0.25 ps and at the
        pre-warped carrier, against .ac at 140 GHz
@@ -51,12 +57,14 @@ figures with the code in ``ustpixel/``.
        14 ns transient with 1 uW at 140 GHz into the balun primary
      - ``code_rule``, the code that the calibration rule picks, ``code_table`` and
        ``table_error``, ``rdv_kvw``, ``rise_mv`` and ``rise_above_mv``, the LNA's gain at the
-       code and at code 31, and its largest gain step from code 10 up
-       (``gain_step_max_db``)
+       code and at code 31, and its largest gain step between neighbouring codes from code 10
+       up, or from the code picked where that is lower (``gain_step_max_db``,
+       ``gain_step_from_code``)
    * - wake
      - PD high for 2 us, falling edge at 2 us, no RF, to 5 us, with the pixel built from its
        blocks and a 0 V ammeter in each of IBL1 to IBL4, the detector's emitter return and the
-       core's supply; run at the table's lowest code and then at the corner's own
+       core's supply, and each LNA stage's own current read in its collector coil; run at the
+       table's lowest code and then at the corner's own
      - ``wakeup_ns``, the slower of ``wakeup_code_ns`` and ``wakeup_lowest_ns``, each branch's
        1% time, ``power_mw``, ``det_vce_v`` (the pairs' collectors over their emitter return),
        ``casc_vds_v``, ``vcdet_v``, ``detp_v``, the video tails' headroom, the settled line

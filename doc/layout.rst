@@ -28,14 +28,14 @@ described below.
      - Contents
    * - nMOS
      - video loads ``xrlp``/``xrln`` and tails ``xrtp``/``xrtn`` (four series segments each),
-       then the nMOS mirror ``xn_ref``, ``xn_det``, ``xn_line``, ``xn_cas`` and ``xn_shunt``,
+       then the nMOS mirror ``xn_ref``, ``xn_det``, ``xn_line`` and ``xn_cas``,
        each beside its source resistor
    * - pMOS
      - detector loads ``xrdp``/``xrdn`` (two segments each, 150 um wide), then ``xp_det`` among
        ``xp_ibdet``, the 800 um ``xp_ibl1`` source, ``xp_line`` and ``xp_ibvid``, each beside
        its source resistor
    * - misc
-     - the VCAS generator, the IREF switch, the power-down inverter and clamps, the video tail
+     - the VCAS switch, the IREF switch, the power-down inverter and clamps, the video tail
        switch and its inverters, ``xrdeg``, the four 36 um MIM capacitors, the VCDET replica
        with its 1 pF bypass and pull-down, and for each gain bit its inverter, pass gate and
        off clamp followed by its three fingers of IBL2 to IBL4, each beside its source resistor
@@ -136,7 +136,7 @@ Mirror gate net
 
 The nMOS mirror gate (``gate_n``) charges from the 100 uA of IREF when PD falls, and it carries
 about 20 pF of gate (5400 um2 of thick-oxide gate). Its wiring is one Metal3 track in the channel above the nMOS row, over every
-mirror gate from ``xn_ref`` to ``xn_shunt``, and a Metal4 spine at the left edge that climbs
+mirror gate from ``xn_ref`` to ``xn_cas``, and a Metal4 spine at the left edge that climbs
 past the pMOS row to the IREF switch and the clamp ``xoff_nref`` in the misc row. Extraction
 puts 0.96 pF of wiring on it, about a twentieth of its gate load.
 

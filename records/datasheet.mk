@@ -4,7 +4,7 @@ DATASHEET_OUT := build/datasheet
 DATASHEET_TABLES := doc/datasheet_tables.rst
 DATASHEET_EXTRACTED ?= build/signoff/ustpixel/spec/values.csv
 DATASHEET_EXTRACTED_RUN := make signoff
-DATASHEET_CORNERS := tt,slow_hot,slow_cold,fast_cold
+DATASHEET_CORNERS := tt,slow_hot,slow_hot_low_rc,slow_cold,fast_cold
 
 # the benches whose figures the core bears on beyond the LNA's bias and load
 DATASHEET_BENCHES := resp chain wake pdown offset

@@ -57,8 +57,9 @@ headroom-standin: setup
 # table would give them that corner's code. Each is calibrated first, and its benches run at the
 # code that the rule picks there. pdown sets its own codes. A missed row must not stop the
 # record.
+CROSSED_CORNERS ?= cross_slow cross_fast
 crossed: setup
-	for corner in cross_slow cross_fast; do \
+	for corner in $(CROSSED_CORNERS); do \
 		signoff sim $(CROSSED) calib --corner $$corner --out $(RECORDS_OUT)/crossed_calib_$$corner; \
 		code=$$($(PYTHON) records/summary.py figure $(RECORDS_OUT)/crossed_calib_$$corner calib code_rule) || exit 1; \
 		signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $$corner --at gain_code=$$code -j $(RECORDS_JOBS) \
@@ -69,8 +70,9 @@ crossed: setup
 # Temperature step: each process end is calibrated at 27 C and run 10 and 20 C either side at
 # that code, for the step after which the readout must calibrate again. Warming takes gain
 # away (lna, resp) and cooling adds it (headroom), so each bench runs on its own side.
+TEMPSTEP_ENDS ?= fast slow
 tempstep: setup
-	for end in fast slow; do \
+	for end in $(TEMPSTEP_ENDS); do \
 		signoff sim $(TEMPSTEP) calib --corner $${end}_t27 --out $(RECORDS_OUT)/tempstep_calib_$$end; \
 		code=$$($(PYTHON) records/summary.py figure $(RECORDS_OUT)/tempstep_calib_$$end calib code_rule) || exit 1; \
 		signoff sim $(TEMPSTEP) lna --corner $${end}_t7,$${end}_t17,$${end}_t27,$${end}_t37,$${end}_t47 \

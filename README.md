@@ -103,7 +103,7 @@ with the same step from rest. The two agree within 0.36 dB at every corner (own 
 
 Each detector half has an sg13_hv nMOS cascode (800 um by 0.5 um) between its pair's joined
 collectors and DETP or DETN. Its gate line, VCDET, comes from a replica in the bias block, a
-20 um device at the cascodes' density on 24 kohm, fed 25 uA from the VCAS mirror, bypassed by
+20 um device at the cascodes' density on 24 kohm, fed 25 uA from the ``xp_cas`` mirror, bypassed by
 1 pF and pulled to VSS in power-down. The pairs' VCE at rest is 0.55 to 0.66 V over the corners, under
 the 1.4 V that the kit guarantees for BVCEO (SG13G2 Process Specification, section 3.1), and at
 the largest detected power (the noise stand-in and -60 dBm) the least detector VCE is 0.54 V
