@@ -41,8 +41,8 @@ Pins
      - 100 uA reference current sourced into the pin by the readout, opened in power-down
    * - GAIN[4:0]
      - input
-     - gain code of LNA stages 2 to 4, static VDD-level CMOS; code 31 is full gain, code 0
-       turns stages 2 to 4 off; ignored in power-down
+     - gain code of LNA stages 2 to 4, static VDD-level CMOS; code 31 is full gain, codes 0
+       to 2 leave stages 2 to 4 off; ignored in power-down
    * - VDD
      - supply
      - 1.9 to 2.1 V
@@ -86,7 +86,7 @@ Operating conditions
      - 50
      - ohm
    * - Gain code, as the calibration picks it
-     - 10
+     - 7
      - 31
      -
    * - Die temperature change since the last calibration
@@ -104,7 +104,9 @@ Gain calibration
 ----------------
 
 Each line of stages 2 to 4 carries the code times 12.9 uA from the bias block, 400 uA at code
-31, and each stage runs at about 15 times its line's current (6.1 mA at code 31). The LNA's gain falls with the code,
+31, and a loop holds each stage's current at its line's current times the ratio of two rppd
+resistors, about 15.4 (6.3 mA at code 31), whatever the resistor corner and temperature. The
+LNA's gain falls with the code,
 and so does the noise power that the LNA puts on the balun, which moves VOP - VON although no
 RF is applied. The readout picks the code for each die by this rule:
 
@@ -116,7 +118,7 @@ RF is applied. The readout picks the code for each die by this rule:
 The rule needs no knowledge of the corner. A slow die stays at code 31, where the LNA gives its
 most gain, and a fast cold die comes down until its noise power on the balun is a few uW.
 Every figure of this datasheet is given at the code that the rule picks at its corner (calib
-bench, CI's clean-clone run at commit bbd2d54):
+bench, the whole sign-off run of the work tree at commit 927e2dc):
 
 .. list-table:: Calibrated code at each corner
    :header-rows: 1
@@ -129,41 +131,57 @@ bench, CI's clean-clone run at commit bbd2d54):
      - LNA gain at 140 GHz (dB)
      - Gain at code 31 (dB)
    * - tt
-     - 31
-     - 74.0
-     -
-     - 5.46
-     - 39.2
-     - 39.2
+     - 25
+     - 97.8
+     - 105.1
+     - 7.03
+     - 45.2
+     - 46.9
    * - slow_hot
+     - 31
+     - 3.5
+     -
+     - 0.48
+     - 27.9
+     - 27.9
+   * - slow_hot_low_rc
      - 31
      - 2.3
      -
-     - 0.33
-     - 25.8
-     - 25.8
+     - 0.39
+     - 28.1
+     - 28.1
    * - slow_cold
      - 31
-     - 20.8
+     - 35.4
      -
-     - 1.49
-     - 35.6
-     - 35.6
+     - 2.49
+     - 39.2
+     - 39.2
    * - fast_cold
-     - 12
-     - 91.8
-     - 134.0
-     - 3.59
-     - 29.8
-     - 45.1
+     - 7
+     - 72.0
+     - 127.4
+     - 2.77
+     - 35.6
+     - 58.1
 
-The code steps the gain by at most 2.6 dB from code 10 up, where the LNA gives its gain.
+The code steps the gain by at most 1.8 dB from code 10 up at every corner, and by 2.8 dB from
+code 7 to 8 at fast_cold. The step below, from code 6 to 7, is 3.8 dB there. Codes under 10 are
+picked only by the fastest, coldest dies.
 A code found at one temperature holds only near it, because the LNA's gain rises as the die
 cools. The readout must calibrate again whenever the die has moved 20 C from the temperature
-of its last calibration, the step that the recorded runs cover. A fast die calibrated at 27 C (code 15) and cooled to 7 C
-keeps its headroom within 0.24 dB, with its noise power on the balun up by a third, and warmed
-to 47 C it still gives 30.7 dB of LNA gain and 18.7 MV/W (doc/records.rst, Temperature step).
-A slow die stays at code 31 at every temperature.
+of its last calibration, the step that the recorded runs cover (doc/records.rst, Temperature
+step). Those runs were made on the design before the stage-current loops for the fast die; the
+slow die was run again on this design (Temperature step on the five-corner design). A slow die
+stays at code 31 at every temperature.
+
+After a code change the stage currents settle first, and VOP - VON follows them through the
+noise that they raise. From code 0 to 31 the supply current is within 1% of its settled value
+221 to 266 ns after the code pins' edge. From code 31 to 0 it takes 138 ns at fast_cold and up to
+1.49 us at slow_hot, because each stage's loop is then held off only by a 1 Mohm pull-up on its
+3 pF output (``make codestep``, doc/records.rst, Gain-code step). The readout should wait 2 us
+after setting code 0 for its baseline reading, and 0.5 us after any other code change.
 
 The calibration also sets how much room the pixel keeps for the signal. The headroom bench
 applies a 130 GHz tone that delivers the LNA's noise power to the balun, as a stand-in for the
@@ -181,38 +199,47 @@ rest:
      - Detector VCE, least (V)
      - Cascode VDS, least (V)
    * - tt
-     - 5.42
-     - 111.8
-     - 109.5
-     - 0.09
-     - 0.58
-     - 0.72
+     - 6.97
+     - 438.9
+     - 422.9
+     - 0.16
+     - 0.55
+     - 0.57
    * - slow_hot
-     - 0.33
-     - 2.60
-     - 2.48
-     - 0.21
+     - 0.47
+     - 4.35
+     - 4.19
+     - 0.17
      - 0.66
      - 0.60
+   * - slow_hot_low_rc
+     - 0.38
+     - 3.79
+     - 4.33
+     - 0.58
+     - 0.55
+     - 0.82
    * - slow_cold
-     - 1.53
-     - 49.3
-     - 53.6
-     - 0.36
-     - 0.64
-     - 0.59
+     - 2.56
+     - 116.4
+     - 115.6
+     - 0.03
+     - 0.63
+     - 0.55
    * - fast_cold
-     - 3.75
-     - 24.7
-     - 23.1
-     - 0.28
+     - 2.92
+     - 91.7
+     - 82.5
+     - 0.46
      - 0.54
-     - 0.96
+     - 0.95
 
-Every figure below was simulated at four corners of process, supply and temperature: tt (2.0 V,
-27 C), slow_hot (ss, wcs passives and HBTs, 1.9 V, 85 C), slow_cold (the same at -20 C) and
-fast_cold (ff, bcs, 2.1 V, -20 C). slow_hot is the worst corner for gain, responsivity and NEP,
-and fast_cold gives the most gain.
+Every figure below was simulated at five corners of process, supply and temperature: tt
+(2.0 V, 27 C), slow_hot (ss, high-resistance and high-capacitance passives, slow HBTs, 1.9 V,
+85 C), slow_hot_low_rc (the same transistors with low-resistance, low-capacitance passives),
+slow_cold (as slow_hot at -20 C) and fast_cold (ff, fast HBTs, low passives, 2.1 V, -20 C).
+slow_hot_low_rc is the worst corner for responsivity and NEP, slow_hot for gain, and fast_cold
+gives the most gain at code 31.
 
 .. include:: datasheet_tables.rst
 
@@ -220,24 +247,25 @@ Power-down and wake-up
 ----------------------
 
 While PD is high, every mirror gate of the bias block is clamped, every branch line, VCAS and
-VCDET is pulled low, the gain code is ignored, and the IREF input is opened, so the pixel draws
-8.7 to 53.6 nA at 85 C, IREF included, with every code bit high or low (CI's clean-clone run at
-commit bbd2d54). When PD falls, the mirror tree, VCAS, VCDET, the LNA's bases, the detector and
-the video amplifier come up in turn. Every bias current is within 1% of its settled value and
-the video output within 1 mV 414 to 461 ns after the edge at the corner's code, and within
-0.2 ns of that at code 12, and the detector's emitter return is the last to settle.
-The readout may start integrating 0.5 us after PD falls. On the offset row's worst sample the
-output band sets the wake-up, at 629 ns (doc/records.rst, on the schematic before the LNA was
-matched at slow_hot).
+VCDET is pulled low, which also takes the LNA's stage-current loops off, the gain code is
+ignored, and the IREF input is opened, so the pixel draws 8.9 to 54.3 nA at 85 C, IREF
+included, with every code bit high or low (work-tree run at commit 927e2dc). When PD falls,
+VCAS, the mirror tree, VCDET, the LNA's current loops and bases, the detector and the video
+amplifier come up in turn. Every bias current, each LNA stage's current included, is within 1%
+of its settled value and the video output within 1 mV 407 to 455 ns after the edge at the
+corner's code, and within 0.2 ns of that at code 7, and the detector's emitter return is the
+last to settle. The readout may start integrating 0.5 us after PD falls. On the offset row's
+worst sample the output band sets the wake-up, at 629 ns (doc/records.rst, on the schematic
+before the LNA was matched at slow_hot; not run again since).
 
 Offset
 ------
 
-The output offset is untrimmed. Its 3 sigma spread over 20 fixed-seed mismatch samples is
-124.6 mV about a 2.9 mV mean on the extracted core (127.5 mV at the far end), and 110 mV on the
-schematic at tt, so it misses the 50 mV stretch row. Nearly all of it is the mismatch of the main
-detector pair against its dummy, whose npn13G2 instances the kit draws with a 10% area sigma.
-The readout must take the offset out, for example by storing the dark output of each pixel.
+The output offset is untrimmed. Its 3 sigma spread over 20 fixed-seed mismatch samples reaches
+117.3 mV on the extracted core (work-tree run at commit 927e2dc), so it misses the 50 mV stretch
+row. Nearly all of it is the mismatch of the main detector pair against its dummy, whose
+npn13G2 instances the kit draws with a 10% area sigma. The readout must take the offset out,
+for example by storing the dark output of each pixel.
 
 NETD
 ----
@@ -246,7 +274,8 @@ NETD comes from the Verilog-A model, whose parameters the model bench fits to th
 at each corner, with an integration time of 3.125 ms (doc/model.rst gives the formula and its
 reference). Its two parts add in quadrature: the LNA noise mixing with itself in the detector,
 and the video-band noise of the detector, its loads and the video amplifier, divided by the LNA
-gain ahead of them. The run is CI's clean-clone run at commit bbd2d54, with each corner at its calibrated code.
+gain ahead of them. The run is the whole sign-off run of the work tree at commit 927e2dc, with
+each corner at its calibrated code.
 
 .. list-table:: NETD from the model, 3.125 ms
    :header-rows: 1
@@ -259,58 +288,65 @@ gain ahead of them. The run is CI's clean-clone run at commit bbd2d54, with each
      - Noise bandwidth (GHz)
      - Model NEP at 160 Hz (fW/rtHz)
    * - tt
-     - 0.150
-     - 0.150
-     - 0.010
-     - 1369
-     - 27.0
-     - 5.67
+     - 0.159
+     - 0.159
+     - 0.007
+     - 1174
+     - 19.6
+     - 2.25
    * - slow_hot
-     - 0.952
-     - 0.324
-     - 0.895
-     - 3122
-     - 29.6
-     - 20.8
+     - 0.546
+     - 0.279
+     - 0.470
+     - 2398
+     - 23.6
+     - 13.7
+   * - slow_hot_low_rc
+     - 0.756
+     - 0.297
+     - 0.695
+     - 2554
+     - 23.7
+     - 13.5
    * - slow_cold
-     - 0.166
-     - 0.161
-     - 0.042
-     - 1496
-     - 27.7
-     - 3.72
+     - 0.159
+     - 0.157
+     - 0.021
+     - 1263
+     - 21.4
+     - 3.09
    * - fast_cold
-     - 0.091
-     - 0.091
-     - 0.004
-     - 839
-     - 26.6
-     - 33.6
+     - 0.093
+     - 0.093
+     - 0.005
+     - 755
+     - 21.0
+     - 7.83
 
-At slow_hot the LNA's 25.8 dB leaves the video-band noise as the larger part, and NETD is
-0.95 K against the 1 K stretch row, up from 0.92 K before the detector cascodes took 3% of the
-responsivity there. At the other corners the LNA's gain makes the pixel
-radiometer-limited. The model NEP includes the self-mixing noise, which the transistor NEP row
-leaves out, so it is above the row's figures at tt, slow_cold and fast_cold.
+At the two slow_hot corners the LNA's 28 dB leaves the video-band noise as the larger part, and
+slow_hot_low_rc is the worst, because its detector load is 10% smaller. At the other corners
+the LNA's gain makes the pixel radiometer-limited. The model NEP includes the self-mixing noise,
+which the transistor NEP row leaves out, so it is above the row's figures at tt, slow_cold and
+fast_cold.
 
 Curves
 ------
 
 The curves were made by the make targets in ``records/plots.mk``, with the core's reduced
 extraction and the pre-warped carrier. The LNA, wake-up and calibration curves are from the
-design with the gain code and the detector cascodes. The noise and power curves are from the
-design as signed off before them, whose chain at tt is the same circuit but for the cascodes. Each names its command at its
-foot.
+design with the stage-current loops and the five corners (the work-tree run at commit 927e2dc).
+The noise and power curves are older: they are from the design signed off before the gain code
+and the detector cascodes, and were not made again. Each names its command at its foot.
 
 .. figure:: plots/lna_gain.png
 
-   LNA transducer gain into the balun and detector at the four corners, each at its calibrated
-   code (``make plot-lna``). Every match is tuned at slow_hot, and fast_cold, at code 12, peaks
-   at 159 GHz.
+   LNA transducer gain into the balun and detector at the five corners, each at its calibrated
+   code (``make plot-lna``). The matches are tuned at the two slow_hot corners together, whose
+   peaks sit at 135 and 138 GHz, and fast_cold, at code 7, peaks at 150 GHz.
 
 .. figure:: plots/calib_code.png
 
-   The calibration at the four corners (``make plot-calib``): the rise of VOP - VON over code 0
+   The calibration at the five corners (``make plot-calib``): the rise of VOP - VON over code 0
    from the LNA's own noise, with the 100 mV limit, and the LNA gain at 140 GHz against the
    code. The circles mark the code that the rule picks.
 
@@ -324,8 +360,8 @@ foot.
 
 .. figure:: plots/noise_nep.png
 
-   Output noise density and NEP against video frequency at the four corners
-   (``make plot-noise``), without self-mixing.
+   Output noise density and NEP against video frequency at the four corners of the design before
+   the gain code (``make plot-noise``), without self-mixing.
 
 .. figure:: plots/wake_tt.png
 
@@ -334,7 +370,7 @@ foot.
 
 .. figure:: core_layout.png
 
-   The drawn core, 990 x 706.6 um (0.700 mm2): the detector array, its IBDET mirror and reference,
-   the loads and the detector cascodes are common-centroid (doc/layout.rst). A pixel that tiles
-   at half a wavelength (1.07 mm at 140 GHz) has about 1.14 mm2 for the core, the LNA, the balun
-   and the antenna, so the core takes about 61% of it.
+   The drawn core, 952.2 x 703.4 um (0.670 mm2): the detector array, its IBDET mirror and
+   reference, the loads and the detector cascodes are common-centroid (doc/layout.rst). A pixel
+   that tiles at half a wavelength (1.07 mm at 140 GHz) has about 1.14 mm2 for the core, the LNA,
+   the balun and the antenna, so the core takes about 59% of it.

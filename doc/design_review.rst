@@ -67,12 +67,13 @@ Serious findings
      - serious
      - RD x I = 0.60 V at tt; split degeneration with no DC; resistor tails (see C3).
      - CI: wake prints ``det_vce_v``, ``detp_v`` and each tail's headroom
-       (``tail_p_margin_v``, ``tail_n_margin_v``). Open: the detector VCE reaches 1.55 V at
+       (``tail_p_margin_v``, ``tail_n_margin_v``). Before the cascode, the detector VCE reached 1.55 V at
        fast_cold, above the 1.5 V target, because bcs rppd lowers RD by 10%. Recorded
        (``make avalanche``): the kit's process specification (section 3.1) guarantees BVCEO of
        1.4 V and BVCBO of 3.8 V at 27 C and gives no figure for a low-impedance base, and the
        model's base current reverses at 1.538 V at fast_cold, 0.01 V under the detector's VCE.
-       A cascode on the detector, or RD x I raised at fast_cold, is still to be done.
+       Closed by H1: an nMOS cascode on each detector half, judged by the own rows ``det_vce``,
+       ``det_vce_loaded`` and ``cascode_vds`` at every corner.
    * - R6
      - Two instances a detector half give 55 mV of DETP - DETN sigma, and a video gain of 6
        saturates the 3 sigma die.
@@ -472,3 +473,165 @@ Review of the gain control
      - A committed code table in ``benches/fixture.sp``, which calib checks at every corner.
        KLU is switched on only after the noise runs.
      - CI: row ``gain_table`` (see L1), whole run timed (see m1).
+
+Review of the gain-control landing
+----------------------------------
+
+The landing of the gain code, its calibration rule, the headroom row and the detector cascode
+was read as netlists, benches, plots and logs. G1 to G5 follow. "Work-tree run" below is the whole
+sign-off run of the work tree at commit 927e2dc (``make signoff``, core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - G1
+     - The passband moved 19 GHz over the corners, and the matches still gave up 1.9 dB at
+       slow_hot for a fast_cold noise that the gain code now bounds, leaving 0.76 dB on
+       lna_gain.
+     - The matches were searched again for the two slow_hot corners together, with S11 and mu
+       held at tt and fast_cold (see Q3), which returned the 1.9 dB.
+     - CI: lna at every corner. 27.87 dB at slow_hot and 28.14 dB at slow_hot_low_rc, 35.58 dB
+       at fast_cold's code 7, peaks at 135, 138, 140, 136 and 150 GHz at slow_hot,
+       slow_hot_low_rc, tt, slow_cold and fast_cold (work-tree run). The rule lands on code 7
+       at fast_cold, under code 10: see Q2. Met, with Q2's gap below.
+   * - G2
+     - calib takes the responsivity per delivered watt at 140 GHz, while fast_cold's noise sits
+       elsewhere in the band.
+     - Recorded: the same calibration with the responsivity taken at the noise's centre.
+     - Recorded (``make noise-centre``, Recorded runs, Responsivity at the noise centre).
+   * - G3
+     - The datasheet gave no settling time after a gain-code change.
+     - Recorded: VOP - VON and the supply after the largest code step, each way.
+     - Recorded (``make codestep``, Recorded runs, Gain-code step); the datasheet states it.
+   * - G4
+     - The review table's row R5 still said that a detector cascode was to be done.
+     - R5 points at H1 and the ``det_vce`` rows.
+     - This table, row R5.
+   * - G5
+     - NEP over mismatch at slow_hot reached 73.6 fW/rtHz on one sample, the reference current's
+       noise turned into output noise by the detector's offset.
+     - Dicke operation with the calibration mode, later work.
+     - Open: the calibration mode is not built (``reference-load-switch`` and
+       ``nep-mismatch-record`` in the open list).
+
+Review at conditions outside the sign-off corners
+-------------------------------------------------
+
+The four sign-off corners moved the passives with the HBTs. Runs of the landed design at
+conditions that mix the kit's process modules found the slow end resting on one stack of
+passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - V1
+     - Slow HBTs at 85 C and 1.9 V with the low-resistance, low-capacitance passives gave
+       19.9 dB of LNA gain, NF 11.1 dB, 0.56 MV/W and 94 fW/rtHz, so four binding rows failed.
+     - A fifth sign-off corner, slow_hot_low_rc. Stage currents held by a loop against rppd
+       units (Q1), the cascode bases at VDD (doc/failures.rst, Cascode bases that followed the
+       resistor corner), and matches searched at both slow_hot corners with the kit's RF
+       capacitor model (Q3, Q4).
+     - CI: every row at five corners. At slow_hot_low_rc: 28.14 dB, NF 9.17 dB, 3.83 MV/W,
+       13.9 fW/rtHz, headroom 0.58 dB, NETD 0.76 K (work-tree run). Recorded
+       (``make passive-corners``): each passive corner alone at slow_hot's transistors, and
+       slow_cold's transistors with low passives (Recorded runs, Passive corners). Met.
+
+Review of the passive-corner plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - Q1
+     - The stage current is (I_line R_ref - dVBE - I_B R_b) / R_e, and dVBE and the base-feed
+       drop do not scale with sheet resistance: rppd for rsil still moves 7%, and without rsil's
+       temperature coefficient tt would draw about 62 mW.
+     - Four mirrors were tried and recorded (records/attempts/stage_current_1.txt to _4.txt).
+       Each stage now takes its line's drop on 13 rppd units and holds its emitter's drop on
+       one unit equal to it, by an equal-density npn comparator and a pMOS driving the CE
+       base, all from VCAS. The current is flat over temperature, and tt's code (25) sets its
+       power.
+     - CI: lna prints each stage's current: stages 2 to 4 at 6.30 mA at slow_hot and 6.34 mA at
+       slow_hot_low_rc (0.6%), stage 1 at 3.11 and 3.13 mA; active power 45.3 mW at tt
+       (work-tree run). Own row ``bias_loop_overshoot`` (at most 40%): 13.6% at fast_cold,
+       the worst. Recorded (``make stage-bias``): the four mirrors over the resistor corner.
+       Met.
+   * - Q2
+     - Returning gain lowers the fast dies' codes, possibly under the range that gain_step
+       covers, where a code step is larger.
+     - fast_cold now lands on code 7. The row ``gain_step`` covers the steps from code 10 up,
+       and from the code that the rule picks where that is lower.
+     - CI: 2.80 dB from code 7 to 8 at fast_cold, at most 1.74 dB from code 10 up at every
+       corner (work-tree run). The step from 6 to 7 is 3.78 dB at fast_cold. No finer steps were
+       built (a sixth, half-weight bit): the crossed corners' codes decide whether one is needed
+       (Recorded runs, Crossed corners on the five-corner design). Met at the sign-off corners.
+   * - Q3
+     - The detector-and-video factor falls with RD at low resistance, and MIM's bcs corner
+       lowers and moves the peak; candidates must be judged at both MIM ends.
+     - The LNA carries the detector's part: the networks were judged by the lower 140 GHz gain
+       of slow_hot and slow_hot_low_rc, with budgets of 26 and 26.5 dB.
+     - CI: 7.18 and 5.87 kV/W at the two corners, 4.40 and 3.83 MV/W, NEP 13.1 and
+       13.9 fW/rtHz (work-tree run). Met.
+   * - Q4
+     - The series capacitors were the ideal cap_cmim; with cap_rfcmim the 221 fF output
+       capacitor self-resonates at 117 GHz and slow_hot's peak moves 5 GHz.
+     - The input and output capacitors (19.5 and 11.2 um plates) are cap_rfcmim, and the
+       three 18 to 21 fF coupling capacitors, under the model's 7 um range, carry its plate
+       and feed inductance, 6.7 to 6.8 pH, as wire loads. The matches were searched on that.
+       The emitter, CB-base and supply bypasses stay cap_cmim. One plate of cap_rfcmim on a CB
+       base gave the stage regenerative gain in a trial run, so the bypasses' drawn form needs
+       its own study with the LNA's layout.
+     - CI: lna at every corner on that netlist. The bypasses' inductance is open
+       (``lna-bypass-inductance`` in the open list).
+
+Review of the calibration mode on the built pixel
+-------------------------------------------------
+
+P1 to P5 belong to the calibration mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - P1
+     - Switching a mirror output's gate at a CAL edge would drop every line for tens of ns, and
+       the noise-driven part of VOP - VON needs every line within 0.2%.
+     - Steer at the drain, make-before-break; map line currents through calib's table.
+     - Open: ``reference-load-switch``.
+   * - P2
+     - The idle cell's capacitance at Lc1 costs 0.5 to 1.2 dB at slow_hot.
+     - Retune with the idle cell in place. This revision returned 1.9 dB at slow_hot
+       (27.87 dB), which is the margin that the idle cell will take from.
+     - Open: ``reference-load-switch``.
+   * - P3
+     - The receiver's noise does not cancel in Dicke operation; path mismatch leaves a residue
+       in kelvin that drifts with temperature.
+     - Budget the path match in kelvin, a per-pixel weight, Dicke NETD in the model.
+     - Open: ``reference-load-switch``.
+   * - P4
+     - An idle line's 1% band never closes, so the wake rows would fail with CAL high.
+     - Judge an idle line by an absolute band.
+     - Open: ``reference-load-switch``.
+   * - P5
+     - With CAL high the reference state's noise power differs from the antenna state's.
+     - Hold it within 0.5 dB of the antenna state's, scaled by T_die / 290 K.
+     - Open: ``reference-load-switch``.

@@ -180,14 +180,14 @@ lands on VDD. LVS catches it.
 Figures
 -------
 
-The core is 990.0 x 706.6 um (0.700 mm2), 3% less than the 990.0 x 728.3 um it had before the
-gain fingers, the cascodes and the VCDET replica went in. It holds 92 MOS devices, 69 npn13G2
-(12 of them dummies), 64 rppd segments and 9 MIM capacitors as drawn, and extraction adds
-33.8 pF of wiring capacitance in 1341 capacitors (``make layout``). In CI's whole run on a clean clone,
-``signoff run signoff/core.toml`` ended in SIGNOFF PASS in about 3 minutes on 8 cores: zero DRC
-errors, an LVS match, the fault caught by LVS, and the wake-up row on the extracted netlist at
-every corner. The table is from that run (commit bbd2d54), the slower of the corner's gain code
-and the table's lowest at each corner.
+The core is 952.2 x 703.4 um (0.670 mm2), down from 990.0 x 706.6 um once the VCAS generator
+(its shunt npn, resistor, capacitor, pMOS source and nMOS line) gave way to one 200 um pMOS
+switch from VDD. It holds 91 MOS devices, 68 npn13G2 (12 of them dummies), 58 rppd segments and
+8 MIM capacitors as drawn, and extraction adds 32.6 pF of wiring capacitance in 1186 capacitors
+(``make layout``). In the whole sign-off run of the work tree at commit 927e2dc,
+``signoff run signoff/core.toml`` ended in SIGNOFF PASS: zero DRC errors, an LVS match, the fault
+caught by LVS, and the wake-up row on the extracted netlist at every corner, the slower of the
+corner's gain code and the table's lowest at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -198,12 +198,15 @@ and the table's lowest at each corner.
      - slow_cold
      - fast_cold
    * - ``core_wake.wakeup_ns`` (limit 1000)
-     - 437.6
-     - 461.4
-     - 453.8
-     - 413.5
+     - 431.2
+     - 454.8
+     - 446.6
+     - 407.5
 
-The schematic core in the same bench gives 617.5 ns at tt
+The core's own configuration keeps the four corners of its locked limits. The wake-up rows of
+the pixel judge the fifth.
+
+The schematic core in the same bench gave 617.5 ns at tt on the design before the stage-current loops
 (``signoff sim signoff/core.toml core_wake --corner tt --schematic``). Most of the difference is
 the finger width that the MOS model sees. The schematic gives each mirror device as one finger
 (``w=800u`` with the default ``ng=1``), while the layout draws fingers of up to 200 um. The

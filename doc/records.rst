@@ -781,3 +781,113 @@ datasheet therefore asks the readout to calibrate again after 20 C, the step tha
 cover. A larger step was not run. The reviewers' case of a fast die calibrated at 85 C and cooled
 to -20 C (about 10 dB more gain) lies outside it.
 
+
+Stage currents over the resistor corner (Q1)
+--------------------------------------------
+
+``make stage-bias`` runs one stage-2 cell, fed by an ideal 400 uA line with its CB base at VDD,
+biased four ways side by side (``records/stage_bias.sp``), at slow_hot's and slow_cold's
+transistors with each resistor corner. Copy 0 is the diode mirror as it was, 1 to 4 the
+attempts recorded in ``records/attempts/stage_current_1.txt`` to ``_4.txt`` (lx4 = 1.5 um for
+copy 4). Currents in mA, from ``signoff sim records/passives.toml stagebias`` at commit 927e2dc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - slow_hot
+     - slow_hot_low_rc
+     - Spread at 85 C
+     - slow_cold
+     - slow_cold_low_rc
+     - Spread at -20 C
+     - tt
+   * - 0, rsil diode mirror
+     - 6.20
+     - 5.36
+     - 13.5%
+     - 5.72
+     - 4.87
+     - 14.8%
+     - 6.45
+   * - 1, rppd diode mirror
+     - 6.36
+     - 5.86
+     - 7.8%
+     - 7.66
+     - 6.97
+     - 9.0%
+     - 7.86
+   * - 2, rppd against rsil
+     - 5.60
+     - 5.65
+     - 0.9%
+     - 7.75
+     - 7.76
+     - 0.2%
+     - 7.42
+   * - 3, npn sink
+     - 5.48
+     - 5.41
+     - 1.3%
+     - 5.89
+     - 5.88
+     - 0.2%
+     - 5.93
+   * - 4, nMOS sink
+     - 4.89
+     - 4.76
+     - 2.8%
+     - 4.89
+     - 4.75
+     - 2.9%
+     - 4.92
+
+Copies 2 and 3 hold the resistor corner, but copy 2 turns the temperature law over (tt would
+draw a third more than slow_hot) and copy 3 needs 0.3 to 0.4 V under the CE device (CE VCE 0.66 V
+at slow_hot and 0.53 V at slow_cold, against 0.92 and 0.86 V for copy 0). The design takes a
+loop instead (circuits/lna.sp), whose currents the lna bench prints at every corner: 6.30 mA at
+slow_hot and 6.34 mA at slow_hot_low_rc for stages 2 to 4, 0.6% apart, and 6.06 mA at slow_cold
+(work-tree run at commit 927e2dc).
+
+Gain-code step (G3)
+-------------------
+
+``make codestep`` steps every gain pin at 3 us, from code 31 to 0 and from 0 to 31, with no RF,
+through 200 ohm and 100 ps edges, at the five sign-off corners (``records/codestep.sp``, on the circuits of commit 06a1e05). A transient carries no noise, so VOP - VON does not see the LNA's
+gain there; in silicon the output follows the stage currents through the noise power that they
+set, so the supply current's settling is the figure to read. Times in ns after the pins' edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - slow_hot
+     - slow_hot_low_rc
+     - slow_cold
+     - fast_cold
+   * - 0 to 31, supply within 1%
+     - 240
+     - 266
+     - 255
+     - 252
+     - 222
+   * - 0 to 31, VOP - VON within 1 mV
+     - 141
+     - 138
+     - 131
+     - 154
+     - 136
+   * - 31 to 0, supply within 1%
+     - 507
+     - 1492
+     - 688
+     - 731
+     - 138
+
+Going up, each stage's loop follows its line as fast as at wake-up. Going down to code 0, each
+loop's comparator loses its current with the line, and the pMOS that drives the CE base is
+turned off only by the 1 Mohm pull-up on its 3 pF output, which is slowest at slow_hot. The
+noise-driven part of VOP - VON was not mapped from these currents (the calibration mode's P1
+mapping is not built); the datasheet asks the readout to wait 2 us after setting code 0.

@@ -11,7 +11,9 @@ Vpd pd vss 0
 Xiref ref_out iref_source
 Viref ref_out iref 0
 
-* every gain pin through 200 ohm with 100 ps edges, from code 31 to 0 (down) or 0 to 31 (up)
+* every gain pin through 200 ohm with a 100 ps edge at 3 us, from code 31 to 0 (down) or 0 to
+* 31 (up); the stages' turn-off ends on the 1 Mohm that holds each loop's output stage off, so
+* the run goes on to 10 us
 .param step_up = 0
 Vcode drive 0 PWL(0 {step_up > 0 ? 0 : vdd} 3u {step_up > 0 ? 0 : vdd} 3.0001u {step_up > 0 ? vdd : 0})
 Rg0 drive gain0 200
@@ -29,7 +31,7 @@ Cvon von vss 1p
 .control
 set num_threads=1
 save v(gain0) v(vop) v(von) i(vdd)
-tran 2n 6u
+tran 2n 10u
 let code_pin = v(gain0)
 let v_out = v(vop) - v(von)
 let i_vdd = -i(vdd)

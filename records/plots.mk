@@ -3,7 +3,7 @@ PLOTS := records/plots.toml
 PLOTS_OUT := build/plots
 # Each recipe runs one simulation at a time, so `make -j2 plots` keeps two going.
 PLOTS_JOBS ?= 1
-PLOTS_CORNERS := tt slow_hot slow_cold fast_cold
+PLOTS_CORNERS := tt slow_hot slow_hot_low_rc slow_cold fast_cold
 PLOTS_LEVELS := -70 -60 -50
 PLOTS_TOOL := $(PYTHON) tools/plots.py
 comma := ,

@@ -178,6 +178,7 @@ def test_deck_code_takes_the_decks_own_code_over_the_table(tmp_path):
     (tmp_path / "run.sp").write_text(table)
     assert plots.deck_code(tmp_path, "fast_cold") == 12
     assert plots.deck_code(tmp_path, "tt") == 31
+    assert plots.deck_code(tmp_path, "slow_hot_low_rc") == 31
     (tmp_path / "run.sp").write_text(table + ".param gain_code=20\n")
     assert plots.deck_code(tmp_path, "fast_cold") == 20
     (tmp_path / "run.sp").write_text(".param gain_code = -1\n")

@@ -111,7 +111,6 @@ def test_codestep_settling_has_a_known_answer(tmp_path):
     # 20 mV to 1 mV takes tau ln 20; 6 mA to 1% of 20 mA takes tau ln 30
     assert figures["t_out_ns"] == pytest.approx(50 * math.log(20), rel=0.02)
     assert figures["t_supply_1pc_ns"] == pytest.approx(50 * math.log(30), rel=0.02)
-    assert figures["t_supply_0.1pc_ns"] == pytest.approx(50 * math.log(300), rel=0.02)
 
 
 def test_codestep_reads_either_edge(tmp_path):

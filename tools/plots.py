@@ -15,8 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ustpixel import calibration, measure, post, records  # noqa: E402
 
-CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
-COLOURS = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:green", "fast_cold": "tab:purple"}
+CORNERS = ("tt", "slow_hot", "slow_hot_low_rc", "slow_cold", "fast_cold")
+COLOURS = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_hot_low_rc": "tab:orange", "slow_cold": "tab:green",
+           "fast_cold": "tab:purple"}
 SIZE = (6.0, 4.0)
 DPI = 100
 GAIN_MATCH_DB = 0.01
@@ -279,12 +280,17 @@ def calib_curves(run):
     return figures, [rise[code] for code in CODES], [gains[code] for code in CODES]
 
 
+# the code table is keyed by temperature and supply, which slow_hot_low_rc shares with slow_hot
+TABLE_ENTRY = {"slow_hot_low_rc": "slow_hot"}
+
+
 def table_codes(run):
     """{corner: code} of the fixture's code table in a run's deck."""
     text = (Path(run) / "run.sp").read_text()
     codes = {}
     for corner in CORNERS:
-        found = set(re.findall(rf"\bcode_{corner}\s*=\s*(\d+)\b", text))
+        entry = TABLE_ENTRY.get(corner, corner)
+        found = set(re.findall(rf"\bcode_{entry}\s*=\s*(\d+)\b", text))
         if len(found) != 1:
             raise measure.MeasureError(f"{run}: the deck's code table gives {corner} no single code")
         codes[corner] = int(found.pop())

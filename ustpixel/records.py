@@ -173,13 +173,13 @@ def pdnodes(folder):
 
 
 CODESTEP_OUTPUT_BAND = 1e-3
-CODESTEP_SUPPLY_BANDS = (0.01, 0.001)
+CODESTEP_SUPPLY_BANDS = {"1pc": 0.01}
 CODESTEP_FINAL_WINDOW = 0.5e-6
 
 
 def codestep(folder):
-    """Settling of VOP - VON to 1 mV and of the supply current to 1% and 0.1% after the code
-    pins' edge, either way."""
+    """Settling of VOP - VON to 1 mV and of the supply current to 1% (1pc) after the code pins'
+    edge, either way."""
     data = measure.read_columns(Path(folder) / "codestep.txt")
     time, pin = measure.column(data, "time"), measure.column(data, "code_pin")
     middle = (np.max(pin) + np.min(pin)) / 2
@@ -195,9 +195,9 @@ def codestep(folder):
     figures["t_out_ns"] *= 1e9
     figures["v_out_final_mv"] = final * 1e3
     supply = measure.column(data, "i_vdd")
-    for share in CODESTEP_SUPPLY_BANDS:
+    for label, share in CODESTEP_SUPPLY_BANDS.items():
         settle, final = measure.settling_time(time, supply, edge, CODESTEP_FINAL_WINDOW, relative=share)
-        figures[f"t_supply_{share * 100:g}pc_ns"] = settle * 1e9
+        figures[f"t_supply_{label}_ns"] = settle * 1e9
     figures["i_supply_final_ma"] = final * 1e3
     return figures
 

@@ -36,67 +36,106 @@ detector half keeps the detector's HBTs under the kit's guaranteed BVCEO.
 
 The datasheet (doc/datasheet.rst) gives the pixel's characteristics over the corners, its gain
 calibration, power-down and wake-up, its offset, NETD and its main curves. The table below comes
-from the whole sign-off run of CI on a clean clone (`make test`, commit bbd2d54), with the
-core extracted from its layout (capacitance only, our reduction of Magic's netlist) and the LNA, the balun and the coils from their schematics and lumped models. Every
-figure is taken at the gain code that the calibration rule picks at its corner: 31 at tt,
-slow_hot and slow_cold, and 12 at fast_cold. Rows marked (model) come from the Verilog-A model.
-The limits are the specification's, and rows marked own are the project's own rows. Every row is
-met except the offset stretch row, which gates nothing. It stands in `signoff/pending` with NEP
-over the mismatch samples (Mismatch, below) and the later work that is not built yet.
-`signoff run signoff/ustpixel.toml` and `signoff run signoff/core.toml` both end SIGNOFF PASS.
+from the whole sign-off run of the work tree at commit 927e2dc (`make signoff`), with the core
+extracted from its layout (capacitance only, our reduction of Magic's netlist) and the LNA, the
+balun and the coils from their schematics and lumped models. The wake-up at slow_cold is from
+`signoff sim signoff/ustpixel.toml wake --corner slow_cold` at commit 06a1e05, after its
+power-down operating point was mended (doc/failures.rst). There are five corners: tt (2.0 V,
+27 C), slow_hot (ss, slow HBTs, high-resistance and high-capacitance passives, 1.9 V, 85 C),
+slow_hot_low_rc (the same transistors with low-resistance, low-capacitance passives), slow_cold
+(as slow_hot at -20 C) and fast_cold (ff, fast HBTs, low passives, 2.1 V, -20 C). Every figure is
+taken at the gain code that the calibration rule picks at its corner. Rows marked (model) come
+from the Verilog-A model. The limits are the specification's, and rows marked own are the
+project's own rows. Every row is met except the offset stretch row, which gates nothing. It
+stands in `signoff/pending` with the later work that is not built yet and the records that were
+not run again on this design.
 
-| Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| Gain code picked by the calibration rule (own row: against the table) | | 31 | 31 | 31 | 12 | met |
-| Rise of VOP - VON from the LNA's own noise at that code (mV) | <= 100 | 74.0 | 2.3 | 20.8 | 91.8 | |
-| LNA transducer gain at 140 GHz (dB) | >= 25 | 39.2 | 25.8 | 35.6 | 29.8 | met |
-| LNA gain at code 31 (dB) | | 39.2 | 25.8 | 35.6 | 45.1 | |
-| Largest gain step from code 10 (dB, own row) | <= 3 | 2.56 | 2.49 | 2.13 | 2.54 | met |
-| LNA noise figure at 140 GHz (dB) | <= 11 | 6.72 | 9.95 | 6.99 | 5.04 | met |
-| Responsivity at -60 dBm (MV/W) | >= 1 | 113 | 2.65 | 50.4 | 24.6 | met |
-| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.40 | 21.7 | 0.98 | 1.57 | met |
-| Whole-chain output change at -60 dBm (mV) | >= 1 | 113 | 2.67 | 50.6 | 24.7 | met |
-| Wake-up, the slower of the corner's code and code 12 (ns) | <= 1000 | 438 | 461 | 454 | 414 | met |
-| Power-down current at 85 C, codes 31 and 0 (nA) | <= 1000 | 23.7 | 8.7 | 8.7 | 53.6 | met |
-| Active power at 2.0 V (mW) | <= 60 | 53.0 | | | | met |
-| Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0008 | 1.0009 | 1.0009 | 1.0006 | met |
-| Least mu from 10 GHz | | 1.057 | 1.065 | 1.065 | 1.049 | |
-| Core wake-up, core alone (ns) | <= 1000 | 438 | 461 | 454 | 414 | met |
-| Model against transistors on responsivity (%, model) | <= 15 | 0.22 | 0.36 | 0.05 | 0.38 | met |
-| NETD, 3.125 ms (K, model, stretch) | <= 1 | 0.150 | 0.952 | 0.166 | 0.091 | met |
-| S11 at 140 GHz (dB, stretch) | <= -10 | -11.3 | -12.4 | -11.5 | -11.1 | met |
-| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 127.5 (110 schematic) | | | | missed |
-| LNA noise into the balun, 1 to 300 GHz (uW) | | 5.42 | 0.33 | 1.53 | 3.75 | |
-| Headroom under that noise, -60 dBm at VOP - VON (dB, own row) | <= 1 | 0.09 | 0.21 | 0.36 | 0.28 | met |
-| Detector VCE at rest (V, own row) | <= 1.4 | 0.61 | 0.66 | 0.65 | 0.55 | met |
-| Detector VCE and cascode VDS at the largest detected power (V, own rows) | >= 0.4 | 0.58, 0.72 | 0.66, 0.60 | 0.64, 0.59 | 0.54, 0.96 | met |
-| Detector compression at the noise power (dB, own row) | <= 1 | -0.03 | | | -0.01 | met |
-| LNA transient against .ac (dB, own row) | <= 0.2 | 0.023 | 0.043 | 0.030 | 0.003 | met |
+| Figure | Limit | tt | slow_hot | slow_hot_low_rc | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Gain code picked by the calibration rule (own row: against the table) | | 25 | 31 | 31 | 31 | 7 | met |
+| Rise of VOP - VON from the LNA's own noise at that code (mV) | <= 100 | 97.8 | 3.5 | 2.3 | 35.4 | 72.0 | |
+| LNA transducer gain at 140 GHz (dB) | >= 25 | 45.2 | 27.9 | 28.1 | 39.2 | 35.6 | met |
+| Peak of the LNA gain (GHz) | | 140 | 135 | 138 | 136 | 150 | |
+| LNA stage 2 to 4 current (mA) | | 4.89 | 6.30 | 6.34 | 6.06 | 1.33 | |
+| Largest gain step from code 10, or from the code picked (dB, own row) | <= 3 | 1.65 | 1.52 | 1.74 | 1.27 | 2.80 | met |
+| LNA noise figure at 140 GHz (dB) | <= 11 | 5.96 | 9.14 | 9.17 | 6.35 | 4.09 | met |
+| Responsivity at -60 dBm (MV/W) | >= 1 | 457 | 4.40 | 3.83 | 117 | 93.8 | met |
+| Detector-and-video responsivity per delivered watt (kV/W) | | 13.8 | 7.18 | 5.87 | 14.2 | 26.0 | |
+| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.098 | 13.1 | 13.9 | 0.42 | 0.41 | met |
+| Whole-chain output change at -60 dBm (mV) | >= 1 | 443 | 4.41 | 3.81 | 117 | 92.6 | met |
+| Wake-up, the slower of the corner's code and code 7 (ns) | <= 1000 | 431 | 455 | 439 | 447 | 407 | met |
+| Power-down current at 85 C, codes 31 and 0 (nA) | <= 1000 | 24.1 | 8.9 | 12.0 | 8.9 | 54.3 | met |
+| Active power at 2.0 V (mW) | <= 60 | 45.3 | | | | | met |
+| Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0006 | 1.0007 | 1.0005 | 1.0007 | 1.0005 | met |
+| Least mu from 10 GHz | | 1.046 | 1.053 | 1.039 | 1.053 | 1.039 | |
+| Overshoot of a stage current after a step on its line (%, own row) | <= 40 | 7.1 | 0.0 | 0.0 | 7.5 | 13.6 | met |
+| Core wake-up, core alone (ns, four corners) | <= 1000 | 431 | 455 | | 447 | 407 | met |
+| Model against transistors on responsivity (%, model) | <= 15 | 2.93 | 0.49 | 0.33 | 0.96 | 0.85 | met |
+| NETD, 3.125 ms (K, model, stretch) | <= 1 | 0.159 | 0.546 | 0.756 | 0.159 | 0.093 | met |
+| S11 at 140 GHz (dB, stretch) | <= -10 | -11.4 | -13.2 | -12.9 | -12.3 | -10.4 | met |
+| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 117.3 | | | | | missed |
+| LNA noise into the balun, 1 to 300 GHz (uW) | | 6.97 | 0.47 | 0.38 | 2.56 | 2.92 | |
+| Headroom under that noise, -60 dBm at VOP - VON (dB, own row) | <= 1 | 0.16 | 0.17 | 0.58 | 0.03 | 0.46 | met |
+| Detector VCE at rest (V, own row) | <= 1.4 | 0.61 | 0.66 | 0.55 | 0.65 | 0.55 | met |
+| Detector VCE and cascode VDS at the largest detected power (V, own rows) | >= 0.4 | 0.55, 0.57 | 0.66, 0.60 | 0.55, 0.82 | 0.63, 0.55 | 0.54, 0.95 | met |
+| Detector compression at the noise power (dB, own row) | <= 1 | -0.00 | | | | -0.02 | met |
+| LNA transient against .ac (dB, own row) | <= 0.2 | 0.021 | 0.056 | 0.055 | 0.045 | 0.003 | met |
+
+The core wake-up row is judged in the core's own configuration, at its four corners; the figures
+above are that run's (`signoff run signoff/core.toml`, same commit, SIGNOFF PASS).
+
+### The passive corners
+
+The kit's resistor, MIM and HBT corners are separate process modules, and the LNA's gain at
+140 GHz once followed both passive corners by about 3 dB each. Three things now hold it.
+
+Each LNA stage's current is its line current times the ratio of 13 rppd units to the one unit
+of its emitter resistor, held by a loop. The line's drop on the 13 units and the emitter's drop
+are compared by an equal-density npn pair, and a pMOS drives the CE base until they agree, so
+only like resistors and emitter areas set the current. Over the resistor corner it moves 0.6%
+(6.30 against 6.34 mA at 85 C, lna bench), and it is flat over temperature. A diode mirror, as
+before, moved 13%, because the 90 mV of VBE between its 6.3 mA/um2 reference and the 24 mA/um2 CE
+device does not scale with the sheet resistance (records/attempts/stage_current_1.txt to _4.txt).
+The loop runs from VCAS, so power-down takes it off, and the own row `bias_loop_overshoot` shows
+its stability at every corner.
+
+The cascode bases (VCAS) sit at VDD through one pMOS switch. The generator that set them at a VBE
+plus a drop on rppd took 0.1 V of VCE from every CE device at the low resistance corner, which
+was most of the loss there (doc/failures.rst).
+
+The matches were searched at slow_hot and slow_hot_low_rc together, whose MIM capacitors differ
+by 20%, by the lower of the two 140 GHz gains, with NF at both, S11 at tt and fast_cold and mu
+at all four corners held. The passband's peak now sits at 135 and 138 GHz at the two slow_hot
+corners, astride 140 GHz. Series capacitors of 7 um plates or more are the kit's cap_rfcmim,
+and the three smaller coupling capacitors carry its plate and feed inductance (6.7 to 6.8 pH) as
+estimated wire loads. The 1.9 dB that the matches had given up for fast_cold's noise came back
+with this search, since the gain code now bounds that noise.
 
 ### Gain calibration
 
-Every match of the LNA is tuned at slow_hot, where the cascode cell's available gain is lowest
-(`tables/npn13g2_cascode.csv`). The same networks give about 19 dB more at fast_cold, where the
-LNA's own output noise would put 71 uW on the balun at full current and move DETN - DETP by about
-1 V, 2.3 times the video amplifier's linear input. No transient carries that noise, so every
-transient row passed on a detector at rest, but in silicon such a die would sit saturated.
+The same networks give far more gain at the fast corners, where the LNA's own output noise would
+otherwise saturate the detector and the video amplifier. No transient carries that noise, so
+every transient row would pass on a detector at rest, but in silicon such a die would sit in the
+clip.
 
 Stages 2 to 4 therefore take a current that the readout sets. Each of their bias lines is a
 mirror of five binary-weighted pMOS fingers, switched onto the common mirror gate by the code
-pins, so a line carries the code times 12.9 uA (400 uA at code 31, which gives the stages as
-signed off) and every gate net still charges from the 25 uA of the mirror's own diode at every
-code. Stage 1 stays on IREF at its NF-optimum density. The readout calibrates each die with the
-antenna at the die's temperature: it reads VOP - VON at code 0, then picks the highest code at
-which VOP - VON has risen by at most 100 mV over that reading. Slow dies keep code 31, and a fast
-cold die comes down to code 12, where its noise puts 3.6 uW on the balun and the LNA still gives
-29.8 dB at 140 GHz. The benches apply a committed code table (`benches/fixture.sp`), and the
-calib bench checks it against the rule at every corner, with the rise computed as the noise power
-into the balun (.noise at every code) times the detector-and-video responsivity per delivered
-watt (a 14 ns transient). The gain steps by at most 2.6 dB a code from code 10 up.
+pins, so a line carries the code times 12.9 uA (400 uA at code 31) and every gate net still
+charges from the 25 uA of the mirror's own diode at every code. Stage 1 stays on IREF at its
+NF-optimum density. Codes 0 to 2 leave stages 2 to 4 off. The readout calibrates each die with
+the antenna at the die's temperature: it reads VOP - VON at code 0, then picks the highest code at
+which VOP - VON has risen by at most 100 mV over that reading. Slow dies keep code 31, a typical
+die comes down to code 25 and a fast cold die to code 7, where its noise puts 2.8 uW on the
+balun and the LNA still gives 35.6 dB at 140 GHz. The benches apply a committed code table
+(`benches/fixture.sp`), and the calib bench checks it against the rule at every corner, with the
+rise computed as the noise power into the balun (.noise at every code) times the
+detector-and-video responsivity per delivered watt (a 14 ns transient). The gain steps by at most
+1.8 dB a code from code 10 up at every corner, and by 2.8 dB from fast_cold's code 7 to 8. The
+step below it, from 6 to 7, is 3.8 dB there, which the rule never has to resolve.
 
 The headroom bench puts a 130 GHz tone on the balun at the LNA's noise power, as a stand-in
 for the noise that no transient carries, and compares the -60 dBm step at VOP - VON on top of it
-with the same step from rest. The two agree within 0.36 dB at every corner (own row
+with the same step from rest. The two agree within 0.58 dB at every corner (own row
 `chain_headroom`, at most 1 dB).
 
 ### Detector cascode
@@ -104,12 +143,11 @@ with the same step from rest. The two agree within 0.36 dB at every corner (own 
 Each detector half has an sg13_hv nMOS cascode (800 um by 0.5 um) between its pair's joined
 collectors and DETP or DETN. Its gate line, VCDET, comes from a replica in the bias block, a
 20 um device at the cascodes' density on 24 kohm, fed 25 uA from the ``xp_cas`` mirror, bypassed by
-1 pF and pulled to VSS in power-down. The pairs' VCE at rest is 0.55 to 0.66 V over the corners, under
-the 1.4 V that the kit guarantees for BVCEO (SG13G2 Process Specification, section 3.1), and at
-the largest detected power (the noise stand-in and -60 dBm) the least detector VCE is 0.54 V
-and the least cascode VDS 0.59 V. The cascodes put 2.3 nV/rtHz of the 57.5 nV/rtHz at the
-output at 100 Hz at slow_hot, and responsivity there is 2.65 MV/W against 2.74 MV/W without
-them, because the pairs now run at 0.6 V of VCE.
+1 pF and pulled to VSS in power-down. The pairs' VCE at rest is 0.55 to 0.66 V over the corners,
+under the 1.4 V that the kit guarantees for BVCEO (SG13G2 Process Specification, section 3.1), and
+at the largest detected power (the noise stand-in and -60 dBm) the least detector VCE is 0.54 V
+and the least cascode VDS 0.55 V. The cascodes put 1.9 to 2.8 nV/rtHz of the 39 to 57 nV/rtHz at
+the output at 100 Hz.
 
 The pixel has no logic: PD and GAIN[4:0] are static levels and no clock runs, so there is no
 RTL, flow or slack row.
@@ -122,44 +160,44 @@ its detector a square law with compression, and it carries the video amplifier's
 measured clipping, the white and 1/f video noise, the LNA noise mixing with itself in the
 detector, and the wake-up from PD. The model bench (`benches/model.py`) fits it at each corner,
 at the corner's calibrated code, to its own transistor runs, then compares its responsivity at
--60 dBm with the transistors' and computes NETD. The model agrees within 0.38% at every
-corner. NETD is 0.95 K at slow_hot, 0.89 K of it from the video-band noise, and 0.09 to 0.17 K at
-the other corners, where the LNA's noise dominates. At fast_cold's code 12 the LNA's noise moves
-the model's output by 97 mV, on the gradual part of its compression, and the -60 dBm response
-on top of it is within 0.3 dB of the one from rest. At code 31 the same noise would have held
-its video stage in the clip (doc/model.rst).
+-60 dBm with the transistors' and computes NETD. The model agrees within 2.9% at every corner.
+NETD is 0.55 K at slow_hot and 0.76 K at slow_hot_low_rc, where the video-band noise dominates,
+and 0.09 to 0.16 K at the other corners.
 
 The planted circuit faults are the IREF switch's pMOS driven on the wrong phase (caught at
-pd_current), the last stage's 66.0 pH copied into the second stage's collector coil (caught at
-lna_gain, and the model follows it: `make fault-model CORNER=slow_hot`, doc/records.rst), and
-the widest gain finger keyed in at a tenth of its width in the schematic and the drawn core
-alike (caught at lna_gain, 23.5 dB at slow_hot).
+pd_current), the last stage's coil value (56.0 pH) copied into the second stage's collector coil
+(caught at lna_gain, and the model follows it: `make fault-model CORNER=slow_hot`,
+doc/records.rst), and gain bit 2's fingers wired to bit 3's pass gate in the schematic and the
+drawn core alike (caught at lna_gain, 6.2 dB at fast_cold's code 7 in a `signoff sim` run of the
+patched tree).
 
 ### Drawn core
 
 The core (detector, video amplifier and bias, with the gain fingers, the cascodes and the VCDET
 replica) is drawn by a gdstk script from the kit's PCells (doc/layout.rst). It is
-990 x 706.6 um (0.700 mm2), 3% less than before the new devices went in, and about 61% of the
-1.14 mm2 that a pixel tiling at half a wavelength has for the core, the LNA, the balun and the
-antenna. `signoff run signoff/core.toml` passes whole: zero DRC errors, an LVS match, its planted
-layout fault caught, and the locked wake-up row of the core alone met on the extracted netlist
-at both the corner's code and the table's lowest.
+952.2 x 703.4 um (0.670 mm2), 4% less than before the VCAS generator gave way to a switch, and
+about 59% of the 1.14 mm2 that a pixel tiling at half a wavelength has for the core, the LNA, the
+balun and the antenna. `signoff run signoff/core.toml` passes whole: zero DRC errors, an LVS
+match, its planted layout fault caught, and the locked wake-up row of the core alone met on the
+extracted netlist at both the corner's code and the table's lowest.
 
 ![core layout](doc/core_layout.png)
 
 ### Mismatch
 
-The untrimmed 3 sigma offset over the offset row's 20 samples reads 127.5 at its far end (124.6 mV about a 2.9 mV mean) mV on the
-reduced extracted core, against the 50 mV stretch row, and stands in the open list. On the
-schematic the main pair against the dummy carries 99.5% of the offset variance, and about 45
-instances a detector half would bring it under 50 mV, at 11 mA more in the pairs (Recorded
-runs, Offset).
+The untrimmed 3 sigma offset over the offset row's 20 samples reads 117.3 mV at its far end on
+the reduced extracted core (work-tree run at commit 927e2dc), against the 50 mV stretch row, and
+stands in the open list. On the schematic the main pair against the dummy carries 99.5% of the
+offset variance, and about 45 instances a detector half would bring it under 50 mV, at 11 mA
+more in the pairs (Recorded runs, Offset).
 
-On the same samples at slow_hot, the worst corner, NEP runs from 21.7 to 73.6 fW/rtHz
-(`make nep-mismatch CORNER=slow_hot`), and samples 18 and 7 are over the 50 fW/rtHz of the NEP
-row. 82% of sample 18's output noise is the testbench's IREF mirror, which detector mismatch
-turns into output noise, so the readout's reference current must be quiet: the datasheet holds
-it to 0.2 ppm/rtHz at 100 Hz. The miss stands in the open list.
+NEP over the same samples was last recorded on the design before this revision: at slow_hot it
+ran from 21.7 to 73.6 fW/rtHz (`make nep-mismatch CORNER=slow_hot`), and samples 18 and 7 were
+over the 50 fW/rtHz of the NEP row. 82% of sample 18's output noise was the testbench's IREF
+mirror, which detector mismatch turns into output noise, so the readout's reference current must
+be quiet: the datasheet holds it to 0.2 ppm/rtHz at 100 Hz. The record was not run again on this
+design, whose nominal NEP at slow_hot is 13.1 fW/rtHz against 21.7, and it stands in the open
+list.
 
 ### Crossed corners and temperature
 
