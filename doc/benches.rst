@@ -418,6 +418,13 @@ of commit a3d4633, took 30 min 57 s with the same figures, so the whole run sits
 30 minutes aimed at. The lever left is the order: the own rows' long benches (headroom, calib,
 sqlaw) start only after the specification's rows, and end the run with cores idle.
 
+The fifth corner adds a fifth run of every bench but sqlaw, and loopstep adds 2 minutes a
+corner. The whole sign-off run of the work tree at commit 927e2dc took 43 min 18 s on 8 cores,
+with two to four short simulations of ours beside it: the pixel's spec check 2360 s, its faults
+208 s. Read from the run folders' times, headroom took 11.4 to 16.4 minutes a corner, chain 8.5
+to 10.3, calib 8.3 to 9.2, sqlaw 9.3 and 10.3 and resp 5.5 to 7.0. The ci-time item of the
+open list keeps the figure.
+
 Recorded runs
 -------------
 

@@ -119,10 +119,14 @@ fast_cold here, and 27% with the LNA before it gave up gain at fast_cold, when t
 4.4% high. The transistors' responsivity is taken at that larger power, while the model's
 input is linear and delivers the small-signal power.
 
-The model bench now fits each corner at its calibrated gain code (31 at tt, slow_hot and
-slow_cold, 12 at fast_cold), with the video compression in the model. In CI's clean-clone run at
-commit bbd2d54 the model agrees within 0.22, 0.36, 0.05 and 0.38% at tt, slow_hot, slow_cold and
-fast_cold. On the model branch's runs at code 31 (next section), fast_cold read 6.3% under the
+The model bench now fits each corner at its calibrated gain code, with the video compression in
+the model. On the design with the stage-current loops (codes 25 at tt, 31 at the slow corners
+and 7 at fast_cold, whole sign-off run of the work tree at commit 927e2dc) it agrees within
+2.93, 0.49, 0.33, 0.96 and 0.85% at tt, slow_hot, slow_hot_low_rc, slow_cold and fast_cold. At tt
+the -60 dBm signal now delivers 33 uW and moves the video input by 0.25 V, so the transistors'
+small-signal video gain and the model's compression part by a few percent there. In CI's
+clean-clone run at commit bbd2d54, before this revision, it agreed within 0.22, 0.36, 0.05 and
+0.38% at tt, slow_hot, slow_cold and fast_cold. On the model branch's runs at code 31 (next section), fast_cold read 6.3% under the
 transistors, because there the -60 dBm signal alone put 0.40 V on the video input, where the
 measured transfer is already 5% under its small-signal gain, and the transistors' responsivity,
 as the specification defines it, takes the small-signal video gain.
@@ -131,7 +135,7 @@ Video compression
 -----------------
 
 The table gives the fit and what it does under self-mixing at each corner, from CI's clean-clone
-run at commit bbd2d54, each corner at its calibrated code, with the core extracted and the LNA
+run at commit bbd2d54 (the design before this revision; the fit was not tabled again), each corner at its calibrated code, with the core extracted and the LNA
 and balun from their schematics. The fit columns describe the transistors' DC sweep. The last
 three columns are the model's, with ``self_mix`` set: the rise of VOP - VON at rest
 (``self_mix_rise_mv``), what a linear stage would give (``self_mix_linear_mv``), and the -60 dBm

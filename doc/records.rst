@@ -891,3 +891,147 @@ loop's comparator loses its current with the line, and the pMOS that drives the 
 turned off only by the 1 Mohm pull-up on its 3 pF output, which is slowest at slow_hot. The
 noise-driven part of VOP - VON was not mapped from these currents (the calibration mode's P1
 mapping is not built); the datasheet asks the readout to wait 2 us after setting code 0.
+
+Passive corners (V1)
+--------------------
+
+``make passive-corners`` runs lna and resp with slow_hot's transistors (ss, hbt wcs, 1.9 V,
+85 C) and the kit's passive corners taken apart, and with slow_cold's transistors and the
+low-resistance, low-capacitance passives (``records/passives.toml``, circuits of commit
+06a1e05). Each at code 31, which the table gives at those temperatures and supplies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - res, cap
+     - Stage 2 current (mA)
+     - LNA gain at 140 GHz (dB)
+     - Peak (GHz)
+     - NF (dB)
+     - Detector and video (kV/W)
+     - Responsivity (MV/W)
+     - NEP (fW/rtHz)
+   * - slow_hot_typ_rc
+     - typ, typ
+     - 6.32
+     - 28.27
+     - 136
+     - 9.13
+     - 6.54
+     - 4.38
+     - 12.6
+   * - slow_hot_low_r
+     - bcs, wcs
+     - 6.34
+     - 27.92
+     - 135
+     - 9.15
+     - 5.87
+     - 3.64
+     - 14.6
+   * - slow_hot_low_c
+     - wcs, bcs
+     - 6.30
+     - 28.08
+     - 138
+     - 9.15
+     - 7.18
+     - 4.62
+     - 12.4
+   * - slow_cold_low_rc
+     - bcs, bcs
+     - 6.06
+     - 38.70
+     - 140
+     - 6.41
+     - 11.7
+     - 86.5
+     - 0.50
+
+The review's runs of the design before this revision gave 23.4 dB with typical passives, 23.1
+dB with res bcs alone and 22.6 dB with cap bcs alone. Each passive corner now moves the gain
+by at most 0.35 dB. The low-resistance corner alone, with the high-capacitance MIM, gives the
+least responsivity and the most NEP of all these runs (3.64 MV/W, 14.6 fW/rtHz), under the
+detector's smaller load (5.87 kV/W), which the LNA's gain carries. It is within the plan's
+2.5 MV/W and 25 fW/rtHz.
+
+Responsivity at the noise centre (G2)
+-------------------------------------
+
+``make noise-centre`` runs calib at fast_cold as CI does, takes the power-weighted centre of the
+LNA noise that it puts on the balun at the code picked, and runs calib again with its 1 uW test
+tone at that frequency, pre-warped for the 0.25 ps step (circuits of commit 06a1e05).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test tone
+     - Detector and video (kV/W)
+     - Code picked
+     - Rise at that code (mV)
+   * - 140 GHz, as in CI
+     - 25.97
+     - 7
+     - 72.0
+   * - 150.8 GHz, the noise centre at code 7
+     - 22.75
+     - 7
+     - 63.1
+
+The balun and detector convert 12% less per delivered watt at the noise's centre than at
+140 GHz, so the table's rise, taken at 140 GHz, is the higher of the two and the code is the
+same. The step to code 8 (127.4 mV at 140 GHz) would read about 112 mV at the noise centre,
+still over the 100 mV of the rule.
+
+Temperature step on the five-corner design (N1, slow end)
+---------------------------------------------------------
+
+``make tempstep TEMPSTEP_ENDS=slow``: the slow process end (ss, wcs passives and HBTs, 1.9 V)
+calibrated at 27 C and run 10 and 20 C either side at that code, on the circuits of commit
+06a1e05. It calibrates to code 31, where the rise is 12.1 mV with 1.18 uW of noise on the
+balun. The fast end was not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slow end at code 31
+     - 7 C
+     - 17 C
+     - 27 C
+     - 37 C
+     - 47 C
+   * - Stage 2 to 4 current (mA)
+     - 6.10
+     - 6.12
+     - 6.15
+     - 6.17
+     - 6.19
+   * - LNA gain at 140 GHz (dB)
+     - 36.2
+     - 35.1
+     - 34.1
+     - 33.0
+     - 31.9
+   * - LNA noise on the balun (uW)
+     - 1.63
+     - 1.38
+     - 1.17
+     - 1.00
+     - 0.85
+   * - Headroom (dB)
+     - 0.18
+     - 0.50
+     -
+     -
+     -
+   * - Responsivity (MV/W), NEP (fW/rtHz)
+     -
+     -
+     -
+     - 19.2, 2.76
+     - 14.1, 3.83
+
+The stage currents move 1.5% over the 40 C, so the gain's fall of 0.11 dB a degree comes from
+the devices alone. The slow
+die keeps code 31 at every temperature, and its headroom stays well under the 1 dB row.

@@ -246,7 +246,8 @@ The tests, as CI runs them (unit tests of the measurement code, then the whole s
 Both commands install the Python packages that they need. Runs too long for CI are make
 targets in `records/records.mk` (`make nep-mismatch CORNER=slow_hot`, `make offset-parts`,
 `make wake-mismatch`, `make resp-long`, `make avalanche`, `make pdown-nodes`, `make crossed`,
-`make tempstep`, `make headroom-standin CORNER=fast_cold`, `make fault-model`), and
+`make tempstep`, `make headroom-standin CORNER=fast_cold`, `make fault-model`, `make codestep`,
+`make noise-centre`, `make stage-bias`, `make passive-corners`), and
 doc/records.rst gives what each printed. `make -j2 plots` runs the datasheet curves of
 `records/plots.mk` into `doc/plots/` (about 80 minutes here, most of it six resp runs, which are kept
 for later runs while nothing that they read has changed). `make layout` draws the core alone
