@@ -503,11 +503,17 @@ sign-off run of the work tree at commit 927e2dc (``make signoff``, core extracte
      - calib takes the responsivity per delivered watt at 140 GHz, while fast_cold's noise sits
        elsewhere in the band.
      - Recorded: the same calibration with the responsivity taken at the noise's centre.
-     - Recorded (``make noise-centre``, Recorded runs, Responsivity at the noise centre).
+     - Recorded (``make noise-centre``, Recorded runs, Responsivity at the noise centre): the
+       noise at fast_cold's code 7 is centred at 150.8 GHz, where the detector and video give
+       22.75 kV/W against 25.97 at 140 GHz. The rule picks code 7 either way (rise 63.1 against
+       72.0 mV). Closed.
    * - G3
      - The datasheet gave no settling time after a gain-code change.
      - Recorded: VOP - VON and the supply after the largest code step, each way.
-     - Recorded (``make codestep``, Recorded runs, Gain-code step); the datasheet states it.
+     - Recorded (``make codestep``, Recorded runs, Gain-code step): from code 0 to 31 the
+       supply is within 1% after 222 to 266 ns, from 31 to 0 after 138 ns at fast_cold and up to
+       1.49 us at slow_hot. The datasheet asks the readout to wait 2 us after setting code 0.
+       The noise-driven part of VOP - VON was not mapped (P1's mapping is later work).
    * - G4
      - The review table's row R5 still said that a detector cascode was to be done.
      - R5 points at H1 and the ``det_vce`` rows.
@@ -578,8 +584,10 @@ Review of the passive-corner plan
        and from the code that the rule picks where that is lower.
      - CI: 2.80 dB from code 7 to 8 at fast_cold, at most 1.74 dB from code 10 up at every
        corner (work-tree run). The step from 6 to 7 is 3.78 dB at fast_cold. No finer steps were
-       built (a sixth, half-weight bit): the crossed corners' codes decide whether one is needed
-       (Recorded runs, Crossed corners on the five-corner design). Met at the sign-off corners.
+       built (a sixth, half-weight bit): the step from the code picked to the next is at most
+       2.80 dB at every corner, and the crossed corners calibrate to codes 31 and 14, inside
+       the range from 10 (``make crossed``, Recorded runs, Crossed corners on the five-corner
+       design). Met.
    * - Q3
      - The detector-and-video factor falls with RD at low resistance, and MIM's bcs corner
        lowers and moves the peak; candidates must be judged at both MIM ends.
@@ -635,3 +643,41 @@ P1 to P5 belong to the calibration mode, which is not built yet.
      - With CAL high the reference state's noise power differs from the antenna state's.
      - Hold it within 0.5 dB of the antenna state's, scaled by T_die / 290 K.
      - Open: ``reference-load-switch``.
+
+Findings of this revision's own runs
+------------------------------------
+
+Runs of this revision outside CI, and figures that its benches print and no row judges, gave
+these. Each stands in the open list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Case
+     - Status
+   * - X1
+     - At cross_fast (ff, fast HBTs, high passives, 1.9 V, 85 C), calibrated to code 14, the
+       detector cascodes keep 0.36 V of VDS under the noise stand-in and -60 dBm, under the
+       0.4 V of ``cascode_vds``; the sign-off corners keep 0.55 V or more (``make crossed``).
+     - Open (``cross-fast-cascode-vds``).
+   * - X2
+     - slow_hot's transistors with the low-resistance corner alone and high-capacitance MIM
+       give the least responsivity and the most NEP of every run, 3.64 MV/W and
+       14.6 fW/rtHz, against 3.83 and 13.9 at slow_hot_low_rc (``make passive-corners``).
+     - Within the specification and the plan's budgets; recorded.
+   * - X3
+     - The stage-current loops and the lines carry low-frequency noise into the LNA's gain,
+       which a total-power reading turns into output noise in proportion to the LNA's own
+       noise rise (up to 98 mV at tt's code); .noise does not see it.
+     - Not analysed (``lna-gain-fluctuation``).
+   * - X4
+     - The LNA's emitter, CB-base and supply bypasses are the ideal cap_cmim at 140 GHz; one
+       cap_rfcmim plate on a CB base gave the stage regenerative gain in a trial run.
+     - Open (``lna-bypass-inductance``), with the LNA's own layout.
+   * - X5
+     - At tt's code 25 the -60 dBm test signal delivers 33 uW and moves the video input by
+       0.30 V on the noise stand-in, two thirds of the video amplifier's linear 0.45 V
+       (headroom bench, ``video_in_high_mv``); the headroom row still holds (0.16 dB).
+     - Within the rows; recorded here. A stronger input at a fast corner reaches the video
+       amplifier's limit before the detector's.

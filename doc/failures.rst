@@ -432,3 +432,23 @@ S11 at those two corners only) took Le from 11.3 to 3.8 pH. The LNA gained 1.2 d
 pixel's S11 read -9.2 dB at tt and -7.5 dB at fast_cold, so the stretch row, met until then, would
 have missed. The second search held S11 at tt and fast_cold and mu at every corner it ran,
 which brought Le back to 8.3 pH and S11 to -10.4 dB at fast_cold.
+
+Gain-code fault no longer caught
+--------------------------------
+
+The planted fault that keyed the widest gain finger in at a tenth of its width took the stages'
+current at code 31 to about 54%, which cost 23.5 dB at slow_hot on the design before this
+revision. On the retuned LNA with its stage-current loops, slow_hot kept 25.9 dB under it
+(work-tree run at commit 927e2dc, faults), so lna_gain no longer caught it and sign-off failed
+the fault. A tenth-width finger on bit 2 instead left fast_cold at 25.8 dB, because the finger's
+source resistor, not its width, sets most of its current. The fault is now bit 2's fingers wired
+to bit 3's pass gate, which leaves fast_cold's code 7 with 3 units a line and 6.2 dB of LNA gain
+(``signoff sim`` lna on the patched tree).
+
+Power-down operating point at slow_cold
+---------------------------------------
+
+With the stage-current loops in the LNA, the wake bench's operating point in power-down at
+slow_cold stalled in the HBTs' self-heating ("timestep too small", work-tree run at commit
+927e2dc), and the wake-up and det_vce rows had no value there. The same 1e15 ohm shunt that pdown
+already carries mends it (wake-up 446.6 ns at slow_cold), and core_wake takes it too.

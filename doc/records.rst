@@ -1035,3 +1035,47 @@ balun. The fast end was not run again.
 The stage currents move 1.5% over the 40 C, so the gain's fall of 0.11 dB a degree comes from
 the devices alone. The slow
 die keeps code 31 at every temperature, and its headroom stays well under the 1 dB row.
+
+Crossed corners on the five-corner design (L2, L3, Q2)
+------------------------------------------------------
+
+``make crossed`` on the design with the stage-current loops (circuits of commit 06a1e05,
+extracted core). Each crossed corner is calibrated first, and its benches run at the code
+that the rule picks there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cross_slow
+     - cross_fast
+   * - Code picked by calib, rise there (mV), rise one code up (mV)
+     - 31, 22.1, none
+     - 14, 92.0, 115.0
+   * - LNA gain at 140 GHz (dB), NF (dB), peak (GHz)
+     - 38.7, 6.41, 140
+     - 44.2, 5.73, 142
+   * - LNA noise on the balun (uW)
+     - 1.95
+     - 5.65
+   * - Responsivity (MV/W), NEP (fW/rtHz)
+     - 86.5, 0.50
+     - 406, 0.11
+   * - Headroom (dB), least detector VCE and cascode VDS under load (V)
+     - 0.07, 0.53, 0.79
+     - 0.20, 0.61, 0.36
+   * - Wake-up (ns), active power (mW), detector VCE at rest (V)
+     - 430.6, 50.2, 0.54
+     - 434.7, 29.7, 0.67
+   * - Power-down current at 85 C (nA)
+     - 11.98
+     - 42.50
+
+Both crossed corners calibrate inside the codes from 10 up, where the gain steps by at most
+1.96 dB, so Q2 needs no finer steps there. One own row misses at cross_fast: the cascode VDS
+under load is 0.36 V against the 0.4 V of ``cascode_vds``. The retuned LNA gives that hot,
+fast die 44.2 dB at its code, 6.4 dB more than before, partly because the noise that the rule
+bounds now sits in a narrower band (21 against 27 GHz of noise bandwidth at fast_cold). The -60 dBm test signal then delivers 25.7 uW and pulls DETP down
+by 0.22 V on top of the noise. The HBTs keep 0.61 V, and the cascode is still on the edge of
+saturation, but the window is thinner than the row asks. It stands in the open list
+(``cross-fast-cascode-vds``).

@@ -9,8 +9,10 @@ resistively loaded differential pair buffers the difference onto the video outpu
 current-mirror bias block feeds every block from the IREF pin and shuts the whole pixel off,
 IREF included, while PD is high. Stages 2 to 4 of the LNA run at a current that the readout
 sets with a five-bit code on GAIN[4:0], which its calibration picks for each die, so that the
-LNA's own noise never saturates the detector and the video amplifier. An nMOS cascode on each
-detector half keeps the detector's HBTs under the kit's guaranteed BVCEO.
+LNA's own noise never saturates the detector and the video amplifier. A loop in each LNA stage
+holds its current at its line's current times a ratio of like resistors, so that the LNA keeps
+its gain over the kit's resistor and MIM corners as well as over its transistor corners. An
+nMOS cascode on each detector half keeps the detector's HBTs under the kit's guaranteed BVCEO.
 
 ```
           +------------------------LNA (4 x cascode)----------------------+     +-------------core--------------+
@@ -202,29 +204,34 @@ list.
 ### Crossed corners and temperature
 
 `make crossed` calibrates each crossed corner first and runs lna, headroom, wake, resp and
-pdown at the code found (doc/records.rst). Slow HBTs and MOS at -20 C with low-resistance,
-low-capacitance passives keep code 31 and give 29.1 dB; fast ones at 85 C and 1.9 V with
-high-resistance, high-capacitance passives come down to code 14 and 37.8 dB, with 5.0 uW of
-noise on the balun where a law of temperature would have left 35 uW. Every row holds at both,
-and the thinnest margin is the cascode VDS under load at the fast crossing, 0.49 V.
+pdown at the code found (doc/records.rst, Crossed corners on the five-corner design). Slow HBTs
+and MOS at -20 C with low-resistance, low-capacitance passives keep code 31 and give 38.7 dB;
+fast ones at 85 C and 1.9 V with high-resistance, high-capacitance passives come down to code 14
+and 44.2 dB, with 5.6 uW of noise on the balun. Every specification row holds at both. One own
+row misses at the fast crossing: the detector cascodes keep 0.36 V of VDS under the noise
+stand-in and -60 dBm, against 0.4 V, and the item stands in the open list
+(cross-fast-cascode-vds).
 
-`make tempstep` calibrates the fast and slow process ends at 27 C and runs them 10 and 20 C
-either side: the fast die keeps its headroom within 0.24 dB cooled by 20 C and 30.7 dB of LNA
-gain warmed by 20 C, so the readout must calibrate again after 20 C (datasheet, Gain
-calibration). A larger step was not run.
+`make tempstep TEMPSTEP_ENDS=slow` calibrates the slow process end at 27 C and runs it 10 and
+20 C either side: it keeps code 31, loses 0.11 dB of LNA gain a degree with its stage currents
+within 1.5%, and keeps its headroom within 0.50 dB. The fast end was last run on the design
+before this revision (code 15 at 27 C, headroom within 0.24 dB cooled by 20 C), so the readout's
+20 C recalibration step rests on that run (datasheet, Gain calibration).
+
+`make passive-corners` runs lna and resp at slow_hot's transistors with each passive corner
+alone and with typical passives: the gain at 140 GHz stays within 27.9 to 28.3 dB, where the
+design before this revision gave 22.6 to 23.4 dB.
 
 ### Sign-off run time
 
-CI's whole run on a clean clone (commit ba5a284, the same design and figures as bbd2d54) took
-29 min 14 s on 8 cores with nothing else on the machine and ended SIGNOFF PASS for both
-configurations, which sign off side by side. A second run, of commit a3d4633, also ended
-SIGNOFF PASS for both and took 30 min 57 s, so the run sits right at the 30 minutes aimed at
-and the aim stands in `signoff/pending` (ci-time). Sign-off simulates our reduced extraction of
-the core (doc/layout.rst), every 140 GHz transient runs under KLU after its .noise runs, and
-resp, sqlaw, calib, headroom, chain and the model bench stop their transients at 14 to 30 ns
-and extrapolate the final value (doc/benches.rst, Run cost). The longest single runs are
-headroom (9 to 12 minutes) and chain and the model bench (7 to 9 minutes each). The project's
-own rows start after the specification's, so calib and sqlaw end the run alone.
+The whole sign-off run of the work tree at commit 927e2dc took 43 min 18 s on 8 cores, with two
+to four short simulations of ours beside it, and the fifth corner is most of the rise from
+the 29 to 31 minutes that CI's clean-clone runs took on four corners. The aim of 30 minutes
+stands in `signoff/pending` (ci-time). Sign-off simulates our reduced extraction of the core
+(doc/layout.rst), every 140 GHz transient runs under KLU after its .noise runs, and resp,
+sqlaw, calib, headroom, chain and the model bench stop their transients at 14 to 30 ns and
+extrapolate the final value (doc/benches.rst, Run cost). The longest single runs are headroom
+(11 to 16 minutes a corner) and chain and calib (8 to 10 minutes each).
 
 ## Using it
 
