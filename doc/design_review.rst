@@ -681,3 +681,9 @@ these. Each stands in the open list.
        (headroom bench, ``video_in_high_mv``); the headroom row still holds (0.16 dB).
      - Within the rows; recorded here. A stronger input at a fast corner reaches the video
        amplifier's limit before the detector's.
+   * - X6
+     - With the cascode bases at VDD, the CE devices sit at up to 1.21 V of VCE at fast_cold
+       (2.1 V) and 1.00 V at tt, against the kit's 1.4 V BVCEO; the CB devices keep 0.87 to
+       0.98 V (lna bench, ``vce_ce_v2`` and ``vce_cb_v2``, work-tree run at commit 927e2dc).
+     - Under BVCEO with 0.19 V to spare at the highest supply; the LNA's RF swing at -60 dBm and
+       its own noise is a few millivolts. Recorded here.

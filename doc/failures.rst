@@ -388,9 +388,9 @@ The first planted fault for the gain code drove every finger's off clamp from th
 At code 31 each clamp then fought its pass gate and pulled the whole pMOS line mirror towards
 VDD, and the LNA's gain collapsed so far that lna's post-processing stopped with "noise
 bandwidth needs a rising sweep", which sign-off rightly counts as no catch (first whole run in
-the work tree). The fault is now the widest gain finger keyed in at a tenth of its width, in
-the schematic and the drawn core alike, which lna_gain catches at slow_hot with a value
-(23.5 dB).
+the work tree). The fault became the widest gain finger keyed in at a tenth of its width, in
+the schematic and the drawn core alike, which lna_gain caught at slow_hot with a value
+(23.5 dB), until the LNA was retuned for five corners (Gain-code fault no longer caught).
 
 Whole-chain figure read before the video output had settled
 -----------------------------------------------------------
@@ -452,3 +452,13 @@ With the stage-current loops in the LNA, the wake bench's operating point in pow
 slow_cold stalled in the HBTs' self-heating ("timestep too small", work-tree run at commit
 927e2dc), and the wake-up and det_vce rows had no value there. The same 1e15 ohm shunt that pdown
 already carries mends it (wake-up 446.6 ns at slow_cold), and core_wake takes it too.
+
+Coil fault caught by 0.02 dB
+----------------------------
+
+With the LNA retuned for five corners, the planted fault that copied the last stage's coil value
+(56.0 pH) into the second stage's line left slow_hot at 24.98 dB (work-tree run at commit 927e2dc,
+faults): sign-off caught it, but by 0.02 dB, so any later change to the matches could have let it
+through. The fault is now the two coils' values swapped between their lines, which detunes the
+second stage low and the output match high and leaves 21.8 dB at slow_hot (``signoff sim`` lna
+on the patched tree).

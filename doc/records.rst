@@ -616,7 +616,7 @@ worst by 0.4%, so the readout's IREF noise limit in the datasheet matters.
 Model under the LNA coil fault
 ------------------------------
 
-The planted LNA fault (``tests/faults/lna_coil_copied.patch``, the last stage's 66.0 pH copied
+The planted LNA fault as it then stood (the last stage's 66.0 pH copied
 into the second stage's collector coil) is caught by sign-off at lna_gain, which never runs the
 model under it. ``make fault-model CORNER=slow_hot`` applies the patch to a copy of the tree at
 commit f6f6633, draws and extracts its core, and runs the model bench there. Against the same
@@ -1079,3 +1079,38 @@ bounds now sits in a narrower band (21 against 27 GHz of noise bandwidth at fast
 by 0.22 V on top of the noise. The HBTs keep 0.61 V, and the cascode is still on the edge of
 saturation, but the window is thinner than the row asks. It stands in the open list
 (``cross-fast-cascode-vds``).
+
+Model under the LNA coil fault, five-corner design
+--------------------------------------------------
+
+``make fault-model CORNER=slow_hot`` on the tree at commit 7189232, whose patch now copies the
+last stage's 56.0 pH into the second stage's 42.7 pH coil, against the model bench at slow_hot
+in the work-tree run at commit 927e2dc (the same circuits):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Design
+     - With the fault
+   * - LNA gain at 140 GHz, fitted (dB)
+     - 27.87
+     - 24.98
+   * - Lowest fitted resonance, ``f_one`` (GHz)
+     - 133.1
+     - 120.7
+   * - Model responsivity at -60 dBm (MV/W)
+     - 4.40
+     - 2.25
+   * - Noise bandwidth (GHz)
+     - 23.6
+     - 27.2
+   * - NETD from the model (K)
+     - 0.546
+     - 0.637
+   * - Model against transistors (%)
+     - 0.49
+     - 0.51
+
+The model follows the fault and still agrees with the transistors. Sign-off catches the fault
+at lna_gain, under 25 dB at slow_hot.

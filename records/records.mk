@@ -89,7 +89,7 @@ FAULT_COPY := $(RECORDS_OUT)/fault_lna_coil
 fault-model: setup
 	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
 	git archive HEAD | tar -x -C $(FAULT_COPY)
-	cd $(FAULT_COPY) && patch -p1 < $(CURDIR)/tests/faults/lna_coil_copied.patch
+	cd $(FAULT_COPY) && patch -p1 < $(CURDIR)/tests/faults/lna_coils_swapped.patch
 	$(MAKE) -C $(FAULT_COPY) layout model
 	cd $(FAULT_COPY) && signoff sim signoff/ustpixel.toml model --corner $(CORNER) --out $(CURDIR)/$(RECORDS_OUT)/fault_model_$(CORNER)
 

@@ -167,9 +167,9 @@ NETD is 0.55 K at slow_hot and 0.76 K at slow_hot_low_rc, where the video-band n
 and 0.09 to 0.16 K at the other corners.
 
 The planted circuit faults are the IREF switch's pMOS driven on the wrong phase (caught at
-pd_current), the last stage's coil value (56.0 pH) copied into the second stage's collector coil
-(caught at lna_gain, and the model follows it: `make fault-model CORNER=slow_hot`,
-doc/records.rst), and gain bit 2's fingers wired to bit 3's pass gate in the schematic and the
+pd_current), the collector coils of the second and last stages with each other's values (caught
+at lna_gain, 21.8 dB at slow_hot in a `signoff sim` run of the patched tree, and the model
+follows it: `make fault-model CORNER=slow_hot`, doc/records.rst), and gain bit 2's fingers wired to bit 3's pass gate in the schematic and the
 drawn core alike (caught at lna_gain, 6.2 dB at fast_cold's code 7 in a `signoff sim` run of the
 patched tree).
 
@@ -224,9 +224,12 @@ design before this revision gave 22.6 to 23.4 dB.
 
 ### Sign-off run time
 
-The whole sign-off run of the work tree at commit 927e2dc took 43 min 18 s on 8 cores, with two
-to four short simulations of ours beside it, and the fifth corner is most of the rise from
-the 29 to 31 minutes that CI's clean-clone runs took on four corners. The aim of 30 minutes
+CI's whole run on a clean clone with an empty HOME (commit e6db0ca, the design of 927e2dc with
+its records and docs) passed its 212 unit tests and ended SIGNOFF PASS for both configurations
+in 47 min 53 s on 8 cores, with recorded runs of ours beside it for its first 15 minutes. The
+whole sign-off run of the work tree at commit 927e2dc took 43 min 18 s with two to four short
+simulations beside it, and the fifth corner is most of the rise from the 29 to 31 minutes that
+CI's clean-clone runs took on four corners. The aim of 30 minutes
 stands in `signoff/pending` (ci-time). Sign-off simulates our reduced extraction of the core
 (doc/layout.rst), every 140 GHz transient runs under KLU after its .noise runs, and resp,
 sqlaw, calib, headroom, chain and the model bench stop their transients at 14 to 30 ns and
