@@ -1083,9 +1083,10 @@ saturation, but the window is thinner than the row asks. It stands in the open l
 Model under the LNA coil fault, five-corner design
 --------------------------------------------------
 
-``make fault-model CORNER=slow_hot`` on the tree at commit 7189232, whose patch now copies the
-last stage's 56.0 pH into the second stage's 42.7 pH coil, against the model bench at slow_hot
-in the work-tree run at commit 927e2dc (the same circuits):
+``make fault-model CORNER=slow_hot`` on the tree at commit 7189232 with today's patch
+(``tests/faults/lna_coils_swapped.patch``: the second stage's coil at the last stage's 56.0 pH,
+and the last stage's at the second's 42.7 pH), against the model bench at slow_hot in the
+work-tree run at commit 927e2dc (the same circuits):
 
 .. list-table::
    :header-rows: 1
@@ -1095,22 +1096,24 @@ in the work-tree run at commit 927e2dc (the same circuits):
      - With the fault
    * - LNA gain at 140 GHz, fitted (dB)
      - 27.87
-     - 24.98
+     - 21.83
    * - Lowest fitted resonance, ``f_one`` (GHz)
      - 133.1
      - 120.7
    * - Model responsivity at -60 dBm (MV/W)
      - 4.40
-     - 2.25
+     - 1.09
    * - Noise bandwidth (GHz)
      - 23.6
-     - 27.2
+     - 33.7
    * - NETD from the model (K)
      - 0.546
-     - 0.637
+     - 1.548
    * - Model against transistors (%)
      - 0.49
-     - 0.51
+     - 0.37
 
-The model follows the fault and still agrees with the transistors. Sign-off catches the fault
-at lna_gain, under 25 dB at slow_hot.
+The model follows the fault and still agrees with the transistors, and NETD goes over its 1 K
+stretch row. Sign-off catches the fault at lna_gain (21.8 dB at slow_hot). The copy of the last
+stage's value into the second stage alone, the patch before, gave 24.98 dB there and was caught
+by only 0.02 dB (doc/failures.rst).
