@@ -30,7 +30,7 @@ nMOS cascode on each detector half keeps the detector's HBTs under the kit's gua
 | VOP, VON | output | differential video voltage, rising with RF power; the readout loads each with 1 pF |
 | PD | input | power-down, active high, VDD-level CMOS |
 | IREF | input | 100 uA reference current sourced into the pin by the readout; opened in power-down |
-| GAIN[4:0] | input | gain code of LNA stages 2 to 4, static VDD-level CMOS: code 31 is full gain, code 0 turns stages 2 to 4 off; ignored in power-down |
+| GAIN[4:0] | input | gain code of LNA stages 2 to 4, static VDD-level CMOS: code 31 is full gain, codes 0 to 2 leave stages 2 to 4 off; ignored in power-down |
 | VDD | supply | 1.9 to 2.1 V |
 | VSS | ground | substrate and ground |
 
