@@ -224,9 +224,11 @@ design before this revision gave 22.6 to 23.4 dB.
 
 ### Sign-off run time
 
-CI's whole run on a clean clone with an empty HOME (commit e6db0ca, the design of 927e2dc with
-its records and docs) passed its 212 unit tests and ended SIGNOFF PASS for both configurations
-in 47 min 53 s on 8 cores, with recorded runs of ours beside it for its first 15 minutes. The
+CI's whole run on a clean clone with an empty HOME (commit 082c125, the design of 927e2dc with
+its records, docs and the swapped-coil fault) passed its 212 unit tests and ended SIGNOFF PASS
+for both configurations in 39 min 35 s on 8 cores, with one model-bench run of ours beside it
+for its first 7 minutes; an earlier clean-clone run, of commit e6db0ca, took 47 min 53 s with
+more of our runs beside it. The
 whole sign-off run of the work tree at commit 927e2dc took 43 min 18 s with two to four short
 simulations beside it, and the fifth corner is most of the rise from the 29 to 31 minutes that
 CI's clean-clone runs took on four corners. The aim of 30 minutes
