@@ -13,7 +13,7 @@ SOURCE_OHMS = 50.0
 CARRIER = 140e9
 # the pre-warped carrier of the 140 GHz transients (benches/fixture.sp), for whole-period means
 TRANSIENT_CARRIER = 139.43985e9
-TRANSIENT_STEP = 0.25e-12
+TRANSIENT_STEP = calibration.TRANSIENT_STEP
 
 
 def balun_gain(ac):
