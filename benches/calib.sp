@@ -10,22 +10,26 @@ Rpd pd_drive pd 200
 Xiref iref iref_source
 Vrf src 0 dc 0 ac 1
 Rsource src rfin 50
-Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd 0 pixel
+Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 gain5 vdd 0 pixel
 Cvop vop 0 1p
 Cvon von 0 1p
 
-* the code under trial, driven like the fixture's, and the table's own code on a spare fixture
+* the code under trial, driven like the fixture's, and the table's code and the floor code
+* on spare fixtures
 Vbit0 drive0 0 0
 Vbit1 drive1 0 0
 Vbit2 drive2 0 0
 Vbit3 drive3 0 0
 Vbit4 drive4 0 0
+Vbit5 drive5 0 0
 Rbit0 drive0 gain0 200
 Rbit1 drive1 gain1 200
 Rbit2 drive2 gain2 200
 Rbit3 drive3 gain3 200
 Rbit4 drive4 gain4 200
-Xtable table0 table1 table2 table3 table4 gain_setting code={gain_code}
+Rbit5 drive5 gain5 200
+Xtable table0 table1 table2 table3 table4 table5 gain_setting code={gain_code}
+Xfloor floor0 floor1 floor2 floor3 floor4 floor5 gain_setting at_floor=1
 
 * differential test current into the detector outputs, for the video gain at 10 kHz
 Ivideo xpix.xcore.detp xpix.xcore.detn dc 0 ac 0
@@ -47,6 +51,8 @@ op
 let table_code = v(xtable.code)
 echo table_code = $&table_code
 set table_code = "$&table_code"
+let floor_code = v(xfloor.code)
+echo floor_code = $&floor_code
 let supply = v(vdd)
 set supply = "$&supply"
 
@@ -67,17 +73,19 @@ alter vrf acmag = 1
 * circuit temperature here, unlike the 290 K source of the lna and sqlaw benches.
 * Every code from the top down, each as one .ac and one .noise run on a 5 GHz grid, which
 * holds 140 GHz for the gain step.
-foreach code 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
+foreach code 63 62 61 60 59 58 57 56 55 54 53 52 51 50 49 48 47 46 45 44 43 42 41 40 39 38 37 36 35 34 33 32 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   let bit0 = $code - 2 * floor($code / 2)
   let bit1 = floor($code / 2) - 2 * floor($code / 4)
   let bit2 = floor($code / 4) - 2 * floor($code / 8)
   let bit3 = floor($code / 8) - 2 * floor($code / 16)
-  let bit4 = floor($code / 16)
+  let bit4 = floor($code / 16) - 2 * floor($code / 32)
+  let bit5 = floor($code / 32)
   alter vbit0 dc = $supply * bit0
   alter vbit1 dc = $supply * bit1
   alter vbit2 dc = $supply * bit2
   alter vbit3 dc = $supply * bit3
   alter vbit4 dc = $supply * bit4
+  alter vbit5 dc = $supply * bit5
   ac lin 60 5g 300g
   let vload = v(xpix.rfout)
   let iload = i(l.xpix.xbal.lp)
@@ -99,12 +107,14 @@ let bit0 = table_value - 2 * floor(table_value / 2)
 let bit1 = floor(table_value / 2) - 2 * floor(table_value / 4)
 let bit2 = floor(table_value / 4) - 2 * floor(table_value / 8)
 let bit3 = floor(table_value / 8) - 2 * floor(table_value / 16)
-let bit4 = floor(table_value / 16)
+let bit4 = floor(table_value / 16) - 2 * floor(table_value / 32)
+let bit5 = floor(table_value / 32)
 alter vbit0 dc = $supply * bit0
 alter vbit1 dc = $supply * bit1
 alter vbit2 dc = $supply * bit2
 alter vbit3 dc = $supply * bit3
 alter vbit4 dc = $supply * bit4
+alter vbit5 dc = $supply * bit5
 
 * KLU from here on: ngspice refuses .noise under KLU, but takes the switch once the noise
 * runs are done. 1e15 ohm from every node to ground lets KLU's operating point converge on

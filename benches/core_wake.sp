@@ -12,9 +12,9 @@ Vss vss 0 0
 Vpd pd_drive vss PWL(0 {vdd} 2u {vdd} 2.0001u 0)
 Rpd pd_drive pd 200
 Xiref iref iref_source
-* the corner's code, then the lowest code of the table
-.param wake_lowest = 0
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code} lowest={wake_lowest}
+* the corner's code, or the floor code
+.param wake_floor = 0
+Xgain gain0 gain1 gain2 gain3 gain4 gain5 gain_setting code={gain_code} at_floor={wake_floor}
 
 * the whole LNA as the load of IBL1 to IBL4 and VCAS, its input terminated
 Rrf rfin vss 50
@@ -32,7 +32,7 @@ Vdet det_return vss 0
 
 * the core on its own supply ammeter
 Vcore vdd core_vdd 0
-xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 gain1 gain2 gain3 gain4 core_vdd vss core
+xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 gain1 gain2 gain3 gain4 gain5 core_vdd vss core
 
 * readout load
 Cvop vop vss 1p
@@ -45,9 +45,9 @@ Cvon von vss 1p
 
 .control
 set num_threads=1
-* the lowest code of the table first, then the corner's own
-foreach lowest 1 0
-  alterparam wake_lowest = $lowest
+* the floor code first, then the corner's own
+foreach at_floor 1 0
+  alterparam wake_floor = $at_floor
   reset
   save v(pd) v(vcas) v(vop) v(von) i(vibl1) i(vibl2) i(vibl3) i(vibl4) i(vdet) i(vcore)
   + i(l.xlna.xl_c1.l1) i(l.xlna.xl_c2.l1) i(l.xlna.xl_c3.l1) i(l.xlna.xl_c4.l1)
@@ -71,7 +71,7 @@ foreach lowest 1 0
   let v_out = v(vop) - v(von)
   set wr_singlescale
   set wr_vecnames
-  wrdata core_wake_settle_{$lowest}.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core i_stage1 i_stage2 i_stage3 i_stage4 v_vcas v_out
+  wrdata core_wake_settle_{$at_floor}.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core i_stage1 i_stage2 i_stage3 i_stage4 v_vcas v_out
 end
 .endc
 .end

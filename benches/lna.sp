@@ -11,10 +11,10 @@ Vdd vdd 0 {vdd}
 Vpd pd_drive 0 0
 Rpd pd_drive pd 200
 Xiref iref iref_source
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
+Xgain gain0 gain1 gain2 gain3 gain4 gain5 gain_setting code={gain_code}
 Vrf src 0 dc 0 ac 1
 Rsource src rfin 50
-Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd 0 pixel
+Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 gain5 vdd 0 pixel
 Cvop vop 0 1p
 Cvon von 0 1p
 
@@ -22,10 +22,20 @@ Cvon von 0 1p
 Vp1 rfin2 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout2 0 dc 0 ac 0 portnum 2 z0 50
 Xlna2 rfin2 rfout2 ibl1b ibl2b ibl3b ibl4b vcasb vdd 0 lna
-Xbias2 iref2 0 gain0 gain1 gain2 gain3 gain4 ibl1b ibl2b ibl3b ibl4b ibdetb ibvidb vcasb vcdetb vdd 0 bias
+Xbias2 iref2 0 gain0 gain1 gain2 gain3 gain4 gain5 ibl1b ibl2b ibl3b ibl4b ibdetb ibvidb vcasb vcdetb vdd 0 bias
 Xiref2 iref2 iref_source
 Rdetb ibdetb 0 4k
 Rvidb ibvidb 0 10k
+
+* a second copy at the top code, where the readout's calibration starts
+Vp3 rfin3 0 dc 0 ac 0 portnum 3 z0 50
+Vp4 rfout3 0 dc 0 ac 0 portnum 4 z0 50
+Xgain3 gain3_0 gain3_1 gain3_2 gain3_3 gain3_4 gain3_5 gain_setting code=63
+Xlna3 rfin3 rfout3 ibl1c ibl2c ibl3c ibl4c vcasc vdd 0 lna
+Xbias3 iref3 0 gain3_0 gain3_1 gain3_2 gain3_3 gain3_4 gain3_5 ibl1c ibl2c ibl3c ibl4c ibdetc ibvidc vcasc vcdetc vdd 0 bias
+Xiref3 iref3 iref_source
+Rdetc ibdetc 0 4k
+Rvidc ibvidc 0 10k
 
 .control
 set num_threads=1
@@ -41,6 +51,7 @@ wrdata lna_ac.txt vload iload vin vsource
 
 sp lin 300 1g 300g
 wrdata lna_sp.txt S_1_1 S_1_2 S_2_1 S_2_2
+wrdata lna_sp_top.txt S_3_3 S_3_4 S_4_3 S_4_4
 
 * cascode headroom
 op

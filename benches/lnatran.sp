@@ -8,8 +8,8 @@ Vdd vdd 0 {vdd}
 Vpd pd_drive 0 0
 Rpd pd_drive pd 200
 Xiref iref iref_source
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
-Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd 0 pixel
+Xgain gain0 gain1 gain2 gain3 gain4 gain5 gain_setting code={gain_code}
+Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 gain5 vdd 0 pixel
 Cvop vop 0 1p
 Cvon von 0 1p
 

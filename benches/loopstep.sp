@@ -9,7 +9,9 @@ Vss vss 0 0
 Rrf rfin vss 50
 Vpd pd vss 0
 Xiref iref iref_source
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
+* the corner's code, or the floor code, where the lines carry the least current
+.param loop_floor = 0
+Xgain gain0 gain1 gain2 gain3 gain4 gain5 gain_setting code={gain_code} at_floor={loop_floor}
 
 * the pixel from its blocks, as in circuits/pixel.sp, so that each line can take its step
 xlna rfin rfout lna_ibl1 lna_ibl2 lna_ibl3 lna_ibl4 vcas vdd vss lna
@@ -20,7 +22,7 @@ Vibl4 ibl4 lna_ibl4 0
 Cw_rfout rfout vss 8f
 xbal rfout vss inp inn vbdet balun lp={balun_lp} ls={balun_ls} k=0.7
 xroutes inp inn vss inp_c inn_c vssdet core_routes
-xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 gain1 gain2 gain3 gain4 vdd vss core
+xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 gain1 gain2 gain3 gain4 gain5 vdd vss core
 Cvop vop vss 1p
 Cvon von vss 1p
 
@@ -34,14 +36,19 @@ Istep4 vss lna_ibl4 pwl(0 0 2u 0 2.001u 4u)
 
 .control
 set num_threads=1
-save i(l.xlna.xl_c1.l1) i(l.xlna.xl_c2.l1) i(l.xlna.xl_c3.l1) i(l.xlna.xl_c4.l1)
-tran 0.2n 3u 1.5u
-let i_stage1 = -i(l.xlna.xl_c1.l1)
-let i_stage2 = -i(l.xlna.xl_c2.l1)
-let i_stage3 = -i(l.xlna.xl_c3.l1)
-let i_stage4 = -i(l.xlna.xl_c4.l1)
-set wr_singlescale
-set wr_vecnames
-wrdata loopstep.txt i_stage1 i_stage2 i_stage3 i_stage4
+* the floor code first, then the corner's own
+foreach at_floor 1 0
+  alterparam loop_floor = $at_floor
+  reset
+  save i(l.xlna.xl_c1.l1) i(l.xlna.xl_c2.l1) i(l.xlna.xl_c3.l1) i(l.xlna.xl_c4.l1)
+  tran 0.2n 3u 1.5u
+  let i_stage1 = -i(l.xlna.xl_c1.l1)
+  let i_stage2 = -i(l.xlna.xl_c2.l1)
+  let i_stage3 = -i(l.xlna.xl_c3.l1)
+  let i_stage4 = -i(l.xlna.xl_c4.l1)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loopstep_{$at_floor}.txt i_stage1 i_stage2 i_stage3 i_stage4
+end
 .endc
 .end

@@ -48,11 +48,11 @@ Vdd vdd 0 {{vdd}}
 {pd_source}
 Rpd pd_drive pd 200
 Xiref iref_out iref_source
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={{gain_code}}
+Xgain gain0 gain1 gain2 gain3 gain4 gain5 gain_setting code={{gain_code}}
 Viref iref_out iref 0
 Vrf src 0 dc 0 ac 1
 Rsource src rfin 50
-Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd 0 pixel
+Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 gain5 vdd 0 pixel
 Cvop vop 0 1p
 Cvon von 0 1p
 """

@@ -16,13 +16,13 @@ rpd pd_drive pd 200
 
 * reference current
 xiref iref iref_source
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
+Xgain gain0 gain1 gain2 gain3 gain4 gain5 gain_setting code={gain_code}
 
 * readout load
 cvop vop vss 1p
 cvon von vss 1p
 
-xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd vss pixel
+xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 gain5 vdd vss pixel
 
 * differential test current between the detector outputs, off for the offset
 Ivideo xpix.xcore.detp xpix.xcore.detn dc 0

@@ -20,19 +20,20 @@ Viref ref_out iref 0
 
 * gain code, all fingers selected first and then none, so that every bit's switches are
 * seen in both states in power-down
-.param pdown_code = 31
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={pdown_code}
+.param pdown_code = 63
+Xgain gain0 gain1 gain2 gain3 gain4 gain5 gain_setting code={pdown_code}
 
-xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd vss pixel
+xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 gain5 vdd vss pixel
 
 * readout load
 Cvop vop vss 1p
 Cvon von vss 1p
 
 * The operating point at tt and 85 C stalled in the HBTs' self-heating ("timestep too small")
-* once the LNA's coils were retuned. 1e15 ohm from every node to ground lets it converge and
-* adds at most a few fA a node to the currents read here.
-.options method=gear reltol=1e-4 rshunt=1e15
+* once the LNA's coils were retuned, and again at code 0 once the code had six bits, where
+* 1e15 ohm no longer helped. 1e13 ohm from every node to ground lets it converge. It adds at
+* most 0.2 pA a node, about 0.1 nA in all, to the current read here.
+.options method=gear reltol=1e-4 rshunt=1e13
 
 .control
 set num_threads=1

@@ -16,9 +16,9 @@ Rpd pd_drive pd 200
 
 * reference current, measured at the pin
 Xiref ref_out iref_source
-* the corner's code, then the lowest code of the table
-.param wake_lowest = 0
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code} lowest={wake_lowest}
+* the corner's code, or the floor code
+.param wake_floor = 0
+Xgain gain0 gain1 gain2 gain3 gain4 gain5 gain_setting code={gain_code} at_floor={wake_floor}
 Viref ref_out iref 0
 
 * The pixel is built here from its blocks as in circuits/pixel.sp, with a 0 V ammeter on
@@ -34,7 +34,7 @@ xbal rfout vss inp inn vbdet balun lp={balun_lp} ls={balun_ls} k=0.7
 xroutes inp inn det_return inp_c inn_c vssdet core_routes
 Vdet det_return vss 0
 Vcore vdd core_vdd 0
-xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 gain1 gain2 gain3 gain4 core_vdd vss core
+xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 gain1 gain2 gain3 gain4 gain5 core_vdd vss core
 
 * readout load
 Cvop vop vss 1p
@@ -47,9 +47,9 @@ Cvon von vss 1p
 
 .control
 set num_threads=1
-* the lowest code of the table first, then the corner's own, which the figures below read
-foreach lowest 1 0
-  alterparam wake_lowest = $lowest
+* the floor code first, then the corner's own, which the figures below read
+foreach at_floor 1 0
+  alterparam wake_floor = $at_floor
   reset
   save v(pd) v(vdd) v(iref) v(vcas) v(vop) v(von) v(vssdet) v(xcore.detp) v(xcore.xdet_colp) v(xcore.xdet_coln)
   + v(xcore.xvid_emitp) v(xcore.xvid_emitn) v(xcore.vcdet)
@@ -77,7 +77,7 @@ foreach lowest 1 0
   let v_out = v(vop) - v(von)
   set wr_singlescale
   set wr_vecnames
-  wrdata wake_settle_{$lowest}.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core i_vdd i_stage1 i_stage2 i_stage3 i_stage4 v_vcas v_out
+  wrdata wake_settle_{$at_floor}.txt pd i_ibl1 i_ibl2 i_ibl3 i_ibl4 i_det i_core i_vdd i_stage1 i_stage2 i_stage3 i_stage4 v_vcas v_out
 end
 
 * settled power from VDD and the reference pin

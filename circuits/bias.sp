@@ -1,6 +1,6 @@
 * bias: degenerated HV-MOS mirror tree, VCAS shunt reference and power-down switches
 
-.subckt bias iref pd gain0 gain1 gain2 gain3 gain4 ibl1 ibl2 ibl3 ibl4 ibdet ibvid vcas vcdet vdd vss
+.subckt bias iref pd gain0 gain1 gain2 gain3 gain4 gain5 ibl1 ibl2 ibl3 ibl4 ibdet ibvid vcas vcdet vdd vss
 
 * power-down inverter
 xinv_p pd_b pd vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
@@ -46,14 +46,15 @@ xr_ibvid vdd src_ibvid vss rppd w=4u l=92.31u  $ 6 kohm, half of xr_pline
 xp_ibvid ibvid gate_pline src_ibvid src_ibvid sg13_hv_pmos w=100u l=0.5u as=29p ad=29p ps=200.6u pd=200.6u  $ 50 uA, twice xp_line
 
 * gain setting of stages 2 to 4
-* We take a static five-bit code on VDD-level pins rather than a second reference current.
+* We take a static six-bit code on VDD-level pins rather than a second reference current.
 * The code only connects mirror fingers to gate_pline, so every gate net still charges from
 * the 25 uA of xp_line whatever the setting, and the wake-up does not slow at low settings.
 * A reference current of the readout's own would charge its gate net at its own, lower level.
-* Each line carries code x 12.9 uA, 400 uA at code 31, and code 0 turns stages 2 to 4 off for
-* the readout's calibration baseline. Linear steps keep the LNA's gain steps under 3 dB from
-* code 10 up, where the LNA gives its gain. In power-down gate_pline is clamped to VDD, so
-* every finger is off whatever the code.
+* Each line carries code x 6.45 uA, 406 uA at code 63, and code 0 turns stages 2 to 4 off for
+* the readout's calibration baseline. Every finger drops 0.3 V on its source resistor, as
+* xp_line does. A step of 6.45 uA keeps the LNA's gain steps within 3 dB down to the lowest
+* code that the calibration may pick. In power-down gate_pline is clamped to VDD, so every
+* finger is off whatever the code.
 
 * bit 0, finger weight 1
 xinv_g0_p gain0_b gain0 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -61,12 +62,12 @@ xinv_g0_n gain0_b gain0 vss vss sg13_hv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.
 xpass_g0_n gate_pline gain0 gate_g0 vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xpass_g0_p gate_g0 gain0_b gate_pline vdd sg13_hv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xoff_g0 gate_g0 gain0 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ holds an unselected finger off
-xr_ibl2_0 vdd src_ibl2_0 vss rppd w=2u l=178.8u  $ 23.25 kohm, 1 x 12.9 uA
-xp_ibl2_0 ibl2 gate_g0 src_ibl2_0 src_ibl2_0 sg13_hv_pmos w=25.8u l=0.5u as=7.482p ad=7.482p ps=52.18u pd=52.18u
-xr_ibl3_0 vdd src_ibl3_0 vss rppd w=2u l=178.8u
-xp_ibl3_0 ibl3 gate_g0 src_ibl3_0 src_ibl3_0 sg13_hv_pmos w=25.8u l=0.5u as=7.482p ad=7.482p ps=52.18u pd=52.18u
-xr_ibl4_0 vdd src_ibl4_0 vss rppd w=2u l=178.8u
-xp_ibl4_0 ibl4 gate_g0 src_ibl4_0 src_ibl4_0 sg13_hv_pmos w=25.8u l=0.5u as=7.482p ad=7.482p ps=52.18u pd=52.18u
+xr_ibl2_0 vdd src_ibl2_0 vss rppd w=2u l=357.6u  $ 46.5 kohm, 1 x 6.45 uA
+xp_ibl2_0 ibl2 gate_g0 src_ibl2_0 src_ibl2_0 sg13_hv_pmos w=12.9u l=0.5u as=3.741p ad=3.741p ps=26.38u pd=26.38u
+xr_ibl3_0 vdd src_ibl3_0 vss rppd w=2u l=357.6u
+xp_ibl3_0 ibl3 gate_g0 src_ibl3_0 src_ibl3_0 sg13_hv_pmos w=12.9u l=0.5u as=3.741p ad=3.741p ps=26.38u pd=26.38u
+xr_ibl4_0 vdd src_ibl4_0 vss rppd w=2u l=357.6u
+xp_ibl4_0 ibl4 gate_g0 src_ibl4_0 src_ibl4_0 sg13_hv_pmos w=12.9u l=0.5u as=3.741p ad=3.741p ps=26.38u pd=26.38u
 
 * bit 1, finger weight 2
 xinv_g1_p gain1_b gain1 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -74,12 +75,12 @@ xinv_g1_n gain1_b gain1 vss vss sg13_hv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.
 xpass_g1_n gate_pline gain1 gate_g1 vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xpass_g1_p gate_g1 gain1_b gate_pline vdd sg13_hv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xoff_g1 gate_g1 gain1 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ holds an unselected finger off
-xr_ibl2_1 vdd src_ibl2_1 vss rppd w=2u l=89.4u  $ 11.62 kohm, 2 x 12.9 uA
-xp_ibl2_1 ibl2 gate_g1 src_ibl2_1 src_ibl2_1 sg13_hv_pmos w=51.6u l=0.5u as=14.96p ad=14.96p ps=103.78u pd=103.78u
-xr_ibl3_1 vdd src_ibl3_1 vss rppd w=2u l=89.4u
-xp_ibl3_1 ibl3 gate_g1 src_ibl3_1 src_ibl3_1 sg13_hv_pmos w=51.6u l=0.5u as=14.96p ad=14.96p ps=103.78u pd=103.78u
-xr_ibl4_1 vdd src_ibl4_1 vss rppd w=2u l=89.4u
-xp_ibl4_1 ibl4 gate_g1 src_ibl4_1 src_ibl4_1 sg13_hv_pmos w=51.6u l=0.5u as=14.96p ad=14.96p ps=103.78u pd=103.78u
+xr_ibl2_1 vdd src_ibl2_1 vss rppd w=2u l=178.8u  $ 23.25 kohm, 2 x 6.45 uA
+xp_ibl2_1 ibl2 gate_g1 src_ibl2_1 src_ibl2_1 sg13_hv_pmos w=25.8u l=0.5u as=7.482p ad=7.482p ps=52.18u pd=52.18u
+xr_ibl3_1 vdd src_ibl3_1 vss rppd w=2u l=178.8u
+xp_ibl3_1 ibl3 gate_g1 src_ibl3_1 src_ibl3_1 sg13_hv_pmos w=25.8u l=0.5u as=7.482p ad=7.482p ps=52.18u pd=52.18u
+xr_ibl4_1 vdd src_ibl4_1 vss rppd w=2u l=178.8u
+xp_ibl4_1 ibl4 gate_g1 src_ibl4_1 src_ibl4_1 sg13_hv_pmos w=25.8u l=0.5u as=7.482p ad=7.482p ps=52.18u pd=52.18u
 
 * bit 2, finger weight 4
 xinv_g2_p gain2_b gain2 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -87,12 +88,12 @@ xinv_g2_n gain2_b gain2 vss vss sg13_hv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.
 xpass_g2_n gate_pline gain2 gate_g2 vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xpass_g2_p gate_g2 gain2_b gate_pline vdd sg13_hv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xoff_g2 gate_g2 gain2 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ holds an unselected finger off
-xr_ibl2_2 vdd src_ibl2_2 vss rppd w=2u l=44.7u  $ 5.812 kohm, 4 x 12.9 uA
-xp_ibl2_2 ibl2 gate_g2 src_ibl2_2 src_ibl2_2 sg13_hv_pmos w=103.2u l=0.5u as=29.93p ad=29.93p ps=206.98u pd=206.98u
-xr_ibl3_2 vdd src_ibl3_2 vss rppd w=2u l=44.7u
-xp_ibl3_2 ibl3 gate_g2 src_ibl3_2 src_ibl3_2 sg13_hv_pmos w=103.2u l=0.5u as=29.93p ad=29.93p ps=206.98u pd=206.98u
-xr_ibl4_2 vdd src_ibl4_2 vss rppd w=2u l=44.7u
-xp_ibl4_2 ibl4 gate_g2 src_ibl4_2 src_ibl4_2 sg13_hv_pmos w=103.2u l=0.5u as=29.93p ad=29.93p ps=206.98u pd=206.98u
+xr_ibl2_2 vdd src_ibl2_2 vss rppd w=2u l=89.4u  $ 11.62 kohm, 4 x 6.45 uA
+xp_ibl2_2 ibl2 gate_g2 src_ibl2_2 src_ibl2_2 sg13_hv_pmos w=51.6u l=0.5u as=14.96p ad=14.96p ps=103.78u pd=103.78u
+xr_ibl3_2 vdd src_ibl3_2 vss rppd w=2u l=89.4u
+xp_ibl3_2 ibl3 gate_g2 src_ibl3_2 src_ibl3_2 sg13_hv_pmos w=51.6u l=0.5u as=14.96p ad=14.96p ps=103.78u pd=103.78u
+xr_ibl4_2 vdd src_ibl4_2 vss rppd w=2u l=89.4u
+xp_ibl4_2 ibl4 gate_g2 src_ibl4_2 src_ibl4_2 sg13_hv_pmos w=51.6u l=0.5u as=14.96p ad=14.96p ps=103.78u pd=103.78u
 
 * bit 3, finger weight 8
 xinv_g3_p gain3_b gain3 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -100,12 +101,12 @@ xinv_g3_n gain3_b gain3 vss vss sg13_hv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.
 xpass_g3_n gate_pline gain3 gate_g3 vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xpass_g3_p gate_g3 gain3_b gate_pline vdd sg13_hv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xoff_g3 gate_g3 gain3 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ holds an unselected finger off
-xr_ibl2_3 vdd src_ibl2_3 vss rppd w=2u l=22.35u  $ 2.906 kohm, 8 x 12.9 uA
-xp_ibl2_3 ibl2 gate_g3 src_ibl2_3 src_ibl2_3 sg13_hv_pmos w=206.4u l=0.5u as=59.86p ad=59.86p ps=413.38u pd=413.38u
-xr_ibl3_3 vdd src_ibl3_3 vss rppd w=2u l=22.35u
-xp_ibl3_3 ibl3 gate_g3 src_ibl3_3 src_ibl3_3 sg13_hv_pmos w=206.4u l=0.5u as=59.86p ad=59.86p ps=413.38u pd=413.38u
-xr_ibl4_3 vdd src_ibl4_3 vss rppd w=2u l=22.35u
-xp_ibl4_3 ibl4 gate_g3 src_ibl4_3 src_ibl4_3 sg13_hv_pmos w=206.4u l=0.5u as=59.86p ad=59.86p ps=413.38u pd=413.38u
+xr_ibl2_3 vdd src_ibl2_3 vss rppd w=2u l=44.7u  $ 5.812 kohm, 8 x 6.45 uA
+xp_ibl2_3 ibl2 gate_g3 src_ibl2_3 src_ibl2_3 sg13_hv_pmos w=103.2u l=0.5u as=29.93p ad=29.93p ps=206.98u pd=206.98u
+xr_ibl3_3 vdd src_ibl3_3 vss rppd w=2u l=44.7u
+xp_ibl3_3 ibl3 gate_g3 src_ibl3_3 src_ibl3_3 sg13_hv_pmos w=103.2u l=0.5u as=29.93p ad=29.93p ps=206.98u pd=206.98u
+xr_ibl4_3 vdd src_ibl4_3 vss rppd w=2u l=44.7u
+xp_ibl4_3 ibl4 gate_g3 src_ibl4_3 src_ibl4_3 sg13_hv_pmos w=103.2u l=0.5u as=29.93p ad=29.93p ps=206.98u pd=206.98u
 
 * bit 4, finger weight 16
 xinv_g4_p gain4_b gain4 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -113,12 +114,26 @@ xinv_g4_n gain4_b gain4 vss vss sg13_hv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.
 xpass_g4_n gate_pline gain4 gate_g4 vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xpass_g4_p gate_g4 gain4_b gate_pline vdd sg13_hv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xoff_g4 gate_g4 gain4 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ holds an unselected finger off
-xr_ibl2_4 vdd src_ibl2_4 vss rppd w=2u l=11.18u  $ 1.453 kohm, 16 x 12.9 uA
-xp_ibl2_4 ibl2 gate_g4 src_ibl2_4 src_ibl2_4 sg13_hv_pmos w=412.8u l=0.5u as=119.7p ad=119.7p ps=826.18u pd=826.18u
-xr_ibl3_4 vdd src_ibl3_4 vss rppd w=2u l=11.18u
-xp_ibl3_4 ibl3 gate_g4 src_ibl3_4 src_ibl3_4 sg13_hv_pmos w=412.8u l=0.5u as=119.7p ad=119.7p ps=826.18u pd=826.18u
-xr_ibl4_4 vdd src_ibl4_4 vss rppd w=2u l=11.18u
-xp_ibl4_4 ibl4 gate_g4 src_ibl4_4 src_ibl4_4 sg13_hv_pmos w=412.8u l=0.5u as=119.7p ad=119.7p ps=826.18u pd=826.18u
+xr_ibl2_4 vdd src_ibl2_4 vss rppd w=2u l=22.35u  $ 2.906 kohm, 16 x 6.45 uA
+xp_ibl2_4 ibl2 gate_g4 src_ibl2_4 src_ibl2_4 sg13_hv_pmos w=206.4u l=0.5u as=59.86p ad=59.86p ps=413.38u pd=413.38u
+xr_ibl3_4 vdd src_ibl3_4 vss rppd w=2u l=22.35u
+xp_ibl3_4 ibl3 gate_g4 src_ibl3_4 src_ibl3_4 sg13_hv_pmos w=206.4u l=0.5u as=59.86p ad=59.86p ps=413.38u pd=413.38u
+xr_ibl4_4 vdd src_ibl4_4 vss rppd w=2u l=22.35u
+xp_ibl4_4 ibl4 gate_g4 src_ibl4_4 src_ibl4_4 sg13_hv_pmos w=206.4u l=0.5u as=59.86p ad=59.86p ps=413.38u pd=413.38u
+
+* bit 5, finger weight 32
+xinv_g5_p gain5_b gain5 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xinv_g5_n gain5_b gain5 vss vss sg13_hv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xpass_g5_n gate_pline gain5 gate_g5 vss sg13_hv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpass_g5_p gate_g5 gain5_b gate_pline vdd sg13_hv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xoff_g5 gate_g5 gain5 vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ holds an unselected finger off
+xr_ibl2_5 vdd src_ibl2_5 vss rppd w=2u l=11.18u  $ 1.453 kohm, 32 x 6.45 uA
+xp_ibl2_5 ibl2 gate_g5 src_ibl2_5 src_ibl2_5 sg13_hv_pmos w=412.8u l=0.5u as=119.7p ad=119.7p ps=826.18u pd=826.18u
+xr_ibl3_5 vdd src_ibl3_5 vss rppd w=2u l=11.18u
+xp_ibl3_5 ibl3 gate_g5 src_ibl3_5 src_ibl3_5 sg13_hv_pmos w=412.8u l=0.5u as=119.7p ad=119.7p ps=826.18u pd=826.18u
+xr_ibl4_5 vdd src_ibl4_5 vss rppd w=2u l=11.18u
+xp_ibl4_5 ibl4 gate_g5 src_ibl4_5 src_ibl4_5 sg13_hv_pmos w=412.8u l=0.5u as=119.7p ad=119.7p ps=826.18u pd=826.18u
+
 * VCAS
 * The cascode bases sit at VDD through one switch. Any drop that a resistor set would follow
 * the kit's resistor corner, and the CE devices would lose about 0.1 V of VCE at the low end,

@@ -3,7 +3,7 @@
 * balun windings, also used by the wake benches that build the pixel from its blocks
 .param balun_lp=174p balun_ls=13.3p
 
-.subckt pixel rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd vss
+.subckt pixel rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 gain5 vdd vss
 
 xlna rfin rfout ibl1 ibl2 ibl3 ibl4 vcas vdd vss lna
 
@@ -17,7 +17,7 @@ xbal rfout vss inp inn vbdet balun lp={balun_lp} ls={balun_ls} k=0.7
 
 xroutes inp inn vss inp_c inn_c vssdet core_routes
 
-xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 gain1 gain2 gain3 gain4 vdd vss core
+xcore inp_c inn_c vbdet vssdet vop von ibl1 ibl2 ibl3 ibl4 vcas iref pd gain0 gain1 gain2 gain3 gain4 gain5 vdd vss core
 
 .ends pixel
 

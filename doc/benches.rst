@@ -30,9 +30,11 @@ figures with the code in ``ustpixel/``.
        (``noise_pdel_nw``)
    * - loopstep
      - 3 us with no RF, the pixel built from its blocks as in wake, 4 uA more into each of
-       IBL1 to IBL4 at 2 us with a 1 ns edge
-     - each stage current's overshoot past the step's own size and its 5% settling time,
-       ``overshoot_pct`` the largest (row ``bias_loop_overshoot``, at most 40%)
+       IBL1 to IBL4 at 2 us with a 1 ns edge; run at the floor code and then at the corner's
+       own
+     - each stage current's overshoot past the step's own size and its 5% settling time at
+       each code (``overshoot_floor_pct1`` and ``settle_floor_ns1`` for the floor code),
+       ``overshoot_pct`` the largest of both codes (row ``bias_loop_overshoot``, at most 40%)
    * - lnatran
      - 2 ns CW transient of the whole pixel at -80 dBm, trapezoidal at 0.25 ps and at the
        pre-warped carrier, against .ac at 140 GHz
@@ -53,18 +55,19 @@ figures with the code in ``ustpixel/``.
    * - calib
      - .ac of the balun's load from its own input, then .ac and .noise of the whole pixel
        (60 points from 5 to 300 GHz, source at the die's temperature) at every gain code from
-       31 down to 0, then, at the table's code and under KLU, the video gain at 10 kHz and a
+       63 down to 0, then, at the table's code and under KLU, the video gain at 10 kHz and a
        14 ns transient with 1 uW at 140 GHz into the balun primary
      - ``code_rule``, the code that the calibration rule picks, ``code_table`` and
        ``table_error``, ``rdv_kvw``, ``rise_mv`` and ``rise_above_mv``, the LNA's gain at the
-       code and at code 31, and its largest gain step between neighbouring codes from code 10
-       up, or from the code picked where that is lower (``gain_step_max_db``,
+       code, at code 63 and at the floor code (``code_floor``, which the deck prints from the
+       fixture), and its largest gain step between neighbouring codes from the floor code up,
+       or from the code picked where that is lower (``gain_step_max_db``,
        ``gain_step_from_code``)
    * - wake
      - PD high for 2 us, falling edge at 2 us, no RF, to 5 us, with the pixel built from its
        blocks and a 0 V ammeter in each of IBL1 to IBL4, the detector's emitter return and the
        core's supply, and each LNA stage's own current read in its collector coil; run at the
-       table's lowest code and then at the corner's own
+       floor code and then at the corner's own
      - ``wakeup_ns``, the slower of ``wakeup_code_ns`` and ``wakeup_lowest_ns``, each branch's
        1% time, ``power_mw``, ``det_vce_v`` (the pairs' collectors over their emitter return),
        ``casc_vds_v``, ``vcdet_v``, ``detp_v``, the video tails' headroom, the settled line
@@ -74,7 +77,7 @@ figures with the code in ``ustpixel/``.
        balun's secondary as the DC path of the detector bases, at both codes as in wake
      - ``wakeup_ns`` and each branch's 1% time
    * - pdown
-     - active, PD rising at 0.1 us, to 2.1 us, once at code 31 and once at code 0, so that
+     - active, PD rising at 0.1 us, to 2.1 us, once at code 63 and once at code 0, so that
        every bit's switches are seen in both states
      - ``ipd_na`` (2.1 us, the larger of the two codes) and ``ipd_1us_na`` (1.1 us, code 0),
        VDD plus IREF pin current, ``ipd_all_na`` and ``ipd_none_na``, and the clamped mirror
@@ -96,9 +99,12 @@ figures with the code in ``ustpixel/``.
        detector and video changes, the video input at the largest power
        (``video_in_high_mv``), ``headroom_db``, ``det_vce_min_v`` and ``casc_vds_min_v``
    * - kick
-     - 3 ns with no RF, the supply behind 200 pH and 1 ohm, 100 uA for 2 ps into every
-       collector and VCAS at 20 ps
-     - late over early swing at RFOUT, C1, VCAS and VDD (``*_swing_ratio``); no row
+     - 3 ns with no RF, the supply behind 200 pH and 1 ohm, 100 uA for 2 ps at 20 ps into every
+       collector, every CB base, emitter 2 and VCAS, at the table code, the top code and the
+       floor code
+     - late over early ringing at RFOUT, CB1 to CB4 and C2 (``ring_ratio_max`` and the decay
+       time it implies), the settling of VCAS, stage 2's local supply and VDD
+       (``settle_index_max``), each node's figures at each code, and each code's worst
    * - offset
      - 1 us, no RF, one fixed-seed mismatch sample a run, 20 samples at tt, then 0.5 us more
        with 10 uA between the detector outputs for the video gain
@@ -166,6 +172,38 @@ The segments first were 6 ns, with windows from 2 ns in, for the run time. A slo
 detector then carried over from one segment into the next, and on the extracted core slow_hot
 read 0.78 dB, where the signal moves the detector by only 1.5 mV (failure log). With 10 ns
 segments the run takes about 10 minutes a corner with other work on the machine.
+
+Kick
+----
+
+The two-port mu can't see an oscillation inside the LNA, such as a CB base's bypass
+resonating or a loop through the shared supply, so the kick bench strikes the LNA's inner
+nodes with no RF and looks at what is left 2.4 ns later. The supply comes through 200 pH and
+1 ohm of grid, the supply impedance that the datasheet states the pixel tolerates. Each code
+runs for 3 ns, at the table's code, the top code (where the readout's rule starts) and the
+floor code, because a die can meet every code.
+
+At RFOUT, the CB bases and C2 the figure is the peak-to-peak ringing from 2.5 to 3 ns over that
+from 0.1 to 0.6 ns, and a ratio of 2e-3 is a decay time of 0.39 ns (Q about 170 at 140 GHz).
+The slow settling is taken out of each window first, and a straight line is not enough for
+that. A CB base is an RF ground, so its own ringing is a few microvolts, while its isolating
+resistor and bypass settle over about 0.4 ns and the bias network moves it by tens of
+microvolts. With a line, CB1 read 2.7e-3 at fast_cold's code 7 and 0.03 to 0.04 at slow_cold,
+where the LNA rings at neither. We therefore fit a cubic to each 0.1 ns of the window, which
+keeps every tone from 20 GHz up.
+
+VCAS, stage 2's local supply (VLOC2) and VDD settle more slowly, and not as a resonance. Each
+passes when its late ringing is falling (the second half of the late window under half the
+first) or is under 1e-4 of its early ringing. Here each window, and each half, loses a single
+cubic, which keeps every tone from 4 GHz up. ``settle_index_max`` is the lesser of the two
+ratios, each over its bound, worst over the nodes and codes, so under 1 passes.
+
+The late ringing of a sound LNA is a few nV or less, which is close to the simulator's own
+floor. At the default reltol, nV bursts of Newton error on the settled supply ring the grid at
+8 GHz, and with 10 digits in the data one step of rounding at a CB base reads as 1e-3 of its
+early ringing. The deck therefore runs at reltol 1e-4 (about 30% slower) and writes 15 digits.
+The last point of each transient follows a short step, after which the trapezoidal rule puts a
+one-point error of up to 1 uV on VCAS, so the runs end 20 ps after the late window.
 
 Run cost
 --------

@@ -8,7 +8,7 @@ npn13G2 cascode LNA feeds a lumped balun, a differential npn13G2 square-law dete
 identical dummy pair as its reference, and a resistively loaded video amplifier of about 10 MHz.
 A bias block takes its reference current from the readout and shuts the whole pixel off,
 reference included, while PD is high. Stages 2 to 4 of the LNA run at a current that the
-readout sets with a five-bit code, which its calibration picks for each die so that the LNA's
+readout sets with a six-bit code, which its calibration picks for each die so that the LNA's
 own noise cannot saturate the detector and the video amplifier. The pixel has no logic and no
 clock.
 
@@ -39,10 +39,10 @@ Pins
    * - IREF
      - input
      - 100 uA reference current sourced into the pin by the readout, opened in power-down
-   * - GAIN[4:0]
+   * - GAIN[5:0]
      - input
-     - gain code of LNA stages 2 to 4, static VDD-level CMOS; code 31 is full gain, codes 0
-       to 2 leave stages 2 to 4 off; ignored in power-down
+     - gain code of LNA stages 2 to 4, static VDD-level CMOS; code 63 is full gain, code 0
+       leaves stages 2 to 4 off; ignored in power-down
    * - VDD
      - supply
      - 1.9 to 2.1 V
@@ -103,15 +103,15 @@ load, faster than the corner of that noise, would remove it as it removes the de
 Gain calibration
 ----------------
 
-Each line of stages 2 to 4 carries the code times 12.9 uA from the bias block, 400 uA at code
-31, and a loop holds each stage's current at its line's current times the ratio of two rppd
-resistors, about 15.4 (6.3 mA at code 31), whatever the resistor corner and temperature. The
+Each line of stages 2 to 4 carries the code times 6.45 uA from the bias block, 406 uA at code
+63, and a loop holds each stage's current at its line's current times the ratio of two rppd
+resistors, about 15.4 (6.3 mA at code 63), whatever the resistor corner and temperature. The
 LNA's gain falls with the code,
 and so does the noise power that the LNA puts on the balun, which moves VOP - VON although no
 RF is applied. The readout picks the code for each die by this rule:
 
 1. With the antenna at the die's temperature and PD low, set code 0 and read VOP - VON.
-2. From code 31 downward, set each code and read VOP - VON again.
+2. From code 63 downward, set each code and read VOP - VON again.
 3. Keep the highest code at which VOP - VON has risen by at most V_cal = 100 mV over the
    reading at code 0.
 
@@ -370,7 +370,7 @@ and the detector cascodes, and were not made again. Each names its command at it
 
 .. figure:: core_layout.png
 
-   The drawn core, 952.2 x 703.4 um (0.670 mm2): the detector array, its IBDET mirror and
+   The drawn core, 953.8 x 704.2 um (0.672 mm2): the detector array, its IBDET mirror and
    reference, the loads and the detector cascodes are common-centroid (doc/layout.rst). A pixel
    that tiles at half a wavelength (1.07 mm at 140 GHz) has about 1.14 mm2 for the core, the LNA,
    the balun and the antenna, so the core takes about 59% of it.

@@ -644,6 +644,91 @@ P1 to P5 belong to the calibration mode, which is not built yet.
      - Hold it within 0.5 dB of the antenna state's, scaled by T_die / 290 K.
      - Open: ``reference-load-switch``.
 
+Review of the passive-corner landing
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - W1
+     - Every LNA bypass was the ideal cap_cmim. Drawn as cap_rfcmim, one 23 um plate on each CB
+       base made the LNA oscillate after a kick at tt and fast_cold, and the emitters' 5 pF as a
+       2 x 2 array cost 1.35 to 2.8 dB. The lna bench's VDD was ideal.
+     - Every RF ground is now the kit's RF capacitor in its drawn form: four 11.5 um plates on
+       each CB base, sixteen 14 um plates on each emitter (4.8 pF at about 0.6 pH, with a 0.5 pH
+       feed grid as a wire load), four 14 um plates on each stage's local supply, each plate on
+       its own feed. The VDD strap between stage taps carries 60 pH and 0.17 ohm, and each tap
+       feeds its local bypass through 3 ohm. The CB bases are fed from the local supply through
+       190 ohm. The loop and each array are one subcircuit, instantiated per stage. A direct
+       emitter ground with the current sensed on the supply feed was built and dropped
+       (``records/attempts/rf_grounds_1.txt`` to ``_4.txt``).
+     - CI: lna at every corner, kick at every corner (own rows ``lna_ringing`` and
+       ``lna_supply_settling``). Met; figures in the README's results.
+   * - W2
+     - The two-port mu cannot see an internal oscillation, and the kick bench had no row.
+     - The kick bench strikes every collector and CB base, stage 2's emitter and VCAS through
+       the bench's 200 pH and 1 ohm supply grid at the table code, code 63 and the floor code,
+       and its own rows judge the RF nodes' late ringing (each window's slow settling taken out)
+       and the supply nodes' settling. The locked mu row is unchanged.
+     - CI: kick at every corner. The slip first planned for it, one CB base's bypass drawn as a
+       single plate, is absorbed by this LNA (2.6e-6 at tt), so the planted fault is the local
+       bypasses tied to the VDD strap without their decoupling resistors (0.098 at fast_cold).
+       Met.
+   * - W3
+     - The LNA's gain noise is not counted.
+     - Belongs to the gain-noise work, which follows this revision.
+     - Open (``lna-gain-fluctuation``).
+   * - W4
+     - At a held-out die the rule picked a code whose step to the next was 3.7 dB.
+     - A sixth gain bit (GAIN[5:0], code x 6.45 uA a line) and a floor code, 11, the lowest
+       that the rule may return, where fast_cold's 140 GHz gain reaches 26 dB. ``gain_step``
+       covers every step from the floor code up.
+     - CI: calib at every corner. Met.
+   * - W5
+     - CI's whole run took 208 CPU-minutes.
+     - Belongs to the gain-noise and run-time work, which follows this revision.
+     - Open (``ci-time``).
+
+Review of the RF-grounds and gain-noise plan
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - Y1
+     - Stability was judged only at the table code; fast_cold oscillated at code 31 through the
+       bench's supply grid.
+     - The kick bench runs the table code, code 63 and the floor code through the 200 pH and
+       1 ohm grid, which the datasheet states as the supply impedance the pixel tolerates. Each
+       tap is decoupled by 3 ohm. The lna bench prints mu at code 63 as well
+       (``mu_top_min``).
+     - CI: kick and lna at every corner. Met.
+   * - Y3
+     - A tenth of the early swing passes a ringing with Q near 460, and a collector's swing
+       carries the supply's slow settling.
+     - RF nodes at most 2e-3 of their early ringing after each window's slow settling is taken
+       out (a decay time under about 0.39 ns); VCAS and the supplies falling or under 1e-4.
+       The kicks are 1 mA for 2 ps, so that every early swing stands far above the transient's
+       tolerance.
+     - CI: ``lna_ringing``, ``lna_supply_settling``. Met.
+   * - Y4
+     - Codes under 7 woke slowly, because each loop slewed from a current that falls with the
+       code.
+     - Each loop's comparator takes a Widlar copy of its line, 5 to 12 uA from code 1 up and
+       nothing at code 0, so its slew hardly falls with the code. wake, core_wake and loopstep
+       run at the floor code as well as the corner's code.
+     - CI: wake, core_wake, loopstep at both codes. Met.
+
 Findings of this revision's own runs
 ------------------------------------
 
@@ -672,9 +757,8 @@ these. Each stands in the open list.
        noise rise (up to 98 mV at tt's code); .noise does not see it.
      - Not analysed (``lna-gain-fluctuation``).
    * - X4
-     - The LNA's emitter, CB-base and supply bypasses are the ideal cap_cmim at 140 GHz; one
-       cap_rfcmim plate on a CB base gave the stage regenerative gain in a trial run.
-     - Open (``lna-bypass-inductance``), with the LNA's own layout.
+     - The LNA's emitter, CB-base and supply bypasses were the ideal cap_cmim at 140 GHz.
+     - Drawn as the kit's RF capacitor (W1).
    * - X5
      - At tt's code 25 the -60 dBm test signal delivers 33 uW and moves the video input by
        0.30 V on the noise stand-in, two thirds of the video amplifier's linear 0.45 V

@@ -462,3 +462,51 @@ faults): sign-off caught it, but by 0.02 dB, so any later change to the matches 
 through. The fault is now the two coils' values swapped between their lines, which detunes the
 second stage low and the output match high and leaves 21.8 dB at slow_hot (``signoff sim`` lna
 on the patched tree).
+
+Stage currents sensed on the supply feed
+----------------------------------------
+
+The first LNA on drawn RF grounds took every CE emitter straight to the ground mesh and sensed
+each stage's current on a one-unit rppd resistor between its VDD tap and its local bypass, with
+a common-gate pMOS pair comparing that drop with the line's drop on 13 units from the same tap
+(``records/attempts/rf_grounds_1.txt`` to ``_4.txt``). Its RF side worked (27.7 and 28.2 dB at
+the two slow_hot corners), but its loop did not. The pair's first 20 x 2 um devices sat at 1.5 V
+of VSG and put their npn sinks into saturation (4.75 mA for 6.2 mA). Without source degeneration
+stage 1 oscillated at fast_cold, 17.8 mA peak to peak, because the undegenerated CE device gives
+the loop three to five times the old loop's gain and its base is current-driven, so the gain
+follows beta. With degeneration the pair's offset from its mirrors' unequal drain voltages was 9
+mV, and the stage current moved 1.3% over the resistor corner. A clamp that held the comparator's
+output near Xm_c's threshold made the wake-up fast but left stages 2 to 4 at 11 mA at code 0 at
+fast_cold, and without it the wake bench took 1373 ns at slow_hot's floor code, over the 1 us
+row (``signoff sim`` wake, work-tree run). We went back to the emitter resistor and the landed
+loop, and drew each emitter's 5 pF as sixteen 14 um plates (about 0.6 pH), which gave 28.2 and
+28.4 dB at the two slow_hot corners (``signoff sim`` lna, work-tree run).
+
+CB base feed from the local supply
+----------------------------------
+
+Feeding each CB base from its local supply through 70 ohm, so that the base settled quickly after
+a kick, cost 0.4 to 0.7 dB at the slow_hot corners, because the local supply carries the collector
+coil's return current and the low feed let it onto the base. With 190 ohm and four 14 um plates
+on the local supply (2.4 pH against 5.8 pH for two 20 um plates) the gain came back.
+
+Kick below the transient's tolerance
+------------------------------------
+
+The kick bench's first strikes (100 uA for 2 ps) moved a CB base by a few tens of microvolts. The
+late windows of a decaying LNA then sat at the transient's own noise, about 1e-7 V, and read
+3.1e-3 of the early ringing at a collector and 1.7e-4 at VCAS, where the rows allow 2e-3 and
+1e-4 (``signoff sim`` kick at fast_cold and slow_hot, work-tree runs). The strikes are now 1 mA
+for 2 ps, a few millivolts at an RF node, and the same LNA reads 8e-5 and passes the supply row
+at slow_hot.
+
+Planted ringing fault not caught
+--------------------------------
+
+The slip planned for the ringing rows, one CB base's bypass drawn as a single 23 um plate, is
+absorbed by this LNA: 2.6e-6 at tt with its widest feed and 2.5e-7 at tt's code 63 with the kit's
+default 2 um feed, and leaving the bypass out altogether read 1.1e-6 (``signoff sim`` kick on
+patched copies). On the narrow feed at fast_cold the simulator crashed at code 63 instead of
+giving a figure. The planted fault is now the slip that Y1 met: the four local bypasses tied to
+the VDD strap by metal in place of their 3 ohm decoupling resistors, which reads 0.017 at tt and
+0.098 at fast_cold (``signoff sim`` kick on the patched tree).

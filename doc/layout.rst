@@ -49,7 +49,7 @@ described below.
 Fingers are up to 200 um tall in the nMOS row, as tall as the video resistors that share it,
 and up to 175 um in the pMOS row, which keeps the core within its old area now that it holds
 the gain fingers, the cascodes and the VCDET replica. The misc row is about 99 um tall, so its
-gain fingers are cut into up to five fingers and its longer resistors into two pieces. The
+gain fingers are cut into up to five fingers and its longer resistors into up to four pieces. The
 reduced extraction merges each device's fingers again (Reduced extraction below). Resistors longer than a row are cut into series
 segments of the schematic's width, and large MOS devices into parallel units. Sign-off's LVS merges both
 back, so the schematic keeps its values. Every pMOS has its own well with a tie as tall as its
@@ -180,14 +180,17 @@ lands on VDD. LVS catches it.
 Figures
 -------
 
-The core is 952.2 x 703.4 um (0.670 mm2), down from 990.0 x 706.6 um once the VCAS generator
+The core is 953.8 x 704.2 um (0.672 mm2). It was 990.0 x 706.6 um before the VCAS generator
 (its shunt npn, resistor, capacitor, pMOS source and nMOS line) gave way to one 200 um pMOS
-switch from VDD. It holds 91 MOS devices, 68 npn13G2 (12 of them dummies), 58 rppd segments and
-8 MIM capacitors as drawn, and extraction adds 32.6 pF of wiring capacitance in 1186 capacitors
-(``make layout``). In the whole sign-off run of the work tree at commit 927e2dc,
+switch from VDD, and the sixth gain bit added 1.6 x 0.8 um, since its devices fit in the misc
+row, which is narrower than the pMOS row. It holds 99 MOS devices, 68 npn13G2 (12 of them
+dummies), 70 rppd segments and 8 MIM capacitors as drawn, and extraction adds 33.4 pF of wiring
+capacitance in 1370 capacitors (``make layout``). On the work tree with the six-bit code,
 ``signoff run signoff/core.toml`` ended in SIGNOFF PASS: zero DRC errors, an LVS match, the fault
 caught by LVS, and the wake-up row on the extracted netlist at every corner, the slower of the
-corner's gain code and the table's lowest at each corner.
+corner's gain code and the floor code (code 9) at each corner. The floor code is the slower
+everywhere, because the LNA's stage-current loops slew from a line current of 58 uA there. The
+lines themselves settle within 350 ns.
 
 .. list-table::
    :header-rows: 1
@@ -198,9 +201,14 @@ corner's gain code and the table's lowest at each corner.
      - slow_cold
      - fast_cold
    * - ``core_wake.wakeup_ns`` (limit 1000)
-     - 431.2
-     - 454.8
-     - 446.6
+     - 569.4
+     - 736.2
+     - 567.4
+     - 460.4
+   * - ``core_wake.wakeup_code_ns``, at the corner's code
+     - 431.3
+     - 454.6
+     - 446.5
      - 407.5
 
 The core's own configuration keeps the four corners of its locked limits. The wake-up rows of

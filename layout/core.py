@@ -32,7 +32,7 @@ CLEAR = {"inp": 1.2, "inn": 1.2}
 STUB = 0.3
 
 PORTS = ["inp", "inn", "vbdet", "vssdet", "vop", "von", "ibl1", "ibl2", "ibl3", "ibl4", "vcas", "iref", "pd",
-         "gain0", "gain1", "gain2", "gain3", "gain4", "vdd", "vss"]
+         "gain0", "gain1", "gain2", "gain3", "gain4", "gain5", "vdd", "vss"]
 LOCAL = ("inp", "inn", "vssdet")
 
 
@@ -289,8 +289,8 @@ DETECTOR_Q = "BDECABDECA"
 DETECTOR_NETS = {"A": ("colp", "inp"), "B": ("colp", "inn"), "C": ("coln", "vbdet"), "D": ("coln", "vbdet"),
                  "E": ("ibdet", "ibdet")}
 # gain code fingers a bit: pMOS width, its fingers, source resistor length and its segments
-GAIN_FINGERS = [(25.8, 1, 178.8, 2), (51.6, 1, 89.4, 1), (103.2, 2, 44.7, 1), (206.4, 3, 22.35, 1),
-                (412.8, 5, 11.18, 1)]
+GAIN_FINGERS = [(12.9, 1, 357.6, 4), (25.8, 1, 178.8, 2), (51.6, 1, 89.4, 1), (103.2, 2, 44.7, 1),
+                (206.4, 3, 22.35, 1), (412.8, 5, 11.18, 1)]
 # video pair rows, P = xqp (collector VON, base DETN), N = xqn (VOP, DETP), dummies at the ends
 VIDEO_ROWS = ("PNNPPNNP", "NPPNNPPN")
 VIDEO_NETS = {"P": ("von", "detn", "emitp"), "N": ("vop", "detp", "emitn")}
@@ -408,7 +408,7 @@ def floorplan(pcells):
         mos(row, pcells, "p", 8.0, 0.5, 1, f"gate_g{bit}", f"gain{bit}_b", "gate_pline", "vdd")
         mos(row, pcells, "p", 2.0, 0.5, 1, f"gate_g{bit}", f"gain{bit}", "vdd", "vdd")
         for line in (2, 3, 4):
-            ends = ("vdd", f"src_ibl{line}_{bit}") if segments == 2 else (f"src_ibl{line}_{bit}", "vdd")
+            ends = ("vdd", f"src_ibl{line}_{bit}") if segments % 2 == 0 else (f"src_ibl{line}_{bit}", "vdd")
             rppd(row, pcells, 2.0, length, *ends, f"xr_ibl{line}_{bit}", segments)
             mos(row, pcells, "p", width, 0.5, fingers, f"ibl{line}", f"gate_g{bit}", f"src_ibl{line}_{bit}",
                 f"src_ibl{line}_{bit}")

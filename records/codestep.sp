@@ -11,8 +11,8 @@ Vpd pd vss 0
 Xiref ref_out iref_source
 Viref ref_out iref 0
 
-* every gain pin through 200 ohm with a 100 ps edge at 3 us, from code 31 to 0 (down) or 0 to
-* 31 (up); the stages' turn-off ends on the 1 Mohm that holds each loop's output stage off, so
+* every gain pin through 200 ohm with a 100 ps edge at 3 us, from code 63 to 0 (down) or 0 to
+* 63 (up); the stages' turn-off ends on the 1 Mohm that holds each loop's output stage off, so
 * the run goes on to 10 us
 .param step_up = 0
 Vcode drive 0 PWL(0 {step_up > 0 ? 0 : vdd} 3u {step_up > 0 ? 0 : vdd} 3.0001u {step_up > 0 ? vdd : 0})
@@ -21,8 +21,9 @@ Rg1 drive gain1 200
 Rg2 drive gain2 200
 Rg3 drive gain3 200
 Rg4 drive gain4 200
+Rg5 drive gain5 200
 
-Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd vss pixel
+Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 gain5 vdd vss pixel
 Cvop vop vss 1p
 Cvon von vss 1p
 

@@ -9,10 +9,10 @@ Vdd vdd 0 {vdd}
 Vpd pd_drive 0 0
 Rpd pd_drive pd 200
 Xiref iref iref_source
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
+Xgain gain0 gain1 gain2 gain3 gain4 gain5 gain_setting code={gain_code}
 Vrf src 0 dc 0 ac 1
 Rsource src rfin 50
-Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd 0 pixel
+Xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 gain5 vdd 0 pixel
 Cvop vop 0 1p
 Cvon von 0 1p
 Ivideo xpix.xcore.detp xpix.xcore.detn dc 0 ac 0

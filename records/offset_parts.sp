@@ -10,10 +10,10 @@ rrfin rfin vss 50
 vpd pd_drive vss 0
 rpd pd_drive pd 200
 xiref iref iref_source
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
+Xgain gain0 gain1 gain2 gain3 gain4 gain5 gain_setting code={gain_code}
 cvop vop vss 1p
 cvon von vss 1p
-xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd vss pixel
+xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 gain5 vdd vss pixel
 
 .options method=gear reltol=1e-4
 

@@ -10,9 +10,9 @@ Rrf rfin vss 50
 Vpd pd_drive vss PWL(0 0 0.1u 0 0.1001u {vdd})
 Rpd pd_drive pd 200
 Xiref ref_out iref_source
-Xgain gain0 gain1 gain2 gain3 gain4 gain_setting code={gain_code}
+Xgain gain0 gain1 gain2 gain3 gain4 gain5 gain_setting code={gain_code}
 Viref ref_out iref 0
-xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 vdd vss pixel
+xpix rfin vop von pd iref gain0 gain1 gain2 gain3 gain4 gain5 vdd vss pixel
 Cvop vop vss 1p
 Cvon von vss 1p
 

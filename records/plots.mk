@@ -16,9 +16,9 @@ PLOTS_RESP_INPUTS := benches/resp.sp benches/fixture.sp benches/post.py $(wildca
 	layout/*.py ustpixel/*.py) signoff/ustpixel.toml signoff/ustpixel.limits.toml build/gds/core.gds
 plots_resp = $(foreach level,$(2),$(PLOTS_OUT)/resp/$(1)/$(level)dbm/done)
 
-.PHONY: plots plot-lna plot-calib plot-noise plot-wake plot-power
+.PHONY: plots plot-lna plot-calib plot-noise plot-wake plot-power plot-kick
 
-plots: plot-lna plot-calib plot-noise plot-wake plot-power
+plots: plot-lna plot-calib plot-noise plot-wake plot-power plot-kick
 
 build/gds/core.gds: layout/core.py layout/pcells.py | setup
 	$(PYTHON) layout/core.py
@@ -33,6 +33,7 @@ PLOTS_LNA_RUN := signoff sim $(CONFIG) lna --corner $(PLOTS_CORNER_LIST)
 PLOTS_CALIB_RUN := signoff sim $(CONFIG) calib --corner $(PLOTS_CORNER_LIST)
 PLOTS_NOISE_RUN := signoff sim $(PLOTS) noisespec --corner $(PLOTS_CORNER_LIST)
 PLOTS_WAKE_RUN := signoff sim $(CONFIG) wake --corner tt
+PLOTS_KICK_RUN := signoff sim $(CONFIG) kick --corner fast_cold
 
 plot-lna: setup build/gds/core.gds
 	-$(PLOTS_LNA_RUN) -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/lna
@@ -46,6 +47,10 @@ plot-noise: setup build/gds/core.gds $(foreach corner,$(PLOTS_CORNERS),$(call pl
 	-$(PLOTS_NOISE_RUN) -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/noise
 	$(PLOTS_TOOL) noise $(PLOTS_OUT)/noise --resp $(PLOTS_OUT)/resp --out doc/plots/noise_nep.png \
 		--command "$(PLOTS_NOISE_RUN); signoff sim $(CONFIG) resp --corner CORNER --at prf_dbm=-60, one run a corner"
+
+plot-kick: setup build/gds/core.gds
+	-$(PLOTS_KICK_RUN) --out $(PLOTS_OUT)/kick
+	$(PLOTS_TOOL) kick $(PLOTS_OUT)/kick --out doc/plots/kick_fast_cold.png --command "$(PLOTS_KICK_RUN)"
 
 plot-wake: setup build/gds/core.gds
 	-$(PLOTS_WAKE_RUN) --out $(PLOTS_OUT)/wake

@@ -96,7 +96,7 @@ fault-model: setup
 SIGNOFF_CORNERS := tt,slow_hot,slow_hot_low_rc,slow_cold,fast_cold
 PASSIVES := records/passives.toml
 
-# VOP - VON and the supply after the largest gain-code step, code 31 to 0 and 0 to 31, at every
+# VOP - VON and the supply after the largest gain-code step, code 63 to 0 and 0 to 63, at every
 # sign-off corner
 codestep: setup
 	-signoff sim $(RECORDS) codestep --corner $(SIGNOFF_CORNERS) -j $(RECORDS_JOBS) --out $(RECORDS_OUT)/codestep_down

@@ -7,8 +7,11 @@ from ustpixel import calibration
 from ustpixel.measure import MeasureError
 
 
+CODES = range(calibration.TOP_CODE + 1)
+
+
 def powers_from(law):
-    return {code: law(code) for code in range(32)}
+    return {code: law(code) for code in CODES}
 
 
 def test_known_answer():
@@ -20,13 +23,13 @@ def test_known_answer():
 
 def test_top_code_when_quiet():
     powers = powers_from(lambda code: 1e-9 * code)
-    assert calibration.pick(powers, 7e3) == 31
+    assert calibration.pick(powers, 7e3) == 63
 
 
 def test_order_of_entry_does_not_matter():
     law = lambda code: 2e-9 * math.exp(code / 3)  # noqa: E731
-    forward = {code: law(code) for code in range(32)}
-    backward = {code: law(code) for code in reversed(range(32))}
+    forward = {code: law(code) for code in CODES}
+    backward = {code: law(code) for code in reversed(CODES)}
     assert calibration.pick(forward, 26e3) == calibration.pick(backward, 26e3) == 22
 
 
@@ -66,7 +69,7 @@ def test_garbled_responsivity_fails(bad):
 
 def test_code_out_of_range_fails():
     powers = powers_from(lambda code: code * 1e-6)
-    powers[32] = 1e-3
+    powers[64] = 1e-3
     with pytest.raises(MeasureError):
         calibration.pick(powers, 10e3)
 

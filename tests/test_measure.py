@@ -287,18 +287,130 @@ def test_noise_power_refuses_nonsense(case):
         measure.noise_power(frequency, noise, conductance)
 
 
-@pytest.mark.parametrize("rate", [-2e9, 2e9])
-def test_swing_ratio_tells_decay_from_growth(rate):
-    time = np.linspace(0, 3e-9, 12001)
-    signal = np.exp(rate * time) * np.sin(2 * np.pi * 50e9 * time)
-    ratio = measure.swing_ratio(time, signal, (0.1e-9, 0.6e-9), (2.5e-9, 3e-9))
+# ringing after a kick
+
+KICK_TIME = np.arange(0, 3e-9 + 1e-16, 0.25e-12)
+EARLY, LATE = (0.1e-9, 0.6e-9), (2.5e-9, 3e-9)
+
+
+def _ring(rate, amplitude=10e-3, frequency=140e9):
+    # 2.4 ns is exactly 336 periods, so the late window is the early one scaled
+    return amplitude * np.exp(rate * KICK_TIME) * np.sin(2 * np.pi * frequency * KICK_TIME)
+
+
+@pytest.mark.parametrize("rate", [-1 / 0.39e-9, 2e9])
+def test_ringing_ratio_of_a_ring_on_a_slow_settling(rate):
+    settling = 0.2 + 30e-3 * np.exp(-KICK_TIME / 20e-9) + 1e6 * KICK_TIME
+    signal = settling + _ring(rate)
+    ratio = measure.ringing_ratio(KICK_TIME, signal, EARLY, LATE)
     assert ratio == pytest.approx(math.exp(rate * 2.4e-9), rel=0.05)
 
 
-def test_swing_ratio_refuses_an_empty_window():
-    time = np.linspace(0, 1e-9, 100)
+def test_ringing_ratio_takes_out_an_rc_settling():
+    # a CB base: its RC settling of 0.45 ns under a short ring, which a straight line leaves
+    signal = 0.8 + 30e-6 * np.exp(-KICK_TIME / 0.45e-9) + _ring(-1 / 0.05e-9, amplitude=10e-6)
+    swings = []
+    for start, stop in (EARLY, LATE):
+        inside = (KICK_TIME >= start) & (KICK_TIME <= stop)
+        scaled = (KICK_TIME[inside] - start) * 1e9
+        swings.append(np.ptp(signal[inside] - np.polyval(np.polyfit(scaled, signal[inside], 1), scaled)))
+    assert swings[1] / swings[0] > 2e-3
+    assert measure.ringing_ratio(KICK_TIME, signal, EARLY, LATE) < 1e-4
+
+
+def test_ringing_ratio_in_pieces_takes_out_a_slow_wave():
+    # a CB base at slow_cold: 30 uV of the bias network's 0.4 GHz swing under a few uV of ring
+    signal = 0.8 + 30e-6 * np.sin(2 * np.pi * 0.4e9 * KICK_TIME) + _ring(-1 / 0.1e-9, amplitude=20e-6)
+    assert measure.ringing_ratio(KICK_TIME, signal, EARLY, LATE) > 2e-3
+    assert measure.ringing_ratio(KICK_TIME, signal, EARLY, LATE, 0.1e-9) < 2e-4
+
+
+@pytest.mark.parametrize("frequency", [44e9, 140e9])
+def test_ringing_ratio_in_pieces_keeps_the_ring(frequency):
+    decay = 0.39e-9
+    signal = 1e-3 * np.exp(-KICK_TIME / decay) * np.sin(2 * np.pi * frequency * KICK_TIME)
+    ratio = measure.ringing_ratio(KICK_TIME, signal, EARLY, LATE, 0.1e-9)
+    assert ratio == pytest.approx(math.exp(-2.4e-9 / decay), rel=0.15)
+
+
+def test_ringing_ratio_tells_a_decay_time_from_its_double():
+    short = measure.ringing_ratio(KICK_TIME, _ring(-1 / 0.39e-9), EARLY, LATE)
+    long = measure.ringing_ratio(KICK_TIME, _ring(-1 / 0.78e-9), EARLY, LATE)
+    assert short < 2e-3 * 1.1
+    assert long > 2e-3 * 10
+
+
+def test_ringing_of_uneven_steps():
+    # the solver's short steps at the strike must not tilt the fitted cubic
+    time = np.concatenate([np.arange(0, 0.3e-9, 0.01e-12), np.arange(0.3e-9, 3e-9 + 1e-16, 0.25e-12)])
+    signal = 1e6 * time + 1e-3 * np.sin(2 * np.pi * 140e9 * time)
+    even = 1e6 * KICK_TIME + 1e-3 * np.sin(2 * np.pi * 140e9 * KICK_TIME)
+    assert measure.ringing_swing(time, signal, *EARLY) == pytest.approx(measure.ringing_swing(KICK_TIME, even, *EARLY), rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["window outside", "not finite", "unequal", "falling time", "still"])
+def test_ringing_refuses_bad_data(case):
+    time, signal = KICK_TIME.copy(), _ring(-1e9)
+    late = LATE
+    if case == "window outside":
+        late = (2.5e-9, 3.5e-9)
+    elif case == "not finite":
+        signal[5000] = np.nan
+    elif case == "unequal":
+        signal = signal[:-1]
+    elif case == "falling time":
+        time = time[::-1]
+    else:
+        signal = np.full_like(time, 0.7)
     with pytest.raises(measure.MeasureError):
-        measure.swing_ratio(time, np.sin(time * 1e11), (0.1e-9, 0.6e-9), (2.5e-9, 3e-9))
+        measure.ringing_ratio(time, signal, EARLY, late)
+
+
+def test_decay_time_of_the_ringing_bound():
+    assert measure.decay_time(2e-3, 2.4e-9) == pytest.approx(0.3862e-9, rel=1e-3)
+    assert measure.decay_time(0.0, 2.4e-9) == 0
+    for ratio in (1.0, 1.5, -1e-3, math.nan):
+        with pytest.raises(measure.MeasureError):
+            measure.decay_time(ratio, 2.4e-9)
+
+
+def test_settling_index_passes_either_bound():
+    # falling: 0.3 of the first half, though 1e-3 of the early swing
+    assert measure.settling_index(1.0, 1e-3, 1e-3, 0.3e-3) == pytest.approx(0.6)
+    # small: 5e-5 of the early swing, though not falling
+    assert measure.settling_index(1.0, 5e-5, 5e-5, 5e-5) == pytest.approx(0.5)
+    # neither
+    assert measure.settling_index(1.0, 1e-3, 1e-3, 0.9e-3) == pytest.approx(1.8)
+    assert measure.settling_index(1.0, 0.0, 0.0, 0.0) == 0
+
+
+@pytest.mark.parametrize("swings", [(0.0, 1e-3, 1e-3, 1e-3), (1.0, math.nan, 1e-3, 1e-3), (1.0, -1e-3, 1e-3, 1e-3)])
+def test_settling_index_refuses_bad_swings(swings):
+    with pytest.raises(measure.MeasureError):
+        measure.settling_index(*swings)
+
+
+def test_settling_swings_tell_a_slow_settling_from_a_sustained_tone():
+    # 100 uV settling over 9 ns behind a 1 mV strike, about as VCAS does
+    settling = 2.08 - 100e-6 * np.exp(-KICK_TIME / 9e-9) + _ring(-1 / 0.1e-9, amplitude=1e-3)
+    swings = measure.settling_swings(KICK_TIME, settling, EARLY, LATE)
+    assert swings[1] / swings[0] < 1e-4
+    assert measure.settling_index(*swings) < 1
+    tone = 0.2e-6 * np.sin(2 * np.pi * 135e9 * KICK_TIME)
+    swings = measure.settling_swings(KICK_TIME, settling + tone, EARLY, LATE)
+    assert swings[3] / swings[2] == pytest.approx(1, rel=0.1)
+    assert measure.settling_index(*swings) > 1
+
+
+def test_largest_in_both_orders():
+    assert measure.largest({"rfout": 1e-4, "cb2": 3e-3}) == ("cb2", 3e-3)
+    assert measure.largest({"rfout": 3e-3, "cb2": 1e-4}) == ("rfout", 3e-3)
+
+
+@pytest.mark.parametrize("values", [{}, {"rfout": math.nan}, {"rfout": 1e-4, "cb2": "0.7"}, {"rfout": None}])
+def test_largest_refuses_nothing_and_non_numbers(values):
+    with pytest.raises(measure.MeasureError):
+        measure.largest(values)
 
 
 @pytest.mark.parametrize("phase", [0.0, 1.0, 2.5])

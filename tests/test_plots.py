@@ -129,14 +129,14 @@ def test_cell_sources_take_signoffs_heading_of_each_cell(tmp_path):
 
 def _calib_run(folder, skip=()):
     # 1 nW at code 0 and 0.3 uW more a code into a 20 mS load over 5 to 300 GHz, gain 40 dB at
-    # code 31 and 0.5 dB less a code down, which from a 1 V source into 50 ohm is 4 vload^2
+    # code 63 and 0.5 dB less a code down, which from a 1 V source into 50 ohm is 4 vload^2
     frequency = np.linspace(5e9, 300e9, 60)
     zero = np.zeros_like(frequency)
-    for code in range(32):
+    for code in range(64):
         if code in skip:
             continue
         density = np.full_like(frequency, math.sqrt((1e-9 + 0.3e-6 * code) / (295e9 * 20e-3)))
-        vload = np.full_like(frequency, math.sqrt(10 ** ((40 - 0.5 * (31 - code)) / 10) / 4))
+        vload = np.full_like(frequency, math.sqrt(10 ** ((40 - 0.5 * (63 - code)) / 10) / 4))
         _write(folder / f"calib_noise_{code}.txt",
                ["frequency", "output_noise", "conductance", "vload", "vload", "iload", "iload", "vsource", "vsource"],
                np.array([frequency, density, np.full_like(frequency, 20e-3), vload, zero, vload / 50, zero,
@@ -149,7 +149,7 @@ def _calib_run(folder, skip=()):
     carrier = np.sin(2 * np.pi * post.TRANSIENT_CARRIER * time)
     _write(folder / "calib_tran.txt", ["time", "vload", "iload", "vdetector"],
            np.array([time, 0.1 * carrier, 20e-6 * carrier, 10e-3 * (1 - np.exp(-time / 3e-9))]).T)
-    (folder / "run.log").write_text("table_code = 16\n")
+    (folder / "run.log").write_text("table_code = 16\nfloor_code = 9\n")
 
 
 def test_calib_curves_known_answer(tmp_path):
@@ -157,11 +157,11 @@ def test_calib_curves_known_answer(tmp_path):
     _calib_run(tmp_path)
     figures, rise, gain_db = plots.calib_curves(tmp_path)
     assert figures["code_rule"] == 16
-    assert len(rise) == len(gain_db) == 32
+    assert len(rise) == len(gain_db) == 64
     assert rise[0] == 0
-    assert np.array(rise) * 1e3 == pytest.approx(6.0 * np.arange(32), rel=5e-3)
-    assert gain_db[16] == pytest.approx(32.5, abs=1e-6)
-    assert gain_db[31] == pytest.approx(40.0, abs=1e-6)
+    assert np.array(rise) * 1e3 == pytest.approx(6.0 * np.arange(64), rel=5e-3)
+    assert gain_db[16] == pytest.approx(16.5, abs=1e-6)
+    assert gain_db[63] == pytest.approx(40.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("missing", ["calib_noise_3.txt", "calib_tran.txt"])
@@ -174,16 +174,25 @@ def test_calib_curves_refuse_a_missing_file(tmp_path, missing):
 
 
 def test_deck_code_takes_the_decks_own_code_over_the_table(tmp_path):
-    table = ".param gain_code = -1\n.param code_tt = 31 code_slow_hot = 31 code_slow_cold = 31 code_fast_cold = 12\n"
+    table = ".param gain_code = -1\n.param code_tt = 50 code_slow_hot = 63 code_slow_cold = 61 code_fast_cold = 12\n"
     (tmp_path / "run.sp").write_text(table)
     assert plots.deck_code(tmp_path, "fast_cold") == 12
-    assert plots.deck_code(tmp_path, "tt") == 31
-    assert plots.deck_code(tmp_path, "slow_hot_low_rc") == 31
+    assert plots.deck_code(tmp_path, "tt") == 50
+    assert plots.deck_code(tmp_path, "slow_hot_low_rc") == 63
     (tmp_path / "run.sp").write_text(table + ".param gain_code=20\n")
     assert plots.deck_code(tmp_path, "fast_cold") == 20
     (tmp_path / "run.sp").write_text(".param gain_code = -1\n")
     with pytest.raises(measure.MeasureError):
         plots.deck_code(tmp_path, "tt")
+
+
+def test_floor_code_comes_from_the_deck(tmp_path):
+    table = ".param code_tt = 50 code_slow_hot = 63 code_slow_cold = 63 code_fast_cold = 14\n"
+    (tmp_path / "run.sp").write_text(table + ".param code_floor = 9\n")
+    assert plots.floor_code(tmp_path) == 9
+    (tmp_path / "run.sp").write_text(table)
+    with pytest.raises(measure.MeasureError):
+        plots.floor_code(tmp_path)
 
 
 def test_wake_settle_is_timed_from_the_pd_edge(tmp_path):
@@ -204,3 +213,17 @@ def test_spec_minimum_reads_the_limits():
     assert plots.spec_minimum("lna_gain") > 0
     with pytest.raises(measure.MeasureError):
         plots.spec_minimum("no_such_row")
+
+
+def test_kick_codes_in_order(tmp_path):
+    for code in (63, 14, 11):
+        (tmp_path / f"kick_code{code}.txt").write_text("time rfout\n0 0\n")
+    assert list(plots.kick_codes(tmp_path)) == [11, 14, 63]
+
+
+@pytest.mark.parametrize("name", [None, "kick_codeX.txt"])
+def test_kick_codes_refuse_missing_or_garbled(tmp_path, name):
+    if name:
+        (tmp_path / name).write_text("time rfout\n0 0\n")
+    with pytest.raises(measure.MeasureError):
+        plots.kick_codes(tmp_path)

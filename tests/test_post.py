@@ -76,7 +76,7 @@ def test_wake_without_vcas_fails(tmp_path):
         post.wake(tmp_path)
 
 
-def _lna_data(folder, gain, s22, source_temp=85.0):
+def _lna_data(folder, gain, s22, source_temp=85.0, s22_top=None):
     frequency = np.linspace(1e9, 300e9, 300)
     shape = np.exp(-((frequency - 140e9) / 10e9) ** 2)
     # delivered power = gain * available, with a 50 ohm load and a 1 V source
@@ -93,6 +93,12 @@ def _lna_data(folder, gain, s22, source_temp=85.0):
     for value in s:
         columns += [value, zero]
     _write(folder / "lna_sp.txt", ["frequency"] + [name for name in ("S_1_1", "S_1_2", "S_2_1", "S_2_2") for _ in (0, 1)],
+           np.array(columns).T)
+    s[3] = s22 if s22_top is None else s22_top
+    columns = [frequency]
+    for value in s:
+        columns += [value, zero]
+    _write(folder / "lna_sp_top.txt", ["frequency"] + [name for name in ("S_3_3", "S_3_4", "S_4_3", "S_4_4") for _ in (0, 1)],
            np.array(columns).T)
     noise = np.full_like(frequency, np.sqrt(4 * 4 * K * 290 * 50))
     _write(folder / "lna_noise.txt", ["frequency", "input_noise", "output_noise"],
@@ -140,6 +146,23 @@ def test_lna_mu_minimum_found_at_the_low_end_too(tmp_path):
     _lna_data(tmp_path, 1000.0, np.linspace(0.8, 0.2, 300))
     figures = post.lna(tmp_path)
     assert figures["mu_min_freq_ghz"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("worse_on_top", [True, False])
+def test_lna_mu_at_the_top_code_apart(tmp_path, worse_on_top):
+    table, top = (np.full(300, 0.5), np.full(300, 0.8)) if worse_on_top else (np.full(300, 0.8), np.full(300, 0.5))
+    _lna_data(tmp_path, 1000.0, table, s22_top=top)
+    figures = post.lna(tmp_path)
+    assert figures["mu_min"] == pytest.approx(1 / (0.5 if worse_on_top else 0.8), rel=1e-6)
+    assert figures["mu_top_min"] == pytest.approx(1 / (0.8 if worse_on_top else 0.5), rel=1e-6)
+    assert figures["mu_top_band_min"] == pytest.approx(figures["mu_top_min"], rel=1e-6)
+
+
+def test_lna_without_top_code_data_fails(tmp_path):
+    _lna_data(tmp_path, 1000.0, np.full(300, 0.5))
+    (tmp_path / "lna_sp_top.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.lna(tmp_path)
 
 
 def test_lna_without_noise_data_fails(tmp_path):
@@ -292,16 +315,16 @@ def test_transient_carrier_is_the_prewarped_140_ghz_of_the_decks():
     assert [float(value) * 1e9 for value in found] == [pytest.approx(post.TRANSIENT_CARRIER, rel=1e-9)]
 
 
-def _calib_data(folder, table_code=12, codes=range(32)):
+def _calib_data(folder, table_code=12, floor_code="9.000000e+00", codes=range(64)):
     # noise power into a 20 mS load: 1 nW at code 0 and 0.25 uW a code above it, flat over
-    # 5 to 300 GHz; gain 40 dB at code 31, falling 0.5 dB a code
+    # 5 to 300 GHz; gain 40 dB at code 63, falling 0.5 dB a code
     frequency = np.linspace(5e9, 300e9, 60)
     conductance = np.full_like(frequency, 20e-3)
     zero = np.zeros_like(frequency)
     for code in codes:
         power = 1e-9 + 0.25e-6 * code
         density = np.sqrt(power / (295e9 * 20e-3)) * np.ones_like(frequency)
-        gain = 10 ** ((40 - 0.5 * (31 - code)) / 10)
+        gain = 10 ** ((40 - 0.5 * (63 - code)) / 10)
         vload = np.full_like(frequency, math.sqrt(2 * gain / (8 * 50) * 50))
         _write(folder / f"calib_noise_{code}.txt",
                ["frequency", "output_noise", "conductance", "vload", "vload", "iload", "iload", "vsource", "vsource"],
@@ -315,7 +338,7 @@ def _calib_data(folder, table_code=12, codes=range(32)):
     detector = 10e-3 * (1 - np.exp(-time / 3e-9))
     _write(folder / "calib_tran.txt", ["time", "vload", "iload", "vdetector"],
            np.array([time, 0.1 * carrier, 20e-6 * carrier, detector]).T)
-    (folder / "run.log").write_text(f"table_code = {table_code}\n")
+    (folder / "run.log").write_text(f"table_code = {table_code}\nfloor_code = {floor_code}\n")
 
 
 def test_calib_known_answer(tmp_path):
@@ -328,17 +351,65 @@ def test_calib_known_answer(tmp_path):
     assert figures["table_error"] == figures["code_rule"] - 21
     assert figures["gain_top_db"] == pytest.approx(40.0, abs=1e-6)
     assert figures["gain_step_max_db"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["code_floor"] == 9
+    assert figures["gain_step_from_code"] == 9
+    assert figures["gain_floor_db"] == pytest.approx(40 - 0.5 * 54, abs=1e-6)
+
+
+def _scale_gain(folder, code, db):
+    path = folder / f"calib_noise_{code}.txt"
+    names = path.read_text().splitlines()[0].split()
+    data = np.loadtxt(path, skiprows=1)
+    for column in (3, 5):
+        data[:, column] *= 10 ** (db / 20)
+    _write(path, names, data)
+
+
+def test_calib_gain_step_starts_at_the_floor_code(tmp_path):
+    # 6 dB off code 11 makes a step of 6.5 dB from code 11 to 12, which counts only once the
+    # floor code reaches down to 11
+    _calib_data(tmp_path, table_code=20, floor_code="1.200000e+01")
+    _scale_gain(tmp_path, 11, -6.0)
+    figures = post.calib(tmp_path)
+    assert figures["code_floor"] == 12
+    assert figures["gain_step_from_code"] == 12
+    assert figures["gain_floor_db"] == pytest.approx(40 - 0.5 * 51, abs=1e-6)
+    assert figures["gain_step_max_db"] == pytest.approx(0.5, abs=1e-6)
+    (tmp_path / "run.log").write_text("table_code = 20\nfloor_code = 11\n")
+    figures = post.calib(tmp_path)
+    assert figures["gain_step_from_code"] == 11
+    assert figures["gain_step_max_db"] == pytest.approx(6.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("log", ["table_code = 20\n", "table_code = 20\nfloor_code = nine\n",
+                                 "table_code = 20\nfloor_code = 9.4\n", "table_code = 20\nfloor_code = 64\n",
+                                 "table_code = 20\nfloor_code = -1\n",
+                                 "table_code = 20\nfloor_code = 9\nfloor_code = 9\n"])
+def test_calib_without_a_floor_code_fails(tmp_path, capsys, log):
+    _calib_data(tmp_path, table_code=20)
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(measure.MeasureError):
+        post.calib(tmp_path)
+    assert post.main(["calib", "--folder", str(tmp_path)]) == 1
+    assert "floor code" in capsys.readouterr().out
+
+
+def test_calib_without_a_gain_above_the_floor_code_fails(tmp_path):
+    # code 9 is under the pick, so the rule alone would let it pass
+    _calib_data(tmp_path, table_code=20, codes=[code for code in range(64) if code != 9])
+    with pytest.raises(measure.MeasureError):
+        post.calib(tmp_path)
 
 
 def test_calib_without_a_code_fails(tmp_path):
-    _calib_data(tmp_path, codes=[code for code in range(32) if code != 25])
+    _calib_data(tmp_path, codes=[code for code in range(64) if code != 25])
     with pytest.raises(measure.MeasureError):
         post.calib(tmp_path)
 
 
 def test_calib_without_table_code_fails(tmp_path):
     _calib_data(tmp_path)
-    (tmp_path / "run.log").write_text("table_code = twelve\n")
+    (tmp_path / "run.log").write_text("table_code = twelve\nfloor_code = 9\n")
     with pytest.raises(measure.MeasureError):
         post.calib(tmp_path)
 
@@ -475,22 +546,49 @@ def test_chain_without_data_fails(tmp_path):
         post.chain(tmp_path)
 
 
-def test_loopstep_takes_the_worst_stage(tmp_path):
+def _loopstep_data(path, zetas):
     time = np.linspace(1.5e-6, 3e-6, 3001)
     after = np.clip(time - 2e-6, 0, None)
     columns = [time]
-    for zeta in (0.7, 0.3, 0.5, 0.6):
+    for zeta in zetas:
         omega = 2 * np.pi * 20e6
         root = np.sqrt(1 - zeta ** 2)
         shape = 1 - np.exp(-zeta * omega * after) * (np.cos(omega * root * after) + zeta / root * np.sin(omega * root * after))
         columns.append(6e-3 + 40e-6 * np.where(time < 2e-6, 0.0, shape))
-    with open(tmp_path / "loopstep.txt", "w") as handle:
+    with open(path, "w") as handle:
         handle.write("time i_stage1 i_stage2 i_stage3 i_stage4\n")
         for row in zip(*columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def _overshoot(zeta):
+    return 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+
+
+def test_loopstep_takes_the_worst_stage(tmp_path):
+    _loopstep_data(tmp_path / "loopstep_0.txt", (0.7, 0.3, 0.5, 0.6))
+    _loopstep_data(tmp_path / "loopstep_1.txt", (0.7, 0.7, 0.7, 0.7))
     figures = post.loopstep(tmp_path)
-    assert figures["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.3 / np.sqrt(1 - 0.09)), rel=0.02)
+    assert figures["overshoot_pct"] == pytest.approx(_overshoot(0.3), rel=0.02)
     assert figures["overshoot_pct"] == figures["overshoot_pct2"]
+
+
+@pytest.mark.parametrize("worse", ["loopstep_0.txt", "loopstep_1.txt"])
+def test_loopstep_takes_the_worse_code(tmp_path, worse):
+    for name in ("loopstep_0.txt", "loopstep_1.txt"):
+        _loopstep_data(tmp_path / name, (0.7, 0.7, 0.3, 0.7) if name == worse else (0.5, 0.7, 0.7, 0.7))
+    figures = post.loopstep(tmp_path)
+    assert figures["overshoot_pct"] == pytest.approx(_overshoot(0.3), rel=0.02)
+    other = "overshoot_code_pct" if worse.endswith("1.txt") else "overshoot_floor_pct"
+    assert figures[other] == pytest.approx(_overshoot(0.5), rel=0.02)
+    stage = "overshoot_floor_pct3" if worse.endswith("1.txt") else "overshoot_pct3"
+    assert figures[stage] == figures["overshoot_pct"]
+
+
+def test_loopstep_without_the_floor_code_fails(tmp_path):
+    _loopstep_data(tmp_path / "loopstep_0.txt", (0.7, 0.3, 0.5, 0.6))
+    with pytest.raises(measure.MeasureError):
+        post.loopstep(tmp_path)
 
 
 def test_loopstep_without_its_data_fails(tmp_path):
@@ -499,9 +597,9 @@ def test_loopstep_without_its_data_fails(tmp_path):
 
 
 def test_calib_gain_step_reaches_down_to_the_code_picked(tmp_path):
-    # 20 kV/W x 1 uW a code puts the rule on code 4, under STEP_FROM, so the steps from 4 count
+    # 20 kV/W x 1 uW a code puts the rule on code 4, under the floor code, so the steps from 4 count
     _calib_data(tmp_path, table_code=4)
-    for code in range(32):
+    for code in range(64):
         path = tmp_path / f"calib_noise_{code}.txt"
         lines = path.read_text().splitlines()
         power = 1e-9 + 1e-6 * code
@@ -511,4 +609,4 @@ def test_calib_gain_step_reaches_down_to_the_code_picked(tmp_path):
     figures = post.calib(tmp_path)
     assert figures["code_rule"] == 4
     assert figures["gain_step_from_code"] == 4
-    assert figures["gain_step_from_db"] == pytest.approx(40 - 0.5 * 27, abs=1e-6)
+    assert figures["gain_step_from_db"] == pytest.approx(40 - 0.5 * 59, abs=1e-6)

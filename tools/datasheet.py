@@ -34,7 +34,7 @@ PARAMETERS = {
     "function": ("Output change of the whole chain", "-60 dBm CW step at 140 GHz"),
     "noise_compression": ("Detector compression", "at the LNA's output noise power, against a tenth of it"),
     "gain_table": ("Code table against the calibration rule", "code that the rule picks less the table's code"),
-    "gain_step": ("LNA gain step", "140 GHz, between neighbouring codes from 10 to 31, and from the code picked where lower"),
+    "gain_step": ("LNA gain step", "140 GHz, between neighbouring codes from the floor code to 63, and from the code picked where lower"),
     "chain_headroom": ("Headroom under the LNA's noise", "-60 dBm step at VOP - VON on a stand-in for the noise, against the step from rest"),
     "det_vce": ("Detector VCE at rest", "largest of the pairs"),
     "det_vce_loaded": ("Detector VCE at the largest detected power", "least of the pairs, noise stand-in and -60 dBm"),

@@ -297,6 +297,14 @@ def table_codes(run):
     return codes
 
 
+def floor_code(run):
+    """The fixture's floor code in a run's deck, at which the wake benches also run."""
+    found = set(re.findall(r"^\.param code_floor\s*=\s*(\d+)\s*$", (Path(run) / "run.sp").read_text(), re.M))
+    if len(found) != 1:
+        raise measure.MeasureError(f"{run}: the deck gives no single floor code")
+    return int(found.pop())
+
+
 def deck_code(run, corner):
     """The gain code that a run's deck applies at its corner: its own gain_code if it sets one,
     or else the table's."""
@@ -453,9 +461,9 @@ def plot_wake(args):
     if set(runs) != {"tt"}:
         raise measure.MeasureError(f"wake: expected one run at tt, found {sorted(runs)}")
     run = runs["tt"]
-    code, lowest = deck_code(run, "tt"), min(table_codes(run).values())
+    code, lowest = deck_code(run, "tt"), floor_code(run)
 
-    # the deck runs the table's lowest code first (file 1), then the corner's own (file 0)
+    # the deck runs the floor code first (file 1), then the corner's own (file 0)
     after, data = wake_settle(run / "wake_settle_0.txt")
     after_lowest, lowest_data = wake_settle(run / "wake_settle_1.txt")
     wakeup, wakeup_lowest = figure_value(run, "wakeup_code_ns"), figure_value(run, "wakeup_lowest_ns")
@@ -490,6 +498,48 @@ def plot_wake(args):
     caption(figure, args.command, one_source([run]), 0.07)
     print(f"tt: wake-up {wakeup:.1f} ns at code {code} and {wakeup_lowest:.1f} ns at code {lowest}, "
           f"settled VOP - VON {output[-1] * 1e3:.3f} and {output_lowest[-1] * 1e3:.3f} mV")
+    save(figure, args.out)
+
+
+def kick_codes(run):
+    """The codes that a kick run struck, lowest first, each with its data file."""
+    files = {}
+    for path in sorted(Path(run).glob("kick_code*.txt")):
+        try:
+            files[int(path.stem[len("kick_code"):])] = path
+        except ValueError:
+            raise measure.MeasureError(f"kick: {path.name} names no code") from None
+    if not files:
+        raise measure.MeasureError(f"kick: no kick_code files in {run}")
+    return dict(sorted(files.items()))
+
+
+def plot_kick(args):
+    runs = bench_runs(args.folder, "kick")
+    if set(runs) != {"fast_cold"}:
+        raise measure.MeasureError(f"kick: expected one run at fast_cold, found {sorted(runs)}")
+    run = runs["fast_cold"]
+    figure, (top, bottom) = new_figure(2)
+    for code, path in kick_codes(run).items():
+        data = measure.read_columns(path)
+        time = np.real(measure.column(data, "time"))
+        for axes, node in ((top, "rfout"), (bottom, "cb2")):
+            voltage = np.real(measure.column(data, node))
+            settled = voltage[time >= post.KICK_LATE[0]].mean()
+            axes.plot(time * 1e9, (voltage - settled) * 1e3, linewidth=0.7, label=f"code {code}")
+        late = (time >= post.KICK_LATE[0]) & (time <= post.KICK_LATE[1])
+        print(f"fast_cold, code {code}: late peak to peak {np.ptp(np.real(measure.column(data, 'rfout'))[late]) * 1e6:.3g} uV "
+              f"at the output, {np.ptp(np.real(measure.column(data, 'cb2'))[late]) * 1e6:.3g} uV at CB base 2")
+    top.set_ylabel("LNA output (mV)")
+    bottom.set_ylabel("CB base 2 (mV)")
+    bottom.set_xlabel("Time (ns)")
+    for axes in (top, bottom):
+        axes.axvspan(*(edge * 1e9 for edge in post.KICK_EARLY), color="grey", alpha=0.15)
+        axes.axvspan(*(edge * 1e9 for edge in post.KICK_LATE), color="grey", alpha=0.15)
+        axes.grid(alpha=0.3)
+        axes.legend(loc="upper right")
+    top.set_title("Kick at fast_cold on the drawn RF grounds, through 200 pH and 1 ohm of supply grid")
+    caption(figure, args.command, one_source([run]), 0.07)
     save(figure, args.out)
 
 
@@ -552,7 +602,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     plots = parser.add_subparsers(dest="plot", required=True)
     for name, run in (("lna", plot_lna), ("calib", plot_calib), ("noise", plot_noise), ("wake", plot_wake),
-                      ("power", plot_power)):
+                      ("power", plot_power), ("kick", plot_kick)):
         command = plots.add_parser(name)
         if name == "power":
             command.add_argument("folders", nargs="+", help="output folders of resp, one a level")

@@ -7,7 +7,7 @@ from ustpixel.measure import MeasureError
 
 # the rise that the readout allows over its stages-off baseline, V
 V_CAL = 0.1
-TOP_CODE = 31
+TOP_CODE = 63
 
 
 def rises(powers, responsivity):

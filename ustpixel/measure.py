@@ -1,5 +1,5 @@
 """Figures the project computes itself from ngspice data: stability, noise figure, noise
-bandwidth, delivered power and settling time."""
+bandwidth, delivered power, ringing and settling time."""
 import cmath
 import math
 import numbers
@@ -195,18 +195,89 @@ def window_mean(time, signal, start, stop, frequency):
     return float(np.trapezoid(np.interp(grid, time, signal), grid) / (end - start))
 
 
-def swing_ratio(time, signal, early, late):
-    """Peak-to-peak swing in the late window over that in the early one; above 1 means growing."""
+def ringing_swing(time, signal, start, stop, piece=None):
+    """Peak-to-peak swing in a window once its slow settling is taken out: the window, or each
+    of its pieces of about piece seconds, less its own fitted cubic.
+
+    A cubic over 0.5 ns keeps every tone from 4 GHz up and over 0.1 ns every tone from 20 GHz
+    up, while a straight line leaves the curvature of an RC settling of a few tenths of a
+    nanosecond, such as a CB base's."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    swings = []
-    for start, stop in (early, late):
-        inside = (time >= start) & (time <= stop)
-        if np.count_nonzero(inside) < 8:
-            raise MeasureError("swing ratio: a window holds too few samples")
-        swings.append(float(np.ptp(signal[inside])))
-    if not swings[0] > 0:
-        raise MeasureError("swing ratio: nothing moves in the early window")
-    return swings[1] / swings[0]
+    if time.ndim != 1 or time.shape != signal.shape or np.any(np.diff(time) <= 0):
+        raise MeasureError("ringing: needs a rising time axis with one value a point")
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("ringing: values that are not finite")
+    if not (stop > start and time[0] <= start and stop <= time[-1] + 1e-15):
+        raise MeasureError(f"ringing: the window {start:g} to {stop:g} s lies outside the data")
+    count = 1 if piece is None else max(1, round((stop - start) / piece))
+    edges = np.linspace(start, stop, count + 1)
+    residuals = []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (time >= low) & (time <= high)
+        if np.count_nonzero(inside) < 16:
+            raise MeasureError("ringing: a window holds too few samples")
+        grid, values = time[inside], signal[inside]
+
+        # Fit on an even grid, so that the solver's shorter steps around an edge don't weigh more
+        even = np.linspace(grid[0], grid[-1], grid.size)
+        scale = high - low
+        settling = np.polyfit((even - low) / scale, np.interp(even, grid, values), 3)
+        residuals.append(values - np.polyval(settling, (grid - low) / scale))
+    return float(np.ptp(np.concatenate(residuals)))
+
+
+def early_swing(time, signal, early, piece=None):
+    """The ringing swing in the early window, which must stand clear of the data's rounding."""
+    swing = ringing_swing(time, signal, *early, piece)
+    inside = (np.asarray(time, dtype=float) >= early[0]) & (np.asarray(time, dtype=float) <= early[1])
+    if not swing > 1e-9 * np.max(np.abs(np.asarray(signal, dtype=float)[inside])):
+        raise MeasureError("ringing: nothing moves in the early window")
+    return swing
+
+
+def ringing_ratio(time, signal, early, late, piece=None):
+    """Ringing in the late window over that in the early one; above 1 means growing."""
+    return ringing_swing(time, signal, *late, piece) / early_swing(time, signal, early, piece)
+
+
+def decay_time(ratio, spacing):
+    """Exponential decay time that takes a swing down to ratio of itself over spacing seconds."""
+    if not (0 <= ratio < 1 and spacing > 0):
+        raise MeasureError(f"decay time: a ratio of {ratio:g} over {spacing:g} s is no decay")
+    return spacing / math.log(1 / ratio) if ratio > 0 else 0.0
+
+
+def settling_swings(time, signal, early, late):
+    """(early, late, late first half, late second half) ringing swings of a node that settles
+    slowly, each window's own cubic taken out."""
+    middle = (late[0] + late[1]) / 2
+    return (early_swing(time, signal, early), ringing_swing(time, signal, *late),
+            ringing_swing(time, signal, late[0], middle), ringing_swing(time, signal, middle, late[1]))
+
+
+def settling_index(early, late, first, second, falling=0.5, small=1e-4):
+    """Under 1 when the late swing is falling (second half under falling times the first) or is
+    under small times the early swing; the lesser of the two ratios, each to its own bound."""
+    swings = (early, late, first, second)
+    if not all(math.isfinite(value) and value >= 0 for value in swings):
+        raise MeasureError(f"settling index: swings {swings} are not all finite and non-negative")
+    if not early > 0:
+        raise MeasureError("settling index: nothing moves in the early window")
+    against_early = late / early / small
+    if first > 0:
+        return min(second / first / falling, against_early)
+    return against_early if second > 0 else 0.0
+
+
+def largest(values):
+    """(name, value) of the largest in a {name: value}; raises on none or on a value that is not a number."""
+    if not values:
+        raise MeasureError("largest: no values")
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise MeasureError(f"largest: {name} = {value!r} is not a finite number")
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]
 
 
 def falling_edge(time, signal, threshold):

@@ -57,6 +57,12 @@ def lna(folder):
     figures["mu_band_min"], at = measure.least(frequency[band], mu[band])
     figures["mu_band_freq_ghz"] = at / 1e9
 
+    top = measure.read_columns(folder / "lna_sp_top.txt")
+    mu = measure.edwards_sinsky_mu(*(measure.column(top, name) for name in ("S_3_3", "S_3_4", "S_4_3", "S_4_4")))
+    frequency = np.real(measure.column(top, "frequency"))
+    figures["mu_top_min"], at = measure.least(frequency, mu)
+    figures["mu_top_band_min"], at = measure.least(frequency[frequency >= BAND_START], mu[frequency >= BAND_START])
+
     figures["source_temp_c"] = source_temperature(folder / "run.log")
     noise = measure.read_columns(folder / "lna_noise.txt")
     noise_frequency = np.real(measure.column(noise, "frequency"))
@@ -216,25 +222,32 @@ def sqlaw(folder):
 
 CALIB_NOISE = re.compile(r"^calib_noise_(\d+)\.txt$")
 TABLE_CODE = re.compile(r"^table_code = (\S+)\s*$", re.M)
-# gain steps are held from this code up, where the LNA gives its gain
-STEP_FROM = 10
+FLOOR_CODE = re.compile(r"^floor_code = (\S+)\s*$", re.M)
+
+
+def logged_code(log, pattern, what):
+    """A gain code that the calib deck printed from its fixture, as a whole number of the code range."""
+    found = pattern.findall(log.read_text()) if log.exists() else []
+    if len(found) != 1:
+        raise measure.MeasureError(f"calib: the log gives no single {what}")
+    try:
+        code = float(found[0])
+    except ValueError:
+        raise measure.MeasureError(f"calib: {what} {found[0]!r} is not a number") from None
+    # the code node is a solved voltage, so it may sit a hair off its integer
+    if not abs(code - round(code)) <= 1e-3:
+        raise measure.MeasureError(f"calib: {what} {code} is not a whole number")
+    if not 0 <= round(code) <= calibration.TOP_CODE:
+        raise measure.MeasureError(f"calib: {what} {code:g} is outside 0 to {calibration.TOP_CODE}")
+    return int(round(code))
 
 
 def calib(folder):
     """The calibration rule at this corner: the code it picks, the rise there and one code up,
-    the table's code, and the LNA's largest gain step between neighbouring codes from STEP_FROM
-    up, or from the code picked where that is lower."""
-    found = TABLE_CODE.findall((folder / "run.log").read_text()) if (folder / "run.log").exists() else []
-    if len(found) != 1:
-        raise measure.MeasureError("calib: the log gives no single table code")
-    try:
-        table = float(found[0])
-    except ValueError:
-        raise measure.MeasureError(f"calib: table code {found[0]!r} is not a number") from None
-    # the code node is a solved voltage, so it may sit a hair off its integer
-    if abs(table - round(table)) > 1e-3:
-        raise measure.MeasureError(f"calib: table code {table} is not a whole number")
-    table = float(round(table))
+    the table's code, and the LNA's largest gain step between neighbouring codes from the floor
+    code up, or from the code picked where that is lower."""
+    table = float(logged_code(folder / "run.log", TABLE_CODE, "table code"))
+    floor = logged_code(folder / "run.log", FLOOR_CODE, "floor code")
 
     powers, gains = {}, {}
     for path in sorted(folder.iterdir()):
@@ -264,9 +277,16 @@ def calib(folder):
         figures["rise_above_mv"] = rise[code + 1] * 1e3
     figures["noise_pdel_nw"] = powers[code] * 1e9
     figures["gain_db"] = gains[code]
-    start = min(STEP_FROM, code)
+    start = min(floor, code)
+    missing = [str(step) for step in range(start, calibration.TOP_CODE + 1) if step not in gains]
+    if missing:
+        raise measure.MeasureError(f"calib: no gain at code {', '.join(missing)}")
+    if start >= calibration.TOP_CODE:
+        raise measure.MeasureError(f"calib: no gain step above code {start}")
     steps = [abs(gains[step] - gains[step - 1]) for step in range(start + 1, calibration.TOP_CODE + 1)]
     figures["gain_step_max_db"] = max(steps)
+    figures["code_floor"] = floor
+    figures["gain_floor_db"] = gains[floor]
     figures["gain_step_from_code"] = start
     figures["gain_top_db"] = gains[calibration.TOP_CODE]
     figures["gain_step_from_db"] = gains[start]
@@ -372,25 +392,82 @@ def chain(folder):
             "settle_correction_pct": 100 * correction / change if change else float("inf")}
 
 
+# The strike lands at 20 ps, so the early window holds the kick's own response and the late
+# one lies 2.4 ns further on, where a decay time of 0.39 ns leaves 2e-3 of it
 KICK_EARLY = (0.1e-9, 0.6e-9)
 KICK_LATE = (2.5e-9, 3e-9)
+KICK_SPACING = sum(KICK_LATE) / 2 - sum(KICK_EARLY) / 2
+# The CB bases are RF grounds, so their early ringing is a few uV, while the bias network's
+# slow swing through them reaches tens of uV at slow_cold. A cubic over the whole window leaves
+# enough of it to read 3.5e-3 at CB1, so the RF nodes are read 0.1 ns at a time, which keeps
+# every tone from 20 GHz up.
+KICK_RF_PIECE = 0.1e-9
+KICK_RF_NODES = ("rfout", "cb1", "cb2", "cb3", "cb4", "c2")
+KICK_SETTLING_NODES = ("vcas", "vloc2", "vdd")
+KICK_ROLES = ("table", "top", "floor")
+
+
+def kick_code(log, role):
+    """One of the codes that the kick deck printed, as a whole number of the code range."""
+    code = logged_value(log, re.compile(rf"^{role}_code = (\S+)\s*$", re.M), "kick", f"{role} code")
+    # the code node is a solved voltage, so it may sit a hair off its integer
+    if not (abs(code - round(code)) <= 1e-3 and 0 <= round(code) <= calibration.TOP_CODE):
+        raise measure.MeasureError(f"kick: {role} code {code:g} is no code from 0 to {calibration.TOP_CODE}")
+    return int(round(code))
+
+
+def kick_ringing(path):
+    """One code's kick: the late over early ringing at each RF node, and at each slowly
+    settling node the same ratio, its late window's second half over its first, and the
+    settling index that is under 1 when either ratio is within its bound."""
+    tran = measure.read_columns(path)
+    time = measure.column(tran, "time")
+    figures = {}
+    for node in KICK_RF_NODES:
+        figures[f"{node}_ratio"] = measure.ringing_ratio(time, measure.column(tran, node), KICK_EARLY, KICK_LATE, KICK_RF_PIECE)
+    for node in KICK_SETTLING_NODES:
+        early, late, first, second = measure.settling_swings(time, measure.column(tran, node), KICK_EARLY, KICK_LATE)
+        index = measure.settling_index(early, late, first, second)
+        figures[f"{node}_late_ratio"] = late / early
+        if first > 0:
+            figures[f"{node}_half_ratio"] = second / first
+        figures[f"{node}_index"] = index
+    return figures
 
 
 def kick(folder):
-    """Ringing after the kick, late swing over early swing, for each node watched."""
-    tran = measure.read_columns(folder / "kick_tran.txt")
-    time = measure.column(tran, "time")
-    return {f"{name}_swing_ratio": measure.swing_ratio(time, measure.column(tran, name), KICK_EARLY, KICK_LATE)
-            for name in ("rfout", "c1", "vcas", "vdd")}
+    """Ringing after the kick at the table code, the top code and the floor code, and the
+    worst of each figure over the three."""
+    codes = {role: kick_code(folder / "run.log", role) for role in KICK_ROLES}
+    if codes["top"] != calibration.TOP_CODE:
+        raise measure.MeasureError(f"kick: top code {codes['top']}, not {calibration.TOP_CODE}")
+
+    figures, ringing, settling = {}, {}, {}
+    for role, code in codes.items():
+        per_code = kick_ringing(folder / f"kick_code{code}.txt")
+        figures.update({f"{role}_{name}": value for name, value in per_code.items()})
+        ringing[role] = measure.largest({node: per_code[f"{node}_ratio"] for node in KICK_RF_NODES})[1]
+        settling[role] = measure.largest({node: per_code[f"{node}_index"] for node in KICK_SETTLING_NODES})[1]
+        figures[f"{role}_ring_ratio_max"] = ringing[role]
+        figures[f"{role}_settle_index_max"] = settling[role]
+
+    worst = measure.largest(ringing)[1]
+    figures["ring_ratio_max"] = worst
+    if worst < 1:
+        figures["ring_decay_ns"] = measure.decay_time(worst, KICK_SPACING) * 1e9
+    elif worst > 1:
+        figures["ring_growth_ns"] = measure.decay_time(1 / worst, KICK_SPACING) * 1e9
+    figures["settle_index_max"] = measure.largest(settling)[1]
+    return figures
 
 
 LOOPSTEP_EDGE = 2e-6
 LOOPSTEP_FINAL_WINDOW = 0.3e-6
 
 
-def loopstep(folder):
+def loop_response(path):
     """Each stage-current loop's overshoot and 5% settling after the step on its line."""
-    data = measure.read_columns(folder / "loopstep.txt")
+    data = measure.read_columns(path)
     time = measure.column(data, "time")
     figures = {}
     for stage in (1, 2, 3, 4):
@@ -399,6 +476,20 @@ def loopstep(folder):
         figures[f"overshoot_pct{stage}"] = overshoot * 100
         figures[f"settle_ns{stage}"] = settle * 1e9
     figures["overshoot_pct"] = max(figures[f"overshoot_pct{stage}"] for stage in (1, 2, 3, 4))
+    return figures
+
+
+def loopstep(folder):
+    """The loops at the corner's own code, and at the floor code, where the lines carry the
+    least current; overshoot_pct is the larger of the two."""
+    figures = loop_response(folder / "loopstep_0.txt")
+    floor = loop_response(folder / "loopstep_1.txt")
+    for stage in (1, 2, 3, 4):
+        figures[f"overshoot_floor_pct{stage}"] = floor[f"overshoot_pct{stage}"]
+        figures[f"settle_floor_ns{stage}"] = floor[f"settle_ns{stage}"]
+    figures["overshoot_code_pct"] = figures["overshoot_pct"]
+    figures["overshoot_floor_pct"] = floor["overshoot_pct"]
+    figures["overshoot_pct"] = max(figures["overshoot_pct"], floor["overshoot_pct"])
     return figures
 
 
@@ -443,13 +534,13 @@ def settling(path):
 
 
 def both_codes(folder, stem):
-    """Settling at the corner's own code, and at the table's lowest code, whose slower lines
-    the wake-up must also meet; wakeup_ns is the slower of the two."""
+    """Settling at the corner's own code, and at the floor code, whose slower lines the wake-up
+    must also meet; wakeup_ns is the slower of the two."""
     figures = settling(folder / f"{stem}_0.txt")
-    lowest = settling(folder / f"{stem}_1.txt")
+    floor = settling(folder / f"{stem}_1.txt")
     figures["wakeup_code_ns"] = figures["wakeup_ns"]
-    figures["wakeup_lowest_ns"] = lowest["wakeup_ns"]
-    figures["wakeup_ns"] = max(figures["wakeup_ns"], lowest["wakeup_ns"])
+    figures["wakeup_lowest_ns"] = floor["wakeup_ns"]
+    figures["wakeup_ns"] = max(figures["wakeup_ns"], floor["wakeup_ns"])
     return figures
 
 

@@ -8,7 +8,7 @@ rise in collector current. An identical dummy pair with no RF gives the referenc
 resistively loaded differential pair buffers the difference onto the video outputs. A
 current-mirror bias block feeds every block from the IREF pin and shuts the whole pixel off,
 IREF included, while PD is high. Stages 2 to 4 of the LNA run at a current that the readout
-sets with a five-bit code on GAIN[4:0], which its calibration picks for each die, so that the
+sets with a six-bit code on GAIN[5:0], which its calibration picks for each die, so that the
 LNA's own noise never saturates the detector and the video amplifier. A loop in each LNA stage
 holds its current at its line's current times a ratio of like resistors, so that the LNA keeps
 its gain over the kit's resistor and MIM corners as well as over its transistor corners. An
@@ -19,7 +19,7 @@ nMOS cascode on each detector half keeps the detector's HBTs under the kit's gua
  RFIN --->| Lb,Le  CE/CB --L,C-- CE/CB --L,C-- CE/CB --L,C-- CE/CB --+----|---->| balun -> detector --DETP--> video |---> VOP
  50 ohm   |   ^IBL1         ^IBL2         ^IBL3         ^IBL4  VCAS  |    |     | (Q=15)   dummy    --DETN--> amp   |---> VON
           +---|-------------|-------------|-------------|-------|----+    |     |  cascodes ^VCDET ^IBDET  ^IBVID |
-              +-------------+-------------+-------------+-------+---------+-----+--- bias <- IREF, PD, GAIN[4:0] ---+
+              +-------------+-------------+-------------+-------+---------+-----+--- bias <- IREF, PD, GAIN[5:0] ---+
 ```
 
 ## Pins
@@ -30,7 +30,7 @@ nMOS cascode on each detector half keeps the detector's HBTs under the kit's gua
 | VOP, VON | output | differential video voltage, rising with RF power; the readout loads each with 1 pF |
 | PD | input | power-down, active high, VDD-level CMOS |
 | IREF | input | 100 uA reference current sourced into the pin by the readout; opened in power-down |
-| GAIN[4:0] | input | gain code of LNA stages 2 to 4, static VDD-level CMOS: code 31 is full gain, codes 0 to 2 leave stages 2 to 4 off; ignored in power-down |
+| GAIN[5:0] | input | gain code of LNA stages 2 to 4, static VDD-level CMOS: code 63 is full gain, code 0 leaves stages 2 to 4 off; ignored in power-down |
 | VDD | supply | 1.9 to 2.1 V |
 | VSS | ground | substrate and ground |
 
@@ -121,10 +121,10 @@ every transient row would pass on a detector at rest, but in silicon such a die 
 clip.
 
 Stages 2 to 4 therefore take a current that the readout sets. Each of their bias lines is a
-mirror of five binary-weighted pMOS fingers, switched onto the common mirror gate by the code
-pins, so a line carries the code times 12.9 uA (400 uA at code 31) and every gate net still
+mirror of six binary-weighted pMOS fingers, switched onto the common mirror gate by the code
+pins, so a line carries the code times 6.45 uA (406 uA at code 63) and every gate net still
 charges from the 25 uA of the mirror's own diode at every code. Stage 1 stays on IREF at its
-NF-optimum density. Codes 0 to 2 leave stages 2 to 4 off. The readout calibrates each die with
+NF-optimum density. Code 0 leaves stages 2 to 4 off. The readout calibrates each die with
 the antenna at the die's temperature: it reads VOP - VON at code 0, then picks the highest code at
 which VOP - VON has risen by at most 100 mV over that reading. Slow dies keep code 31, a typical
 die comes down to code 25 and a fast cold die to code 7, where its noise puts 2.8 uW on the
@@ -151,7 +151,7 @@ at the largest detected power (the noise stand-in and -60 dBm) the least detecto
 and the least cascode VDS 0.55 V. The cascodes put 1.9 to 2.8 nV/rtHz of the 39 to 57 nV/rtHz at
 the output at 100 Hz.
 
-The pixel has no logic: PD and GAIN[4:0] are static levels and no clock runs, so there is no
+The pixel has no logic: PD and GAIN[5:0] are static levels and no clock runs, so there is no
 RTL, flow or slack row.
 
 ### Model and NETD
@@ -177,11 +177,11 @@ patched tree).
 
 The core (detector, video amplifier and bias, with the gain fingers, the cascodes and the VCDET
 replica) is drawn by a gdstk script from the kit's PCells (doc/layout.rst). It is
-952.2 x 703.4 um (0.670 mm2), 4% less than before the VCAS generator gave way to a switch, and
+953.8 x 704.2 um (0.672 mm2), 4% less than before the VCAS generator gave way to a switch, and
 about 59% of the 1.14 mm2 that a pixel tiling at half a wavelength has for the core, the LNA, the
 balun and the antenna. `signoff run signoff/core.toml` passes whole: zero DRC errors, an LVS
 match, its planted layout fault caught, and the locked wake-up row of the core alone met on the
-extracted netlist at both the corner's code and the table's lowest.
+extracted netlist at both the corner's code and the floor code.
 
 ![core layout](doc/core_layout.png)
 
