@@ -15,6 +15,8 @@
 * each plate on its own feed. The emitter's sixteen give 4.8 pF at about 0.6 pH, and keep the
 * emitter resistor that the current loop senses. Each CB base is fed from its stage's local
 * supply rather than from VCAS, so the CB and CE devices share the supply's decoupling drop.
+* Each array is one instance with m, which ngspice solves as that many plates in parallel with
+* far fewer nodes. The plates carry no mismatch draw.
 
 * Floorplan sketch for the wire loads
 * The four stages sit in a row at about 150 um pitch with the input at one end. VDD enters
@@ -126,38 +128,17 @@ Cw_cb4 cb4 vss 2f
 
 * CB base ground: four 11.5 um plates (0.2 pF each), each on its own 11.5 um feed
 .subckt cb_ground node vss
-Xc_plate1 node vss vss cap_rfcmim w=11.5u l=11.5u wfeed=11.5u
-Xc_plate2 node vss vss cap_rfcmim w=11.5u l=11.5u wfeed=11.5u
-Xc_plate3 node vss vss cap_rfcmim w=11.5u l=11.5u wfeed=11.5u
-Xc_plate4 node vss vss cap_rfcmim w=11.5u l=11.5u wfeed=11.5u
+Xc_plate node vss vss cap_rfcmim w=11.5u l=11.5u wfeed=11.5u m=4
 .ends cb_ground
 
 * local supply ground: the collector coil's return, four 14 um plates (0.3 pF each)
 .subckt supply_ground node vss
-Xc_plate1 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate2 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate3 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate4 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
+Xc_plate node vss vss cap_rfcmim w=14u l=14u wfeed=14u m=4
 .ends supply_ground
 
 * emitter ground: sixteen 14 um plates (0.3 pF each), each on its own 14 um feed
 .subckt emitter_ground node vss
-Xc_plate1 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate2 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate3 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate4 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate5 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate6 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate7 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate8 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate9 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate10 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate11 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate12 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate13 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate14 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate15 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
-Xc_plate16 node vss vss cap_rfcmim w=14u l=14u wfeed=14u
+Xc_plate node vss vss cap_rfcmim w=14u l=14u wfeed=14u m=16
 .ends emitter_ground
 
 * Stage current loop

@@ -19,12 +19,13 @@ figures with the code in ``ustpixel/``.
      - What it runs
      - What it prints
    * - lna
-     - .ac 1 to 300 GHz of the whole pixel from the 50 ohm port, .sp of a second LNA between
-       50 ohm ports with a bias block of its own, .noise from 1 to 300 GHz with the source resistor
-       held at 290 K
+     - .ac 1 to 300 GHz of the whole pixel from the 50 ohm port, .sp of two more LNAs between
+       50 ohm ports, each with a bias block of its own, one at the corner's code and one at
+       code 63, .noise from 1 to 300 GHz with the source resistor held at 290 K
      - ``gain_db`` (power into the balun primary over the available power), gain at 133
        and 147 GHz, ``gain_peak_ghz``, ``noise_bw_ghz``, ``nf_db``, ``s11_db``, ``mu_min``
-       and ``mu_min_freq_ghz``, the least mu from 10 GHz (``mu_band_min``), each stage's CE
+       and ``mu_min_freq_ghz``, the least mu from 10 GHz (``mu_band_min``), the same two at
+       code 63 (``mu_top_min``, ``mu_top_band_min``), each stage's CE
        and CB VCE and its current from VDD (``istage_ma1`` to ``istage_ma4``), the source
        temperature read before .noise, and the output noise power into the balun
        (``noise_pdel_nw``)
@@ -99,7 +100,7 @@ figures with the code in ``ustpixel/``.
        detector and video changes, the video input at the largest power
        (``video_in_high_mv``), ``headroom_db``, ``det_vce_min_v`` and ``casc_vds_min_v``
    * - kick
-     - 3 ns with no RF, the supply behind 200 pH and 1 ohm, 100 uA for 2 ps at 20 ps into every
+     - 3 ns with no RF, the supply behind 200 pH and 1 ohm, 1 mA for 2 ps at 20 ps into every
        collector, every CB base, emitter 2 and VCAS, at the table code, the top code and the
        floor code
      - late over early ringing at RFOUT, CB1 to CB4 and C2 (``ring_ratio_max`` and the decay
@@ -198,8 +199,10 @@ first) or is under 1e-4 of its early ringing. Here each window, and each half, l
 cubic, which keeps every tone from 4 GHz up. ``settle_index_max`` is the lesser of the two
 ratios, each over its bound, worst over the nodes and codes, so under 1 passes.
 
-The late ringing of a sound LNA is a few nV or less, which is close to the simulator's own
-floor. At the default reltol, nV bursts of Newton error on the settled supply ring the grid at
+The strikes are 1 mA for 2 ps, which moves an RF node by a few millivolts. At 100 uA the late
+windows of a decaying LNA sat at the transient's own tolerance, about 1e-7 V, and read up to
+3e-3 of the early ringing at a collector. The late ringing of a sound LNA is still close to the
+simulator's own floor. At the default reltol, nV bursts of Newton error on the settled supply ring the grid at
 8 GHz, and with 10 digits in the data one step of rounding at a CB base reads as 1e-3 of its
 early ringing. The deck therefore runs at reltol 1e-4 (about 30% slower) and writes 15 digits.
 The last point of each transient follows a short step, after which the trapezoidal rule puts a

@@ -41,8 +41,9 @@ Pins
      - 100 uA reference current sourced into the pin by the readout, opened in power-down
    * - GAIN[5:0]
      - input
-     - gain code of LNA stages 2 to 4, static VDD-level CMOS; code 63 is full gain, code 0
-       leaves stages 2 to 4 off; ignored in power-down
+     - gain code of LNA stages 2 to 4, static VDD-level CMOS; code 63 is full gain, codes 0 to
+       2 leave stages 2 to 4 off, and the calibration never picks a code under 11; ignored in
+       power-down
    * - VDD
      - supply
      - 1.9 to 2.1 V
@@ -86,8 +87,12 @@ Operating conditions
      - 50
      - ohm
    * - Gain code, as the calibration picks it
-     - 7
-     - 31
+     - 11
+     - 63
+     -
+   * - Supply impedance from the readout's VDD to the pin, series
+     -
+     - 200 pH, 1 ohm
      -
    * - Die temperature change since the last calibration
      -
@@ -113,7 +118,7 @@ RF is applied. The readout picks the code for each die by this rule:
 1. With the antenna at the die's temperature and PD low, set code 0 and read VOP - VON.
 2. From code 63 downward, set each code and read VOP - VON again.
 3. Keep the highest code at which VOP - VON has risen by at most V_cal = 100 mV over the
-   reading at code 0.
+   reading at code 0, and never go under the floor code, 11.
 
 The rule needs no knowledge of the corner. A slow die stays at code 31, where the LNA gives its
 most gain, and a fast cold die comes down until its noise power on the balun is a few uW.
@@ -180,8 +185,9 @@ After a code change the stage currents settle first, and VOP - VON follows them 
 noise that they raise. From code 0 to 31 the supply current is within 1% of its settled value
 221 to 266 ns after the code pins' edge. From code 31 to 0 it takes 138 ns at fast_cold and up to
 1.49 us at slow_hot, because each stage's loop is then held off only by a 1 Mohm pull-up on its
-3 pF output (``make codestep``, doc/records.rst, Gain-code step). The readout should wait 2 us
-after setting code 0 for its baseline reading, and 0.5 us after any other code change.
+3 pF output (``make codestep``, doc/records.rst, Gain-code step). These figures are from the
+five-bit design before the LNA's RF grounds were drawn and were not run again. The readout should
+wait 2 us after setting code 0 for its baseline reading, and 0.5 us after any other code change.
 
 The calibration also sets how much room the pixel keeps for the signal. The headroom bench
 applies a 130 GHz tone that delivers the LNA's noise power to the balun, as a stand-in for the
@@ -333,16 +339,23 @@ Curves
 ------
 
 The curves were made by the make targets in ``records/plots.mk``, with the core's reduced
-extraction and the pre-warped carrier. The LNA, wake-up and calibration curves are from the
-design with the stage-current loops and the five corners (the work-tree run at commit 927e2dc).
-The noise and power curves are older: they are from the design signed off before the gain code
-and the detector cascodes, and were not made again. Each names its command at its foot.
+extraction and the pre-warped carrier. The LNA gain and kick curves are from this design (work
+tree at commit daa88fd). The wake-up and calibration curves are from the five-bit design before
+the LNA's RF grounds were drawn (the work-tree run at commit 927e2dc), and the noise and power
+curves are older still, from the design signed off before the gain code and the detector
+cascodes. Those were not made again. Each names its command at its foot.
 
 .. figure:: plots/lna_gain.png
 
    LNA transducer gain into the balun and detector at the five corners, each at its calibrated
    code (``make plot-lna``). The matches are tuned at the two slow_hot corners together, whose
-   peaks sit at 135 and 138 GHz, and fast_cold, at code 7, peaks at 150 GHz.
+   peaks sit at 136 and 139 GHz, and fast_cold, at code 14, peaks at 151 GHz.
+
+.. figure:: plots/kick_fast_cold.png
+
+   The LNA struck at every collector and CB base, stage 2's emitter and VCAS with no RF, at
+   fast_cold through the 200 pH and 1 ohm supply grid, at the floor code, the table's code and
+   code 63 (``make plot-kick``). The shaded windows are those that the ringing rows compare.
 
 .. figure:: plots/calib_code.png
 

@@ -1117,3 +1117,58 @@ The model follows the fault and still agrees with the transistors, and NETD goes
 stretch row. Sign-off catches the fault at lna_gain (21.8 dB at slow_hot). The copy of the last
 stage's value into the second stage alone, the patch before, gave 24.98 dB there and was caught
 by only 0.02 dB (doc/failures.rst).
+
+LNA on drawn RF grounds (W1, Y1, Y4)
+------------------------------------
+
+Four attempts were made at the LNA on drawn RF grounds, each recorded with its figures in
+``records/attempts/rf_grounds_1.txt`` to ``_4.txt``. They were run while designing with
+``signoff sim`` (lna, kick) and with short benches of the LNA alone (its loops stepped with ideal
+lines and an ideal VCAS edge, and its stage currents against the line at ten codes), which are
+not kept. The first three grounded the CE emitters directly and sensed each stage's current on
+its supply feed. Their RF side reached 27.7 and 28.2 dB at the two slow_hot corners, but the loop
+either rang at fast_cold, held the stages on at code 0, or took 1373 ns to wake at slow_hot's floor
+code (doc/failures.rst). The design kept is the fourth: the landed emitter-resistor loop as one
+subcircuit with a Widlar slew current, and each emitter's 5 pF as sixteen 14 um plates.
+
+The same short benches, on the design kept, gave these (work-tree runs, schematic LNA alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_hot_low_rc
+     - slow_cold
+     - fast_cold
+   * - Stage 2 to 4 current at 406 uA a line (mA)
+     -
+     - 6.543
+     - 6.590
+     - 6.314
+     - 6.304
+   * - Largest overshoot after a 1% step of a 400 uA line, stages 1 and 3 (%)
+     - 13.5
+     - 0
+     -
+     - 15.1
+     - 28.0
+   * - 1% settling from the VCAS edge at 58 uA a line (ns)
+     - 371
+     - 502
+     -
+     - 353
+     - 273
+
+The stage current moves 0.72% between the two slow_hot corners at the top code, against the
+0.6% of the landed loop, because the Widlar current (about 12 uA at the top code, 12 times over
+in the stage) follows the resistor corner. Codes 0 to 2 leave stages 2 to 4 off at every corner.
+
+The crossed corners (``make crossed``) and the temperature step (``make tempstep``) were not run
+on this LNA. The planted slip first meant for the ringing rows, one CB base's bypass drawn as a
+single 23 um plate, was run on patched copies (``signoff sim`` kick): 2.6e-6 at tt with its widest
+feed, 2.5e-7 at tt's code 63 on the kit's default 2 um feed, a simulator crash at fast_cold's
+code 63 on that feed, and 1.1e-6 at tt with the bypass left out. The four local bypasses tied to
+the VDD strap without their decoupling resistors read 0.017 at tt and 0.098 at fast_cold, and
+that slip is the planted fault.

@@ -538,7 +538,7 @@ def plot_kick(args):
         axes.axvspan(*(edge * 1e9 for edge in post.KICK_LATE), color="grey", alpha=0.15)
         axes.grid(alpha=0.3)
         axes.legend(loc="upper right")
-    top.set_title("Kick at fast_cold on the drawn RF grounds, through 200 pH and 1 ohm of supply grid")
+    top.set_title("Kick at fast_cold through 200 pH and 1 ohm of supply grid")
     caption(figure, args.command, one_source([run]), 0.07)
     save(figure, args.out)
 

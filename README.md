@@ -30,7 +30,7 @@ nMOS cascode on each detector half keeps the detector's HBTs under the kit's gua
 | VOP, VON | output | differential video voltage, rising with RF power; the readout loads each with 1 pF |
 | PD | input | power-down, active high, VDD-level CMOS |
 | IREF | input | 100 uA reference current sourced into the pin by the readout; opened in power-down |
-| GAIN[5:0] | input | gain code of LNA stages 2 to 4, static VDD-level CMOS: code 63 is full gain, code 0 leaves stages 2 to 4 off; ignored in power-down |
+| GAIN[5:0] | input | gain code of LNA stages 2 to 4, static VDD-level CMOS: code 63 is full gain, codes 0 to 2 leave stages 2 to 4 off, and the readout's calibration never picks a code under 11; ignored in power-down |
 | VDD | supply | 1.9 to 2.1 V |
 | VSS | ground | substrate and ground |
 
@@ -94,16 +94,20 @@ The kit's resistor, MIM and HBT corners are separate process modules, and the LN
 Each LNA stage's current is its line current times the ratio of 13 rppd units to the one unit
 of its emitter resistor, held by a loop. The line's drop on the 13 units and the emitter's drop
 are compared by an equal-density npn pair, and a pMOS drives the CE base until they agree, so
-only like resistors and emitter areas set the current. Over the resistor corner it moves 0.6%
-(6.30 against 6.34 mA at 85 C, lna bench), and it is flat over temperature. A diode mirror, as
-before, moved 13%, because the 90 mV of VBE between its 6.3 mA/um2 reference and the 24 mA/um2 CE
-device does not scale with the sheet resistance (records/attempts/stage_current_1.txt to _4.txt).
-The loop runs from VCAS, so power-down takes it off, and the own row `bias_loop_overshoot` shows
-its stability at every corner.
+only like resistors and emitter areas set the current. Over the resistor corner it moves 0.7%
+(6.54 against 6.59 mA at 85 C and code 63, a short run of the LNA alone, doc/records.rst), and it
+is flat over temperature. A diode mirror, as before, moved 13%, because the 90 mV of VBE between
+its 6.3 mA/um2 reference and the 24 mA/um2 CE device does not scale with the sheet resistance
+(records/attempts/stage_current_1.txt to _4.txt). The loop is one subcircuit, instantiated per
+stage. It runs from VCAS, so power-down takes it off, and the own row `bias_loop_overshoot` shows
+its stability at every corner, at the corner's code and at the floor code. Each comparator also
+takes a Widlar copy of its line, 5 to 12 uA from code 1 up and nothing at code 0, so that its slew
+hardly falls with the code and a die at the floor code wakes as fast as one at code 63.
 
-The cascode bases (VCAS) sit at VDD through one pMOS switch. The generator that set them at a VBE
-plus a drop on rppd took 0.1 V of VCE from every CE device at the low resistance corner, which
-was most of the loss there (doc/failures.rst).
+VCAS sits at VDD through one pMOS switch and feeds the loops. The CB bases are fed from their
+stages' local supplies, a 3 ohm decoupling drop under VDD, through 190 ohm. The generator that
+once set them at a VBE plus a drop on rppd took 0.1 V of VCE from every CE device at the low
+resistance corner, which was most of the loss there (doc/failures.rst).
 
 The matches were searched at slow_hot and slow_hot_low_rc together, whose MIM capacitors differ
 by 20%, by the lower of the two 140 GHz gains, with NF at both, S11 at tt and fast_cold and mu
@@ -112,6 +116,30 @@ corners, astride 140 GHz. Series capacitors of 7 um plates or more are the kit's
 and the three smaller coupling capacitors carry its plate and feed inductance (6.7 to 6.8 pH) as
 estimated wire loads. The 1.9 dB that the matches had given up for fast_cold's noise came back
 with this search, since the gain code now bounds that noise.
+
+### RF grounds and stability
+
+Every RF ground of the LNA is drawn as the kit's RF capacitor, cap_rfcmim, each plate on its own
+feed. A plate at 140 GHz is an inductor above its self-resonance, about 9 pH with its feed, so
+each CB base has four 11.5 um plates, each emitter's 5 pF is sixteen 14 um plates (about 0.6 pH,
+fed through a 0.5 pH grid as a wire load) and each stage's local supply has four 14 um plates.
+The VDD strap between the stage taps carries 60 pH and 0.17 ohm as wire loads, from a floorplan
+sketch in `circuits/lna.sp`, and each tap feeds its local bypass through 3 ohm. The matches were
+retuned on these grounds. A direct emitter ground with the current sensed on the supply feed was
+built first and dropped, because its loop could not be made both stable at fast_cold and quick at
+slow_hot (records/attempts/rf_grounds_1.txt to _4.txt, doc/failures.rst).
+
+The two-port mu, the locked stability row, assumes that the LNA has no pole of its own in the
+right half-plane, so a resonance inside it or a loop through the supply can oscillate while mu
+reads 1.001. The kick bench therefore strikes every collector and CB base, stage 2's emitter and
+VCAS with 1 mA for 2 ps, with no RF and the pixel fed through 200 pH and 1 ohm of supply grid, at
+the table's code, code 63 (where the readout's rule starts) and the floor code. Two own rows
+judge it at every corner: the LNA's output, CB bases and a collector must ring at most 2e-3 of
+their early ringing 2.4 ns later (a decay time under 0.39 ns), and VCAS and the supplies must be
+falling or under 1e-4. The lna bench prints mu at code 63 too. The datasheet states the grid as
+the supply impedance that the pixel tolerates.
+
+![kick at fast_cold](doc/plots/kick_fast_cold.png)
 
 ### Gain calibration
 
@@ -124,7 +152,7 @@ Stages 2 to 4 therefore take a current that the readout sets. Each of their bias
 mirror of six binary-weighted pMOS fingers, switched onto the common mirror gate by the code
 pins, so a line carries the code times 6.45 uA (406 uA at code 63) and every gate net still
 charges from the 25 uA of the mirror's own diode at every code. Stage 1 stays on IREF at its
-NF-optimum density. Code 0 leaves stages 2 to 4 off. The readout calibrates each die with
+NF-optimum density. Codes 0 to 2 leave stages 2 to 4 off. The readout calibrates each die with
 the antenna at the die's temperature: it reads VOP - VON at code 0, then picks the highest code at
 which VOP - VON has risen by at most 100 mV over that reading. Slow dies keep code 31, a typical
 die comes down to code 25 and a fast cold die to code 7, where its noise puts 2.8 uW on the
@@ -168,10 +196,13 @@ and 0.09 to 0.16 K at the other corners.
 
 The planted circuit faults are the IREF switch's pMOS driven on the wrong phase (caught at
 pd_current), the collector coils of the second and last stages with each other's values (caught
-at lna_gain, 21.8 dB at slow_hot in a `signoff sim` run of the patched tree, and the model
-follows it: `make fault-model CORNER=slow_hot`, doc/records.rst), and gain bit 2's fingers wired to bit 3's pass gate in the schematic and the
-drawn core alike (caught at lna_gain, 6.2 dB at fast_cold's code 7 in a `signoff sim` run of the
-patched tree).
+at lna_gain, and the model follows it: `make fault-model CORNER=slow_hot`, doc/records.rst, last
+recorded on the design before the drawn RF grounds), gain bit 3's fingers wired to bit 4's pass
+gate in the schematic and the drawn core alike (caught at lna_gain at fast_cold's code 14, which
+has bit 3 set and bit 4 clear), and the LNA's four local bypasses tied to the VDD strap without
+their decoupling resistors (caught at the own row `lna_ringing`, 0.098 at fast_cold in a
+`signoff sim` run of the patched tree). The slip first meant for the ringing row, one CB base's
+bypass drawn as a single plate, does not make this LNA ring (doc/failures.rst).
 
 ### Drawn core
 
@@ -203,8 +234,10 @@ list.
 
 ### Crossed corners and temperature
 
-`make crossed` calibrates each crossed corner first and runs lna, headroom, wake, resp and
-pdown at the code found (doc/records.rst, Crossed corners on the five-corner design). Slow HBTs
+These records were made on the design before the LNA's RF grounds were drawn and the gain code
+got its sixth bit, and were not run again on this design. `make crossed` calibrates each crossed
+corner first and runs lna, headroom, wake, resp and pdown at the code found (doc/records.rst,
+Crossed corners on the five-corner design). Slow HBTs
 and MOS at -20 C with low-resistance, low-capacitance passives keep code 31 and give 38.7 dB;
 fast ones at 85 C and 1.9 V with high-resistance, high-capacitance passives come down to code 14
 and 44.2 dB, with 5.6 uW of noise on the balun. Every specification row holds at both. One own
