@@ -120,10 +120,11 @@ RF is applied. The readout picks the code for each die by this rule:
 3. Keep the highest code at which VOP - VON has risen by at most V_cal = 100 mV over the
    reading at code 0, and never go under the floor code, 11.
 
-The rule needs no knowledge of the corner. A slow die stays at code 31, where the LNA gives its
-most gain, and a fast cold die comes down until its noise power on the balun is a few uW.
-Every figure of this datasheet is given at the code that the rule picks at its corner (calib
-bench, the whole sign-off run of the work tree at commit 927e2dc):
+The rule needs no knowledge of the corner. A slow die stays at code 63, where the LNA gives its
+most gain, and a fast cold die comes down until its noise power on the balun is a few uW. The
+floor code, 11, is where fast_cold's 140 GHz gain first reaches 26 dB, and a die faster than
+fast_cold stops there. Every figure of this datasheet is given at the code that the rule picks at
+its corner (calib bench, CI's whole run on a clean clone at commit b9d0b68):
 
 .. list-table:: Calibrated code at each corner
    :header-rows: 1
@@ -134,52 +135,50 @@ bench, the whole sign-off run of the work tree at commit 927e2dc):
      - Rise one code up (mV)
      - LNA noise on the balun (uW)
      - LNA gain at 140 GHz (dB)
-     - Gain at code 31 (dB)
+     - Gain at code 63 (dB)
    * - tt
-     - 25
-     - 97.8
-     - 105.1
-     - 7.03
-     - 45.2
-     - 46.9
+     - 51
+     - 99.4
+     - 102.7
+     - 7.15
+     - 45.0
+     - 46.7
    * - slow_hot
-     - 31
-     - 3.5
+     - 63
+     - 3.4
      -
-     - 0.48
-     - 27.9
-     - 27.9
+     - 0.47
+     - 28.2
+     - 28.2
    * - slow_hot_low_rc
-     - 31
+     - 63
      - 2.3
      -
      - 0.39
-     - 28.1
-     - 28.1
+     - 28.4
+     - 28.4
    * - slow_cold
-     - 31
-     - 35.4
+     - 63
+     - 35.1
      -
-     - 2.49
-     - 39.2
-     - 39.2
+     - 2.46
+     - 39.7
+     - 39.7
    * - fast_cold
-     - 7
-     - 72.0
-     - 127.4
-     - 2.77
-     - 35.6
-     - 58.1
+     - 14
+     - 84.8
+     - 115.0
+     - 3.27
+     - 33.9
+     - 55.3
 
-The code steps the gain by at most 1.8 dB from code 10 up at every corner, and by 2.8 dB from
-code 7 to 8 at fast_cold. The step below, from code 6 to 7, is 3.8 dB there. Codes under 10 are
-picked only by the fastest, coldest dies.
+From the floor code up the code steps the gain by at most 2.71 dB at every corner. Codes 0 to 2
+leave stages 2 to 4 off, and codes under 11 are never picked.
 A code found at one temperature holds only near it, because the LNA's gain rises as the die
 cools. The readout must calibrate again whenever the die has moved 20 C from the temperature
 of its last calibration, the step that the recorded runs cover (doc/records.rst, Temperature
-step). Those runs were made on the design before the stage-current loops for the fast die; the
-slow die was run again on this design (Temperature step on the five-corner design). A slow die
-stays at code 31 at every temperature.
+step). Those runs were made on the five-bit design before the LNA's RF grounds were drawn and were
+not run again. A slow die stayed at its top code at every temperature.
 
 After a code change the stage currents settle first, and VOP - VON follows them through the
 noise that they raise. From code 0 to 31 the supply current is within 1% of its settled value
@@ -205,47 +204,47 @@ rest:
      - Detector VCE, least (V)
      - Cascode VDS, least (V)
    * - tt
-     - 6.97
-     - 438.9
-     - 422.9
+     - 7.08
+     - 421.2
+     - 406.3
      - 0.16
      - 0.55
      - 0.57
    * - slow_hot
-     - 0.47
-     - 4.35
-     - 4.19
-     - 0.17
+     - 0.46
+     - 4.75
+     - 4.31
+     - 0.42
      - 0.66
      - 0.60
    * - slow_hot_low_rc
      - 0.38
-     - 3.79
-     - 4.33
-     - 0.58
+     - 3.99
+     - 3.98
+     - 0.01
      - 0.55
      - 0.82
    * - slow_cold
-     - 2.56
-     - 116.4
-     - 115.6
+     - 2.53
+     - 129.4
+     - 128.4
      - 0.03
      - 0.63
-     - 0.55
-   * - fast_cold
-     - 2.92
-     - 91.7
-     - 82.5
-     - 0.46
      - 0.54
-     - 0.95
+   * - fast_cold
+     - 3.43
+     - 62.9
+     - 53.5
+     - 0.71
+     - 0.54
+     - 0.96
 
 Every figure below was simulated at five corners of process, supply and temperature: tt
 (2.0 V, 27 C), slow_hot (ss, high-resistance and high-capacitance passives, slow HBTs, 1.9 V,
 85 C), slow_hot_low_rc (the same transistors with low-resistance, low-capacitance passives),
 slow_cold (as slow_hot at -20 C) and fast_cold (ff, fast HBTs, low passives, 2.1 V, -20 C).
 slow_hot_low_rc is the worst corner for responsivity and NEP, slow_hot for gain, and fast_cold
-gives the most gain at code 31.
+gives the most gain at code 63.
 
 .. include:: datasheet_tables.rst
 
@@ -254,21 +253,22 @@ Power-down and wake-up
 
 While PD is high, every mirror gate of the bias block is clamped, every branch line, VCAS and
 VCDET is pulled low, which also takes the LNA's stage-current loops off, the gain code is
-ignored, and the IREF input is opened, so the pixel draws 8.9 to 54.3 nA at 85 C, IREF
-included, with every code bit high or low (work-tree run at commit 927e2dc). When PD falls,
+ignored, and the IREF input is opened, so the pixel draws 9.9 to 55.5 nA at 85 C, IREF
+included, with every code bit high or low (CI's whole run at commit b9d0b68). When PD falls,
 VCAS, the mirror tree, VCDET, the LNA's current loops and bases, the detector and the video
 amplifier come up in turn. Every bias current, each LNA stage's current included, is within 1%
-of its settled value and the video output within 1 mV 407 to 455 ns after the edge at the
-corner's code, and within 0.2 ns of that at code 7, and the detector's emitter return is the
-last to settle. The readout may start integrating 0.5 us after PD falls. On the offset row's
-worst sample the output band sets the wake-up, at 629 ns (doc/records.rst, on the schematic
-before the LNA was matched at slow_hot; not run again since).
+of its settled value and the video output within 1 mV 408 to 523 ns after the edge, at the
+corner's code and at the floor code, 11, alike. Each stage's loop takes a Widlar copy of
+its line as well, so it slews nearly as fast at the floor code as at the top. The detector's
+emitter return is the last to settle. The readout may start integrating 0.6 us after PD
+falls. On the offset row's worst sample the output band sets the wake-up, at 629 ns
+(doc/records.rst, on the schematic before the LNA was matched at slow_hot; not run again since).
 
 Offset
 ------
 
 The output offset is untrimmed. Its 3 sigma spread over 20 fixed-seed mismatch samples reaches
-117.3 mV on the extracted core (work-tree run at commit 927e2dc), so it misses the 50 mV stretch
+106.3 mV on the extracted core (CI's run at commit b9d0b68), so it misses the 50 mV stretch
 row. Nearly all of it is the mismatch of the main detector pair against its dummy, whose
 npn13G2 instances the kit draws with a 10% area sigma. The readout must take the offset out,
 for example by storing the dark output of each pixel.
@@ -280,8 +280,9 @@ NETD comes from the Verilog-A model, whose parameters the model bench fits to th
 at each corner, with an integration time of 3.125 ms (doc/model.rst gives the formula and its
 reference). Its two parts add in quadrature: the LNA noise mixing with itself in the detector,
 and the video-band noise of the detector, its loads and the video amplifier, divided by the LNA
-gain ahead of them. The run is the whole sign-off run of the work tree at commit 927e2dc, with
-each corner at its calibrated code.
+gain ahead of them. The run is CI's whole run on a clean clone at commit b9d0b68, with each
+corner at its calibrated code. NETD does not yet carry the LNA's gain noise, which follows in a
+later revision.
 
 .. list-table:: NETD from the model, 3.125 ms
    :header-rows: 1
@@ -294,40 +295,40 @@ each corner at its calibrated code.
      - Noise bandwidth (GHz)
      - Model NEP at 160 Hz (fW/rtHz)
    * - tt
-     - 0.159
-     - 0.159
+     - 0.161
+     - 0.161
      - 0.007
-     - 1174
-     - 19.6
-     - 2.25
+     - 1182
+     - 19.2
+     - 2.4
    * - slow_hot
-     - 0.546
-     - 0.279
-     - 0.470
-     - 2398
-     - 23.6
-     - 13.7
+     - 0.562
+     - 0.284
+     - 0.485
+     - 2413
+     - 23.3
+     - 12.7
    * - slow_hot_low_rc
-     - 0.756
-     - 0.297
-     - 0.695
-     - 2554
-     - 23.7
-     - 13.5
+     - 0.763
+     - 0.303
+     - 0.701
+     - 2569
+     - 23.1
+     - 12.9
    * - slow_cold
-     - 0.159
-     - 0.157
+     - 0.162
+     - 0.160
      - 0.021
-     - 1263
-     - 21.4
-     - 3.09
-   * - fast_cold
-     - 0.093
-     - 0.093
-     - 0.005
-     - 755
+     - 1272
      - 21.0
-     - 7.83
+     - 2.75
+   * - fast_cold
+     - 0.095
+     - 0.095
+     - 0.004
+     - 758
+     - 20.0
+     - 13.8
 
 At the two slow_hot corners the LNA's 28 dB leaves the video-band noise as the larger part, and
 slow_hot_low_rc is the worst, because its detector load is 10% smaller. At the other corners

@@ -712,7 +712,9 @@ Review of the RF-grounds and gain-noise plan
        1 ohm grid, which the datasheet states as the supply impedance the pixel tolerates. Each
        tap is decoupled by 3 ohm. The lna bench prints mu at code 63 as well
        (``mu_top_min``).
-     - CI: kick and lna at every corner. Met.
+     - CI: kick and lna at every corner (``lna_ringing`` at most 3.5e-5, mu at code 63 at least
+       1.0009, CI's run at commit b9d0b68). The decoupling drop is about 20 mV at slow_hot's
+       6.5 mA, and stage 2's CE and CB devices keep 0.88 and 0.88 V of VCE there at 1.9 V. Met.
    * - Y3
      - A tenth of the early swing passes a ringing with Q near 460, and a collector's swing
        carries the supply's slow settling.
@@ -742,9 +744,10 @@ these. Each stands in the open list.
      - Case
      - Status
    * - X1
-     - At cross_fast (ff, fast HBTs, high passives, 1.9 V, 85 C), calibrated to code 14, the
-       detector cascodes keep 0.36 V of VDS under the noise stand-in and -60 dBm, under the
-       0.4 V of ``cascode_vds``; the sign-off corners keep 0.55 V or more (``make crossed``).
+     - At cross_fast (ff, fast HBTs, high passives, 1.9 V, 85 C), calibrated to code 28 of the
+       six-bit code on the LNA on drawn RF grounds, the detector cascodes keep 0.382 V of VDS
+       under the noise stand-in and -60 dBm (0.36 V before), under the 0.4 V of
+       ``cascode_vds``; the sign-off corners keep 0.55 V or more (``make crossed``).
      - Open (``cross-fast-cascode-vds``).
    * - X2
      - slow_hot's transistors with the low-resistance corner alone and high-capacitance MIM
@@ -755,7 +758,7 @@ these. Each stands in the open list.
      - The stage-current loops and the lines carry low-frequency noise into the LNA's gain,
        which a total-power reading turns into output noise in proportion to the LNA's own
        noise rise (up to 98 mV at tt's code); .noise does not see it.
-     - Not analysed (``lna-gain-fluctuation``).
+     - Open, and W3 takes it up (``lna-gain-fluctuation``).
    * - X4
      - The LNA's emitter, CB-base and supply bypasses were the ideal cap_cmim at 140 GHz.
      - Drawn as the kit's RF capacitor (W1).

@@ -1165,8 +1165,15 @@ The stage current moves 0.72% between the two slow_hot corners at the top code, 
 0.6% of the landed loop, because the Widlar current (about 12 uA at the top code, 12 times over
 in the stage) follows the resistor corner. Codes 0 to 2 leave stages 2 to 4 off at every corner.
 
-The crossed corners (``make crossed``) and the temperature step (``make tempstep``) were not run
-on this LNA. The planted slip first meant for the ringing rows, one CB base's bypass drawn as a
+``make crossed`` was run again on this LNA (work tree at commit daa88fd, electrically the same
+as b9d0b68). cross_slow keeps code 63 and gives 38.7 dB, 85.8 MV/W, NEP 0.50 fW/rtHz, wake-up
+431 ns, headroom within 0.06 dB and 0.79 V of cascode VDS. cross_fast comes down to code 28, where
+its noise puts 6.2 uW on the balun, and gives 43.5 dB, 345 MV/W, NEP 0.13 fW/rtHz, wake-up 445 ns,
+headroom within 0.21 dB and 43.7 nA in power-down. Every specification row holds at both. The
+detector cascodes keep 0.382 V of VDS at cross_fast under the noise stand-in and -60 dBm, under
+the 0.4 V of ``cascode_vds`` (0.36 V on the LNA before), and that item stays in the open list.
+The largest gain step from the floor code up is 2.07 dB at cross_slow and 2.54 dB at cross_fast.
+The temperature step (``make tempstep``) was not run on this LNA. The planted slip first meant for the ringing rows, one CB base's bypass drawn as a
 single 23 um plate, was run on patched copies (``signoff sim`` kick): 2.6e-6 at tt with its widest
 feed, 2.5e-7 at tt's code 63 on the kit's default 2 um feed, a simulator crash at fast_cold's
 code 63 on that feed, and 1.1e-6 at tt with the bypass left out. The four local bypasses tied to

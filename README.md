@@ -38,50 +38,53 @@ nMOS cascode on each detector half keeps the detector's HBTs under the kit's gua
 
 The datasheet (doc/datasheet.rst) gives the pixel's characteristics over the corners, its gain
 calibration, power-down and wake-up, its offset, NETD and its main curves. The table below comes
-from the whole sign-off run of the work tree at commit 927e2dc (`make signoff`), with the core
-extracted from its layout (capacitance only, our reduction of Magic's netlist) and the LNA, the
-balun and the coils from their schematics and lumped models. The wake-up at slow_cold is from
-`signoff sim signoff/ustpixel.toml wake --corner slow_cold` at commit 06a1e05, after its
-power-down operating point was mended (doc/failures.rst). There are five corners: tt (2.0 V,
-27 C), slow_hot (ss, slow HBTs, high-resistance and high-capacitance passives, 1.9 V, 85 C),
-slow_hot_low_rc (the same transistors with low-resistance, low-capacitance passives), slow_cold
-(as slow_hot at -20 C) and fast_cold (ff, fast HBTs, low passives, 2.1 V, -20 C). Every figure is
-taken at the gain code that the calibration rule picks at its corner. Rows marked (model) come
-from the Verilog-A model. The limits are the specification's, and rows marked own are the
-project's own rows. Every row is met except the offset stretch row, which gates nothing. It
-stands in `signoff/pending` with the later work that is not built yet and the records that were
-not run again on this design.
+from CI's whole run on a clean clone with an empty HOME at commit b9d0b68 (`bash .ci/run`), with
+the core extracted from its layout (capacitance only, our reduction of Magic's netlist) and the
+LNA, the balun and the coils from their schematics and lumped models. The LNA's RF grounds are
+drawn as the kit's RF capacitor. There are five corners: tt (2.0 V, 27 C), slow_hot (ss, slow
+HBTs, high-resistance and high-capacitance passives, 1.9 V, 85 C), slow_hot_low_rc (the same
+transistors with low-resistance, low-capacitance passives), slow_cold (as slow_hot at -20 C) and
+fast_cold (ff, fast HBTs, low passives, 2.1 V, -20 C). Every figure is taken at the gain code
+that the calibration rule picks at its corner. Rows marked (model) come from the Verilog-A model.
+The limits are the specification's, and rows marked own are the project's own rows. Every row is met except the offset stretch row, which gates nothing.
+It stands in `signoff/pending` with the later work that is not built yet and the records that
+were not run again on this design. The wake-up reads the same at the corner's code and at the
+floor code.
 
 | Figure | Limit | tt | slow_hot | slow_hot_low_rc | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Gain code picked by the calibration rule (own row: against the table) | | 25 | 31 | 31 | 31 | 7 | met |
-| Rise of VOP - VON from the LNA's own noise at that code (mV) | <= 100 | 97.8 | 3.5 | 2.3 | 35.4 | 72.0 | |
-| LNA transducer gain at 140 GHz (dB) | >= 25 | 45.2 | 27.9 | 28.1 | 39.2 | 35.6 | met |
-| Peak of the LNA gain (GHz) | | 140 | 135 | 138 | 136 | 150 | |
-| LNA stage 2 to 4 current (mA) | | 4.89 | 6.30 | 6.34 | 6.06 | 1.33 | |
-| Largest gain step from code 10, or from the code picked (dB, own row) | <= 3 | 1.65 | 1.52 | 1.74 | 1.27 | 2.80 | met |
-| LNA noise figure at 140 GHz (dB) | <= 11 | 5.96 | 9.14 | 9.17 | 6.35 | 4.09 | met |
-| Responsivity at -60 dBm (MV/W) | >= 1 | 457 | 4.40 | 3.83 | 117 | 93.8 | met |
-| Detector-and-video responsivity per delivered watt (kV/W) | | 13.8 | 7.18 | 5.87 | 14.2 | 26.0 | |
-| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.098 | 13.1 | 13.9 | 0.42 | 0.41 | met |
-| Whole-chain output change at -60 dBm (mV) | >= 1 | 443 | 4.41 | 3.81 | 117 | 92.6 | met |
-| Wake-up, the slower of the corner's code and code 7 (ns) | <= 1000 | 431 | 455 | 439 | 447 | 407 | met |
-| Power-down current at 85 C, codes 31 and 0 (nA) | <= 1000 | 24.1 | 8.9 | 12.0 | 8.9 | 54.3 | met |
-| Active power at 2.0 V (mW) | <= 60 | 45.3 | | | | | met |
-| Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0006 | 1.0007 | 1.0005 | 1.0007 | 1.0005 | met |
-| Least mu from 10 GHz | | 1.046 | 1.053 | 1.039 | 1.053 | 1.039 | |
-| Overshoot of a stage current after a step on its line (%, own row) | <= 40 | 7.1 | 0.0 | 0.0 | 7.5 | 13.6 | met |
-| Core wake-up, core alone (ns, four corners) | <= 1000 | 431 | 455 | | 447 | 407 | met |
-| Model against transistors on responsivity (%, model) | <= 15 | 2.93 | 0.49 | 0.33 | 0.96 | 0.85 | met |
-| NETD, 3.125 ms (K, model, stretch) | <= 1 | 0.159 | 0.546 | 0.756 | 0.159 | 0.093 | met |
-| S11 at 140 GHz (dB, stretch) | <= -10 | -11.4 | -13.2 | -12.9 | -12.3 | -10.4 | met |
-| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 117.3 | | | | | missed |
-| LNA noise into the balun, 1 to 300 GHz (uW) | | 6.97 | 0.47 | 0.38 | 2.56 | 2.92 | |
-| Headroom under that noise, -60 dBm at VOP - VON (dB, own row) | <= 1 | 0.16 | 0.17 | 0.58 | 0.03 | 0.46 | met |
+| Gain code picked by the calibration rule (own row: against the table) | | 51 | 63 | 63 | 63 | 14 | met |
+| Rise of VOP - VON from the LNA's own noise at that code (mV) | <= 100 | 99.4 | 3.4 | 2.3 | 35.1 | 84.8 | |
+| LNA transducer gain at 140 GHz (dB) | >= 25 | 45.0 | 28.2 | 28.4 | 39.7 | 33.9 | met |
+| Peak of the LNA gain (GHz) | | 142 | 136 | 139 | 138 | 151 | |
+| LNA gain at the floor code, 11 (dB) | | 20.3 | 4.5 | 0.4 | 19.5 | 28.2 | |
+| Largest gain step from the floor code up (dB, own row) | <= 3 | 2.28 | 2.21 | 2.71 | 1.82 | 2.18 | met |
+| LNA stage 2 to 4 current (mA) | | 5.04 | 6.53 | 6.61 | 6.22 | 1.36 | |
+| Stage 2 CE and CB VCE (V) | | 1.01, 0.88 | 0.88, 0.88 | 0.89, 0.88 | 0.81, 0.94 | 1.21, 0.86 | |
+| LNA noise figure at 140 GHz (dB) | <= 11 | 5.97 | 9.11 | 9.15 | 6.35 | 4.13 | met |
+| Responsivity at -60 dBm (MV/W) | >= 1 | 438 | 4.8 | 4.04 | 132 | 64 | met |
+| Detector-and-video responsivity per delivered watt (kV/W) | | 13.77 | 7.19 | 5.88 | 14.21 | 25.97 | |
+| NEP at 100 Hz (fW/rtHz) | <= 50 | 0.1 | 12.0 | 13.2 | 0.37 | 0.6 | met |
+| Whole-chain output change at -60 dBm (mV) | >= 1 | 426 | 4.82 | 4.01 | 132 | 63.6 | met |
+| Wake-up, the slower of the corner's code and the floor code, 11 (ns) | <= 1000 | 433 | 523 | 501 | 446 | 408 | met |
+| Power-down current at 85 C, codes 63 and 0 (nA) | <= 1000 | 25.1 | 9.9 | 12.9 | 9.9 | 55.5 | met |
+| Active power at 2.0 V (mW) | <= 60 | 46.4 | | | | | met |
+| Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0011 | 1.0013 | 1.0009 | 1.0013 | 1.0009 | met |
+| Least mu from 10 GHz, at the table's code and at code 63 | | 1.129, 1.130 | 1.133, 1.133 | 1.118, 1.118 | 1.136, 1.136 | 1.118, 1.125 | |
+| Late over early ringing after a kick, RF nodes, worst of three codes (own row) | <= 2e-3 | 1.4e-06 | 4.3e-06 | 3.1e-06 | 3.5e-05 | 2.1e-07 | met |
+| Supply and VCAS settling after a kick, index (own row) | <= 1 | 0.24 | 0.22 | 0.08 | 0.65 | 0.08 | met |
+| Overshoot of a stage current after a step on its line, both codes (%, own row) | <= 40 | 6.3 | 0.0 | 0.0 | 7.2 | 14.3 | met |
+| Model against transistors on responsivity (%, model) | <= 15 | 2.59 | 0.49 | 0.25 | 1.01 | 0.62 | met |
+| NETD, 3.125 ms (K, model, stretch) | <= 1 | 0.161 | 0.562 | 0.763 | 0.162 | 0.095 | met |
+| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 106.3 | | | | | missed |
+| S11 at 140 GHz (dB, stretch) | <= -10 | -11.6 | -13.4 | -13.0 | -12.4 | -11.1 | met |
+| LNA noise into the balun, 1 to 300 GHz (uW) | | 7.09 | 0.46 | 0.38 | 2.53 | 3.43 | |
+| Headroom under that noise, -60 dBm at VOP - VON (dB, own row) | <= 1 | 0.16 | 0.42 | 0.01 | 0.03 | 0.71 | met |
 | Detector VCE at rest (V, own row) | <= 1.4 | 0.61 | 0.66 | 0.55 | 0.65 | 0.55 | met |
-| Detector VCE and cascode VDS at the largest detected power (V, own rows) | >= 0.4 | 0.55, 0.57 | 0.66, 0.60 | 0.55, 0.82 | 0.63, 0.55 | 0.54, 0.95 | met |
-| Detector compression at the noise power (dB, own row) | <= 1 | -0.00 | | | | -0.02 | met |
-| LNA transient against .ac (dB, own row) | <= 0.2 | 0.021 | 0.056 | 0.055 | 0.045 | 0.003 | met |
+| Detector VCE and cascode VDS at the largest detected power (V, own rows) | >= 0.4 | 0.55, 0.57 | 0.66, 0.60 | 0.55, 0.82 | 0.63, 0.54 | 0.54, 0.96 | met |
+| Detector compression at the noise power (dB, own row) | <= 1 | -0.00 | | | | -0.01 | met |
+| LNA transient against .ac (dB, own row) | <= 0.2 | 0.020 | 0.058 | 0.058 | 0.047 | 0.001 | met |
+| Core wake-up, core alone (ns, four corners) | <= 1000 | 433 | 523 | | 446 | 408 | met |
 
 The core wake-up row is judged in the core's own configuration, at its four corners; the figures
 above are that run's (`signoff run signoff/core.toml`, same commit, SIGNOFF PASS).
@@ -94,9 +97,10 @@ The kit's resistor, MIM and HBT corners are separate process modules, and the LN
 Each LNA stage's current is its line current times the ratio of 13 rppd units to the one unit
 of its emitter resistor, held by a loop. The line's drop on the 13 units and the emitter's drop
 are compared by an equal-density npn pair, and a pMOS drives the CE base until they agree, so
-only like resistors and emitter areas set the current. Over the resistor corner it moves 0.7%
-(6.54 against 6.59 mA at 85 C and code 63, a short run of the LNA alone, doc/records.rst), and it
-is flat over temperature. A diode mirror, as before, moved 13%, because the 90 mV of VBE between
+only like resistors and emitter areas set the current. Over the resistor corner the loop alone
+moves it 0.7% (6.54 against 6.59 mA at 85 C with ideal 406 uA lines, doc/records.rst), and in the
+lna bench, with each corner's own bias block, stages 2 to 4 carry 6.53 and 6.61 mA at the two
+slow_hot corners (1.2%). It is flat over temperature. A diode mirror, as before, moved 13%, because the 90 mV of VBE between
 its 6.3 mA/um2 reference and the 24 mA/um2 CE device does not scale with the sheet resistance
 (records/attempts/stage_current_1.txt to _4.txt). The loop is one subcircuit, instantiated per
 stage. It runs from VCAS, so power-down takes it off, and the own row `bias_loop_overshoot` shows
@@ -154,14 +158,15 @@ pins, so a line carries the code times 6.45 uA (406 uA at code 63) and every gat
 charges from the 25 uA of the mirror's own diode at every code. Stage 1 stays on IREF at its
 NF-optimum density. Codes 0 to 2 leave stages 2 to 4 off. The readout calibrates each die with
 the antenna at the die's temperature: it reads VOP - VON at code 0, then picks the highest code at
-which VOP - VON has risen by at most 100 mV over that reading. Slow dies keep code 31, a typical
-die comes down to code 25 and a fast cold die to code 7, where its noise puts 2.8 uW on the
-balun and the LNA still gives 35.6 dB at 140 GHz. The benches apply a committed code table
+which VOP - VON has risen by at most 100 mV over that reading, and never goes under the floor
+code, 11, where fast_cold's 140 GHz gain first reaches 26 dB. Slow dies keep code 63, a typical
+die comes down to code 51 and a fast cold die to code 14, where its noise puts 3.27 uW on
+the balun and the LNA still gives 33.9 dB at 140 GHz. The benches apply a committed code table
 (`benches/fixture.sp`), and the calib bench checks it against the rule at every corner, with the
 rise computed as the noise power into the balun (.noise at every code) times the
-detector-and-video responsivity per delivered watt (a 14 ns transient). The gain steps by at most
-1.8 dB a code from code 10 up at every corner, and by 2.8 dB from fast_cold's code 7 to 8. The
-step below it, from 6 to 7, is 3.8 dB there, which the rule never has to resolve.
+detector-and-video responsivity per delivered watt (a 14 ns transient). The sixth bit halves the
+steps of the five-bit code: from the floor code up the gain steps by at most 2.71 dB a code at
+every corner, where the five-bit code stepped by 3.8 dB from code 6 to 7 at fast_cold.
 
 The headroom bench puts a 130 GHz tone on the balun at the LNA's noise power, as a stand-in
 for the noise that no transient carries, and compares the -60 dBm step at VOP - VON on top of it
@@ -190,9 +195,9 @@ its detector a square law with compression, and it carries the video amplifier's
 measured clipping, the white and 1/f video noise, the LNA noise mixing with itself in the
 detector, and the wake-up from PD. The model bench (`benches/model.py`) fits it at each corner,
 at the corner's calibrated code, to its own transistor runs, then compares its responsivity at
--60 dBm with the transistors' and computes NETD. The model agrees within 2.9% at every corner.
-NETD is 0.55 K at slow_hot and 0.76 K at slow_hot_low_rc, where the video-band noise dominates,
-and 0.09 to 0.16 K at the other corners.
+-60 dBm with the transistors' and computes NETD. The model agrees within 2.6% at every corner.
+NETD is 0.56 K at slow_hot and 0.76 K at slow_hot_low_rc, where the video-band noise dominates,
+and 0.10 to 0.16 K at the other corners.
 
 The planted circuit faults are the IREF switch's pMOS driven on the wrong phase (caught at
 pd_current), the collector coils of the second and last stages with each other's values (caught
@@ -218,8 +223,8 @@ extracted netlist at both the corner's code and the floor code.
 
 ### Mismatch
 
-The untrimmed 3 sigma offset over the offset row's 20 samples reads 117.3 mV at its far end on
-the reduced extracted core (work-tree run at commit 927e2dc), against the 50 mV stretch row, and
+The untrimmed 3 sigma offset over the offset row's 20 samples reads 106.3 mV at its far end on
+the reduced extracted core (CI's run at commit b9d0b68), against the 50 mV stretch row, and
 stands in the open list. On the schematic the main pair against the dummy carries 99.5% of the
 offset variance, and about 45 instances a detector half would bring it under 50 mV, at 11 mA
 more in the pairs (Recorded runs, Offset).
@@ -234,17 +239,16 @@ list.
 
 ### Crossed corners and temperature
 
-These records were made on the design before the LNA's RF grounds were drawn and the gain code
-got its sixth bit, and were not run again on this design. `make crossed` calibrates each crossed
-corner first and runs lna, headroom, wake, resp and pdown at the code found (doc/records.rst,
-Crossed corners on the five-corner design). Slow HBTs
-and MOS at -20 C with low-resistance, low-capacitance passives keep code 31 and give 38.7 dB;
-fast ones at 85 C and 1.9 V with high-resistance, high-capacitance passives come down to code 14
-and 44.2 dB, with 5.6 uW of noise on the balun. Every specification row holds at both. One own
-row misses at the fast crossing: the detector cascodes keep 0.36 V of VDS under the noise
-stand-in and -60 dBm, against 0.4 V, and the item stands in the open list
-(cross-fast-cascode-vds).
+`make crossed` calibrates each crossed corner first and runs lna, headroom, wake, resp and
+pdown at the code found (doc/records.rst, LNA on drawn RF grounds). Slow HBTs and MOS at -20 C
+with low-resistance, low-capacitance passives keep code 63 and give 38.7 dB; fast ones at 85 C
+and 1.9 V with high-resistance, high-capacitance passives come down to code 28 and 43.5 dB, with
+6.2 uW of noise on the balun. Every specification row holds at both. One own row misses at the
+fast crossing: the detector cascodes keep 0.382 V of VDS under the noise stand-in and -60 dBm,
+against 0.4 V, and the item stands in the open list (cross-fast-cascode-vds).
 
+The temperature step and the passive corners below were recorded on the five-bit design before
+the LNA's RF grounds were drawn, and were not run again.
 `make tempstep TEMPSTEP_ENDS=slow` calibrates the slow process end at 27 C and runs it 10 and
 20 C either side: it keeps code 31, loses 0.11 dB of LNA gain a degree with its stage currents
 within 1.5%, and keeps its headroom within 0.50 dB. The fast end was last run on the design
@@ -257,19 +261,17 @@ design before this revision gave 22.6 to 23.4 dB.
 
 ### Sign-off run time
 
-CI's whole run on a clean clone with an empty HOME (commit 082c125, the design of 927e2dc with
-its records, docs and the swapped-coil fault) passed its 212 unit tests and ended SIGNOFF PASS
-for both configurations in 39 min 35 s on 8 cores, with one model-bench run of ours beside it
-for its first 7 minutes; an earlier clean-clone run, of commit e6db0ca, took 47 min 53 s with
-more of our runs beside it. The
-whole sign-off run of the work tree at commit 927e2dc took 43 min 18 s with two to four short
-simulations beside it, and the fifth corner is most of the rise from the 29 to 31 minutes that
-CI's clean-clone runs took on four corners. The aim of 30 minutes
-stands in `signoff/pending` (ci-time). Sign-off simulates our reduced extraction of the core
-(doc/layout.rst), every 140 GHz transient runs under KLU after its .noise runs, and resp,
-sqlaw, calib, headroom, chain and the model bench stop their transients at 14 to 30 ns and
-extrapolate the final value (doc/benches.rst, Run cost). The longest single runs are headroom
-(11 to 16 minutes a corner) and chain and calib (8 to 10 minutes each).
+CI's whole run on a clean clone with an empty HOME (commit b9d0b68) passed its 268 unit tests and
+ended SIGNOFF PASS for both configurations in 64 min 58 s on 8 cores, with two to four recorded
+simulations of ours beside it for most of the run. It took 406 CPU-minutes (user plus sys from
+`time`), twice the 208 of the design before the drawn RF grounds, and over the 120 CPU-minutes and
+30 minutes aimed at, so a 2-core machine would need about 203 minutes. The item stands in
+`signoff/pending` (ci-time). The 140 GHz transients are most of it: headroom took 14 to 18
+minutes a corner, the model bench 14, chain 12 to 16 and calib 11 to 14 (now 64 codes), all of
+them on the larger netlist of the LNA's drawn grounds and loops. Sign-off simulates our reduced
+extraction of the core (doc/layout.rst), every 140 GHz transient runs under KLU after its .noise
+runs, and resp, sqlaw, calib, headroom, chain and the model bench stop their transients at 14 to
+30 ns and extrapolate the final value (doc/benches.rst, Run cost).
 
 ## Using it
 
