@@ -199,7 +199,11 @@ first) or is under 1e-4 of its early ringing. Here each window, and each half, l
 cubic, which keeps every tone from 4 GHz up. ``settle_index_max`` is the lesser of the two
 ratios, each over its bound, worst over the nodes and codes, so under 1 passes.
 
-The strikes are 1 mA for 2 ps, which moves an RF node by a few millivolts. At 100 uA the late
+The strikes are 1 mA for 2 ps, which moves an RF node by a few millivolts. At fast_cold's code 63
+the four stages amplify the strikes on the first collectors into about 2.4 V peak to peak at the
+LNA's output in the early window (``make plot-kick``), so there the output's figure compares the
+late ringing with a large-signal early swing; the CB bases and the collector read stay at a few
+millivolts and carry the row. At 100 uA the late
 windows of a decaying LNA sat at the transient's own tolerance, about 1e-7 V, and read up to
 3e-3 of the early ringing at a collector. The late ringing of a sound LNA is still close to the
 simulator's own floor. At the default reltol, nV bursts of Newton error on the settled supply ring the grid at
