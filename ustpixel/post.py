@@ -225,20 +225,16 @@ TABLE_CODE = re.compile(r"^table_code = (\S+)\s*$", re.M)
 FLOOR_CODE = re.compile(r"^floor_code = (\S+)\s*$", re.M)
 
 
-def logged_code(log, pattern, what):
-    """A gain code that the calib deck printed from its fixture, as a whole number of the code range."""
-    found = pattern.findall(log.read_text()) if log.exists() else []
-    if len(found) != 1:
-        raise measure.MeasureError(f"calib: the log gives no single {what}")
-    try:
-        code = float(found[0])
-    except ValueError:
-        raise measure.MeasureError(f"calib: {what} {found[0]!r} is not a number") from None
+def logged_code(log, pattern, bench, what):
+    """A gain code that a deck printed from its fixture, as a whole number of the code range."""
+    code = logged_value(log, pattern, bench, what)
+    if not np.isfinite(code):
+        raise measure.MeasureError(f"{bench}: {what} {code:g} is not a number")
     # the code node is a solved voltage, so it may sit a hair off its integer
     if not abs(code - round(code)) <= 1e-3:
-        raise measure.MeasureError(f"calib: {what} {code} is not a whole number")
+        raise measure.MeasureError(f"{bench}: {what} {code:g} is not a whole number")
     if not 0 <= round(code) <= calibration.TOP_CODE:
-        raise measure.MeasureError(f"calib: {what} {code:g} is outside 0 to {calibration.TOP_CODE}")
+        raise measure.MeasureError(f"{bench}: {what} {code:g} is outside 0 to {calibration.TOP_CODE}")
     return int(round(code))
 
 
@@ -246,8 +242,8 @@ def calib(folder):
     """The calibration rule at this corner: the code it picks, the rise there and one code up,
     the table's code, and the LNA's largest gain step between neighbouring codes from the floor
     code up, or from the code picked where that is lower."""
-    table = float(logged_code(folder / "run.log", TABLE_CODE, "table code"))
-    floor = logged_code(folder / "run.log", FLOOR_CODE, "floor code")
+    table = float(logged_code(folder / "run.log", TABLE_CODE, "calib", "table code"))
+    floor = logged_code(folder / "run.log", FLOOR_CODE, "calib", "floor code")
 
     powers, gains = {}, {}
     for path in sorted(folder.iterdir()):
@@ -408,12 +404,8 @@ KICK_ROLES = ("table", "top", "floor")
 
 
 def kick_code(log, role):
-    """One of the codes that the kick deck printed, as a whole number of the code range."""
-    code = logged_value(log, re.compile(rf"^{role}_code = (\S+)\s*$", re.M), "kick", f"{role} code")
-    # the code node is a solved voltage, so it may sit a hair off its integer
-    if not (abs(code - round(code)) <= 1e-3 and 0 <= round(code) <= calibration.TOP_CODE):
-        raise measure.MeasureError(f"kick: {role} code {code:g} is no code from 0 to {calibration.TOP_CODE}")
-    return int(round(code))
+    """One of the codes that the kick deck printed."""
+    return logged_code(log, re.compile(rf"^{role}_code = (\S+)\s*$", re.M), "kick", f"{role} code")
 
 
 def kick_ringing(path):
