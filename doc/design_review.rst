@@ -763,14 +763,19 @@ these. Each stands in the open list.
      - The LNA's emitter, CB-base and supply bypasses were the ideal cap_cmim at 140 GHz.
      - Drawn as the kit's RF capacitor (W1).
    * - X5
-     - At tt's code 25 the -60 dBm test signal delivers 33 uW and moves the video input by
-       0.30 V on the noise stand-in, two thirds of the video amplifier's linear 0.45 V
-       (headroom bench, ``video_in_high_mv``); the headroom row still holds (0.16 dB).
+     - At tt's code 51 the -60 dBm test signal moves the video input by 0.29 V on the noise
+       stand-in, two thirds of the video amplifier's linear 0.45 V (headroom bench,
+       ``video_in_high_mv``, CI's run at commit b9d0b68); the headroom row still holds (0.16 dB).
      - Within the rows; recorded here. A stronger input at a fast corner reaches the video
        amplifier's limit before the detector's.
    * - X6
-     - With the cascode bases at VDD, the CE devices sit at up to 1.21 V of VCE at fast_cold
-       (2.1 V) and 1.00 V at tt, against the kit's 1.4 V BVCEO; the CB devices keep 0.87 to
-       0.98 V (lna bench, ``vce_ce_v2`` and ``vce_cb_v2``, work-tree run at commit 927e2dc).
+     - The CE devices sit at up to 1.21 V of VCE at fast_cold (2.1 V) and 1.01 V at tt, against
+       the kit's 1.4 V BVCEO; the CB devices keep 0.86 to 0.94 V (lna bench, ``vce_ce_v2`` and
+       ``vce_cb_v2``, CI's run at commit b9d0b68).
      - Under BVCEO with 0.19 V to spare at the highest supply; the LNA's RF swing at -60 dBm and
        its own noise is a few millivolts. Recorded here.
+   * - X7
+     - Stages 2 to 4 carry 6.53 mA at slow_hot and 6.61 mA at slow_hot_low_rc at code 63 (lna
+       bench, ``istage_ma2``, CI's run at commit b9d0b68), 1.2% apart, against 0.6% before the
+       loops took their Widlar slew current. With ideal lines the loop alone moves 0.7%.
+     - Within the gain budget (28.25 and 28.37 dB); no row judges it. Recorded here.
