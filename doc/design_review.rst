@@ -604,8 +604,8 @@ Review of the passive-corner plan
        The emitter, CB-base and supply bypasses stay cap_cmim. One plate of cap_rfcmim on a CB
        base gave the stage regenerative gain in a trial run, so the bypasses' drawn form needs
        its own study with the LNA's layout.
-     - CI: lna at every corner on that netlist. The bypasses' inductance is open
-       (``lna-bypass-inductance`` in the open list).
+     - CI: lna at every corner on that netlist. The bypasses are now drawn as cap_rfcmim too
+       (W1), and the matches were searched again on them. Met.
 
 Review of the calibration mode on the built pixel
 -------------------------------------------------
