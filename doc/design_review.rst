@@ -779,3 +779,14 @@ these. Each stands in the open list.
        bench, ``istage_ma2``, CI's run at commit b9d0b68), 1.2% apart, against 0.6% before the
        loops took their Widlar slew current. With ideal lines the loop alone moves 0.7%.
      - Within the gain budget (28.25 and 28.37 dB); no row judges it. Recorded here.
+   * - X8
+     - Read part by part, the kit's latch-up rule LU.b (every part of an N+ region outside an
+       NWell within 20 um of a substrate tie) left twelve nMOS regions of the drawn core out of
+       reach: the nMOS mirrors' 200 um fingers, the IREF switch's nMOS, the video pair's tail
+       device and the far part of each 70.7 um wide cascode half, each beside one 0.78 um tie.
+       The kit's DRC deck flags a region only when no part of it is within 20 um, so sign-off's
+       DRC passed.
+     - Fixed: every nMOS tie is as tall as its fingers, each cascode half is five units of 16
+       fingers with a tie beside each, and ``layout/core.py`` refuses a MOS device wider than
+       15 um (unit tests in ``tests/test_layout.py``). A one-off KLayout run of the rule, part by
+       part, finds no region out of reach on the core that ``make layout`` draws now.

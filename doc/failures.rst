@@ -135,8 +135,8 @@ The kit's ntap1 carries its own nBuLay, and the DRC deck also derives nBuLay fro
 (shrunk by 1.5 um, grown by 0.5 um). Where the two met they left slivers under 1 um, 54 to 86
 NBL.a errors. The wells now reach 1.5 um past every tie, so the tie's nBuLay lies inside the
 derived one. The first ties were 0.78 um squares at the foot of 40 um fingers, which left the
-top of each pMOS finger 39 um from a tie (21 LU.a errors). The ties are now as tall as the
-fingers, and a pMOS wider than 15 um gets a second one on its right.
+top of each pMOS finger 39 um from a tie (21 LU.a errors). The well ties are now as tall as the
+fingers.
 
 Detector input routes over 40 um
 --------------------------------
@@ -510,3 +510,16 @@ patched copies). On the narrow feed at fast_cold the simulator crashed at code 6
 giving a figure. The planted fault is now the slip that Y1 met: the four local bypasses tied to
 the VDD strap by metal in place of their 3 ohm decoupling resistors, which reads 0.017 at tt and
 0.098 at fast_cold (``signoff sim`` kick on the patched tree).
+
+nMOS out of reach of a substrate tie
+------------------------------------
+
+The kit's latch-up rule LU.b asks that every part of an N+ region outside an NWell lie within
+20 um of a substrate tie. The nMOS devices had one 0.78 um tie at the foot of their fingers, and
+each detector cascode half was one piece of 80 fingers, 70.7 um wide. Read part by part, the
+rule left twelve regions out of reach: the nMOS mirrors' 200 um fingers above 20 um, the far
+parts of the IREF switch's 40 um nMOS and the video pair's 80 um tail device, and the far 34 to
+52 um of each cascode half (KLayout, the rule's 20 um grown from every tie on the drawn core).
+Sign-off's DRC passed, because the kit's deck flags a region only when no part of it is within
+20 um. Every nMOS tie is now as tall as its fingers, each cascode half is five units of 16
+fingers with a tie beside each, and the layout script refuses any MOS device wider than 15 um.

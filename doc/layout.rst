@@ -52,8 +52,14 @@ the gain fingers, the cascodes and the VCDET replica. The misc row is about 99 u
 gain fingers are cut into up to five fingers and its longer resistors into up to four pieces. The
 reduced extraction merges each device's fingers again (Reduced extraction below). Resistors longer than a row are cut into series
 segments of the schematic's width, and large MOS devices into parallel units. Sign-off's LVS merges both
-back, so the schematic keeps its values. Every pMOS has its own well with a tie as tall as its
-fingers, and every nMOS a substrate tie beside it.
+back, so the schematic keeps its values. Every pMOS has its own well. Every MOS device has a
+tie as tall as its fingers on its left, a well tie for a pMOS and a substrate tie for an nMOS,
+and no device is more than 15 um wide, so every part of its active lies within the 20 um of the
+kit's latch-up rules (LU.a and LU.b). The script refuses a wider device. Note that the kit's DRC
+deck flags an N+ region under LU.b only when no part of it is within 20 um of a substrate tie,
+so it passes a long device whose far end is out of reach. The nMOS ties used to be 0.78 um
+squares at the foot of the fingers, which left parts of twelve nMOS regions too far from a tie
+(failure log).
 
 Matching
 --------
@@ -65,7 +71,8 @@ put the centroid of every device group (Q1, Q2, the dummy pair Q3/Q4 and Q5) at 
 the array. The video pair uses the same idea in two rows, ``P N N P P N N P`` over
 ``N P P N N P P N``. Each detector cascode is drawn as two 400 um halves of 80 fingers of 5 um,
 ``P N`` at the end of the lower video row and ``N P`` at the end of the upper one, so the two
-share a centroid. Their mismatch moves only the collectors' voltage, not the pairs' current.
+share a centroid. Each half is five units of 16 fingers, each unit beside its own substrate
+tie. Their mismatch moves only the collectors' voltage, not the pairs' current.
 They sit in the video rows because DETP and DETN run there already. In the detector rows
 their tracks moved the rows apart and took the input routes over 40 um (failure log).
 
@@ -150,10 +157,10 @@ see each other, and it folds each of Q1, Q2 and Q5 into one Nx = 8 device. The s
 four changes:
 
 - Parallel MOS fingers with the same gate, bulk, length and source and drain nets become one
-  device, with their widths, junction areas and perimeters summed (79 devices to 36). ``ng`` is
+  device, with their widths, junction areas and perimeters summed (483 fingers to 85 devices). ``ng`` is
   set to the number of fingers, so the model still sees the drawn finger width (see Figures).
-- Coupling under 1 fF goes to VSS on both sides, and every net pair keeps one capacitor (933
-  capacitors to 363). INP and INN keep all their coupling, because the balun's secondary
+- Coupling under 1 fF goes to VSS on both sides, and every net pair keeps one capacitor (1369
+  capacitors to 501). INP and INN keep all their coupling, because the balun's secondary
   resonates with the detector's input.
 - Q1, Q2 and Q5 are written back as the eight Nx = 1 instances that the layout draws, so each
   draws its own mismatch. The units are read from the detector's row patterns in
@@ -161,7 +168,7 @@ four changes:
 - Devices with every terminal on one net are dropped (the four video dummies on VSS).
 
 Sign-off checks that the netlist matches the schematic and holds at least half of Magic's
-capacitance. The script keeps 32.0 pF of Magic's 31.9 pF. ``make layout`` runs Magic's
+capacitance. The script keeps 33.68 pF of Magic's 33.48 pF (``make layout``). ``make layout`` runs Magic's
 extraction with ``core_extracted`` emptied, because the check would otherwise look for the
 reduced netlist before it is written.
 
@@ -183,9 +190,11 @@ Figures
 The core is 953.8 x 704.2 um (0.672 mm2). It was 990.0 x 706.6 um before the VCAS generator
 (its shunt npn, resistor, capacitor, pMOS source and nMOS line) gave way to one 200 um pMOS
 switch from VDD, and the sixth gain bit added 1.6 x 0.8 um, since its devices fit in the misc
-row, which is narrower than the pMOS row. It holds 99 MOS devices, 68 npn13G2 (12 of them
-dummies), 70 rppd segments and 8 MIM capacitors as drawn, and extraction adds 33.4 pF of wiring
-capacitance in 1370 capacitors (``make layout``). On the work tree with the six-bit code,
+row, which is narrower than the pMOS row. It holds 115 MOS devices, 68 npn13G2 (12 of them
+dummies), 70 rppd segments and 8 MIM capacitors as drawn, and extraction adds 33.5 pF of wiring
+capacitance in 1369 capacitors (``make layout``). The substrate ties as tall as the nMOS fingers,
+and the cascode halves cut into units, left the core's size as it was, and added 33 fF to each
+cascode's source (``colp``, ``coln``) and 12 to 20 fF to DETP and DETN. On the work tree with the six-bit code,
 ``signoff run signoff/core.toml`` ended in SIGNOFF PASS: zero DRC errors, an LVS match, the fault
 caught by LVS, and the wake-up row on the extracted netlist at every corner, the slower of the
 corner's gain code and the floor code (code 9) at each corner. The floor code is the slower

@@ -127,11 +127,11 @@ def placed(row, pcells, key, x, y):
 
 
 def tie_key(pcells, kind, height):
-    return pcells.name("ptap1") if kind == "n" else pcells.name("ntap1", w=1.0, l=height)
+    return pcells.name("ptap1" if kind == "n" else "ntap1", w=1.0, l=height)
 
 
 def tie(row, pcells, kind, x, net, height):
-    """Substrate (ptap1) or well (ntap1, as tall as the fingers) tie with its stub going down."""
+    """Substrate (ptap1) or well (ntap1) tie as tall as the fingers, with its stub going down."""
     key = tie_key(pcells, kind, height)
     placed(row, pcells, key, x, 0)
     (mx0, my0), (mx1, my1) = pcells.shapes(key, "metal1")[0]
@@ -157,6 +157,9 @@ def mos(row, pcells, kind, w, l, ng, d, g, s, b):
     stripes = [((a[0] + c[0]) / 2 + active) for a, c in pcells.shapes(key, "metal1")]
     gates = [(a[0] + active, c[0] + active) for a, c in pcells.shapes(key, "poly")]
     width = max(c[0] for a, c in pcells.shapes(key, "activ"))
+    # one tie on the left keeps every part of the active within 20 um of it (LU.a, LU.b)
+    if width > 15:
+        raise ValueError(f"{kind}MOS of {ng} fingers is too wide for a single tie")
     bus = 1.0 if finger >= 4 else 0.3
     levels = {"s": (0.05, 0.05 + bus), "d": (finger - 0.05 - bus, finger - 0.05)}
     for terminal, (y0, y1) in levels.items():
@@ -184,9 +187,6 @@ def mos(row, pcells, kind, w, l, ng, d, g, s, b):
         row.x = active + width + 0.27 + 1.5
         return
 
-    # one tie on the left keeps every P+ region within 20 um of it (LU.a)
-    if width > 15:
-        raise ValueError(f"pMOS of {ng} fingers is too wide for a single well tie")
     right = active + width + 0.62
     box(row.cell, "psd", active - 0.18, -0.4, active + width + 0.18, top + 0.64)
     box(row.cell, "nwell", row.x, -1.5, right, max(top + 0.73, finger + 1.5))
@@ -421,13 +421,16 @@ def floorplan(pcells):
 
     # video pair, two rows, each ending in half of both detector cascodes, crossed between the
     # rows so that the two share a centroid. Fingers of 5 um keep them to the height of the
-    # HBT rows, and DETP and DETN already run in these channels.
+    # HBT rows, and DETP and DETN already run in these channels. Each half is five units of
+    # 16 fingers, each beside its own substrate tie, because 80 fingers in one piece reach 70 um
+    # from the tie on their left.
     for k, pattern in enumerate(VIDEO_ROWS):
         row = Row(f"row_video{k}")
         video_row(row, pcells, pattern)
         row.skip(3)
         for half in ("pn" if k == 0 else "np"):
-            mos(row, pcells, "n", 400.0, 0.5, 80, f"det{half}", "vcdet", f"col{half}", "vss")
+            for unit in range(5):
+                mos(row, pcells, "n", 80.0, 0.5, 16, f"det{half}", "vcdet", f"col{half}", "vss")
         rows.append(row)
 
     # detector array, four rows, with the centre-tap resistor and bypass at the right.
