@@ -125,11 +125,17 @@ wrdata headroom_tran.txt vload iload detp detn colp coln vssdet
 * final value of each node in each segment
 * Aitken's rule on three window means 2 ns apart, each over whole carrier periods, as
 * post.py does it. post.py checks that the two agree.
+* meas keeps seven digits of its result, a microvolt of a node at 1.27 V, which moves the
+* ratio of two 0.1 mV steps by about 1%, so each node is read as its change from rest.
 let segment = @vsegment[dc]
 let window = floor(1n * @vcarrier[dc]) / @vcarrier[dc]
+let rest_detp = detp[0]
+let rest_detn = detn[0]
 let finals = vector(8)
-let finals[0] = detp[0]
-let finals[1] = detn[0]
+let finals[0] = rest_detp
+let finals[1] = rest_detn
+let change_detp = detp - rest_detp
+let change_detn = detn - rest_detn
 let index = 1
 while index < 4
   let column = 0
@@ -140,9 +146,9 @@ while index < 4
     let first_end = first + window
     let second_end = second + window
     let third_end = third + window
-    meas tran mean_first avg v(xpix.xcore.$node) from=$&first to=$&first_end
-    meas tran mean_second avg v(xpix.xcore.$node) from=$&second to=$&second_end
-    meas tran mean_third avg v(xpix.xcore.$node) from=$&third to=$&third_end
+    meas tran mean_first avg change_$node from=$&first to=$&first_end
+    meas tran mean_second avg change_$node from=$&second to=$&second_end
+    meas tran mean_third avg change_$node from=$&third to=$&third_end
     let final = mean_third
     if mean_second ne mean_first
       let ratio = (mean_third - mean_second) / (mean_second - mean_first)
@@ -152,7 +158,7 @@ while index < 4
         end
       end
     end
-    let finals[2 * index + column] = final
+    let finals[2 * index + column] = final + rest_$node
     unlet mean_first mean_second mean_third
     let column = column + 1
   end

@@ -523,3 +523,15 @@ parts of the IREF switch's 40 um nMOS and the video pair's 80 um tail device, an
 Sign-off's DRC passed, because the kit's deck flags a region only when no part of it is within
 20 um. Every nMOS tie is now as tall as its fingers, each cascode half is five units of 16
 fingers with a tie beside each, and the layout script refuses any MOS device wider than 15 um.
+
+Headroom deck's extrapolation off its post-processing
+-----------------------------------------------------
+
+The headroom deck forces DETP and DETN to each state's final value, which it extrapolates from
+three window means by the same rule as ``post.py``, and the post-processing refuses a forced
+value more than 50 uV off its own. At slow_cold, in CI's run at commit b747706, DETN rose by
+0.28 mV in the first segment with a ratio of 0.805 between its steps, just over the rule's 0.8,
+so the post-processing took the last window. The deck read 0.799 and extrapolated, 0.488 mV
+higher, and the bench gave no figure. ngspice's ``meas`` keeps seven digits of its result, a
+microvolt of a node at 1.27 V, and that moved the ratio. The deck now reads each window as the
+node's change from rest, which keeps its means to well under a microvolt.

@@ -57,9 +57,7 @@ tie as tall as its fingers on its left, a well tie for a pMOS and a substrate ti
 and no device is more than 15 um wide, so every part of its active lies within the 20 um of the
 kit's latch-up rules (LU.a and LU.b). The script refuses a wider device. Note that the kit's DRC
 deck flags an N+ region under LU.b only when no part of it is within 20 um of a substrate tie,
-so it passes a long device whose far end is out of reach. The nMOS ties used to be 0.78 um
-squares at the foot of the fingers, which left parts of twelve nMOS regions too far from a tie
-(failure log).
+so it passes a long device whose far end is out of reach.
 
 Matching
 --------
@@ -192,14 +190,13 @@ The core is 953.8 x 704.2 um (0.672 mm2). It was 990.0 x 706.6 um before the VCA
 switch from VDD, and the sixth gain bit added 1.6 x 0.8 um, since its devices fit in the misc
 row, which is narrower than the pMOS row. It holds 115 MOS devices, 68 npn13G2 (12 of them
 dummies), 70 rppd segments and 8 MIM capacitors as drawn, and extraction adds 33.5 pF of wiring
-capacitance in 1369 capacitors (``make layout``). The substrate ties as tall as the nMOS fingers,
-and the cascode halves cut into units, left the core's size as it was, and added 33 fF to each
-cascode's source (``colp``, ``coln``) and 12 to 20 fF to DETP and DETN. On the work tree with the six-bit code,
-``signoff run signoff/core.toml`` ended in SIGNOFF PASS: zero DRC errors, an LVS match, the fault
-caught by LVS, and the wake-up row on the extracted netlist at every corner, the slower of the
-corner's gain code and the floor code (code 9) at each corner. The floor code is the slower
-everywhere, because the LNA's stage-current loops slew from a line current of 58 uA there. The
-lines themselves settle within 350 ns.
+capacitance in 1369 capacitors (``make layout``).
+
+CI's whole run on a clean clone at commit b747706 ended ``signoff run signoff/core.toml`` in
+SIGNOFF PASS: zero DRC errors, an LVS match, the fault caught by LVS, and the wake-up row on the
+extracted netlist at every corner, the slower of the corner's gain code and the floor code
+(code 11). The floor code is the slower at tt and slow_hot, and the two agree within 0.1 ns at
+the other corners.
 
 .. list-table::
    :header-rows: 1
@@ -210,15 +207,15 @@ lines themselves settle within 350 ns.
      - slow_cold
      - fast_cold
    * - ``core_wake.wakeup_ns`` (limit 1000)
-     - 569.4
-     - 736.2
-     - 567.4
-     - 460.4
+     - 433.4
+     - 523.2
+     - 446.6
+     - 407.6
    * - ``core_wake.wakeup_code_ns``, at the corner's code
-     - 431.3
-     - 454.6
-     - 446.5
-     - 407.5
+     - 431.4
+     - 454.7
+     - 446.6
+     - 407.6
 
 The core's own configuration keeps the four corners of its locked limits. The wake-up rows of
 the pixel judge the fifth.

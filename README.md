@@ -217,7 +217,10 @@ replica) is drawn by a gdstk script from the kit's PCells (doc/layout.rst). It i
 about 59% of the 1.14 mm2 that a pixel tiling at half a wavelength has for the core, the LNA, the
 balun and the antenna. `signoff run signoff/core.toml` passes whole: zero DRC errors, an LVS
 match, its planted layout fault caught, and the locked wake-up row of the core alone met on the
-extracted netlist at both the corner's code and the floor code.
+extracted netlist at both the corner's code and the floor code. Every MOS device has a tie as
+tall as its fingers and is at most 15 um wide, so every part of its active lies within the 20 um
+of the kit's latch-up rules. The kit's DRC deck checks that distance only for a whole region,
+and the layout script refuses a wider device (doc/layout.rst).
 
 ![core layout](doc/core_layout.png)
 
