@@ -124,7 +124,7 @@ The rule needs no knowledge of the corner. A slow die stays at code 63, where th
 most gain, and a fast cold die comes down until its noise power on the balun is a few uW. The
 floor code, 11, is where fast_cold's 140 GHz gain first reaches 26 dB, and a die faster than
 fast_cold stops there. Every figure of this datasheet is given at the code that the rule picks at
-its corner (calib bench, CI's whole run on a clean clone at commit b9d0b68):
+its corner (calib bench, CI's whole run on a clean clone at commit 2d4cd72):
 
 .. list-table:: Calibrated code at each corner
    :header-rows: 1
@@ -212,22 +212,22 @@ rest:
      - 0.57
    * - slow_hot
      - 0.46
-     - 4.75
-     - 4.31
+     - 4.73
+     - 4.30
      - 0.42
      - 0.66
      - 0.60
    * - slow_hot_low_rc
      - 0.38
-     - 3.99
      - 3.98
-     - 0.01
+     - 3.98
+     - 0.004
      - 0.55
      - 0.82
    * - slow_cold
      - 2.53
      - 129.4
-     - 128.4
+     - 128.5
      - 0.03
      - 0.63
      - 0.54
@@ -235,7 +235,7 @@ rest:
      - 3.43
      - 62.9
      - 53.5
-     - 0.71
+     - 0.70
      - 0.54
      - 0.96
 
@@ -253,8 +253,8 @@ Power-down and wake-up
 
 While PD is high, every mirror gate of the bias block is clamped, every branch line, VCAS and
 VCDET is pulled low, which also takes the LNA's stage-current loops off, the gain code is
-ignored, and the IREF input is opened, so the pixel draws 9.9 to 55.5 nA at 85 C, IREF
-included, with every code bit high or low (CI's whole run at commit b9d0b68). When PD falls,
+ignored, and the IREF input is opened, so the pixel draws 9.2 to 55.2 nA at 85 C, IREF
+included, with every code bit high or low (CI's whole run at commit 2d4cd72). When PD falls,
 VCAS, the mirror tree, VCDET, the LNA's current loops and bases, the detector and the video
 amplifier come up in turn. Every bias current, each LNA stage's current included, is within 1%
 of its settled value and the video output within 1 mV 408 to 523 ns after the edge, at the
@@ -268,7 +268,7 @@ Offset
 ------
 
 The output offset is untrimmed. Its 3 sigma spread over 20 fixed-seed mismatch samples reaches
-106.3 mV on the extracted core (CI's run at commit b9d0b68), so it misses the 50 mV stretch
+106.2 mV on the extracted core (CI's run at commit 2d4cd72), so it misses the 50 mV stretch
 row. Nearly all of it is the mismatch of the main detector pair against its dummy, whose
 npn13G2 instances the kit draws with a 10% area sigma. The readout must take the offset out,
 for example by storing the dark output of each pixel.
@@ -280,7 +280,7 @@ NETD comes from the Verilog-A model, whose parameters the model bench fits to th
 at each corner, with an integration time of 3.125 ms (doc/model.rst gives the formula and its
 reference). Its two parts add in quadrature: the LNA noise mixing with itself in the detector,
 and the video-band noise of the detector, its loads and the video amplifier, divided by the LNA
-gain ahead of them. The run is CI's whole run on a clean clone at commit b9d0b68, with each
+gain ahead of them. The run is CI's whole run on a clean clone at commit 2d4cd72, with each
 corner at its calibrated code. NETD does not yet carry the LNA's gain noise, which follows in a
 later revision.
 

@@ -192,7 +192,7 @@ row, which is narrower than the pMOS row. It holds 115 MOS devices, 68 npn13G2 (
 dummies), 70 rppd segments and 8 MIM capacitors as drawn, and extraction adds 33.5 pF of wiring
 capacitance in 1369 capacitors (``make layout``).
 
-CI's whole run on a clean clone at commit b747706 ended ``signoff run signoff/core.toml`` in
+CI's whole run on a clean clone at commit 2d4cd72 ended ``signoff run signoff/core.toml`` in
 SIGNOFF PASS: zero DRC errors, an LVS match, the fault caught by LVS, and the wake-up row on the
 extracted netlist at every corner, the slower of the corner's gain code and the floor code
 (code 11). The floor code is the slower at tt and slow_hot, and the two agree within 0.1 ns at

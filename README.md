@@ -38,7 +38,7 @@ nMOS cascode on each detector half keeps the detector's HBTs under the kit's gua
 
 The datasheet (doc/datasheet.rst) gives the pixel's characteristics over the corners, its gain
 calibration, power-down and wake-up, its offset, NETD and its main curves. The table below comes
-from CI's whole run on a clean clone with an empty HOME at commit b9d0b68 (`bash .ci/run`), with
+from CI's whole run on a clean clone with an empty HOME at commit 2d4cd72 (`bash .ci/run`), with
 the core extracted from its layout (capacitance only, our reduction of Magic's netlist) and the
 LNA, the balun and the coils from their schematics and lumped models. The LNA's RF grounds are
 drawn as the kit's RF capacitor. There are five corners: tt (2.0 V, 27 C), slow_hot (ss, slow
@@ -62,29 +62,29 @@ floor code.
 | LNA stage 2 to 4 current (mA) | | 5.04 | 6.53 | 6.61 | 6.22 | 1.36 | |
 | Stage 2 CE and CB VCE (V) | | 1.01, 0.88 | 0.88, 0.88 | 0.89, 0.88 | 0.81, 0.94 | 1.21, 0.86 | |
 | LNA noise figure at 140 GHz (dB) | <= 11 | 5.97 | 9.11 | 9.15 | 6.35 | 4.13 | met |
-| Responsivity at -60 dBm (MV/W) | >= 1 | 438 | 4.8 | 4.04 | 132 | 64 | met |
-| Detector-and-video responsivity per delivered watt (kV/W) | | 13.77 | 7.19 | 5.88 | 14.21 | 25.97 | |
+| Responsivity at -60 dBm (MV/W) | >= 1 | 437 | 4.8 | 4.04 | 132 | 64 | met |
+| Detector-and-video responsivity per delivered watt (kV/W) | | 13.77 | 7.18 | 5.87 | 14.21 | 25.96 | |
 | NEP at 100 Hz (fW/rtHz) | <= 50 | 0.1 | 12.0 | 13.2 | 0.37 | 0.6 | met |
 | Whole-chain output change at -60 dBm (mV) | >= 1 | 426 | 4.82 | 4.01 | 132 | 63.6 | met |
-| Wake-up, the slower of the corner's code and the floor code, 11 (ns) | <= 1000 | 433 | 523 | 501 | 446 | 408 | met |
-| Power-down current at 85 C, codes 63 and 0 (nA) | <= 1000 | 25.1 | 9.9 | 12.9 | 9.9 | 55.5 | met |
+| Wake-up, the slower of the corner's code and the floor code, 11 (ns) | <= 1000 | 433 | 523 | 501 | 447 | 408 | met |
+| Power-down current at 85 C, codes 63 and 0 (nA) | <= 1000 | 24.1 | 9.2 | 12.5 | 9.2 | 55.2 | met |
 | Active power at 2.0 V (mW) | <= 60 | 46.4 | | | | | met |
 | Least stability factor mu, 1 to 300 GHz | >= 1 | 1.0011 | 1.0013 | 1.0009 | 1.0013 | 1.0009 | met |
 | Least mu from 10 GHz, at the table's code and at code 63 | | 1.129, 1.130 | 1.133, 1.133 | 1.118, 1.118 | 1.136, 1.136 | 1.118, 1.125 | |
-| Late over early ringing after a kick, RF nodes, worst of three codes (own row) | <= 2e-3 | 1.4e-06 | 4.3e-06 | 3.1e-06 | 3.5e-05 | 2.1e-07 | met |
+| Late over early ringing after a kick, RF nodes, worst of three codes (own row) | <= 2e-3 | 1.3e-06 | 4.3e-06 | 3.1e-06 | 3.1e-05 | 2.1e-07 | met |
 | Supply and VCAS settling after a kick, index (own row) | <= 1 | 0.24 | 0.22 | 0.08 | 0.65 | 0.08 | met |
 | Overshoot of a stage current after a step on its line, both codes (%, own row) | <= 40 | 6.3 | 0.0 | 0.0 | 7.2 | 14.3 | met |
 | Model against transistors on responsivity (%, model) | <= 15 | 2.59 | 0.49 | 0.25 | 1.01 | 0.62 | met |
 | NETD, 3.125 ms (K, model, stretch) | <= 1 | 0.161 | 0.562 | 0.763 | 0.162 | 0.095 | met |
-| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 106.3 | | | | | missed |
+| Untrimmed offset, 3 sigma of 20 samples (mV, stretch) | <= 50 | 106.2 | | | | | missed |
 | S11 at 140 GHz (dB, stretch) | <= -10 | -11.6 | -13.4 | -13.0 | -12.4 | -11.1 | met |
 | LNA noise into the balun, 1 to 300 GHz (uW) | | 7.09 | 0.46 | 0.38 | 2.53 | 3.43 | |
-| Headroom under that noise, -60 dBm at VOP - VON (dB, own row) | <= 1 | 0.16 | 0.42 | 0.01 | 0.03 | 0.71 | met |
+| Headroom under that noise, -60 dBm at VOP - VON (dB, own row) | <= 1 | 0.16 | 0.42 | 0.004 | 0.03 | 0.70 | met |
 | Detector VCE at rest (V, own row) | <= 1.4 | 0.61 | 0.66 | 0.55 | 0.65 | 0.55 | met |
 | Detector VCE and cascode VDS at the largest detected power (V, own rows) | >= 0.4 | 0.55, 0.57 | 0.66, 0.60 | 0.55, 0.82 | 0.63, 0.54 | 0.54, 0.96 | met |
 | Detector compression at the noise power (dB, own row) | <= 1 | -0.00 | | | | -0.01 | met |
-| LNA transient against .ac (dB, own row) | <= 0.2 | 0.020 | 0.058 | 0.058 | 0.047 | 0.001 | met |
-| Core wake-up, core alone (ns, four corners) | <= 1000 | 433 | 523 | | 446 | 408 | met |
+| LNA transient against .ac (dB, own row) | <= 0.2 | 0.021 | 0.058 | 0.058 | 0.047 | 0.001 | met |
+| Core wake-up, core alone (ns, four corners) | <= 1000 | 433 | 523 | | 447 | 408 | met |
 
 The core wake-up row is judged in the core's own configuration, at its four corners; the figures
 above are that run's (`signoff run signoff/core.toml`, same commit, SIGNOFF PASS).
@@ -170,7 +170,7 @@ every corner, where the five-bit code stepped by 3.8 dB from code 6 to 7 at fast
 
 The headroom bench puts a 130 GHz tone on the balun at the LNA's noise power, as a stand-in
 for the noise that no transient carries, and compares the -60 dBm step at VOP - VON on top of it
-with the same step from rest. The two agree within 0.58 dB at every corner (own row
+with the same step from rest. The two agree within 0.70 dB at every corner (own row
 `chain_headroom`, at most 1 dB).
 
 ### Detector cascode
@@ -226,8 +226,8 @@ and the layout script refuses a wider device (doc/layout.rst).
 
 ### Mismatch
 
-The untrimmed 3 sigma offset over the offset row's 20 samples reads 106.3 mV at its far end on
-the reduced extracted core (CI's run at commit b9d0b68), against the 50 mV stretch row, and
+The untrimmed 3 sigma offset over the offset row's 20 samples reads 106.2 mV at its far end on
+the reduced extracted core (CI's run at commit 2d4cd72), against the 50 mV stretch row, and
 stands in the open list. On the schematic the main pair against the dummy carries 99.5% of the
 offset variance, and about 45 instances a detector half would bring it under 50 mV, at 11 mA
 more in the pairs (Recorded runs, Offset).
@@ -264,14 +264,14 @@ design before this revision gave 22.6 to 23.4 dB.
 
 ### Sign-off run time
 
-CI's whole run on a clean clone with an empty HOME (commit b9d0b68) passed its 268 unit tests and
-ended SIGNOFF PASS for both configurations in 64 min 58 s on 8 cores, with two to four recorded
-simulations of ours beside it for most of the run. It took 406 CPU-minutes (user plus sys from
-`time`), twice the 208 of the design before the drawn RF grounds, and over the 120 CPU-minutes and
-30 minutes aimed at, so a 2-core machine would need about 203 minutes. The item stands in
-`signoff/pending` (ci-time). The 140 GHz transients are most of it: headroom took 14 to 18
-minutes a corner, the model bench 14, chain 12 to 16 and calib 11 to 14 (now 64 codes), all of
-them on the larger netlist of the LNA's drawn grounds and loops. Sign-off simulates our reduced
+CI's whole run on a clean clone with an empty HOME (commit 2d4cd72) passed its 274 unit tests and
+ended SIGNOFF PASS for both configurations in 65 min 50 s on 8 cores, with nothing else running.
+It took 451 CPU-minutes (user plus sys from `time`), more than twice the 208 of the design before
+the drawn RF grounds, and over the 120 CPU-minutes and 30 minutes aimed at, so a 2-core machine
+would need about 226 minutes. The item stands in `signoff/pending` (ci-time). The 140 GHz
+transients are most of it: headroom took 12 to 19 minutes a corner, chain 9 to 16, the model
+bench 12 to 13, calib 9 to 13 (64 codes) and sqlaw 10, all of them on the larger netlist of the
+LNA's drawn grounds and loops. Sign-off simulates our reduced
 extraction of the core (doc/layout.rst), every 140 GHz transient runs under KLU after its .noise
 runs, and resp, sqlaw, calib, headroom, chain and the model bench stop their transients at 14 to
 30 ns and extrapolate the final value (doc/benches.rst, Run cost).
