@@ -429,7 +429,7 @@ def floorplan(pcells):
         video_row(row, pcells, pattern)
         row.skip(3)
         for half in ("pn" if k == 0 else "np"):
-            for unit in range(5):
+            for _ in range(5):
                 mos(row, pcells, "n", 80.0, 0.5, 16, f"det{half}", "vcdet", f"col{half}", "vss")
         rows.append(row)
 
