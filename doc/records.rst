@@ -1173,6 +1173,13 @@ headroom within 0.21 dB and 43.7 nA in power-down. Every specification row holds
 detector cascodes keep 0.382 V of VDS at cross_fast under the noise stand-in and -60 dBm, under
 the 0.4 V of ``cascode_vds`` (0.36 V on the LNA before), and that item stays in the open list.
 The largest gain step from the floor code up is 2.07 dB at cross_slow and 2.54 dB at cross_fast.
+On the core with its substrate ties as tall as the nMOS fingers (work tree at commit df84df1),
+lna and resp were run again at both crossed corners at the codes above (``signoff sim
+records/crossed.toml lna resp --corner cross_slow --at gain_code=63``, and cross_fast at code
+28). They give the same figures: 38.7 dB, 85.8 MV/W and 0.50 fW/rtHz at cross_slow, 43.5 dB,
+345 MV/W and 0.13 fW/rtHz at cross_fast, where -60 dBm delivers 22.8 uW to the balun and moves
+the video output by 353 mV. calib, headroom, wake and pdown were not run again there, so the
+cascode VDS item rests on the run above.
 The temperature step (``make tempstep``) was not run on this LNA. The planted slip first meant for the ringing rows, one CB base's bypass drawn as a
 single 23 um plate, was run on patched copies (``signoff sim`` kick): 2.6e-6 at tt with its widest
 feed, 2.5e-7 at tt's code 63 on the kit's default 2 um feed, a simulator crash at fast_cold's
